@@ -1,0 +1,170 @@
+Design review
+=============
+
+The hapuf plan has been through two reviews. In the first ("Design review of the first
+plan"), three reviewers worked concrete cases with small ngspice and OpenROAD runs of their
+own, and their findings R1 to R10 were folded into the plan ("hapuf architecture"). The
+second ("Cases from a second review of the plan") read the plan and its specification
+without simulating and raised five cases. For each finding we list the fix and the test,
+run or specification row that will show it, and say plainly where that cover is not built
+yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An hvt PMOS pull-up on a 1.0 V virtual rail leaves the CLK net of 16 rcsff_1 far
+       below its level at 100 MHz, and the flops do not capture.
+     - high
+     - The pull-up is an nfet_01v8 source follower whose gate the pre-stage drives to
+       VPWR, so the high level is VDD - Vth' with NMOS drive.
+     - Spec rows clock_drive_reach and clock_drive_capture. rcdrv_a1_4 issue: bench clock
+       not built yet.
+   * - R2
+     - OpenROAD's remove_buffers deletes rcdrv as a buffer, and CTS stops with ODB-0372 on
+       a dont_touch clock net.
+     - high
+     - The floorplan hook sets dont_touch on every rcdrv instance and its output net before
+       remove_buffers, and set_cts_config -skip_nets keeps CTS off those nets.
+     - The block run in CI and the own check that no kit cell hangs on a reduced-swing
+       net. Routed-block issue: not built yet.
+   * - R3
+     - One Vth' for the two-drop stack puts the formula 60 to 90 mV below the real level,
+       outside the 50 mV row.
+     - high
+     - Each series device's Vth' is solved at its own source-to-body bias, and the formula
+       swing is VDD minus their sum, with the single-Vth' value printed beside it.
+     - The Vth' DC run and its test against the body-effect formula by hand (this issue).
+       Spec rows swing_a1 (rcdrv_a1_4 issue) and swing_a2 (rcdrv_a2_4 issue), bench
+       swing not built yet.
+   * - R4
+     - At ss, 1.60 V, -40 C the swing and N1's overdrive are lowest, so the latch resolves
+       late and a D flip at a fixed 1 ns fails the correct design.
+     - high
+     - The corners are tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60. N1 and the driver are
+       sized for ss -40 C, and dflip_hold flips D 200 ps after P and PB separate.
+     - signoff's logic and arcs at all three corners, and spec row dflip_hold.
+       Characterisation issue: Liberty and bench dflip not built yet.
+   * - R5
+     - A 350 nA limit from 100 MHz alone fails the hvt design at L = 0.15 um and lets a
+       pfet_01v8 version through from L = 0.25 um.
+     - medium
+     - The budget is taken at 10 MHz, which gives 33 nA. P1 and P2 are lengthened within
+       valid model bins, and the row is then tightened to twice the design's typical
+       value.
+     - Spec row leak_high_tt (33 nA) and fault precharge_svt. Characterisation issue:
+       bench leak, the fault and the tightened row not built yet.
+   * - R6
+     - 16 instances of 512 bits fail an ideal source for most seeds, a bang-bang step
+       gives strongly negative lag-one correlation, and a noisy transient takes hours.
+     - high
+     - Transistor-level runs give each instance's offset, trim steps and noise, a
+       behavioural model draws long streams, and a transient of 4 instances and 128
+       cycles cross-checks it. Limits are at 4.5 standard errors.
+     - Spec rows rng_bias, rng_corr, rng_model_ones and rng_model_lag1, with the rows
+       added for cases 2 and 3 below. rndbit issue: bench rng not built yet.
+   * - R7
+     - 64 draws per drive cannot resolve a 3/64 limit, so a 3 % design passes all six
+       per-drive figures for only 45 % of seeds.
+     - medium
+     - The binding rows judge the 192 pooled draws per temperature at 5 %, with the 95 %
+       upper bound printed. Per-drive rates are printed.
+     - Spec rows puf_flip_m40 and puf_flip_125. sapuf issue: bench puf not built yet.
+   * - R8
+     - ngspice ``reset`` puts the temperature back to 27 C while keeping the mismatch, so
+       a one-run PUF deck reads no flips.
+     - high
+     - The deck changes temperature with ``option temp`` only, and prints a
+       temperature-sensitive figure at each temperature, which the study checks.
+     - A test that plants a reset in a copy of the PUF deck and expects the study to
+       fail. sapuf issue: not built yet.
+   * - R9
+     - 7 x 7 tables and bisection put characterisation over its budget line, and the
+       first random-bit bench needed hours.
+     - high
+     - 5 x 5 delay tables, 3 x 3 constraint tables by secant search, one ngspice process
+       per cell, corner and table in parallel, and a budget redone from measured times.
+     - The stage times that .ci/run prints (this issue).
+   * - R10
+     - A 1 uA always-on bleeder needs about 57 um of length, beyond the models' 20 um, and
+       some long narrow devices stop ngspice at ss.
+     - medium
+     - The bleeder is gated by X or built as a stack, and every drawn device size gets an
+       operating point at every corner.
+     - The operating-point test of every size in the sizes table (this issue).
+
+Second review
+-------------
+
+The second review's cases were found by reading alone, so we judged each against the plan
+and, for case 1, ran the flop at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - case
+     - what goes wrong
+     - status
+     - what carries it
+   * - 1
+     - Flops are characterised with CLK reaching vclk, but clock_drive accepts a real net
+       at 90 % of vclk, and at ss_n40C_1v60 the flop is then much slower than Liberty
+       says. No row compares delays, so OpenSTA can report a frequency the block cannot
+       reach. The case holds: rcsff_1 from its CDL, alone at ss, 1.60 V, -40 C with a
+       100 ps CLK edge and 5 fF on Q and Q_N, gave a clock-to-Q of 2.3 ns at a 0.80 V
+       CLK level, 4.2 ns at 0.76 V, and no capture within the 5 ns phase at 0.74 V
+       (``ngspice -b`` on a hand-written deck, not committed).
+     - not built yet
+     - Spec row clock_drive_delay, under which the simulated delay from the driver's A to
+       each flop's Q may not exceed the Liberty sum of the driver and the flop. Bench
+       clock comes with the rcdrv_a1_4 issue. How the flop is characterised so that Liberty is never
+       faster (a lower CLK level, or a larger N1) is the characterisation issue's choice.
+   * - 2
+     - The trim is charge on a node that leaks while the clock is stopped (10 pA for 1 ms
+       moves 500 steps of 0.02 fC), and power-up starts it at a range end. The stream
+       model had no leakage or pause, so the first bits after a start were judged by no
+       row and the user was never told how many to discard.
+     - not built yet
+     - Spec rows rng_settle_start and rng_settle_stop count the cycles to balance from
+       either range end and after a clock stop, against the discard count that the
+       datasheet states, with the trim leakage and clock period in the model. rndbit issue: bench
+       rng not built yet.
+   * - 3
+     - rng_bias and rng_corr are in standard errors of a stream of unset length, so a
+       short stream passes a poor source. A step of 0.2 of the noise gives a lag-one
+       correlation near -0.08, and up and down steps 10 % apart set the ones rate to
+       0.476, both of which pass at a few thousand bits and fail at 100,000.
+     - not built yet
+     - Spec rows rng_length (at least 100,000 bits), rng_step (step at most 0.017 of
+       the noise) and rng_step_match (\|up - down\| / (up + down) at most 0.007). Each of
+       the last two lets the loop's own error use at most half of the 4.5 standard
+       errors, so the step limit is set below the suggested 0.02. rndbit issue: bench
+       rng not built yet.
+   * - 4
+     - The slave NAND gives Miller load to whichever of P and PB must switch its output,
+       so an instance with a small offset tends to repeat the slave's previous state, and
+       a study that reads from one start state can count it as stable.
+     - not built yet
+     - At each temperature every instance is read twice, with the slave preset to 0 and
+       to 1, and counts as flipped if any of its answers differs. Spec rows
+       puf_flip_m40, puf_flip_125 and puf_ones carry the rule for the PUF study. sapuf
+       issue: bench puf not built yet.
+   * - 5
+     - With the diode-connected nfet between VPWR and the follower's drain, the
+       follower's gate is still at VPWR, so the two devices act as one longer nfet and X
+       ends near 1.0 V instead of VDD - Vth1' - Vth2'.
+     - already handled
+     - The sizes table and the Vth' DC run place the drop device between the follower's
+       source and X, with its gate on the follower's source, and keep the pull-down and
+       bleeder on X. The plan's section "Type-A clock driver" still shows the old
+       placement. Spec row swing_a2 judges the drawn cell with the rcdrv_a2_4 issue.
