@@ -18,7 +18,7 @@ dict set sizes::cells rcsff_1 {
     p2   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
     p3   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     p4   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
-    n1   {model nfet_01v8 w 1.10 l 0.15 nf 2}
+    n1   {model nfet_01v8 w 0.84 l 0.15 nf 2}
     n2   {model nfet_01v8 w 0.84 l 0.15 nf 2}
     n3   {model nfet_01v8 w 0.42 l 0.15 nf 1}
     n4   {model nfet_01v8 w 0.42 l 0.15 nf 1}
@@ -26,10 +26,10 @@ dict set sizes::cells rcsff_1 {
     n6   {model nfet_01v8 w 0.42 l 0.15 nf 1}
     ninv {model nfet_01v8 w 0.42 l 0.15 nf 1}
     pinv {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
-    na1  {model nfet_01v8 w 0.55 l 0.15 nf 1}
-    na2  {model nfet_01v8 w 0.55 l 0.15 nf 1}
-    nb1  {model nfet_01v8 w 0.55 l 0.15 nf 1}
-    nb2  {model nfet_01v8 w 0.55 l 0.15 nf 1}
+    na1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    na2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    nb1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    nb2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
     pa1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     pa2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     pb1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
