@@ -1,0 +1,45 @@
+# Paints, writes GDS, .mag and LEF for each named cell.
+# Run as: magic -dnull -noconsole -rcfile <kit magicrc> gen/build.tcl
+# with HAPUF_CELLS and HAPUF_OUT in the environment.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizes.tcl]
+source [file join $here template.tcl]
+source [file join $here devices.tcl]
+source [file join $here rcsff.tcl]
+
+# Width in sites of each cell, and its family's drawing procedure.
+set catalogue {
+    rcsff_1 {family rcsff sites 16}
+}
+
+proc build_cell {name out} {
+    global catalogue
+    if {![dict exists $catalogue $name]} {
+        error "build: no cell '$name' in the generator's catalogue"
+    }
+    set entry [dict get $catalogue $name]
+    [dict get $entry family]::draw $name [dict get $entry sites]
+    select top cell
+    drc catchup
+    set errors [drc list count total]
+    file mkdir [file join $out gds] [file join $out mag] [file join $out lef]
+    gds write [file join $out gds $name.gds]
+    save [file join $out mag $name.mag]
+    lef write [file join $out lef $name.lef]
+    puts "build: $name drc errors in magic: $errors"
+    return $errors
+}
+
+set status 0
+if {[catch {
+    set out $env(HAPUF_OUT)
+    foreach name $env(HAPUF_CELLS) {
+        build_cell $name $out
+    }
+} message]} {
+    puts stderr "build: $message"
+    set status 1
+}
+quit -noprompt
+exit $status

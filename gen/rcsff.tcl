@@ -1,0 +1,302 @@
+# RCSFF family: current-latch sense amplifier, data inverter and NAND RS
+# slave in one n row and one p row.
+#
+# The n row holds three strips: the data inverter, the sense amplifier
+# P |N3| X |N5| S |N1a| VGND |N1b| S |N6| Y |N2a| X |N2b| Y |N4| PB, and
+# the slave Q |NA1| . |NA2| VGND |NB2| . |NB1| QN. The p row is one strip.
+# N2 is split into two fingers so that the sense amplifier needs no
+# diffusion break; P1 and P2 sit over N1's fingers.
+
+namespace eval rcsff {}
+
+# Gate and contact x positions, left to right.
+proc rcsff::columns {sizes} {
+    set lp [dict get $sizes p1 l]
+    set pitch 0.43
+    set x(g0) 0.48
+    set x(g1) 1.43
+    set x(g2) [expr {$x(g1) + $pitch}]
+    set x(g3) [expr {$x(g2) + $pitch}]
+    # P1 and P2 are long, so their pair needs more than one pitch.
+    set x(g4) [expr {$x(g3) + max($pitch, $lp + 0.28)}]
+    set x(g5) [expr {$x(g4) + $pitch}]
+    set x(g6) [expr {$x(g5) + $pitch}]
+    set x(g7) [expr {$x(g6) + $pitch}]
+    set x(g8) [expr {$x(g7) + $pitch}]
+    set x(g9) [expr {$x(g8) + 0.95}]
+    set x(g10) [expr {$x(g9) + $pitch}]
+    set x(g11) [expr {$x(g10) + $pitch}]
+    set x(g12) [expr {$x(g11) + $pitch}]
+    foreach {name left right} {
+        c0 - g1  c1 g1 g2  c2 g2 g3  c4 g4 g5  c5 g5 g6  c6 g6 g7  c7 g7 g8
+        d1 g9 g10  d2 g10 g11  d3 g11 g12
+    } {
+        if {$left eq "-"} {
+            set x($name) [expr {$x($right) - 0.215}]
+        } else {
+            set x($name) [expr {($x($left) + $x($right)) / 2.0}]
+        }
+    }
+    set x(c3) [expr {($x(g3) + $x(g4)) / 2.0}]
+    set x(c8) [expr {$x(g8) + 0.215}]
+    set x(d0) [expr {$x(g9) - 0.215}]
+    set x(d4) [expr {$x(g12) + 0.215}]
+    set x(inv_db) 0.265
+    set x(inv_vgnd) 0.695
+    set x(p_vdd_left) [expr {($x(g0) + $x(g1)) / 2.0}]
+    set x(p_vdd_right) [expr {($x(g8) + $x(g9)) / 2.0}]
+    return [array get x]
+}
+
+proc rcsff::check_rows {sizes} {
+    foreach {row devices} {
+        n {n1 n2 n3 n4 n5 n6 ninv na1 na2 nb1 nb2}
+        p {p1 p2 p3 p4 pinv pa1 pa2 pb1 pb2}
+    } {
+        set widths {}
+        foreach device $devices {
+            set d [dict get $sizes $device]
+            lappend widths [format %.3f [expr {[dict get $d w] / [dict get $d nf]}]]
+        }
+        if {[llength [lsort -unique $widths]] != 1} {
+            error "rcsff: the $row row is drawn at one finger width, sizes give $widths"
+        }
+        set width($row) [lindex $widths 0]
+    }
+    if {$width(n) != 0.420 || $width(p) != 0.550} {
+        error "rcsff: rows are drawn for n 0.42 and p 0.55, sizes give $width(n) and $width(p)"
+    }
+}
+
+proc rcsff::draw {name sites} {
+    set sizes [sizes::cell $name]
+    rcsff::check_rows $sizes
+    array set x [rcsff::columns $sizes]
+    cell::begin $name $sites
+
+    rcsff::place_devices $sizes x
+    rcsff::route_supplies x
+    rcsff::route_sense_nodes x
+    rcsff::route_inputs x
+    rcsff::route_latch_nodes x
+    rcsff::route_slave x
+    cell::finish [rcsff::ports x]
+}
+
+proc rcsff::place_devices {sizes xname} {
+    upvar $xname x
+    set lp [dict get $sizes p1 l]
+
+    # diffusion
+    dev::n_strip 0.14 [expr {$x(inv_vgnd) + 0.125}]
+    dev::n_strip [expr {$x(c0) - 0.125}] [expr {$x(c8) + 0.125}]
+    dev::n_strip [expr {$x(d0) - 0.125}] [expr {$x(d4) + 0.125}]
+    dev::p_strip 0.14 [expr {$x(d4) + 0.125}]
+
+    # gates
+    foreach g {g0 g1 g8 g9 g10 g11 g12} {
+        dev::gate $x($g) full 0.15 0.15
+    }
+    foreach g {g3 g4} {
+        dev::gate $x($g) full 0.15 $lp
+    }
+    dev::gate $x(g2) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
+    dev::gate $x(g5) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
+    dev::gate $x(g6) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
+    dev::gate $x(g7) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
+
+    # gate pads
+    set a [dev::level_y a]
+    set b [dev::level_y b]
+    dev::pad $x(g1) a
+    # g2 and g5 pads step away from the wide P1/P2 poly above them
+    dev::pad $x(g2) b -0.01
+    dev::pad $x(g5) b 0.01
+    dev::pad $x(g8) b
+    dev::pad $x(g9) b
+    dev::pad $x(g10) a
+    dev::pad $x(g11) b
+    dev::pad $x(g12) a
+
+    # D pad jogs right of the inverter, clear of the DB strap
+    set dx [expr {$x(g0) + 0.32}]
+    cell::rect poly [expr {$x(g0) - 0.075}] [expr {$b - 0.165}] [expr {$dx + 0.135}] [expr {$b + 0.165}]
+    dev::pad $dx b
+
+    # CLK bar joins N1a/P1 and N1b/P2
+    cell::rect poly [expr {$x(g3) - 0.075}] [expr {$a - 0.165}] [expr {$x(g4) + 0.075}] [expr {$a + 0.165}]
+    dev::pad $x(c3) a
+
+    # N2 fingers share one pad, tied to VPWR
+    cell::rect poly [expr {$x(g6) - 0.075}] [expr {$b - 0.165}] [expr {$x(g7) + 0.075}] [expr {$b + 0.165}]
+    dev::pad $x(c6) b
+}
+
+proc rcsff::route_supplies {xname} {
+    upvar $xname x
+    set top 2.72
+
+    # VGND straps to the rail
+    foreach c {inv_vgnd c3 d2} {
+        dev::n_contact $x($c) -0.085
+    }
+
+    # VPWR straps to the rail
+    foreach c {p_vdd_left c3 p_vdd_right d2 d4} {
+        dev::p_contact $x($c) {} $top
+    }
+
+    # N2 gate pad fed from the top rail over the PB diffusion
+    cell::rect locali [expr {$x(c6) - 0.085}] [dev::level_y b] [expr {$x(c6) + 0.085}] $top
+}
+
+# X on met1 track t0; S and Y on t1, their straps raised to reach it.
+proc rcsff::route_sense_nodes {xname} {
+    upvar $xname x
+    set t0 [dev::track t0]
+    set t1 [dev::track t1]
+    set raised [expr {$t1 + 0.085}]
+
+    dev::n_contact $x(c1)
+    dev::n_contact $x(c6)
+    dev::mcon $x(c1) $t0
+    dev::mcon $x(c6) $t0
+    dev::hwire metal1 $t0 $x(c1) $x(c6) 0.23
+
+    foreach {net a b} {S c2 c4 Y c5 c7} {
+        dev::n_contact $x($a) {} $raised
+        dev::n_contact $x($b) {} $raised
+        dev::mcon $x($a) $t1
+        dev::mcon $x($b) $t1
+        dev::hwire metal1 $t1 $x($a) $x($b) 0.23
+    }
+}
+
+# D on an li bar at level b, CLK pin raised for access, DB over met2.
+proc rcsff::route_inputs {xname} {
+    upvar $xname x
+    set a [dev::level_y a]
+    set b [dev::level_y b]
+
+    # D bar from the inverter's pad to N5
+    set dx [expr {$x(g0) + 0.32}]
+    cell::rect locali [expr {$dx - 0.085}] [expr {$b - 0.165}] [expr {$x(g2) + 0.085}] [expr {$b + 0.165}]
+
+    # CLK pin
+    cell::rect locali [expr {$x(c3) - 0.085}] [expr {$a - 0.165}] [expr {$x(c3) + 0.085}] 1.90
+
+    # DB: inverter drains joined by one strap, then over met2 to N6
+    dev::n_contact $x(inv_db)
+    dev::p_contact $x(inv_db)
+    cell::rect locali [expr {$x(inv_db) - 0.085}] 0.255 [expr {$x(inv_db) + 0.085}] 2.465
+    set y 2.19
+    dev::mcon $x(inv_db) $y v
+    dev::via1 $x(inv_db) $y h
+    dev::hwire metal2 $y $x(inv_db) $x(g5)
+    dev::via1 $x(g5) $y h
+    dev::vwire metal1 $x(g5) [dev::track tb] $y
+    dev::mcon $x(g5) [dev::track tb] v
+}
+
+# P and PB: each node's n and p contacts are joined on met1 at its own end
+# of the sense amplifier, and cross to the far gates on met2.
+proc rcsff::route_latch_nodes {xname} {
+    upvar $xname x
+    set t0 [dev::track t0]
+    set t1 [dev::track t1]
+    set tb [dev::track tb]
+    set tp [dev::track tp]
+    set b [dev::level_y b]
+
+    # P end: n contact strap runs left to a met1 riser
+    set rise [expr {$x(c0) - 0.17}]
+    dev::n_contact $x(c0)
+    cell::rect locali [expr {$rise - 0.085}] 0.255 [expr {$x(c0) + 0.085}] 0.585
+    dev::mcon $rise $t0
+    dev::vwire metal1 $rise [expr {$t0 - 0.115}] [expr {$tp + 0.115}]
+    dev::p_contact $x(c1)
+    dev::mcon $x(c1) $tp
+    dev::hwire metal1 $tp $rise $x(c1) 0.23
+    set y_p 1.78
+    set tbh [dev::track tb_high]
+    dev::via1 $rise $y_p h
+    dev::hwire metal2 $y_p $rise $x(g8)
+    dev::via1 $x(g8) $y_p v
+    dev::vwire metal1 $x(g8) $tbh $y_p 0.26
+    dev::mcon $x(g8) $tbh v
+
+    # P also drives NA1/PA1 through an li bar at level b
+    cell::rect locali [expr {$x(g8) - 0.085}] [expr {$b - 0.165}] [expr {$x(g9) + 0.085}] [expr {$b + 0.165}]
+
+    # PB end: n contact strap runs right to a met1 riser
+    set rise [expr {$x(c8) + 0.135}]
+    dev::n_contact $x(c8)
+    cell::rect locali [expr {$x(c8) - 0.085}] 0.255 [expr {$rise + 0.085}] 0.585
+    dev::mcon $rise $t0
+    dev::vwire metal1 $rise [expr {$t0 - 0.115}] [expr {$tp + 0.115}]
+    dev::p_contact $x(c7)
+    dev::mcon $x(c7) $tp
+    dev::hwire metal1 $tp $x(c7) $rise 0.23
+    set y_pb 1.10
+    dev::via1 $rise $y_pb
+    dev::hwire metal2 $y_pb $x(g1) $x(d3)
+    dev::via1 $x(g1) $y_pb
+    dev::mcon $x(g1) $t1
+    cell::rect metal1 [expr {$x(g1) - 0.145}] [expr {$t1 - 0.115}] [expr {$x(g1) + 0.145}] $y_pb
+
+    # PB to NB1/PB1: its pad's li reaches left to d3 for a met1 landing
+    set a [dev::level_y a]
+    cell::rect locali [expr {$x(d3) - 0.085}] [expr {$a - 0.165}] [expr {$x(g12) + 0.085}] [expr {$a + 0.165}]
+    dev::mcon $x(d3) $t1
+    dev::via1 $x(d3) $y_pb
+    cell::rect metal1 [expr {$x(d3) - 0.145}] [expr {$t1 - 0.115}] [expr {$x(d3) + 0.145}] $y_pb
+}
+
+# Q and QN: output straps up on met1, cross-coupled gates over t3 and met2.
+proc rcsff::route_slave {xname} {
+    upvar $xname x
+    set t0 [dev::track t0]
+    set t1 [dev::track t1]
+    set t3 [dev::track t3]
+    set tp [dev::track tp]
+    set tbh [dev::track tb_high]
+
+    # Q: d0 strap raised to t1, riser to tp, p contact, then NB2/PB2 over t3
+    dev::n_contact $x(d0) {} [expr {$t1 + 0.085}]
+    dev::mcon $x(d0) $t1 v
+    dev::vwire metal1 $x(d0) [expr {$t1 - 0.115}] [expr {$tp + 0.115}]
+    dev::p_contact $x(d1)
+    dev::mcon $x(d1) $tp
+    dev::hwire metal1 $tp $x(d0) $x(d1) 0.23
+    dev::hwire metal1 $t3 $x(d0) [expr {$x(g11) + 0.115}] 0.23
+    dev::vwire metal1 $x(g11) [expr {$tbh - 0.145}] [expr {$t3 + 0.115}] 0.23
+    dev::mcon $x(g11) $tbh v
+
+    # QN: d4 strap stays low, riser to tp, p contact, then NA2/PA2 over met2
+    dev::n_contact $x(d4)
+    dev::mcon $x(d4) $t0
+    dev::vwire metal1 $x(d4) [expr {$t0 - 0.115}] [expr {$tp + 0.115}]
+    dev::p_contact $x(d3)
+    dev::mcon $x(d3) $tp
+    dev::hwire metal1 $tp $x(d3) $x(d4) 0.23
+    set y_qn 0.51
+    dev::via1 $x(d4) $y_qn h
+    dev::hwire metal2 $y_qn $x(g10) $x(d4)
+    dev::via1 $x(g10) $y_qn h
+    dev::mcon $x(g10) $t1
+    cell::rect metal1 [expr {$x(g10) - 0.145}] [expr {$y_qn - 0.13}] [expr {$x(g10) + 0.145}] [expr {$t1 + 0.115}]
+}
+
+proc rcsff::ports {xname} {
+    upvar $xname x
+    set a [dev::level_y a]
+    set b [dev::level_y b]
+    set dx [expr {$x(g0) + 0.32}]
+    return [concat [list \
+        CLK locali [expr {$x(c3) - 0.085}] 1.5 [expr {$x(c3) + 0.085}] 1.67 input clock \
+        D locali [expr {$dx - 0.085}] [expr {$b - 0.085}] [expr {$dx + 0.085}] [expr {$b + 0.085}] input signal \
+    ] [cell::supply_ports] [list \
+        Q locali [expr {$x(d1) - 0.085}] 2.215 [expr {$x(d1) + 0.085}] 2.385 output signal \
+        Q_N locali [expr {$x(d3) - 0.085}] 2.215 [expr {$x(d3) + 0.085}] 2.385 output signal \
+    ]]
+}
