@@ -1,0 +1,68 @@
+# Copy of the sizes table with n2 of rcsff_1 on a model the kit does not have.
+# Device sizes of every cell, in um. Read by the layout generator, the CDL
+# templates and the model-bin test, and by nothing that draws geometry twice.
+#
+# A device is a dict: model, w (total width), l, and nf where the layout
+# splits it into fingers. The CDL writes one device of the total width.
+
+namespace eval sizes {
+    variable cells [dict create]
+}
+
+# rcsff_1
+# P1/P2 are hvt and long for low leakage with CLK held at the reduced level.
+# pfet_01v8_hvt at w = 0.42 fails BSIM parameter checks at ss for l = 0.45
+# to 0.6 and gives nonsense currents at l = 0.35 to 0.4, so every pull-up is
+# drawn at w = 0.55, which simulates cleanly at all three corners.
+dict set sizes::cells rcsff_1 {
+    p1   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
+    p2   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
+    p3   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    p4   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    n1   {model nfet_01v8 w 0.84 l 0.15 nf 2}
+    n2   {model nokit_01v8 w 0.84 l 0.15 nf 2}
+    n3   {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    n4   {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    n5   {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    n6   {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    ninv {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    pinv {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    na1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    na2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    nb1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    nb2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    pa1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pa2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pb1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pb2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+}
+
+# Type-A clock driver, assumed here for the Vth' study until the cell is drawn.
+# The follower's gate is driven to VPWR, so with its drain on VPWR it works as
+# a diode at the bleeder current; for n = 2 the diode-connected drop device
+# sits between the follower's source and X.
+dict set sizes::cells rcdrv_a1_4 {
+    follower {model nfet_01v8 w 4.00 l 0.15 nf 4}
+    bleed_ua 1.0
+}
+dict set sizes::cells rcdrv_a2_4 {
+    follower {model nfet_01v8 w 4.00 l 0.15 nf 4}
+    drop     {model nfet_01v8 w 4.00 l 0.15 nf 4}
+    bleed_ua 1.0
+}
+
+proc sizes::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "sizes: no cell '$name' in gen/sizes.tcl"
+    }
+    return [dict get $cells $name]
+}
+
+proc sizes::device {cell dev} {
+    set table [sizes::cell $cell]
+    if {![dict exists $table $dev]} {
+        error "sizes: cell '$cell' has no device '$dev'"
+    }
+    return [dict get $table $dev]
+}
