@@ -25,8 +25,9 @@ proc build_cell {name out} {
     set errors [drc list count total]
     file mkdir [file join $out gds] [file join $out mag] [file join $out lef]
     gds write [file join $out gds $name.gds]
-    save [file join $out mag $name.mag]
     lef write [file join $out lef $name.lef]
+    # Saving under a path renames the cell, so it comes last.
+    save [file join $out mag $name.mag]
     puts "build: $name drc errors in magic: $errors"
     return $errors
 }

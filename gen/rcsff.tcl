@@ -129,7 +129,7 @@ proc rcsff::place_devices {sizes xname} {
 
     # N2 fingers share one pad, tied to VPWR
     cell::rect poly [expr {$x(g6) - 0.075}] [expr {$b - 0.165}] [expr {$x(g7) + 0.075}] [expr {$b + 0.165}]
-    dev::pad $x(c6) b
+    dev::pad $x(c6) b 0.02
 }
 
 proc rcsff::route_supplies {xname} {
@@ -147,7 +147,7 @@ proc rcsff::route_supplies {xname} {
     }
 
     # N2 gate pad fed from the top rail over the PB diffusion
-    cell::rect locali [expr {$x(c6) - 0.085}] [dev::level_y b] [expr {$x(c6) + 0.085}] $top
+    cell::rect locali [expr {$x(c6) + 0.02 - 0.085}] [dev::level_y b] [expr {$x(c6) + 0.02 + 0.085}] $top
 }
 
 # X on met1 track t0; S and Y on t1, their straps raised to reach it.

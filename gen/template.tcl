@@ -6,6 +6,9 @@ namespace eval cell {
     variable height 2.72
     variable width 0.0
     variable name ""
+    # band of the poly-contact cut, covering both pad levels
+    variable npc_bottom 0.745
+    variable npc_top 1.655
 }
 
 proc cell::rect {layer x1 y1 x2 y2} {
@@ -75,8 +78,16 @@ proc cell::finish {ports} {
         incr index
         cell::pin $name $layer $x1 $y1 $x2 $y2 $index $class $use
     }
-    set scale 200.0
+    # FIXED_BBOX is read in lambda (10 nm), not in the 5 nm internal grid
+    set scale 100.0
     property FIXED_BBOX "0 0 [expr {int(round($width * $scale))}] [expr {int(round($height * $scale))}]"
+    # Implants, hvt marker and the poly-contact cut run the whole width as in
+    # the kit's cells, so abutting cells merge with them.
+    set w [expr {int(round($width * $scale))}]
+    foreach {layer y1 y2} [list NSDM -0.19 1.015 PSDM 1.355 [expr {$height + 0.19}] \
+                               HVTP 1.25 $height NPC $::cell::npc_bottom $::cell::npc_top] {
+        property MASKHINTS_$layer "0 [expr {int(round($y1 * $scale))}] $w [expr {int(round($y2 * $scale))}]"
+    }
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"

@@ -1,0 +1,44 @@
+# hapuf: `make` builds the library, `make check` signs it off and runs the tests.
+
+SHELL := /bin/bash
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := rcsff_1
+PYTHON ?= python3
+
+.PHONY: all cells extract char signoff test check clean
+
+all: cells extract char
+
+# Layout, LEF and CDL of every cell
+cells:
+	@mkdir -p build/cells
+	HAPUF_CELLS="$(CELLS)" HAPUF_OUT=build/cells magic -dnull -noconsole -rcfile $(MAGICRC) \
+		gen/build.tcl > build/cells/magic.log 2>&1 || { tail -n 20 build/cells/magic.log; exit 1; }
+	@grep '^build:' build/cells/magic.log
+	tclsh gen/cdl.tcl build/cdl $(CELLS)
+
+# Netlists with parasitics that characterisation and benches simulate
+extract: cells
+	signoff extract signoff/hapuf.toml $(CELLS)
+
+# Vth' of the type-A driver's series devices, which sets vclk per corner
+char:
+	tclsh char/vth.tcl -out build/vth
+
+signoff:
+	signoff run signoff/hapuf.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Each stage is timed so that CI shows where its budget goes.
+check:
+	@for stage in cells extract char signoff test; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage; rc=$$?; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+		[ $$rc -eq 0 ] || exit $$rc; \
+	done
+
+clean:
+	rm -rf build

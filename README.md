@@ -1,0 +1,42 @@
+# hapuf
+
+hapuf is a SKY130 standard-cell library for device identity. Its core is the
+reduced clock-swing flip-flop (RCSFF) of "Low-power High-speed LSI Circuits &
+Technology", section 2.1.7.1 b): a current-latch sense-amplifier master, a
+NAND RS slave and the normally-on bypass N2, 20 transistors of which only
+three see the clock. The same latch gives a PUF bit (sapuf) and a random bit
+(rndbit), and a type-A driver makes the reduced-swing clock. The cells abut
+sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
+
+## Commands
+
+    make          # builds the library: layouts, LEF, CDL, extraction, Vth' study
+    make check    # builds, signs off with `signoff run`, then runs the tests
+
+`make check` prints the wall time of each stage. CI runs it through `.ci/run`
+on an empty HOME.
+
+## Tools
+
+The build needs the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, ngspice,
+netgen, KLayout, tclsh 8.6 with tcllib, Python 3 with pytest, and the
+`signoff` command, which is the project's sign-off. Only a run of
+`signoff run signoff/hapuf.toml` whose last line is `SIGNOFF PASS` is signed
+off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| gen/ | Magic Tcl generator: row template, device helpers, one file per family, sizes table |
+| netlists/ | schematic (CDL) templates, written apart from the layout |
+| char/ | ngspice studies and characterisation in Tcl |
+| benches/ | testbenches of the specification rows |
+| signoff/ | signoff configuration, specification limits and the pending list |
+| lef/, cdl/ | committed views, compared with their rebuilt copies by signoff |
+| doc/ | design notes, the specification table, the design review and CI budget |
+| tests/ | pytest; tests/cases/ holds inputs we wrote, tests/fixtures/ files from elsewhere |
+
+Built files (GDS, .mag, extracted netlists, logs) go to build/ and are never
+committed.
