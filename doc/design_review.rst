@@ -43,7 +43,9 @@ First review
      - high
      - Each series device's Vth' is solved at its own source-to-body bias, and the formula
        swing is VDD minus their sum, with the single-Vth' value printed beside it.
-     - The Vth' DC run and its test against the body-effect formula by hand (this issue).
+     - The Vth' DC run (char/vth.tcl, doc/vth.rst) and tests/test_vth.py, which compares
+       one Vth' with the body-effect formula by hand and the two-device fixed point with
+       an operating point of the stack.
        Spec rows swing_a1 (rcdrv_a1_4 issue) and swing_a2 (rcdrv_a2_4 issue), bench
        swing not built yet.
    * - R4
@@ -93,14 +95,15 @@ First review
      - high
      - 5 x 5 delay tables, 3 x 3 constraint tables by secant search, one ngspice process
        per cell, corner and table in parallel, and a budget redone from measured times.
-     - The stage times that .ci/run prints (this issue).
+     - The stage times that ``make check`` prints, collected in doc/ci_budget.rst.
    * - R10
      - A 1 uA always-on bleeder needs about 57 um of length, beyond the models' 20 um, and
        some long narrow devices stop ngspice at ss.
      - medium
      - The bleeder is gated by X or built as a stack, and every drawn device size gets an
        operating point at every corner.
-     - The operating-point test of every size in the sizes table (this issue).
+     - tests/test_bins.py, an operating point of every size in gen/sizes.tcl at every
+       corner, which also shows that a model name with no bin fails.
 
 Second review
 -------------
@@ -120,15 +123,17 @@ and, for case 1, ran the flop at the slow corner.
      - Flops are characterised with CLK reaching vclk, but clock_drive accepts a real net
        at 90 % of vclk, and at ss_n40C_1v60 the flop is then much slower than Liberty
        says. No row compares delays, so OpenSTA can report a frequency the block cannot
-       reach. The case holds: rcsff_1 from its CDL, alone at ss, 1.60 V, -40 C with a
-       100 ps CLK edge and 5 fF on Q and Q_N, gave a clock-to-Q of 2.3 ns at a 0.80 V
-       CLK level, 4.2 ns at 0.76 V, and no capture within the 5 ns phase at 0.74 V
-       (``ngspice -b`` on a hand-written deck, not committed).
-     - not built yet
+       reach. The case holds for the drawn sizes. In char/studies/n1_overdrive.sp (five
+       rcsff_1 from the CDL in one transient at ss, 1.60 V, -40 C, each clocked at its own
+       level, 100 ps edges, 5 fF loads), Q falls 3.1 ns after the CLK edge at 0.80 V and
+       4.1 ns after it at 0.78 V, and does not capture within the 5 ns phase at 0.76 V
+       or below. 90 % of vclk is 0.72 V.
+     - still open, listed in signoff/pending
      - Spec row clock_drive_delay, under which the simulated delay from the driver's A to
        each flop's Q may not exceed the Liberty sum of the driver and the flop. Bench
-       clock comes with the rcdrv_a1_4 issue. How the flop is characterised so that Liberty is never
-       faster (a lower CLK level, or a larger N1) is the characterisation issue's choice.
+       clock comes with the rcdrv_a1_4 issue. N1 needs more overdrive (an lvt device or a wider one)
+       before the row can pass, and the flop is then characterised at a CLK level no
+       higher than the driver delivers, so that Liberty is never faster.
    * - 2
      - The trim is charge on a node that leaks while the clock is stopped (10 pA for 1 ms
        moves 500 steps of 0.02 fC), and power-up starts it at a range end. The stream
