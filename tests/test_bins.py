@@ -56,8 +56,14 @@ def test_every_size_passes_at_every_corner():
         assert float(current) > 0, key
 
 
-def test_unknown_model_fails():
-    result = bins("-sizes", str(CASES / "sizes_nokit.tcl"), "-corner", "tt_025C_1v80",
+def test_unknown_model_fails(tmp_path):
+    # The sizes table as it stands, with n2 of rcsff_1 on a model the kit lacks.
+    table = (ROOT / "gen" / "sizes.tcl").read_text()
+    original = "n2   {model nfet_01v8 "
+    assert table.count(original) == 1
+    nokit = tmp_path / "sizes_nokit.tcl"
+    nokit.write_text(table.replace(original, "n2   {model nokit_01v8 "))
+    result = bins("-sizes", str(nokit), "-corner", "tt_025C_1v80",
                   "-out", str(RUNS / "test_nokit"))
     assert result.returncode == 1
     measured, failed = tables(result.stdout)

@@ -4,6 +4,8 @@
 * reset is needed (a reset would put the temperature back to 27 C).
 * The first edge loads a 1, the second a 0; clk_to_q is the second edge to
 * Q falling through 0.8 V, and a flop that never falls did not capture.
+* For the lvt comparison, XN1's model is changed to sky130_fd_pr__nfet_01v8_lvt
+* in a copy of the CDL that the .include names instead.
 * Run from the project's root after `make cells` and with the PDK path put in:
 *   mkdir -p build/studies
 *   sed "s|PDK_ROOT|$PDK_ROOT|" char/studies/n1_overdrive.sp > build/studies/n1.sp
