@@ -39,8 +39,8 @@ if {[catch {
         build_cell $name $out
     }
 } message]} {
-    puts stderr "build: $message"
+    puts stderr $message
     set status 1
 }
-quit -noprompt
+# Magic's quit always exits 0, so a failed build must leave through exit.
 exit $status
