@@ -54,20 +54,21 @@ proc dev::gate {x kind ln lp {n_top_of_poly 0} {p_bottom_of_poly 0}} {
 }
 
 # Diffusion contacts with their li strap, 0.08 um past the cut vertically.
+proc dev::contact {type cut_y x strap_bottom strap_top} {
+    cell::cut $type $x $cut_y
+    if {$strap_bottom eq ""} {set strap_bottom [expr {$cut_y - 0.165}]}
+    if {$strap_top eq ""} {set strap_top [expr {$cut_y + 0.165}]}
+    cell::rect locali [expr {$x - 0.085}] $strap_bottom [expr {$x + 0.085}] $strap_top
+}
+
 proc dev::n_contact {x {strap_bottom {}} {strap_top {}}} {
     variable n_cut_y
-    cell::cut ndc $x $n_cut_y
-    if {$strap_bottom eq ""} {set strap_bottom [expr {$n_cut_y - 0.165}]}
-    if {$strap_top eq ""} {set strap_top [expr {$n_cut_y + 0.165}]}
-    cell::rect locali [expr {$x - 0.085}] $strap_bottom [expr {$x + 0.085}] $strap_top
+    dev::contact ndc $n_cut_y $x $strap_bottom $strap_top
 }
 
 proc dev::p_contact {x {strap_bottom {}} {strap_top {}}} {
     variable p_cut_y
-    cell::cut pdc $x $p_cut_y
-    if {$strap_bottom eq ""} {set strap_bottom [expr {$p_cut_y - 0.165}]}
-    if {$strap_top eq ""} {set strap_top [expr {$p_cut_y + 0.165}]}
-    cell::rect locali [expr {$x - 0.085}] $strap_bottom [expr {$x + 0.085}] $strap_top
+    dev::contact pdc $p_cut_y $x $strap_bottom $strap_top
 }
 
 # Poly contact on a pad of poly and li, at level a or b. A shift moves the
