@@ -8,10 +8,10 @@ cores, and its budget lines (3 min for cells and extraction, 15 min for
 characterisation, 5 min for the block, 30 min for signoff with faults, 3 min
 for pytest) were estimates until this first measurement.
 
-Both runs below were made on the same 8-core machine on 2026-12-19 from a fresh
-clone of main at the commit that added this page's first version, with
-``env -i`` keeping only PATH and the PDK and flow variables, and ``CI=true``.
-The two-core run was pinned with ``taskset -c 0,1``. ``make check`` runs its
+Both runs below were made on the same 8-core machine on 2026-12-19, each from a
+fresh clone of main, the 8-core run at commit 9a56f40 and the two-core run at
+commit 700005a, with ``env -i`` keeping only PATH and the PDK and flow
+variables, and ``CI=true``. The two-core run was pinned with ``taskset -c 0,1``. ``make check`` runs its
 stages one after another, and each stage uses at most one ngspice process per
 corner, so ``make -j2`` would change nothing yet.
 
