@@ -3,7 +3,10 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := rcsff_1
-PYTHON ?= python3
+# The tests run in a virtual environment of their own, so that `make check`
+# needs no pytest on the machine.
+VENV := build/venv
+PYTEST_VERSION := 8.3.4
 
 .PHONY: all cells extract char signoff test check clean
 
@@ -28,8 +31,14 @@ char:
 signoff:
 	signoff run signoff/hapuf.toml
 
-test:
-	$(PYTHON) -m pytest -q tests
+$(VENV)/.pytest-$(PYTEST_VERSION):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) || { echo "make: python3 -m venv failed (Debian needs python3-venv)"; exit 1; }
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest==$(PYTEST_VERSION)
+	touch $@
+
+test: $(VENV)/.pytest-$(PYTEST_VERSION)
+	$(VENV)/bin/python -m pytest -q tests
 
 # Each stage is timed so that CI shows where its budget goes.
 check:
