@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Failures and CLK-to-Q of the capture bench, read from the waveforms that its deck writes.
+
+As the bench's post it reads capture.txt in the run folder and takes VDD and
+vchar from signoff's environment. The slow-corner study calls it on its own
+runs with --vdd and --vchar.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+LEVEL_TOLERANCE = 0.005
+LOW_OFFSET = 0.04
+RAIL_SHARE = 0.1
+SIGMAS = 4.5
+
+
+class CaptureError(Exception):
+    pass
+
+
+# Waveforms
+
+def read_waveforms(path, instances):
+    """Returns {name: [values]} from a wrdata file with one time column and a header."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CaptureError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise CaptureError(f"{path} is empty")
+
+    names = lines[0].split()
+    wanted = ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
+    if names != wanted:
+        raise CaptureError(f"{path}: columns are {' '.join(names[:6])} ..., "
+                           f"not time, v(clk), v(d) and v(q0) to v(q{instances - 1})")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CaptureError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise CaptureError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
+        if not all(math.isfinite(value) for value in values):
+            raise CaptureError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    time = columns["time"]
+    if len(time) < 2:
+        raise CaptureError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise CaptureError(f"{path}: time does not increase on every line")
+    return columns
+
+
+def crossing(time, values, level, start, stop, rising, last=False):
+    """Time at which values cross level in the given sense inside [start, stop], or None."""
+    found = None
+    for i in range(1, len(time)):
+        if time[i] < start or time[i - 1] > stop:
+            continue
+        before, after = values[i - 1] - level, values[i] - level
+        crossed = before < 0 <= after if rising else before > 0 >= after
+        if not crossed:
+            continue
+        at = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
+        if start <= at <= stop:
+            if not last:
+                return at
+            found = at
+    return found
+
+
+def value_at(time, values, at):
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            share = (at - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise CaptureError(f"no sample at {at * 1e9:.3f} ns")
+
+
+# Clock pulses
+
+def pulses(columns, vdd, vchar):
+    """Each CLK pulse as {level, edge, data, until}: its level's name, its 50 % time,
+    the value D holds there, and the end of its window (the next D change or the
+    end of the record)."""
+    time, clock, data = columns["time"], columns["v(clk)"], columns["v(d)"]
+    low = vchar - LOW_OFFSET
+    starts, found = [], []
+    high = False
+    for i, value in enumerate(clock):
+        if not high and value > 0.25 * low:
+            high, begin = True, i
+        elif high and value < 0.25 * low:
+            high = False
+            starts.append((begin, i))
+    if high:
+        raise CaptureError("the record ends while CLK is high")
+
+    for begin, end in starts:
+        peak = max(clock[begin:end])
+        if abs(peak - vchar) <= LEVEL_TOLERANCE:
+            level = "vchar"
+        elif abs(peak - low) <= LEVEL_TOLERANCE:
+            level = "vlow"
+        else:
+            raise CaptureError(f"a CLK pulse peaks at {peak:.4f} V, neither vchar ({vchar} V) "
+                               f"nor vchar - {LOW_OFFSET} V")
+        edge = crossing(time, clock, peak / 2, time[max(begin - 1, 0)], time[end], rising=True)
+        bit = 1 if value_at(time, data, edge) > vdd / 2 else 0
+        found.append({"level": level, "edge": edge, "data": bit})
+
+    for pulse in found:
+        changes = [at for at in (crossing(time, data, vdd / 2, pulse["edge"], time[-1], rising)
+                                 for rising in (True, False)) if at is not None]
+        pulse["until"] = min(changes) if changes else time[-1]
+    return found
+
+
+def judged(found):
+    """Every pulse after the first, each of which must toggle D; both values at each level."""
+    if len(found) < 2:
+        raise CaptureError(f"{len(found)} CLK pulses; the first only sets the slave, so at least two are needed")
+    for previous, pulse in zip(found, found[1:]):
+        if pulse["data"] == previous["data"]:
+            raise CaptureError(f"D does not change before the pulse at {pulse['edge'] * 1e9:.2f} ns")
+    rest = found[1:]
+    for level in ("vchar", "vlow"):
+        values = {pulse["data"] for pulse in rest if pulse["level"] == level}
+        if values != {0, 1}:
+            raise CaptureError(f"the pulses at {level} do not capture both values")
+    return rest
+
+
+# Measurement
+
+def instance_delays(columns, name, rest, vdd):
+    """For one flop, each pulse's (delay in s, captured)."""
+    time, q = columns["time"], columns[name]
+    results = []
+    for pulse in rest:
+        rail = vdd if pulse["data"] else 0.0
+        end = value_at(time, q, pulse["until"])
+        at = crossing(time, q, vdd / 2, pulse["edge"], pulse["until"], rising=bool(pulse["data"]), last=True)
+        captured = at is not None and abs(end - rail) <= RAIL_SHARE * vdd
+        delay = at - pulse["edge"] if captured else pulse["until"] - pulse["edge"]
+        results.append((delay, captured))
+    return results
+
+
+def mean_sigma(values):
+    if len(values) < 2:
+        raise CaptureError("a sigma needs at least two instances")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)
+
+
+def judge(columns, instances, vdd, vchar):
+    """Returns the figures of one run and the names of the flops that failed."""
+    rest = judged(pulses(columns, vdd, vchar))
+    per_pulse = [[] for _ in rest]
+    failed = []
+    for i in range(instances):
+        name = f"v(q{i})"
+        results = instance_delays(columns, name, rest, vdd)
+        if not all(captured for _, captured in results):
+            failed.append(f"q{i}")
+        for k, (delay, _) in enumerate(results):
+            per_pulse[k].append(delay)
+
+    timed = [k for k, pulse in enumerate(rest) if pulse["level"] == "vchar"]
+    worst = max(max(per_pulse[k]) for k in timed)
+    figures = {"failures": len(failed), "q_delay_worst_ns": worst * 1e9}
+    tail = worst
+    for k in timed:
+        sense = "rise" if rest[k]["data"] else "fall"
+        mean, sigma = mean_sigma(per_pulse[k])
+        figures[f"q_delay_mean_{sense}_ns"] = mean * 1e9
+        figures[f"q_delay_sigma_{sense}_ns"] = sigma * 1e9
+        tail = max(tail, mean + SIGMAS * sigma)
+    figures["q_delay_ns"] = tail * 1e9
+    return figures, failed
+
+
+def environment_volts(name):
+    text = os.environ.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise CaptureError(f"{name} is '{text}', not a voltage")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: capture.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vchar", type=float, help="CLK level in V (default: $SIGNOFF_VCHAR)")
+    parser.add_argument("--instances", type=int, default=64)
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
+        vchar = args.vchar if args.vchar is not None else environment_volts("SIGNOFF_VCHAR")
+        if vdd is None or vchar is None:
+            raise CaptureError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
+        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "capture.txt")
+        columns = read_waveforms(path, args.instances)
+        figures, failed = judge(columns, args.instances, vdd, vchar)
+    except CaptureError as error:
+        print(f"capture: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failed:
+        print(f"failed instances: {' '.join(failed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
