@@ -1,5 +1,6 @@
 * rcsff_1 capture under mismatch: 64 instances, ideal CLK edges to vchar and vchar - 40 mV
 * Written by char/capture_deck.tcl.
+.option klu
 .param vlow = {vchar - 0.04}
 VDD vdd 0 {vdd}
 VCLK clk 0 pwl(0 0 2n 0 2.1n {vchar} 6.9n {vchar} 7n 0 12n 0 12.1n {vchar} 16.9n {vchar} 17n 0 22n 0 22.1n {vchar} 26.9n {vchar} 27n 0 32n 0 32.1n {vlow} 36.9n {vlow} 37n 0 42n 0 42.1n {vlow} 46.9n {vlow} 47n 0)

@@ -17,6 +17,8 @@ namespace eval vth {
     variable marker @@vth-done
     variable tolerance 1e-4
     variable stack_limit 2e-3
+    # series device model for every driver; empty takes gen/sizes.tcl's
+    variable model ""
 
     # Hand values at 25 C from toxe and ndep of the kit's nfet_01v8 bins,
     # used only for the check in the report
@@ -26,7 +28,7 @@ namespace eval vth {
         a1 {cell rcdrv_a1_4 chain {follower}}
         a2 {cell rcdrv_a2_4 chain {follower drop}}
     }
-    variable usage "usage: tclsh char/vth.tcl \[-corner NAME\]... \[-out DIR\] \[-rst FILE\] \[-maxiter N\] \[-jobs N\]"
+    variable usage "usage: tclsh char/vth.tcl \[-corner NAME\]... \[-model NAME\] \[-out DIR\] \[-rst FILE\] \[-maxiter N\] \[-jobs N\]"
 }
 
 # Device list
@@ -35,6 +37,7 @@ namespace eval vth {
 # name, node prefix, kit model, size and bleeder current.
 proc vth::devices {} {
     variable drivers
+    variable model
     set result {}
     dict for {driver spec} $drivers {
         set cell [dict get $spec cell]
@@ -42,6 +45,9 @@ proc vth::devices {} {
         set index 0
         foreach name [dict get $spec chain] {
             set size [sizes::device $cell $name]
+            if {$model ne ""} {
+                dict set size model $model
+            }
             lappend result [dict create \
                 key $driver.$name driver $driver name $name index $index \
                 prefix ${driver}_$name bleed_ua $bleed \
@@ -518,6 +524,7 @@ proc vth::write_json {path results} {
     variable stack_limit
     write_text $path [json::write object \
         generator [json::write string "char/vth.tcl"] \
+        model [json::write string [dict get [lindex [devices] 0] model]] \
         tolerance_mv [expr {1e3 * $tolerance}] \
         stack_limit_mv [expr {1e3 * $stack_limit}] \
         corners [json::write object {*}$corners]]
@@ -551,6 +558,7 @@ proc vth::write_rst {path results command} {
     variable two_phi_f
     set bleed [dict get [sizes::cell rcdrv_a1_4] bleed_ua]
     set follower [sizes::device rcdrv_a1_4 follower]
+    set model [expr {$vth::model ne "" ? $vth::model : [dict get $follower model]}]
 
     set device_rows {}
     set level_rows {}
@@ -579,7 +587,7 @@ proc vth::write_rst {path results command} {
 
     set text [string map [list \
         @COMMAND@ $command \
-        @BLEED@ $bleed \
+        @BLEED@ $bleed @MODEL@ $model \
         @W@ [dict get $follower w] @L@ [dict get $follower l] @NF@ [dict get $follower nf] \
         @DEVICES@ [rst_table {corner device "Vsb (V)" "Vth' (V)" "Vth' at Vsb = 0 (V)" iterations} $device_rows] \
         @LEVELS@ [rst_table {corner "VDD (V)" "A1 level (V)" "A2 level (V)" "A2 by single Vth' (V)" "difference (mV)" "stack .op A1 (V)" "stack .op A2 (V)" "vclk (V)"} $level_rows] \
@@ -592,7 +600,7 @@ proc vth::write_rst {path results command} {
 Vth' of the type-A clock driver
 ===============================
 
-The type-A clock driver pulls X up through an nfet_01v8 source follower whose gate and drain are both at VPWR. Under the bleeder current (@BLEED@ uA) the follower works as a diode, so X settles at VDD - Vth', where Vth' is the follower's gate-source voltage at that current with its source above the grounded body. In rcdrv_a2_4 a second diode-connected nfet_01v8 (the drop device) sits between the follower's source M and X. Then M = VDD - Vth1' and X = M - Vth2', and each device has its own source-to-body bias. Every series device is @W@ um wide in @NF@ fingers at L = @L@ um.
+The type-A clock driver pulls X up through an @MODEL@ source follower whose gate and drain are both at VPWR. Under the bleeder current (@BLEED@ uA) the follower works as a diode, so X settles at VDD - Vth', where Vth' is the follower's gate-source voltage at that current with its source above the grounded body. In rcdrv_a2_4 a second diode-connected @MODEL@ (the drop device) sits between the follower's source M and X. Then M = VDD - Vth1' and X = M - Vth2', and each device has its own source-to-body bias. Every series device is @W@ um wide in @NF@ fingers at L = @L@ um.
 
 How the levels are found
 ------------------------
@@ -622,7 +630,7 @@ vclk is the A1 level rounded down to 10 mV. Signoff and characterisation drive C
 Body-effect formula
 -------------------
 
-As a check at one point we take the A1 follower at tt_025C_1v80. Its Vth' at Vsb = 0 is @VTH0@ V. The textbook formula Vth0 + gamma (sqrt(2 phiF + Vsb) - sqrt(2 phiF)) with gamma = @GAMMA@ V^0.5 and 2 phiF = @PHI@ V gives @FORMULA@ V at the fixed point's Vsb of @VSB@ V, against @SIMULATED@ V simulated (@GAP@ mV). Both constants come from the oxide thickness (toxe = 4.148 nm) and channel doping (ndep = 1.7e17 cm^-3) that every nshort_model bin of sky130_fd_pr__nfet_01v8 in the kit's combined models gives, at 25 C. The formula describes the threshold and not Vgs at a fixed current, so a few mV of difference are expected. The study's test works the same arithmetic by hand and allows 10 mV.
+As a check at one point we take the A1 follower at tt_025C_1v80. Its Vth' at Vsb = 0 is @VTH0@ V. The textbook formula Vth0 + gamma (sqrt(2 phiF + Vsb) - sqrt(2 phiF)) with gamma = @GAMMA@ V^0.5 and 2 phiF = @PHI@ V gives @FORMULA@ V at the fixed point's Vsb of @VSB@ V, against @SIMULATED@ V simulated (@GAP@ mV). Both constants come from the oxide thickness (toxe = 4.148 nm) and channel doping (ndep = 1.7e17 cm^-3) that every bin of sky130_fd_pr__@MODEL@ in the kit's combined models gives, at 25 C. The formula describes the threshold and not Vgs at a fixed current, so a few mV of difference are expected. The study's test works the same arithmetic by hand and allows 10 mV.
 }]
     write_text $path [string trimright $text]
 }
@@ -654,6 +662,7 @@ proc vth::main {argv} {
         set argv [lassign $argv value]
         switch -- $option {
             -corner  { lappend names $value }
+            -model   { set vth::model $value }
             -out     { set out $value }
             -rst     { set rst $value }
             -maxiter { set maxiter $value }
