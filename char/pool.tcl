@@ -23,7 +23,9 @@ proc pool::prepare {dir} {
     close $out
 }
 
-proc pool::collect {job channel} {
+# Each log is written as soon as its run ends, so a pool that is stopped
+# keeps the logs of the runs that finished.
+proc pool::collect {job channel dir} {
     variable output
     variable status
     variable running
@@ -37,6 +39,9 @@ proc pool::collect {job channel} {
         set code [dict get $options -errorcode]
         set status($job) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
     }
+    set out [open [file join $dir ngspice.log] w]
+    puts -nonewline $out $output($job)
+    close $out
     incr running -1
 }
 
@@ -63,7 +68,7 @@ proc pool::run {jobs limit} {
             }
             set output($next) ""
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list pool::collect $next $channel]
+            fileevent $channel readable [list pool::collect $next $channel $dir]
             incr running
             incr next
         }
@@ -71,9 +76,6 @@ proc pool::run {jobs limit} {
     }
     set result {}
     for {set job 0} {$job < [llength $jobs]} {incr job} {
-        set out [open [file join [lindex $jobs $job 0] ngspice.log] w]
-        puts -nonewline $out $output($job)
-        close $out
         lappend result $status($job)
     }
     return $result

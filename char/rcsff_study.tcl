@@ -276,22 +276,56 @@ proc study::write {path text} {
     close $out
 }
 
-proc study::capture_job {out netlist point corner seed levels} {
+# A run whose deck and netlists are unchanged and whose log is complete is
+# not run again, so that a study stopped part-way loses nothing.
+proc study::unchanged {dir files} {
+    set same 1
+    dict for {name text} $files {
+        set path [file join $dir $name]
+        if {![file exists $path]} {
+            set same 0
+        } else {
+            set in [open $path]
+            set old [read $in]
+            close $in
+            if {$old ne "$text\n"} {
+                set same 0
+            }
+        }
+    }
+    set log [file join $dir ngspice.log]
+    set done [expr {$same && [file exists $log] && [file exists [file join $dir done]]}]
+    if {!$done} {
+        file delete -force $log [file join $dir done]
+        dict for {name text} $files {
+            write [file join $dir $name] $text
+        }
+    }
+    return $done
+}
+
+# A seed of 0 runs the nominal models, for comparison with signoff's own
+# run of the capture bench.
+proc study::capture_job {out netlist point corner seed levels {count ""}} {
     variable instances
+    if {$count eq ""} {
+        set count $instances
+    }
     set label [label $point]
     set dir [file join $out capture $label $corner.seed$seed]
     pool::prepare $dir
     set setup [corners::get $corner]
     set vchar [dict get $levels [dict get $point follower] $corner vchar]
-    write [file join $dir rcsff_1.spice] [variant $netlist $point rcsff_1]
-    write [file join $dir capture.sp] [join [list \
-        [header "rcsff_1 capture, $label, $corner, seed $seed" $corner 1] \
-        ".option seed=$seed" \
-        ".param vdd=[dict get $setup vdd] vchar=$vchar" \
-        ".include rcsff_1.spice" \
-        [capture::body $instances]] \n]
+    set done [unchanged $dir [dict create \
+        rcsff_1.spice [variant $netlist $point rcsff_1] \
+        capture.sp [join [list \
+            [header "rcsff_1 capture, $label, $corner, seed $seed" $corner [expr {$seed != 0}]] \
+            [expr {$seed != 0 ? ".option seed=$seed" : "* nominal models"}] \
+            ".param vdd=[dict get $setup vdd] vchar=$vchar" \
+            ".include rcsff_1.spice" \
+            [capture::body $count]] \n]]]
     return [dict create dir $dir deck capture.sp kind capture point $point corner $corner \
-        seed $seed vdd [dict get $setup vdd] vchar $vchar]
+        seed $seed vdd [dict get $setup vdd] vchar $vchar instances $count done $done]
 }
 
 # One instance of the point, one with P1 and P2 as pfet_01v8 and one without
@@ -310,7 +344,7 @@ proc study::nominal_job {out netlist point corner levels} {
     dict set svt p12 model pfet_01v8
     set bare $point
     dict set bare n2 none
-    write [file join $dir cells.spice] [join [list \
+    set cells [join [list \
         [variant $netlist $point flop_design] \
         [variant $netlist $svt flop_svt] \
         [variant $netlist $bare flop_bare]] \n]
@@ -362,9 +396,9 @@ proc study::nominal_job {out netlist point corner levels} {
         "echo $vth::marker" \
         ".endc" \
         ".end"
-    write [file join $dir nominal.sp] [join $lines \n]
+    set done [unchanged $dir [dict create cells.spice $cells nominal.sp [join $lines \n]]]
     return [dict create dir $dir deck nominal.sp kind nominal point $point corner $corner \
-        vdd $vdd vclk $vclk]
+        vdd $vdd vclk $vclk done $done]
 }
 
 # Results
@@ -375,7 +409,7 @@ proc study::capture_figures {job} {
     check_log $dir
     if {[catch {exec python3 [file join $study_root benches capture.py] \
             [file join $dir capture.txt] --vdd [dict get $job vdd] \
-            --vchar [dict get $job vchar] --instances $study::instances} text]} {
+            --vchar [dict get $job vchar] --instances [dict get $job instances]} text]} {
         error "$dir: $text"
     }
     set figures {}
@@ -415,12 +449,21 @@ proc study::nominal_figures {job} {
 }
 
 proc study::run_jobs {jobs limit} {
-    set statuses [pool::run [lmap job $jobs {list [dict get $job dir] [dict get $job deck]}] $limit]
-    set results {}
-    foreach job $jobs status $statuses {
+    set waiting {}
+    foreach job $jobs {
+        if {![dict exists $job done] || ![dict get $job done]} {
+            lappend waiting $job
+        }
+    }
+    set statuses [pool::run [lmap job $waiting {list [dict get $job dir] [dict get $job deck]}] $limit]
+    foreach job $waiting status $statuses {
         if {$status ne "0"} {
             error "ngspice exited with $status in [dict get $job dir]"
         }
+        close [open [file join [dict get $job dir] done] w]
+    }
+    set results {}
+    foreach job $jobs {
         if {[dict get $job kind] eq "capture"} {
             lappend results [capture_figures $job]
         } else {
@@ -547,9 +590,10 @@ proc study::ranked {rows} {
             lappend keyed [list 1 [expr {!$fits}] $failures $delay $row]
         }
     }
+    # lsort is a merge sort and keeps the order of equal keys
     set sorted [lsort -real -index 3 $keyed]
     foreach index {2 1 0} {
-        set sorted [lsort -stable -integer -index $index $sorted]
+        set sorted [lsort -integer -index $index $sorted]
     }
     return [lmap item $sorted {lindex $item 4}]
 }
