@@ -34,22 +34,27 @@ proc dev::p_strip {x1 x2} {
 
 # A gate column. Kind is full (nfet and pfet share the poly), n or p.
 # The pfet part may be longer (lp) than the nfet part (ln); the poly then
-# narrows just below the pfet's end cap.
-proc dev::gate {x kind ln lp {n_top_of_poly 0} {p_bottom_of_poly 0}} {
+# narrows just below the pfet's end cap. Options: ntype, the Magic type of
+# the nfet channel (scnmos or nfetlvt); ntop, the top of a taller nfet; and
+# pshift, which moves the pfet off the column.
+proc dev::gate {x kind ln lp {n_top_of_poly 0} {p_bottom_of_poly 0} {options {}}} {
     variable n_bottom
     variable n_top
     variable p_bottom
     variable p_top
     set cap 0.13
+    set ntype [expr {[dict exists $options ntype] ? [dict get $options ntype] : "scnmos"}]
+    set ntop [expr {[dict exists $options ntop] ? [dict get $options ntop] : $n_top}]
+    set xp [expr {$x + ([dict exists $options pshift] ? [dict get $options pshift] : 0.0)}]
     if {$kind in {full n}} {
         set top [expr {$kind eq "full" ? $p_bottom - $cap : $n_top_of_poly}]
         cell::rect poly [expr {$x - $ln/2}] [expr {$n_bottom - $cap}] [expr {$x + $ln/2}] $top
-        cell::rect scnmos [expr {$x - $ln/2}] $n_bottom [expr {$x + $ln/2}] $n_top
+        cell::rect $ntype [expr {$x - $ln/2}] $n_bottom [expr {$x + $ln/2}] $ntop
     }
     if {$kind in {full p}} {
         set bottom [expr {$kind eq "full" ? $p_bottom - $cap : $p_bottom_of_poly}]
-        cell::rect poly [expr {$x - $lp/2}] $bottom [expr {$x + $lp/2}] [expr {$p_top + $cap}]
-        cell::rect scpmoshvt [expr {$x - $lp/2}] $p_bottom [expr {$x + $lp/2}] $p_top
+        cell::rect poly [expr {$xp - $lp/2}] $bottom [expr {$xp + $lp/2}] [expr {$p_top + $cap}]
+        cell::rect scpmoshvt [expr {$xp - $lp/2}] $p_bottom [expr {$xp + $lp/2}] $p_top
     }
 }
 

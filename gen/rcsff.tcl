@@ -9,17 +9,42 @@
 
 namespace eval rcsff {}
 
+# Height of N1's fingers, which may be taller than the n row. The hvt
+# pull-ups above must stay 0.74 um from an lvt gate (lvtn.9).
+proc rcsff::n1_top {sizes} {
+    set n1 [dict get $sizes n1]
+    return [expr {$dev::n_bottom + [dict get $n1 w] / [dict get $n1 nf]}]
+}
+
+proc rcsff::n1_tall {sizes} {
+    return [expr {[n1_top $sizes] > $dev::n_top + 1e-9}]
+}
+
 # Gate and contact x positions, left to right.
 proc rcsff::columns {sizes} {
     set lp [dict get $sizes p1 l]
     set pitch 0.43
+    # P1 and P2 are long, so their pair needs more than one pitch.
+    set p_pitch [expr {max($pitch, $lp + 0.28)}]
+    set n1_pitch $p_pitch
+    set side $pitch
+    # Tall N1 fingers step the diffusion up between N5 and N1a and between
+    # N1b and N6. The step keeps 0.075 um from the neighbour's poly and 0.25
+    # um of diffusion beyond N1's gate (poly.4, poly.7), which takes 0.48 um
+    # of pitch. P1 and P2 then sit 0.05 um outside N1's fingers, as far as
+    # the poly pads of N5 and N6 allow, and give back most of that width.
+    if {[n1_tall $sizes]} {
+        set side 0.48
+        set n1_pitch [expr {max($pitch, $p_pitch - 0.1)}]
+    }
     set x(g0) 0.48
     set x(g1) 1.43
     set x(g2) [expr {$x(g1) + $pitch}]
-    set x(g3) [expr {$x(g2) + $pitch}]
-    # P1 and P2 are long, so their pair needs more than one pitch.
-    set x(g4) [expr {$x(g3) + max($pitch, $lp + 0.28)}]
-    set x(g5) [expr {$x(g4) + $pitch}]
+    set x(g3) [expr {$x(g2) + $side}]
+    set x(g4) [expr {$x(g3) + $n1_pitch}]
+    set x(p1) [expr {$x(g3) - ($p_pitch - $n1_pitch) / 2.0}]
+    set x(p2) [expr {$x(g4) + ($p_pitch - $n1_pitch) / 2.0}]
+    set x(g5) [expr {$x(g4) + $side}]
     set x(g6) [expr {$x(g5) + $pitch}]
     set x(g7) [expr {$x(g6) + $pitch}]
     set x(g8) [expr {$x(g7) + $pitch}]
@@ -50,7 +75,7 @@ proc rcsff::columns {sizes} {
 
 proc rcsff::check_rows {sizes} {
     foreach {row devices} {
-        n {n1 n2 n3 n4 n5 n6 ninv na1 na2 nb1 nb2}
+        n {n2 n3 n4 n5 n6 ninv na1 na2 nb1 nb2}
         p {p1 p2 p3 p4 pinv pa1 pa2 pb1 pb2}
     } {
         set widths {}
@@ -66,6 +91,30 @@ proc rcsff::check_rows {sizes} {
     if {$width(n) != 0.420 || $width(p) != 0.550} {
         error "rcsff: rows are drawn for n 0.42 and p 0.55, sizes give $width(n) and $width(p)"
     }
+    # The CLK bar over tall fingers needs 0.41 um above them and 0.21 um
+    # below the P1/P2 poly, which ends 0.13 um under the p row.
+    set n1 [dict get $sizes n1]
+    set top [n1_top $sizes]
+    set highest [expr {$dev::p_bottom - 0.13 - 0.21 - 0.41}]
+    if {[dict get $n1 nf] != 2 || $top < $dev::n_top - 1e-9 || $top > $highest + 1e-9} {
+        error "rcsff: N1 is drawn as two fingers from 0.42 to [format %.2f [expr {$highest - $dev::n_bottom}]] um, sizes give [dict get $n1 w] in [dict get $n1 nf]"
+    }
+    set models {}
+    foreach device {n1 n2 n3 n4 n5 n6 ninv na1 na2 nb1 nb2} {
+        lappend models [dict get $sizes $device model]
+    }
+    if {[llength [lsort -unique $models]] != 1} {
+        error "rcsff: every nfet of the row shares one threshold implant, sizes give [lsort -unique $models]"
+    }
+}
+
+# Magic's channel type for the nfets.
+proc rcsff::strip_type {sizes} {
+    switch -- [dict get $sizes n1 model] {
+        nfet_01v8     { return scnmos }
+        nfet_01v8_lvt { return nfetlvt }
+        default       { error "rcsff: no channel type for N1's model [dict get $sizes n1 model]" }
+    }
 }
 
 proc rcsff::draw {name sites} {
@@ -75,35 +124,39 @@ proc rcsff::draw {name sites} {
     cell::begin $name $sites
 
     rcsff::place_devices $sizes x
-    rcsff::route_supplies x
+    rcsff::shape_wells $sizes x
+    rcsff::route_supplies $sizes x
     rcsff::route_sense_nodes x
     rcsff::route_inputs x
     rcsff::route_latch_nodes x
     rcsff::route_slave x
-    cell::finish [rcsff::ports x]
+    cell::finish [rcsff::ports x] [rcsff::hints $sizes x]
 }
 
 proc rcsff::place_devices {sizes xname} {
     upvar $xname x
     set lp [dict get $sizes p1 l]
+    set strip [list ntype [strip_type $sizes]]
+    set n1_top [n1_top $sizes]
 
     # diffusion
     dev::n_strip 0.14 [expr {$x(inv_vgnd) + 0.125}]
     dev::n_strip [expr {$x(c0) - 0.125}] [expr {$x(c8) + 0.125}]
     dev::n_strip [expr {$x(d0) - 0.125}] [expr {$x(d4) + 0.125}]
     dev::p_strip 0.14 [expr {$x(d4) + 0.125}]
+    if {[n1_tall $sizes]} {
+        cell::rect ndiff [expr {$x(g2) + 0.15}] $dev::n_top [expr {$x(g5) - 0.15}] $n1_top
+    }
 
     # gates
     foreach g {g0 g1 g8 g9 g10 g11 g12} {
-        dev::gate $x($g) full 0.15 0.15
+        dev::gate $x($g) full 0.15 0.15 0 0 $strip
     }
-    foreach g {g3 g4} {
-        dev::gate $x($g) full 0.15 $lp
+    dev::gate $x(g3) full 0.15 $lp 0 0 [dict merge $strip [list ntop $n1_top pshift [expr {$x(p1) - $x(g3)}]]]
+    dev::gate $x(g4) full 0.15 $lp 0 0 [dict merge $strip [list ntop $n1_top pshift [expr {$x(p2) - $x(g4)}]]]
+    foreach g {g2 g5 g6 g7} {
+        dev::gate $x($g) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}] 0 $strip
     }
-    dev::gate $x(g2) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
-    dev::gate $x(g5) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
-    dev::gate $x(g6) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
-    dev::gate $x(g7) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}]
 
     # gate pads
     set a [dev::level_y a]
@@ -123,22 +176,93 @@ proc rcsff::place_devices {sizes xname} {
     cell::rect poly [expr {$x(g0) - 0.075}] [expr {$b - 0.165}] [expr {$dx + 0.135}] [expr {$b + 0.165}]
     dev::pad $dx b
 
-    # CLK bar joins N1a/P1 and N1b/P2
-    cell::rect poly [expr {$x(g3) - 0.075}] [expr {$a - 0.165}] [expr {$x(g4) + 0.075}] [expr {$a + 0.165}]
-    dev::pad $x(c3) a
+    # CLK bar joins N1a/P1 and N1b/P2. Over tall fingers it is a low bar
+    # whose contact keeps 0.19 um from the fingers (licon.14), with its li
+    # pad lying flat.
+    if {[n1_tall $sizes]} {
+        set y [expr {$n1_top + 0.19 + 0.085}]
+        cell::rect poly [expr {$x(g3) - 0.075}] [expr {$y - 0.135}] [expr {$x(g4) + 0.075}] [expr {$y + 0.135}]
+        cell::cut pc $x(c3) $y
+        cell::rect locali [expr {$x(c3) - 0.165}] [expr {$y - 0.085}] [expr {$x(c3) + 0.165}] [expr {$y + 0.085}]
+        set x(clk_bottom) [expr {$y - 0.085}]
+    } else {
+        cell::rect poly [expr {$x(g3) - 0.075}] [expr {$a - 0.165}] [expr {$x(g4) + 0.075}] [expr {$a + 0.165}]
+        dev::pad $x(c3) a
+        set x(clk_bottom) [expr {$a - 0.165}]
+    }
 
     # N2 fingers share one pad, tied to VPWR
     cell::rect poly [expr {$x(g6) - 0.075}] [expr {$b - 0.165}] [expr {$x(g7) + 0.075}] [expr {$b + 0.165}]
     dev::pad $x(c6) b 0.02
 }
 
-proc rcsff::route_supplies {xname} {
+# Wells
+# Over tall N1 fingers the nwell steps up, so that it keeps 0.34 um from the
+# n diffusion (diff/tap.9), and the pwell follows it.
+proc rcsff::shape_wells {sizes xname} {
+    upvar $xname x
+    if {![n1_tall $sizes]} {
+        return
+    }
+    set left [expr {$x(g2) + 0.15 - 0.34}]
+    set right [expr {$x(g5) - 0.15 + 0.34}]
+    set bottom [expr {[n1_top $sizes] + 0.34}]
+    box values ${left}um 1.305um ${right}um ${bottom}um
+    erase nwell
+    cell::rect pwell $left 1.005 $right $bottom
+}
+
+# Mask hints
+# Over tall N1 fingers the poly-contact cut starts 0.09 um above them, clear
+# of the diffusion contacts (licon.4) and 0.1 um below the CLK contact, and
+# hvtp starts 0.38 um above the lvtn that Magic grows 0.18 um around the
+# fingers (lvtn.9).
+proc rcsff::hints {sizes xname} {
+    upvar $xname x
+    set hints {}
+    # lvtn around the row's gates would come within the 0.38 um of lvtn.2
+    # of the mirrored row below, wherever the two rows are offset. It runs
+    # instead from the bottom edge across the whole width, so that it merges
+    # with its neighbours' and its mirror image's, and every nfet of the row
+    # is lvt.
+    if {[strip_type $sizes] eq "nfetlvt"} {
+        set top [expr {$dev::n_top + 0.18}]
+        set rects [list 0 0 $cell::width $top]
+        if {[n1_tall $sizes]} {
+            lappend rects [expr {$x(g3) - 0.075 - 0.18}] $top \
+                [expr {$x(g4) + 0.075 + 0.18}] [expr {[n1_top $sizes] + 0.18}]
+        }
+        dict set hints LVTN $rects
+    }
+    if {![n1_tall $sizes]} {
+        return $hints
+    }
+    set width $cell::width
+    set top [n1_top $sizes]
+    set cut_left [expr {$x(g2) + 0.15 - 0.09}]
+    set cut_right [expr {$x(g5) - 0.15 + 0.09}]
+    set low $cell::npc_bottom
+    set high $cell::npc_top
+    return [dict merge $hints [dict create \
+        NPC [list 0 $low $cut_left $high \
+                  $cut_left [expr {$top + 0.09}] $cut_right $high \
+                  $cut_right $low $width $high] \
+        HVTP [list 0 [expr {$top + 0.18 + 0.38}] $width $cell::height]]]
+}
+
+proc rcsff::route_supplies {sizes xname} {
     upvar $xname x
     set top 2.72
 
     # VGND straps to the rail
     foreach c {inv_vgnd c3 d2} {
         dev::n_contact $x($c) -0.085
+    }
+    # a second VGND contact halfway up N1's tall fingers
+    if {[n1_tall $sizes]} {
+        set y [expr {($dev::n_top + [n1_top $sizes]) / 2.0}]
+        cell::cut ndc $x(c3) $y
+        cell::rect locali [expr {$x(c3) - 0.085}] 0.0 [expr {$x(c3) + 0.085}] [expr {$y + 0.165}]
     }
 
     # VPWR straps to the rail
@@ -183,7 +307,7 @@ proc rcsff::route_inputs {xname} {
     cell::rect locali [expr {$dx - 0.085}] [expr {$b - 0.165}] [expr {$x(g2) + 0.085}] [expr {$b + 0.165}]
 
     # CLK pin
-    cell::rect locali [expr {$x(c3) - 0.085}] [expr {$a - 0.165}] [expr {$x(c3) + 0.085}] 1.90
+    cell::rect locali [expr {$x(c3) - 0.085}] $x(clk_bottom) [expr {$x(c3) + 0.085}] 1.90
 
     # DB: inverter drains joined by one strap, then over met2 to N6
     dev::n_contact $x(inv_db)

@@ -13,23 +13,28 @@ namespace eval sizes {
 # pfet_01v8_hvt at w = 0.42 fails BSIM parameter checks at ss for l = 0.45
 # to 0.6 and gives nonsense currents at l = 0.35 to 0.4, so every pull-up is
 # drawn at w = 0.55, which simulates cleanly at all three corners.
+# Every nfet is lvt. In the sense amplifier that gives N1 its overdrive at
+# ss_n40C_1v60 and lets the input pair outweigh the latch's offset there;
+# the inverter and the slave follow because lvtn runs the whole row (see
+# gen/rcsff.tcl). N1 is drawn as two tall fingers; doc/rcsff.rst has the
+# study.
 dict set sizes::cells rcsff_1 {
     p1   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
     p2   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
     p3   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     p4   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
-    n1   {model nfet_01v8 w 0.84 l 0.15 nf 2}
-    n2   {model nfet_01v8 w 0.84 l 0.15 nf 2}
-    n3   {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    n4   {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    n5   {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    n6   {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    ninv {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    n1   {model nfet_01v8_lvt w 1.90 l 0.15 nf 2}
+    n2   {model nfet_01v8_lvt w 0.84 l 0.15 nf 2}
+    n3   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n4   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n5   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n6   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    ninv {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
     pinv {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
-    na1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    na2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    nb1  {model nfet_01v8 w 0.42 l 0.15 nf 1}
-    nb2  {model nfet_01v8 w 0.42 l 0.15 nf 1}
+    na1  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    na2  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    nb1  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    nb2  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
     pa1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     pa2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     pb1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
@@ -39,14 +44,15 @@ dict set sizes::cells rcsff_1 {
 # Type-A clock driver, assumed here for the Vth' study until the cell is drawn.
 # The follower's gate is driven to VPWR, so with its drain on VPWR it works as
 # a diode at the bleeder current; for n = 2 the diode-connected drop device
-# sits between the follower's source and X.
+# sits between the follower's source and X. The series devices are lvt, which
+# the rcsff_1 study chose for the higher clock level.
 dict set sizes::cells rcdrv_a1_4 {
-    follower {model nfet_01v8 w 4.00 l 0.15 nf 4}
+    follower {model nfet_01v8_lvt w 4.00 l 0.15 nf 4}
     bleed_ua 1.0
 }
 dict set sizes::cells rcdrv_a2_4 {
-    follower {model nfet_01v8 w 4.00 l 0.15 nf 4}
-    drop     {model nfet_01v8 w 4.00 l 0.15 nf 4}
+    follower {model nfet_01v8_lvt w 4.00 l 0.15 nf 4}
+    drop     {model nfet_01v8_lvt w 4.00 l 0.15 nf 4}
     bleed_ua 1.0
 }
 

@@ -71,22 +71,31 @@ proc cell::pin {name layer x1 y1 x2 y2 index class use} {
     uplevel #0 [list port use $use]
 }
 
-proc cell::finish {ports} {
+# Implants, hvt marker and the poly-contact cut run the whole width as in
+# the kit's cells, so abutting cells merge with them. A family may give its
+# own rectangles {x1 y1 x2 y2 ...} in um for any of these layers.
+proc cell::finish {ports {hints {}}} {
     variable width
     variable height
     foreach {name layer x1 y1 x2 y2 class use} $ports {
         incr index
         cell::pin $name $layer $x1 $y1 $x2 $y2 $index $class $use
     }
-    # FIXED_BBOX is read in lambda (10 nm), not in the 5 nm internal grid
+    # FIXED_BBOX and mask hints are read in lambda (10 nm), not in the 5 nm
+    # internal grid
     set scale 100.0
     property FIXED_BBOX "0 0 [expr {int(round($width * $scale))}] [expr {int(round($height * $scale))}]"
-    # Implants, hvt marker and the poly-contact cut run the whole width as in
-    # the kit's cells, so abutting cells merge with them.
-    set w [expr {int(round($width * $scale))}]
-    foreach {layer y1 y2} [list NSDM -0.19 1.015 PSDM 1.355 [expr {$height + 0.19}] \
-                               HVTP 1.25 $height NPC $::cell::npc_bottom $::cell::npc_top] {
-        property MASKHINTS_$layer "0 [expr {int(round($y1 * $scale))}] $w [expr {int(round($y2 * $scale))}]"
+    set full [dict create \
+        NSDM [list 0 -0.19 $width 1.015] \
+        PSDM [list 0 1.355 $width [expr {$height + 0.19}]] \
+        HVTP [list 0 1.25 $width $height] \
+        NPC [list 0 $::cell::npc_bottom $width $::cell::npc_top]]
+    dict for {layer rects} [dict merge $full $hints] {
+        set values {}
+        foreach coordinate $rects {
+            lappend values [expr {int(round($coordinate * $scale))}]
+        }
+        property MASKHINTS_$layer $values
     }
     property LEFclass CORE
     property LEFsite unithd
