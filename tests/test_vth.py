@@ -41,6 +41,7 @@ def runs(tmp_path_factory):
                            "-maxiter", str(TYPICAL_ITERATIONS - 1)),
         "cap_exact": start(base / "cap_exact", "-corner", TYPICAL,
                            "-maxiter", str(TYPICAL_ITERATIONS)),
+        "svt": start(base / "svt", "-corner", TYPICAL, "-model", "nfet_01v8"),
     }
     results = {}
     try:
@@ -78,7 +79,8 @@ def test_vclk_is_a1_level_rounded_down(study):
         assert vclk <= result["swing_a1"] < vclk + 0.010, corner
 
 
-def test_body_effect_by_hand(study):
+def test_body_effect_by_hand(runs):
+    # The study's other follower device, nfet_01v8, run with -model.
     # Hand numbers for the A1 follower at tt_025C_1v80 (4 um in 4 fingers,
     # L = 0.15 um, 1 uA). toxe = 4.148e-9 m and ndep = 1.7e17 cm^-3 are the
     # same in every nshort_model bin of sky130_fd_pr__nfet_01v8 in
@@ -99,11 +101,44 @@ def test_body_effect_by_hand(study):
     assert math.isclose(vth0 + 0.2853 * (math.sqrt(0.8364 + vsb) - math.sqrt(0.8364)),
                         hand, abs_tol=1e-4)
 
-    follower = study[TYPICAL]["devices"]["a1.follower"]
+    run = runs["svt"]
+    assert run["rc"] == 0, run["stderr"]
+    svt = json.loads((run["out"] / "vth.json").read_text())
+    assert svt["model"] == "sky130_fd_pr__nfet_01v8"
+    follower = svt["corners"][TYPICAL]["devices"]["a1.follower"]
     assert follower["vth0"] == pytest.approx(vth0, abs=1e-3)
     assert follower["vsb"] == pytest.approx(vsb, abs=1e-3)
     assert follower["vth"] - follower["vth0"] == pytest.approx(body, abs=0.010)
     assert follower["vth"] == pytest.approx(hand, abs=0.010)
+
+
+def test_body_effect_of_lvt_follower_by_hand(runs, study):
+    # The drawn follower is nfet_01v8_lvt, whose bins set K1 and K2 and whose
+    # Vgs at 1 uA is below threshold, so gamma is taken from the same device
+    # at another bias: the drop device of rcdrv_a2_4 at tt_025C_1v80.
+    # Read from `tclsh char/vth.tcl`:
+    #   drop:     Vth0 = 0.5242 V, Vth' = 0.5846 V at Vsb = 0.5968 V
+    #   gamma   = (0.5846 - 0.5242) / (sqrt(0.8364 + 0.5968) - sqrt(0.8364))
+    #           = 0.0604 / (1.19716 - 0.91455) = 0.0604 / 0.28261 = 0.2137 V^0.5
+    #   follower: Vsb = 1.1815 V
+    #   Vth'    = 0.5242 + 0.2137 * (sqrt(2.0179) - 0.91455)
+    #           = 0.5242 + 0.2137 * 0.50598 = 0.5242 + 0.1081 = 0.6323 V
+    # The simulation gives 0.6185 V. Twice the body shift (0.7128 V) or a
+    # reversed one (0.4299 V) is 80 mV or more from the hand figure.
+    assert json.loads((runs["all"]["out"] / "vth.json").read_text())["model"] == \
+        "sky130_fd_pr__nfet_01v8_lvt"
+    vth0, drop_vth, drop_vsb, vsb, hand = 0.5242, 0.5846, 0.5968, 1.1815, 0.6323
+    gamma = (drop_vth - vth0) / (math.sqrt(0.8364 + drop_vsb) - math.sqrt(0.8364))
+    assert gamma == pytest.approx(0.2137, abs=1e-4)
+    assert vth0 + gamma * (math.sqrt(0.8364 + vsb) - math.sqrt(0.8364)) == pytest.approx(hand, abs=1e-4)
+
+    devices = study[TYPICAL]["devices"]
+    drop, follower = devices["a2.drop"], devices["a1.follower"]
+    assert (drop["vth0"], drop["vth"], drop["vsb"]) == pytest.approx((vth0, drop_vth, drop_vsb), abs=1e-3)
+    assert (follower["vth0"], follower["vsb"]) == pytest.approx((vth0, vsb), abs=1e-3)
+    assert follower["vth"] == pytest.approx(hand, abs=0.020)
+    for wrong in (vth0 + 2 * (follower["vth"] - vth0), vth0 - (follower["vth"] - vth0)):
+        assert abs(wrong - hand) > 0.020
 
 
 def test_stack_op_agrees_with_fixed_point(runs, study):
