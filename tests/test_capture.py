@@ -207,3 +207,17 @@ def test_unreadable_output_fails(case, message):
 def test_module_refuses_single_instance_sigma():
     with pytest.raises(capture.CaptureError):
         capture.mean_sigma([1.0])
+
+
+def test_committed_deck_matches_generator():
+    result = subprocess.run(["tclsh", "char/capture_deck.tcl"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (ROOT / "benches" / "capture.sp").read_text()
+    assert sum(line.startswith("XF") for line in result.stdout.splitlines()) == 64
+
+
+@pytest.mark.parametrize("count", ["1", "many"])
+def test_generator_refuses_bad_instance_count(count):
+    result = subprocess.run(["tclsh", "char/capture_deck.tcl", count], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "INSTANCES" in result.stderr
