@@ -5,9 +5,10 @@ The hapuf plan has been through two reviews. In the first ("Design review of the
 plan"), three reviewers worked concrete cases with small ngspice and OpenROAD runs of their
 own, and their findings R1 to R10 were folded into the plan ("hapuf architecture"). The
 second ("Cases from a second review of the plan") read the plan and its specification
-without simulating and raised five cases. For each finding we list the fix and the test,
-run or specification row that will show it, and say plainly where that cover is not built
-yet.
+without simulating and raised five cases. The slow-corner change of the plan then had a
+review of its own (S1 to S5), runs on the first layout found M1 and M2, and the weak-N2
+change had a third review (W1 to W3). For each finding we list the fix and the test, run or
+specification row that will show it, and say plainly where that cover is not built yet.
 
 First review
 ------------
@@ -123,17 +124,19 @@ and, for case 1, ran the flop at the slow corner.
      - Flops are characterised with CLK reaching vclk, but clock_drive accepts a real net
        at 90 % of vclk, and at ss_n40C_1v60 the flop is then much slower than Liberty
        says. No row compares delays, so OpenSTA can report a frequency the block cannot
-       reach. The case holds for the drawn sizes. In char/studies/n1_overdrive.sp (five
-       rcsff_1 from the CDL in one transient at ss, 1.60 V, -40 C, each clocked at its own
-       level, 100 ps edges, 5 fF loads), Q falls 3.1 ns after the CLK edge at 0.80 V and
-       4.1 ns after it at 0.78 V, and does not capture within the 5 ns phase at 0.76 V
-       or below. 90 % of vclk is 0.72 V.
-     - still open, listed in signoff/pending
-     - Spec row clock_drive_delay, under which the simulated delay from the driver's A to
-       each flop's Q may not exceed the Liberty sum of the driver and the flop. Bench
-       clock comes with the rcdrv_a1_4 issue. N1 needs more overdrive (an lvt device or a wider one)
-       before the row can pass, and the flop is then characterised at a CLK level no
-       higher than the driver delivers, so that Liberty is never faster.
+       reach. The case held for the first layout. In a deck of commit 05c98dc
+       (char/studies/n1_overdrive.sp there: five rcsff_1 from the CDL in one transient at
+       ss, 1.60 V, -40 C, each clocked at its own level, 100 ps edges, 5 fF loads), Q fell
+       3.1 ns after the CLK edge at 0.80 V and 4.1 ns after it at 0.78 V, and did not
+       capture within the 5 ns phase at 0.76 V or below. 90 % of vclk was 0.72 V. The
+       deck went with the redraw; char/rcsff_study.tcl took its place.
+     - partly fixed, the rest listed in signoff/pending
+     - N1 is now an nfet_01v8_lvt of 1.90 um and the driver's follower is lvt too, so vclk
+       at ss_n40C_1v60 is 0.88 V, and the flop is characterised and signed off at vchar,
+       0.79 V there (S3). Spec row capture_low judges CLK-to-Q at vchar. Spec row
+       clock_drive_delay, under which the simulated delay from the driver's A to each
+       flop's Q may not exceed the Liberty sum of the driver and the flop, comes with the
+       rcdrv_a1_4 issue.
    * - 2
      - The trim is charge on a node that leaks while the clock is stopped (10 pA for 1 ms
        moves 500 steps of 0.02 fC), and power-up starts it at a range end. The stream
@@ -173,3 +176,126 @@ and, for case 1, ran the flop at the slow corner.
        source and X, with its gate on the follower's source, and keep the pull-down and
        bleeder on X. The plan's section "Type-A clock driver" still shows the old
        placement. Spec row swing_a2 judges the drawn cell with the rcdrv_a2_4 issue.
+
+Review of the slow-corner change
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Without N2 the low sense node floats after D flips, and a 500 ns hold at CLK high
+       sees it rise at ss_100C_1v60 only, or at no corner with the lvt follower.
+     - high
+     - The dflip bench holds CLK high for 20 us after the flip and judges the low sense
+       node as well as Q, at every corner.
+     - Spec row dflip_hold and the fault no_bypass_n2: characterisation issue, not built
+       yet. For every point of the slow-corner study, char/rcsff_study.tcl already checks
+       that the cell without N2 lets the low node pass 10 % of VDD within 20 us at tt or
+       ss_100C_1v60 (column "no N2" of doc/rcsff.rst).
+   * - S2
+     - A fixed 33 nA limit on the CLK-high current loses the precharge_svt fault as soon
+       as vclk rises by 10 mV.
+     - high
+     - The limit is twice the chosen design's typical value at the corner's vclk, with 33
+       nA only as a ceiling.
+     - Spec row leak_high_tt and the fault precharge_svt: characterisation issue, not
+       built yet. The study prints for every point the CLK-high current with P1 and P2 as
+       pfet_01v8 over the design's (column "svt ratio", 13.8 at the drawn point).
+   * - S3
+     - Liberty made with ideal edges to vclk is faster than the flop on its real driver,
+       which creeps over its last 30 to 40 mV.
+     - high
+     - Flops are characterised and signed off with ideal edges to vchar, 90 % of vclk
+       rounded down to 10 mV; clock_drive_delay compares with the real driver.
+     - Each corner has a vchar parameter and signoff/hapuf.toml drives CLK to it
+       (``levels``). Spec row capture_low runs at vchar. Row clock_drive_delay comes with
+       the rcdrv_a1_4 issue, not built yet.
+   * - S4
+     - A smaller bleeder raises the DC level but not the level at capture, and 60 fF is
+       less than 16 CLK pins.
+     - medium
+     - The bleeder is no lever on the level; the driver is sized for 16 CLK pins plus wire.
+     - Spec row clock_drive_reach: rcdrv_a1_4 issue, not built yet. vclk still comes from
+       the 1 uA bleeder of the Vth' study.
+   * - S5
+     - One lvtn region over the sense-amplifier strip makes Magic extract N2 to N6 as lvt
+       while the schematic keeps nfet_01v8.
+     - medium
+     - N1 to N6 and N2 are nfet_01v8_lvt in the schematic too. lvtn also had to run from
+       the cell's bottom edge across its whole width, or it comes within 0.38 um of the
+       mirrored row's (lvtn.2), so every nfet of rcsff_1 is lvt.
+     - signoff's lvs and abutment checks on rcsff_1, which pass.
+
+Found by runs on the first layout
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Under the kit's mismatch 5 to 8 of 64 extracted rcsff_1 at tt and 15 at
+       ss_n40C_1v60 hold one value whatever D does, because N2 lets the latch's offset
+       outweigh D.
+     - high
+     - The slow-corner study (doc/rcsff.rst). The lvt strip is what removes most of the
+       failures; a weak N2 helps too but does not fit 16 sites with a wide enough N1.
+       The drawn cell keeps two N2 fingers of 0.42 um and puts 1.90 um of lvt N1 in two
+       tall fingers.
+     - Spec rows capture_yield and capture_low on 64 mismatch instances at every corner,
+       signoff's seeds 1 and 2, and the study on seeds 11 to 14. Still open at
+       ss_n40C_1v60: 1 to 2 stuck flops in 64 on some seeds (signoff/pending).
+   * - M2
+     - The slave's state moves the latch's decision, so a PUF bit repeats its history and a
+       balance loop locks into runs.
+     - high
+     - sapuf and rndbit get a slave that loads P and PB alike while the latch decides.
+     - sapuf and rndbit issues, not built yet. The flops that still fail at ss_n40C_1v60
+       keep their previous Q, which is this effect in rcsff_1.
+
+Review of the weak-N2 change
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - 0 failures in 64 bounds one flop's failure rate only to 4.6 %, and choosing the
+       cheapest point that passed on one seed favours luck.
+     - high
+     - capture_low judges the larger of the worst delay and the mean plus 4.5 sigma of
+       each value; capture_yield counts failures with CLK 40 mV below vchar; the design is
+       chosen on seeds 11 to 14, which CI does not use.
+     - benches/capture.sp and benches/capture.py with tests/test_capture.py; the study's
+       stage 3 on four seeds.
+   * - W2
+     - The 64-instance rows cost about 10 minutes of CI on two cores.
+     - medium
+     - A 50 ps step, two values at each of two levels, and ngspice's KLU solver, which
+       takes two thirds of the default solver's time with the same delays to six digits.
+     - The capture line of doc/ci_budget.rst and the stage times of ``make check``.
+   * - W3
+     - A dflip window opened at the D flip fails the correct design at ss_n40C_1v60.
+     - low
+     - Capture the opposite value first and judge from the moment the low node is below
+       10 % of VDD and Q has crossed 90 % of its swing.
+     - Spec row dflip_hold: characterisation issue, not built yet.
+

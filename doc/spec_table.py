@@ -142,16 +142,27 @@ def render(spec, root, source_name):
         "whose bench is not built yet stands in signoff/pending until it is."
     )
     out += ["Corners", "-------", ""]
-    corner_rows = [
-        [name, corner["process"], f"{corner['vdd']:.2f} V", f"{corner['temp']} C"]
-        for name, corner in corners.items()
-    ]
-    out += table(["corner", "process", "VDD", "temperature"], corner_rows)
+    params = []
+    for corner in corners.values():
+        for key in corner.get("params", {}):
+            if key not in params:
+                params.append(key)
+    corner_rows = []
+    for name, corner in corners.items():
+        values = corner.get("params", {})
+        missing = [key for key in params if key not in values]
+        if missing:
+            raise SpecError(f"corner {name} has no parameter {', '.join(missing)}")
+        corner_rows.append([name, corner["process"], f"{corner['vdd']:.2f} V", f"{corner['temp']} C"]
+                           + [f"{number(values[key])} V" for key in params])
+    out += table(["corner", "process", "VDD", "temperature"] + params, corner_rows)
     out += [""]
-    out += paragraph(
-        "Each corner also sets the parameter vclk, the CLK high level that characterisation "
-        "and the benches drive."
-    )
+    if {"vclk", "vchar"} <= set(params):
+        out += paragraph(
+            "vclk is the type-A driver's DC high level under its bleeder, from the Vth' study, "
+            "and vchar is 90 % of vclk rounded down to 10 mV. Characterisation, signoff and the "
+            "flop's benches drive CLK to vchar; the driver's own benches and leak_high_tt use vclk."
+        )
     out += ["Rows", "----", ""]
 
     sampled = sorted({row["samples"] for row in rows if "samples" in row})

@@ -133,3 +133,29 @@ def test_missing_file_fails(tmp_path):
     result = run([str(tmp_path / "absent.limits.toml")])
     assert result.returncode != 0
     assert "no limits file" in result.stderr
+
+
+ROW = '[[spec]]\nname = "x"\nfigure = "leak.a"\nmax = 1\n'
+SECOND = """
+[[corner]]
+name = "ss_n40C_1v60"
+process = "ss"
+vdd = 1.60
+temp = -40
+"""
+
+
+def test_corner_parameters_become_columns(tmp_path):
+    text = BASE.replace("temp = 25\n", "temp = 25\nparams = {vclk = 1.18, vchar = 1.06}\n")
+    text += SECOND + "params = {vclk = 0.88, vchar = 0.79}\n" + ROW
+    result = run([str(write(tmp_path, text))])
+    assert result.returncode == 0, result.stderr
+    assert "vclk    vchar" in result.stdout
+    assert "0.88 V  0.79 V" in result.stdout
+
+
+def test_corner_without_a_parameter_the_others_have_fails(tmp_path):
+    text = BASE.replace("temp = 25\n", "temp = 25\nparams = {vclk = 1.18}\n") + SECOND + ROW
+    result = run([str(write(tmp_path, text))])
+    assert result.returncode != 0
+    assert "corner ss_n40C_1v60 has no parameter vclk" in result.stderr
