@@ -59,7 +59,7 @@ def test_every_size_passes_at_every_corner():
 def test_unknown_model_fails(tmp_path):
     # The sizes table as it stands, with n2 of rcsff_1 on a model the kit lacks.
     table = (ROOT / "gen" / "sizes.tcl").read_text()
-    original = "n2   {model nfet_01v8 "
+    original = "n2   {model nfet_01v8_lvt "
     assert table.count(original) == 1
     nokit = tmp_path / "sizes_nokit.tcl"
     nokit.write_text(table.replace(original, "n2   {model nokit_01v8 "))

@@ -19,8 +19,9 @@ on an empty HOME.
 ## Tools
 
 The build needs the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, ngspice,
-netgen, KLayout, tclsh 8.6 with tcllib, Python 3 with pytest, and the
-`signoff` command, which is the project's sign-off. Only a run of
+netgen, KLayout, tclsh 8.6 with tcllib, Python 3 with its venv module, and
+the `signoff` command, which is the project's sign-off. `make check` puts
+pytest into a virtual environment under build/ from PyPI. Only a run of
 `signoff run signoff/hapuf.toml` whose last line is `SIGNOFF PASS` is signed
 off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending` with its reason.
