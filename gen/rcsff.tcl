@@ -9,8 +9,7 @@
 
 namespace eval rcsff {}
 
-# Height of N1's fingers, which may be taller than the n row. The hvt
-# pull-ups above must stay 0.74 um from an lvt gate (lvtn.9).
+# Top of N1's fingers, which may rise above the n row.
 proc rcsff::n1_top {sizes} {
     set n1 [dict get $sizes n1]
     return [expr {$dev::n_bottom + [dict get $n1 w] / [dict get $n1 nf]}]
@@ -109,7 +108,7 @@ proc rcsff::check_rows {sizes} {
 }
 
 # Magic's channel type for the nfets.
-proc rcsff::strip_type {sizes} {
+proc rcsff::ntype {sizes} {
     switch -- [dict get $sizes n1 model] {
         nfet_01v8     { return scnmos }
         nfet_01v8_lvt { return nfetlvt }
@@ -136,7 +135,7 @@ proc rcsff::draw {name sites} {
 proc rcsff::place_devices {sizes xname} {
     upvar $xname x
     set lp [dict get $sizes p1 l]
-    set strip [list ntype [strip_type $sizes]]
+    set strip [list ntype [ntype $sizes]]
     set n1_top [n1_top $sizes]
 
     # diffusion
@@ -225,7 +224,7 @@ proc rcsff::hints {sizes xname} {
     # instead from the bottom edge across the whole width, so that it merges
     # with its neighbours' and its mirror image's, and every nfet of the row
     # is lvt.
-    if {[strip_type $sizes] eq "nfetlvt"} {
+    if {[ntype $sizes] eq "nfetlvt"} {
         set top [expr {$dev::n_top + 0.18}]
         set rects [list 0 0 $cell::width $top]
         if {[n1_tall $sizes]} {
