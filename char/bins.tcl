@@ -50,6 +50,7 @@ proc setup {arguments} {
 
     # inputs
     source [file join $root char corners.tcl]
+    source [file join $root char pool.tcl]
     if {![file readable $sizes_file]} {
         fail "cannot read sizes file $sizes_file"
     }
@@ -153,54 +154,24 @@ proc write_deck {path corner indices} {
 # process pool
 set deck_count 0
 
-proc collect {job channel} {
-    global output status running
-    append output($job) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($job) 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status($job) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    incr running -1
-}
-
-# Runs every job {corner indices}, at most jobs_at_once together, and returns
-# one {status log} per job.
+# Runs every job {corner indices}, at most jobs_at_once together, each in a
+# folder of its own, and returns one {status log} per job.
 proc run_jobs {jobs} {
-    global outdir deck_count jobs_at_once output status running
-    array unset output
-    array unset status
-    set running 0
-    set next 0
-    set finished 0
-    set logs {}
-    while {$finished < [llength $jobs]} {
-        while {$running < $jobs_at_once && $next < [llength $jobs]} {
-            lassign [lindex $jobs $next] corner indices
-            incr deck_count
-            set deck [file join $outdir $corner.$deck_count.sp]
-            lappend logs [file rootname $deck].log
-            write_deck $deck $corner $indices
-            set output($next) ""
-            set channel [open |[list ngspice -b $deck 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list collect $next $channel]
-            incr running
-            incr next
-        }
-        vwait running
-        set finished [expr {$next - $running}]
+    global outdir deck_count jobs_at_once
+    set runs {}
+    foreach job $jobs {
+        lassign $job corner indices
+        incr deck_count
+        set dir [file join $outdir $corner.$deck_count]
+        file mkdir $dir
+        write_deck [file join $dir deck.sp] $corner $indices
+        lappend runs [list $dir deck.sp]
     }
     set results {}
-    foreach log $logs job [lsort -integer [array names output]] {
-        set out [open $log w]
-        puts -nonewline $out $output($job)
-        close $out
-        lappend results [list $status($job) $output($job)]
+    foreach run $runs status [pool::run $runs $jobs_at_once] {
+        set in [open [file join [lindex $run 0] ngspice.log]]
+        lappend results [list $status [read $in]]
+        close $in
     }
     return $results
 }
@@ -241,11 +212,10 @@ proc current_problem {value} {
 proc check {} {
     global outdir records chosen_corners
     # BSIM4 writes its parameter-check report (bsim4v5.out) into the working
-    # directory, so ngspice runs from the run folder.
+    # directory, so every run has a folder of its own.
     file mkdir $outdir
-    cd $outdir
-    foreach stale [glob -nocomplain -directory $outdir *.sp *.log bsim4v5.out] {
-        file delete $stale
+    foreach stale [glob -nocomplain -types d -directory $outdir *.\[0-9\]*] {
+        file delete -force $stale
     }
 
     set all [all_indices]
