@@ -205,3 +205,19 @@ def test_study_clk_to_q_agrees_with_signoff_bench(tmp_path):
         assert study[name] == pytest.approx(signoff[name], rel=0.05), sense
     # rise and fall differ by more than the tolerance, so a swapped edge fails
     assert abs(study["q_delay_mean_rise_ns"] - signoff["q_delay_mean_fall_ns"]) > 0.05 * signoff["q_delay_mean_fall_ns"]
+
+
+# Command line
+
+@pytest.mark.parametrize("arguments, message", [
+    (["-stage", "5"], "unknown stage '5'"),
+    (["-jobs", "0"], "-jobs must be a whole number of at least 1"),
+    (["-keep", "two"], "-keep must be a whole number of at least 1"),
+    (["-netlist", "tests/cases/study/absent.spice"], "cannot read tests/cases/study/absent.spice"),
+    (["-stage"], "-stage needs a value"),
+    (["-seed", "3"], "unknown option -seed"),
+])
+def test_bad_command_line_fails(arguments, message):
+    result = subprocess.run(["tclsh", str(STUDY), *arguments], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
