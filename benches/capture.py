@@ -116,6 +116,8 @@ def pulses(columns, vdd, vchar):
             raise CaptureError(f"a CLK pulse peaks at {peak:.4f} V, neither vchar ({vchar} V) "
                                f"nor vchar - {LOW_OFFSET} V")
         edge = crossing(time, clock, peak / 2, time[max(begin - 1, 0)], time[end], rising=True)
+        if edge is None:
+            raise CaptureError(f"the CLK pulse that peaks at {peak:.4f} V has no rising edge in the record")
         bit = 1 if value_at(time, data, edge) > vdd / 2 else 0
         found.append({"level": level, "edge": edge, "data": bit})
 

@@ -221,3 +221,13 @@ def test_generator_refuses_bad_instance_count(count):
     result = subprocess.run(["tclsh", "char/capture_deck.tcl", count], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "INSTANCES" in result.stderr
+
+
+def test_record_that_starts_with_clock_high_fails(tmp_path):
+    path = write(tmp_path / "w.txt", [good(i) for i in range(3)])
+    lines = path.read_text().splitlines()
+    start = int(round(2.1e-9 / STEP)) + 1
+    path.write_text("\n".join([lines[0]] + lines[start:]) + "\n")
+    result, _ = measure(path, 3)
+    assert result.returncode == 2
+    assert "capture:" in result.stderr and "Traceback" not in result.stderr
