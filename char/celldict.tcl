@@ -1,0 +1,396 @@
+# Characterisation results of one cell at one corner, as the characteriser hands them over.
+
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+
+namespace eval celldict {
+    variable typical tt_025C_1v80
+    variable index_sizes {slew 5 load 5 constraint 3}
+    variable supplies {VPWR VGND VPB VNB}
+    variable output_tables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+proc celldict::fail {where message} {
+    if {[llength $where] == 0} {
+        error $message
+    }
+    error "[join $where {, }]: $message"
+}
+
+# Numbers
+
+# Only plain decimals pass. Tcl's own parsers take NaN, Inf, hex, and read a
+# leading zero as octal, so the text is matched first and scanned as %g.
+proc celldict::number {value where {sign any}} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        fail $where "'$value' is not a number"
+    }
+    set number [scan $value %g]
+    if {$number in {Inf -Inf}} {
+        fail $where "'$value' is out of range"
+    }
+    switch -- $sign {
+        any {}
+        nonnegative {
+            if {$number < 0} {
+                fail $where "$value is negative"
+            }
+        }
+        positive {
+            if {$number <= 0} {
+                fail $where "$value is not above zero"
+            }
+        }
+        default {
+            error "celldict: unknown sign rule '$sign'"
+        }
+    }
+    return $number
+}
+
+proc celldict::vector {value count where {sign any}} {
+    if {![string is list $value]} {
+        fail $where "not a list of numbers"
+    }
+    if {[llength $value] != $count} {
+        fail $where "[llength $value] [expr {[llength $value] == 1 ? "value" : "values"}] instead of $count"
+    }
+    set result {}
+    set position 1
+    foreach item $value {
+        lappend result [number $item [list {*}$where "value $position"] $sign]
+        incr position
+    }
+    return $result
+}
+
+# Row i belongs to index_1 point i, column j to index_2 point j.
+proc celldict::table {value rows columns where {sign any}} {
+    if {![string is list $value]} {
+        fail $where "not a list of rows"
+    }
+    if {[llength $value] != $rows} {
+        fail $where "[llength $value] rows instead of $rows"
+    }
+    set result {}
+    set position 1
+    foreach row $value {
+        lappend result [vector $row $columns [list {*}$where "row $position"] $sign]
+        incr position
+    }
+    return $result
+}
+
+proc celldict::increasing {values where} {
+    foreach previous [lrange $values 0 end-1] next [lrange $values 1 end] {
+        if {$next <= $previous} {
+            fail $where "index is not increasing ($previous, then $next)"
+        }
+    }
+}
+
+# Keys
+
+# A key given twice would silently drop one value in Tcl's dict.
+proc celldict::pairs {value where} {
+    if {![string is list $value] || [llength $value] % 2 != 0} {
+        fail $where "not a dict of keys and values"
+    }
+    set seen {}
+    foreach {key -} $value {
+        if {$key in $seen} {
+            fail $where "key '$key' is given twice"
+        }
+        lappend seen $key
+    }
+    return $seen
+}
+
+proc celldict::keys {value required optional where} {
+    set seen [pairs $value $where]
+    foreach key $seen {
+        if {$key ni $required && $key ni $optional} {
+            fail $where "unknown key '$key'"
+        }
+    }
+    foreach key $required {
+        if {$key ni $seen} {
+            fail $where "key '$key' is missing"
+        }
+    }
+}
+
+proc celldict::name {value where} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        fail $where "'$value' is not a name"
+    }
+    return $value
+}
+
+# Pins
+
+proc celldict::check_input {pin vdd sizes where} {
+    keys $pin {direction rise_capacitance fall_capacitance power} \
+        {clock swing min_pulse_width setup_rising hold_rising} $where
+    set result [dict create direction input clock false]
+    foreach key {rise_capacitance fall_capacitance} {
+        dict set result $key [number [dict get $pin $key] [list {*}$where "key $key"] nonnegative]
+    }
+
+    if {[dict exists $pin clock]} {
+        set clock [dict get $pin clock]
+        if {$clock ni {true false}} {
+            fail [list {*}$where "key clock"] "'$clock' is neither true nor false"
+        }
+        dict set result clock $clock
+    }
+
+    if {[dict exists $pin swing]} {
+        set swing [number [dict get $pin swing] [list {*}$where "key swing"] positive]
+        if {$swing >= $vdd} {
+            fail [list {*}$where "key swing"] "$swing V is not below the corner's $vdd V"
+        }
+        dict set result swing $swing
+    }
+
+    set power [dict get $pin power]
+    keys $power {rise fall} {} [list {*}$where "table power"]
+    foreach edge {rise fall} {
+        dict set result power $edge [vector [dict get $power $edge] [dict get $sizes slew] \
+            [list {*}$where "table power $edge"]]
+    }
+
+    if {[dict exists $pin min_pulse_width]} {
+        set pulse [dict get $pin min_pulse_width]
+        keys $pulse {high low} {} [list {*}$where "table min_pulse_width"]
+        foreach level {high low} {
+            dict set result min_pulse_width $level [vector [dict get $pulse $level] \
+                [dict get $sizes constraint] [list {*}$where "table min_pulse_width $level"] nonnegative]
+        }
+    }
+
+    set count [dict get $sizes constraint]
+    foreach check {setup_rising hold_rising} {
+        if {![dict exists $pin $check]} {
+            continue
+        }
+        set tables [dict get $pin $check]
+        keys $tables {rise fall} {} [list {*}$where "table $check"]
+        foreach edge {rise fall} {
+            dict set result $check $edge [table [dict get $tables $edge] $count $count \
+                [list {*}$where "table $check $edge"]]
+        }
+    }
+    return $result
+}
+
+proc celldict::check_output {pin sizes where} {
+    variable output_tables
+    keys $pin [list direction function related max_capacitance {*}$output_tables power] {} $where
+    set result [dict create direction output]
+    dict set result function [dict get $pin function]
+    dict set result related [dict get $pin related]
+    dict set result max_capacitance [number [dict get $pin max_capacitance] \
+        [list {*}$where "key max_capacitance"] positive]
+    set rows [dict get $sizes slew]
+    set columns [dict get $sizes load]
+    # A slew of zero stops delay calculation, so transitions must be above it.
+    foreach key $output_tables {
+        set sign [expr {[string match *_transition $key] ? "positive" : "nonnegative"}]
+        dict set result $key [table [dict get $pin $key] $rows $columns \
+            [list {*}$where "table $key"] $sign]
+    }
+    set power [dict get $pin power]
+    keys $power {rise fall} {} [list {*}$where "table power"]
+    foreach edge {rise fall} {
+        dict set result power $edge [table [dict get $power $edge] $rows $columns \
+            [list {*}$where "table power $edge"]]
+    }
+    return $result
+}
+
+# Cell
+
+# Checks one dict and returns it with every number scanned. Delays,
+# capacitances, pulse widths and leakage can't be negative and transitions
+# must be above zero, while setup, hold and internal energy may be negative.
+proc celldict::check {value} {
+    variable index_sizes
+    variable supplies
+    if {![string is list $value] || [llength $value] % 2 != 0} {
+        fail {} "not a dict of keys and values (garbled or cut short)"
+    }
+    set name [expr {[dict exists $value cell] ? [dict get $value cell] : "?"}]
+    set where [list "cell $name"]
+    keys $value {cell corner area index ff pins leakage} {note} $where
+    set result [dict create cell [name $name $where]]
+
+    # Corner
+    set corner [dict get $value corner]
+    keys $corner {name process vdd temp} {} [list {*}$where "key corner"]
+    set corner_name [dict get $corner name]
+    if {[catch {corners::get $corner_name} known]} {
+        fail [list {*}$where "key corner"] "'$corner_name' is not a corner of char/corners.tcl"
+    }
+    foreach key {process vdd temp} {
+        set given [dict get $corner $key]
+        set expected [dict get $known $key]
+        if {$key eq "process"} {
+            set same [expr {$given eq $expected}]
+        } else {
+            set same [expr {[number $given [list {*}$where "key corner $key"]] == $expected}]
+        }
+        if {!$same} {
+            fail [list {*}$where "key corner"] "$corner_name has $key $expected, not $given"
+        }
+    }
+    set vdd [dict get $known vdd]
+    dict set result corner [dict merge [dict create name $corner_name] $known]
+    dict set result area [number [dict get $value area] [list {*}$where "key area"] positive]
+
+    # Index
+    set index [dict get $value index]
+    keys $index [dict keys $index_sizes] {} [list {*}$where "key index"]
+    dict for {key count} $index_sizes {
+        set here [list {*}$where "index $key"]
+        set values [vector [dict get $index $key] $count $here nonnegative]
+        increasing $values $here
+        dict set result index $key $values
+    }
+
+    # Pins
+    set pins [dict get $value pins]
+    pairs $pins [list {*}$where "key pins"]
+    if {[dict size $pins] == 0} {
+        fail $where "no pins"
+    }
+    dict for {pin spec} $pins {
+        set here [list {*}$where "pin $pin"]
+        name $pin $here
+        if {$pin in $supplies} {
+            fail $here "$pin is a supply, which the writers add themselves"
+        }
+        if {![string is list $spec] || [llength $spec] % 2 != 0 || ![dict exists $spec direction]} {
+            fail $here "no direction"
+        }
+        switch -- [dict get $spec direction] {
+            input {
+                dict set result pins $pin [check_input $spec $vdd $index_sizes $here]
+            }
+            output {
+                dict set result pins $pin [check_output $spec $index_sizes $here]
+            }
+            default {
+                fail $here "direction '[dict get $spec direction]' is neither input nor output"
+            }
+        }
+    }
+    set pins [dict get $result pins]
+
+    # Flip-flop
+    set ff [dict get $value ff]
+    set here [list {*}$where "key ff"]
+    keys $ff {state state_n clocked_on next_state} {} $here
+    foreach key {state state_n} {
+        set state [name [dict get $ff $key] $here]
+        if {[dict exists $pins $state]} {
+            fail $here "$key $state is also a pin"
+        }
+    }
+    if {[dict get $ff state] eq [dict get $ff state_n]} {
+        fail $here "state and state_n are both [dict get $ff state]"
+    }
+    set clock [dict get $ff clocked_on]
+    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"
+        || [dict get $pins $clock clock] ne "true"} {
+        fail $here "clocked_on '$clock' is not an input pin with clock true"
+    }
+    set data [dict get $ff next_state]
+    if {![dict exists $pins $data] || [dict get $pins $data direction] ne "input" || $data eq $clock} {
+        fail $here "next_state '$data' is not an input pin other than the clock"
+    }
+    dict set result ff [dict filter $ff key state state_n clocked_on next_state]
+
+    # What each pin must carry for the flip-flop
+    set outputs 0
+    dict for {pin spec} $pins {
+        set here [list {*}$where "pin $pin"]
+        if {[dict get $spec direction] eq "output"} {
+            incr outputs
+            set function [dict get $spec function]
+            if {$function ni [list [dict get $ff state] [dict get $ff state_n]]} {
+                fail [list {*}$here "key function"] "'$function' is neither [dict get $ff state] nor [dict get $ff state_n]"
+            }
+            if {[dict get $spec related] ne $clock} {
+                fail [list {*}$here "key related"] "'[dict get $spec related]' is not the clock $clock"
+            }
+            continue
+        }
+        set is_clock [expr {$pin eq $clock}]
+        if {$is_clock && ![dict exists $spec min_pulse_width]} {
+            fail [list {*}$here "table min_pulse_width"] "missing on the clock"
+        }
+        if {!$is_clock && [dict exists $spec min_pulse_width]} {
+            fail [list {*}$here "table min_pulse_width"] "given on a pin that is not the clock"
+        }
+        foreach check {setup_rising hold_rising} {
+            if {$pin eq $data && ![dict exists $spec $check]} {
+                fail [list {*}$here "table $check"] "missing on the data pin"
+            }
+            if {$pin ne $data && [dict exists $spec $check]} {
+                fail [list {*}$here "table $check"] "given on a pin other than the data pin $data"
+            }
+        }
+    }
+    if {$outputs == 0} {
+        fail $where "no output pin"
+    }
+
+    # Leakage
+    set leakage [dict get $value leakage]
+    set here [list {*}$where "key leakage"]
+    pairs $leakage $here
+    if {[dict size $leakage] == 0} {
+        fail $here "no state"
+    }
+    dict for {when power} $leakage {
+        if {![regexp {^[A-Za-z0-9_!&|() ]+$} $when]} {
+            fail $here "when '$when' is not a boolean of pins"
+        }
+        foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $when] {
+            if {![dict exists $pins $word]} {
+                fail $here "when '$when' names $word, which is not a pin"
+            }
+        }
+        dict set result leakage $when [number $power [list {*}$here "when $when"] nonnegative]
+    }
+    return $result
+}
+
+proc celldict::read_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: cannot read"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        error "$path: cannot read ($message)"
+    }
+    if {[catch {check $text} message]} {
+        error "$path: $message"
+    }
+    return $message
+}
+
+# Numbers as written into the views: fixed point, no exponent, trailing
+# zeros dropped.
+proc celldict::format_number {value} {
+    set text [format %.10f $value]
+    regsub {0+$} $text "" text
+    regsub {\.$} $text ".0" text
+    if {$text eq "-0.0"} {
+        set text 0.0
+    }
+    return $text
+}
