@@ -1,0 +1,119 @@
+# An ngspice process in pipe mode, driven command by command, so that one
+# model load serves a whole table or search.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval spice {
+    variable count 0
+}
+
+# Lines that void a run. ngspice goes on after most of them, so each
+# answer is searched for them.
+proc spice::fault_in {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|cannot compute|doanalyses:} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Starts ngspice on a deck in dir, whose .spiceinit sets one thread.
+proc spice::open_session {dir deck} {
+    set here [pwd]
+    cd $dir
+    try {
+        set channel [open |[list ngspice -p $deck 2>@1] r+]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -buffering line
+    set session [dict create channel $channel dir $dir log [open [file join $dir session.log] w]]
+    set answer [ask $session "echo loaded"]
+    set fault [fault_in $answer]
+    if {$fault ne ""} {
+        close_session $session
+        error "spice: $deck did not load: $fault"
+    }
+    return $session
+}
+
+# Sends one command and returns what ngspice printed until it was done.
+# A marker echoed after the command tells where the answer ends.
+proc spice::ask {session command} {
+    variable count
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    set marker "@@done [incr count]"
+    puts $log "> $command"
+    puts $channel $command
+    puts $channel "echo $marker"
+    set answer ""
+    while {[gets $channel line] >= 0} {
+        if {$line eq $marker} {
+            puts -nonewline $log $answer
+            flush $log
+            return $answer
+        }
+        append answer $line \n
+    }
+    puts -nonewline $log $answer
+    close $log
+    error "spice: ngspice ended during '$command'"
+}
+
+proc spice::close_session {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit}
+    catch {close $channel}
+    catch {close [dict get $session log]}
+}
+
+# Transient to stop with at most step between points, then the named
+# vectors as a wave. The plot is dropped afterwards to keep memory flat.
+#
+# ngspice 45 sometimes stops on "timestep too small" at the very stop time
+# with every row written. Such a run is repeated with the stop moved
+# earlier by a few steps, at most three times; any other fault voids it.
+proc spice::transient {session stop step vectors} {
+    set file [file join [dict get $session dir] wave.txt]
+    file delete $file
+    for {set attempt 1} {1} {incr attempt} {
+        set answer [ask $session "tran [expr {$step / 4.0}] $stop 0 $step"]
+        set fault [fault_in $answer]
+        if {$fault eq ""} {
+            break
+        }
+        if {$attempt < 3 && [regexp {Timestep too small; time = ([-+0-9.eE]+)} $fault -> at]
+                && abs($at - $stop) <= 1e-6 * $stop} {
+            ask $session "destroy all"
+            set stop [expr {$stop - 3.3 * $step}]
+            continue
+        }
+        error "spice: transient failed: $fault"
+    }
+    set answer [ask $session "wrdata wave.txt [join $vectors]"]
+    set fault [fault_in $answer]
+    if {$fault ne ""} {
+        error "spice: wrdata failed: $fault"
+    }
+    ask $session "destroy all"
+    return [measure::read_wrdata $file $vectors]
+}
+
+# Replaces the waveform of a pwl source
+proc spice::pwl {session source points} {
+    set answer [ask $session "alter @$source\[pwl\] = \[ [join $points] \]"]
+    set fault [fault_in $answer]
+    if {$fault ne ""} {
+        error "spice: alter of $source failed: $fault"
+    }
+}
+
+proc spice::alter {session device value} {
+    set answer [ask $session "alter $device $value"]
+    set fault [fault_in $answer]
+    if {$fault ne ""} {
+        error "spice: alter of $device failed: $fault"
+    }
+}
