@@ -8,7 +8,7 @@ CELLS := rcsff_1
 VENV := build/venv
 PYTEST_VERSION := 8.3.4
 
-.PHONY: all cells extract char signoff test check clean
+.PHONY: all cells extract char views signoff test check clean
 
 all: cells extract char
 
@@ -24,9 +24,18 @@ cells:
 extract: cells
 	signoff extract signoff/hapuf.toml $(CELLS)
 
-# Vth' of the type-A driver's series devices, which sets vclk per corner
+# Vth' of the type-A driver's series devices, which sets vclk per corner,
+# then Liberty and Verilog of every cell from its extracted netlist
 char:
 	tclsh char/vth.tcl -out build/vth
+	tclsh char/char.tcl -cells "$(CELLS)" -out build
+
+# Committed views from the last `make char`; signoff's rebuilt check
+# compares them with the ones it builds
+views:
+	@mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff:
 	signoff run signoff/hapuf.toml

@@ -45,9 +45,10 @@ proc pool::collect {job channel dir} {
     incr running -1
 }
 
-# Runs `ngspice -b DECK` in each folder of jobs (a list of {dir deck}), with
-# at most limit processes at once. Every log goes to ngspice.log in its
-# folder. Returns the exit status of each job in order.
+# Runs `ngspice -b DECK` in each folder of jobs (a list of {dir deck}, or
+# {dir {} command} for another command), with at most limit processes at
+# once. Every log goes to ngspice.log in its folder. Returns the exit
+# status of each job in order.
 proc pool::run {jobs limit} {
     variable output
     variable status
@@ -58,11 +59,14 @@ proc pool::run {jobs limit} {
     set next 0
     while {$next < [llength $jobs] || $running > 0} {
         while {$running < $limit && $next < [llength $jobs]} {
-            lassign [lindex $jobs $next] dir deck
+            lassign [lindex $jobs $next] dir deck command
+            if {$command eq ""} {
+                set command [list ngspice -b $deck]
+            }
             set here [pwd]
             cd $dir
             try {
-                set channel [open |[list ngspice -b $deck 2>@1] r]
+                set channel [open |[list {*}$command 2>@1] r]
             } finally {
                 cd $here
             }

@@ -1,0 +1,181 @@
+#!/usr/bin/env tclsh
+# Characterises cells at every corner and writes Liberty and Verilog:
+#   tclsh char/char.tcl [-cells "rcsff_1 ..."] [-corners "..."] [-jobs N] [-out build]
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here corners.tcl]
+source [file join $here pool.tcl]
+source [file join $here flop.tcl]
+source [file join $here celldict.tcl]
+
+namespace eval char {
+    variable root [file dirname $here]
+    variable tables {
+        rcsff {Q Q_N setup hold width pins leakage}
+    }
+}
+
+proc char::fail {message} {
+    puts stderr "char: $message"
+    exit 1
+}
+
+proc char::family {cell} {
+    variable tables
+    foreach family [dict keys $tables] {
+        if {[regexp "^${family}_\[0-9\]+\$" $cell]} {
+            return $family
+        }
+    }
+    error "no characterisation for cell '$cell'"
+}
+
+# Area from the LEF abstract that the generator wrote
+proc char::area {cell} {
+    variable root
+    set lef [file join $root build cells lef $cell.lef]
+    if {![file readable $lef]} {
+        error "no LEF for $cell at $lef (run make cells)"
+    }
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "$lef has no SIZE line"
+    }
+    return [format %.4f [expr {$width * $height}]]
+}
+
+proc char::read_table {path} {
+    if {![file readable $path]} {
+        error "missing table $path"
+    }
+    set channel [open $path r]
+    set value [string trim [read $channel]]
+    close $channel
+    if {![string is list $value] || [llength $value] % 2} {
+        error "garbled table $path"
+    }
+    return $value
+}
+
+# One cell at one corner, in the form that char/celldict.tcl reads
+proc char::flop_dict {cell corner dir} {
+    set setup [corners::get $corner]
+    set params [corners::params $corner]
+    foreach table {Q Q_N setup hold width pins leakage} {
+        set result($table) [read_table [file join $dir $table $table.dict]]
+    }
+    set output_keys {cell_rise cell_fall rise_transition fall_transition power}
+    set clk [dict create direction input clock true swing [dict get $params vchar] \
+        rise_capacitance [dict get $result(pins) CLK rise_capacitance] \
+        fall_capacitance [dict get $result(pins) CLK fall_capacitance] \
+        power [dict get $result(Q) clock_power] \
+        min_pulse_width $result(width)]
+    set d [dict create direction input \
+        rise_capacitance [dict get $result(pins) D rise_capacitance] \
+        fall_capacitance [dict get $result(pins) D fall_capacitance] \
+        power [dict get $result(pins) D power] \
+        setup_rising $result(setup) hold_rising $result(hold)]
+    set pins [dict create CLK $clk D $d]
+    foreach output {Q Q_N} function {IQ IQ_N} {
+        set pin [dict create direction output function $function related CLK \
+            max_capacitance [lindex $flop::loads end]]
+        foreach key $output_keys {
+            dict set pin $key [dict get $result($output) $key]
+        }
+        dict set pins $output $pin
+    }
+    return [dict create cell $cell \
+        corner [dict create name $corner process [dict get $setup process] \
+            vdd [dict get $setup vdd] temp [dict get $setup temp]] \
+        area [area $cell] \
+        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews] \
+        ff {state IQ state_n IQ_N clocked_on CLK next_state D} \
+        pins $pins \
+        leakage [dict get $result(leakage) leakage]]
+}
+
+proc char::write_dict {path value} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    dict for {key item} $value {
+        puts $channel [list $key $item]
+    }
+    close $channel
+}
+
+# Main
+set options [dict create -cells {rcsff_1} -corners [corners::names] -jobs [pool::cores] -out [file join $char::root build]]
+if {[llength $argv] % 2} {
+    char::fail "usage: tclsh char/char.tcl [join [lmap key [dict keys $options] {string cat "\[$key ...\]"}]]"
+}
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        char::fail "unknown option '$key' (known: [join [dict keys $options] {, }])"
+    }
+    dict set options $key $value
+}
+set jobs [dict get $options -jobs]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    char::fail "-jobs must be a whole number above zero, not '$jobs'"
+}
+set out [dict get $options -out]
+set runs {}
+set started [clock seconds]
+foreach cell [dict get $options -cells] {
+    if {[catch {char::family $cell} family]} {
+        char::fail $family
+    }
+    foreach corner [dict get $options -corners] {
+        if {[catch {corners::params $corner}]} {
+            char::fail "unknown corner '$corner' (known: [join [corners::names] {, }])"
+        }
+        foreach table [dict get $char::tables $family] {
+            set dir [file join $out char $corner $cell $table]
+            file delete -force $dir
+            file mkdir $dir
+            lappend runs [list $dir {} [list tclsh [file join $char::root char flop.tcl] $cell $corner $table $dir]]
+        }
+    }
+}
+
+# Longest tables first, so that the last to finish are short ones
+set runs [lsort -command {apply {{a b} {
+    set order {setup 0 hold 1 width 2 Q 3 Q_N 4 pins 5 leakage 6}
+    expr {[dict get $order [file tail [lindex $a 0]]] - [dict get $order [file tail [lindex $b 0]]]}
+}}} $runs]
+set failed 0
+foreach run $runs status [pool::run $runs $jobs] {
+    set dir [lindex $run 0]
+    if {$status != 0} {
+        puts stderr "char: [file join {*}[lrange [file split $dir] end-2 end]] failed ($status):"
+        puts stderr [exec tail -n 5 [file join $dir ngspice.log]]
+        incr failed
+    }
+}
+if {$failed} {
+    char::fail "$failed of [llength $runs] tables failed"
+}
+puts "char: [llength $runs] tables in [expr {[clock seconds] - $started}] s on $jobs processes"
+
+foreach corner [dict get $options -corners] {
+    set dicts {}
+    foreach cell [dict get $options -cells] {
+        set path [file join $out char $corner $cell.dict]
+        if {[catch {char::write_dict $path [char::flop_dict $cell $corner [file join $out char $corner $cell]]} message]} {
+            char::fail "$cell $corner: $message"
+        }
+        lappend dicts $path
+    }
+    file mkdir [file join $out lib]
+    if {[catch {exec tclsh [file join $char::root char liberty.tcl] [file join $out lib hapuf__$corner.lib] {*}$dicts} message]} {
+        char::fail "Liberty of $corner: $message"
+    }
+    if {$corner eq $celldict::typical} {
+        if {[catch {exec tclsh [file join $char::root char verilog.tcl] [file join $out verilog] {*}$dicts} message]} {
+            char::fail "Verilog: $message"
+        }
+    }
+}
+puts "char: Liberty in [file join $out lib], Verilog in [file join $out verilog]"
