@@ -101,6 +101,7 @@ proc liberty::header {corner swings} {
     set name [dict get $corner name]
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
+    line "/* hapuf at $name, written by char/liberty.tcl from ngspice runs of the extracted cells */"
     open_group "library (\"hapuf__$name\")"
     line "technology (\"cmos\");"
     quoted delay_model table_lookup

@@ -10,8 +10,10 @@ namespace eval verilog {
     variable middle_constraint 1
 }
 
+# Figures to 0.1 ps, so that the model does not change with the last
+# digits of a search
 proc verilog::number {value} {
-    return [celldict::format_number $value]
+    return [celldict::format_number [format %.4f $value]]
 }
 
 proc verilog::port_lines {names} {

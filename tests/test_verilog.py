@@ -115,17 +115,17 @@ def test_specify_figures_are_liberty_middle_values(model, liberty):
         timing = liberty.one("pin", pin).timing("rising_edge")
         rise = table(timing.one("cell_rise"))[2][MIDDLE][MIDDLE]
         fall = table(timing.one("cell_fall"))[2][MIDDLE][MIDDLE]
-        assert figures[("delay", pin)] == (polarity, rise, fall)
+        assert figures[("delay", pin)] == (polarity, pytest.approx(rise, abs=5e-5), pytest.approx(fall, abs=5e-5))
 
     data = liberty.one("pin", "D")
     for edge, constraint in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
         setup = table(data.timing("setup_rising").one(constraint))[2][MIDDLE_CONSTRAINT][MIDDLE_CONSTRAINT]
         hold = table(data.timing("hold_rising").one(constraint))[2][MIDDLE_CONSTRAINT][MIDDLE_CONSTRAINT]
-        assert figures[("setuphold", edge)] == (setup, hold)
+        assert figures[("setuphold", edge)] == (pytest.approx(setup, abs=5e-5), pytest.approx(hold, abs=5e-5))
 
     pulse = liberty.one("pin", "CLK").timing("min_pulse_width")
-    assert figures[("width", "posedge")] == table(pulse.one("rise_constraint"))[2][0][MIDDLE_CONSTRAINT]
-    assert figures[("width", "negedge")] == table(pulse.one("fall_constraint"))[2][0][MIDDLE_CONSTRAINT]
+    assert figures[("width", "posedge")] == pytest.approx(table(pulse.one("rise_constraint"))[2][0][MIDDLE_CONSTRAINT], abs=5e-5)
+    assert figures[("width", "negedge")] == pytest.approx(table(pulse.one("fall_constraint"))[2][0][MIDDLE_CONSTRAINT], abs=5e-5)
 
 
 def test_model_shape(model):
