@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Disturbance of Q and of the low sense node after D flips with CLK high, from the dflip bench's waveforms."""
+
+import argparse
+import math
+import os
+import sys
+
+# Each instance by the value it captures on the judged edge, with its columns
+INSTANCES = {
+    1: {"d": "v(d1)", "p": "v(x1.p)", "pb": "v(x1.pb)", "q": "v(q1)"},
+    0: {"d": "v(d0)", "p": "v(x0.p)", "pb": "v(x0.pb)", "q": "v(q0)"},
+}
+COLUMNS = ["time", "v(clk)"] + [INSTANCES[value][key] for value in (1, 0) for key in ("d", "p", "pb", "q")]
+
+SPLIT_SHARE = 0.1
+LOW_SHARE = 0.1
+SWING_SHARE = 0.9
+FLIP_DELAY = 200e-12
+FLIP_TOLERANCE = 2e-12
+HOLD = 20e-6
+LEVEL_TOLERANCE = 0.005
+
+
+class DflipError(Exception):
+    pass
+
+
+# Waveforms
+
+def read_waveforms(path):
+    """Returns {name: [values]} from the deck's wrdata file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DflipError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise DflipError(f"{path} is empty")
+
+    names = lines[0].split()
+    if names != COLUMNS:
+        raise DflipError(f"{path}: columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise DflipError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DflipError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
+        if not all(math.isfinite(value) for value in values):
+            raise DflipError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    time = columns["time"]
+    if len(time) < 2:
+        raise DflipError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise DflipError(f"{path}: time does not increase on every line")
+    return columns
+
+
+def crossings(time, values, level, rising, start=-math.inf):
+    """Every time after start at which values cross level in the given sense."""
+    found = []
+    for i in range(1, len(time)):
+        if time[i] < start:
+            continue
+        before, after = values[i - 1] - level, values[i] - level
+        crossed = before < 0 <= after if rising else before > 0 >= after
+        if crossed:
+            at = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
+            if at >= start:
+                found.append(at)
+    return found
+
+
+def value_at(time, values, at):
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            share = (at - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise DflipError(f"no sample at {at * 1e9:.3f} ns")
+
+
+def samples_from(time, values, start):
+    yield value_at(time, values, start)
+    for at, value in zip(time, values):
+        if at >= start:
+            yield value
+
+
+def farthest_from(time, values, start, rail):
+    """Largest distance of values from rail at or after start."""
+    return max(abs(value - rail) for value in samples_from(time, values, start))
+
+
+def largest_retreat(time, values, start, rail):
+    """Largest move back from the closest that values have come to rail since start."""
+    closest = math.inf
+    retreat = 0.0
+    for value in samples_from(time, values, start):
+        distance = abs(value - rail)
+        closest = min(closest, distance)
+        retreat = max(retreat, distance - closest)
+    return retreat
+
+
+# Clock
+
+def judged_edge(columns, vchar):
+    """The second rising CLK edge, after which CLK must stay at vchar to the end."""
+    time, clock = columns["time"], columns["v(clk)"]
+    if clock[0] > 0.25 * vchar:
+        raise DflipError("the record starts with CLK high")
+    edges = crossings(time, clock, vchar / 2, rising=True)
+    if len(edges) != 2:
+        raise DflipError(f"{len(edges)} rising CLK edges, not the capturing one and the judged one")
+    edge = edges[1]
+    if crossings(time, clock, vchar / 2, rising=False, start=edge):
+        raise DflipError("CLK falls after the judged edge")
+    settled = crossings(time, clock, vchar - LEVEL_TOLERANCE, rising=True, start=edge)
+    if not settled:
+        raise DflipError(f"CLK never reaches vchar ({vchar} V) after the judged edge")
+    held = [level for at, level in zip(time, clock) if at >= settled[0]]
+    if any(abs(level - vchar) > LEVEL_TOLERANCE for level in held):
+        raise DflipError(f"CLK leaves vchar ({vchar} V) by more than {LEVEL_TOLERANCE * 1e3:.0f} mV "
+                         "while it is held high")
+    return edges[0], edge
+
+
+# Measurement
+
+def judge_instance(columns, value, first, edge, vdd):
+    """Figures of the instance that captures value on the judged edge."""
+    names = INSTANCES[value]
+    time = columns["time"]
+    data, q = columns[names["d"]], columns[names["q"]]
+    low, high = (columns[names["p"]], columns[names["pb"]]) if value else (columns[names["pb"]], columns[names["p"]])
+    label = f"value {value}"
+
+    if (value_at(time, data, first) > vdd / 2) == bool(value):
+        raise DflipError(f"{label}: D already holds {value} on the capturing edge")
+    if (value_at(time, data, edge) > vdd / 2) != bool(value):
+        raise DflipError(f"{label}: D does not hold {value} on the judged edge")
+
+    split = [abs(a - b) for a, b in zip(columns[names["p"]], columns[names["pb"]])]
+    separated = crossings(time, split, SPLIT_SHARE * vdd, rising=True, start=edge)
+    if not separated:
+        raise DflipError(f"{label}: P and PB never separate by {SPLIT_SHARE:.0%} of VDD after the judged edge")
+    separation = separated[0]
+    if value_at(time, low, separation) > value_at(time, high, separation):
+        raise DflipError(f"{label}: the sense amplifier decides for {1 - value}")
+
+    flips = crossings(time, data, vdd / 2, rising=not value, start=edge)
+    if len(flips) != 1 or crossings(time, data, vdd / 2, rising=bool(value), start=edge):
+        raise DflipError(f"{label}: D must flip exactly once after the judged edge")
+    flip = flips[0]
+    if abs(flip - separation - FLIP_DELAY) > FLIP_TOLERANCE:
+        raise DflipError(f"{label}: D flips {(flip - separation) * 1e12:.1f} ps after P and PB separate, "
+                         f"not {FLIP_DELAY * 1e12:.0f} ps")
+    if time[-1] - flip < HOLD:
+        raise DflipError(f"{label}: the record ends {(time[-1] - flip) * 1e6:.3f} us after D flips, "
+                         f"not {HOLD * 1e6:.0f} us")
+
+    fallen = crossings(time, low, LOW_SHARE * vdd, rising=False, start=edge)
+    if not fallen:
+        raise DflipError(f"{label}: the low sense node never falls below {LOW_SHARE:.0%} of VDD")
+    rail = vdd if value else 0.0
+    level = SWING_SHARE * vdd if value else (1 - SWING_SHARE) * vdd
+    swung = crossings(time, q, level, rising=bool(value), start=edge)
+    if not swung:
+        raise DflipError(f"{label}: Q never crosses {SWING_SHARE:.0%} of its swing")
+    start = max(fallen[0], swung[0])
+
+    return {
+        "separation_ns": (separation - edge) * 1e9,
+        "judged_from_ns": (start - edge) * 1e9,
+        "q_pct": largest_retreat(time, q, start, rail) / vdd * 100,
+        "node_pct": farthest_from(time, low, start, 0.0) / vdd * 100,
+    }
+
+
+def judge(columns, vdd, vchar):
+    first, edge = judged_edge(columns, vchar)
+    figures = {}
+    for value in (1, 0):
+        for name, figure in judge_instance(columns, value, first, edge, vdd).items():
+            figures[f"value{value}_{name}"] = figure
+    figures["q_disturb_pct"] = max(figures[f"value{value}_{kind}_pct"]
+                                   for value in (1, 0) for kind in ("q", "node"))
+    return figures
+
+
+def environment_volts(name):
+    text = os.environ.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise DflipError(f"{name} is '{text}', not a voltage")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: dflip.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vchar", type=float, help="CLK level in V (default: $SIGNOFF_VCHAR)")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
+        vchar = args.vchar if args.vchar is not None else environment_volts("SIGNOFF_VCHAR")
+        if vdd is None or vchar is None:
+            raise DflipError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
+        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dflip.txt")
+        figures = judge(read_waveforms(path), vdd, vchar)
+    except DflipError as error:
+        print(f"dflip: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
