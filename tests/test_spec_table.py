@@ -21,9 +21,10 @@ process = "tt"
 vdd = 1.80
 temp = 25
 
+# a deck that is not in the project, so that its rows read as not built
 [[bench]]
 name = "leak"
-deck = "benches/leak.sp"
+deck = "benches/absent.sp"
 
 [[bench]]
 name = "rng"

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""VPWR current of the leak bench's two flops with CLK held high, from the waveforms that its deck writes."""
+
+import argparse
+import math
+import os
+import sys
+
+# Each flop by the value it stores, with its Q and supply current columns
+INSTANCES = {1: ("v(q1)", "i(vdd1)"), 0: ("v(q0)", "i(vdd0)")}
+COLUMNS = ["time", "v(clk)", "v(q1)", "v(q0)", "i(vdd1)", "i(vdd0)"]
+
+WINDOW = 1e-6
+HELD_BEFORE = 1e-6
+LEVEL_TOLERANCE = 0.005
+RAIL_SHARE = 0.1
+SETTLE_SHARE = 0.05
+
+
+class LeakError(Exception):
+    pass
+
+
+# Waveforms
+
+def read_waveforms(path):
+    """Returns {name: [values]} from the deck's wrdata file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LeakError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise LeakError(f"{path} is empty")
+
+    names = lines[0].split()
+    if names != COLUMNS:
+        raise LeakError(f"{path}: columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
+
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise LeakError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LeakError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
+        if not all(math.isfinite(value) for value in values):
+            raise LeakError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    time = columns["time"]
+    if len(time) < 2:
+        raise LeakError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise LeakError(f"{path}: time does not increase on every line")
+    return columns
+
+
+def value_at(time, values, at):
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            share = (at - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise LeakError(f"no sample at {at * 1e9:.3f} ns")
+
+
+def average(time, values, start, stop):
+    """Mean of values over [start, stop] by the trapezoidal rule."""
+    points = [(start, value_at(time, values, start))]
+    points += [(at, value) for at, value in zip(time, values) if start < at < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# Measurement
+
+def window(columns, vclk):
+    """The last WINDOW of the record, after CLK has risen once from low and
+    stayed at vclk for HELD_BEFORE."""
+    time, clock = columns["time"], columns["v(clk)"]
+    end = time[-1]
+    start = end - WINDOW
+    if clock[0] > 0.25 * vclk:
+        raise LeakError("the record starts with CLK high, so no evaluation is in it")
+    held = start - HELD_BEFORE
+    if held <= time[0]:
+        raise LeakError(f"the record is {(end - time[0]) * 1e6:.3f} us long, shorter than "
+                        f"{(WINDOW + HELD_BEFORE) * 1e6:.0f} us")
+    levels = [value_at(time, clock, held)] + [level for at, level in zip(time, clock) if at >= held]
+    if any(abs(level - vclk) > LEVEL_TOLERANCE for level in levels):
+        raise LeakError(f"CLK is not held at vclk ({vclk} V) over the last "
+                        f"{(WINDOW + HELD_BEFORE) * 1e6:.0f} us")
+    return start, end
+
+
+def judge(columns, vdd, vclk):
+    time = columns["time"]
+    start, end = window(columns, vclk)
+    middle = (start + end) / 2
+    figures = {}
+    for value, (q_name, current_name) in INSTANCES.items():
+        rail = vdd if value else 0.0
+        q = [value_at(time, columns[q_name], start)] + [level for at, level in zip(time, columns[q_name])
+                                                         if at >= start]
+        if any(abs(level - rail) > RAIL_SHARE * vdd for level in q):
+            raise LeakError(f"the flop for value {value} does not hold {value} over the window")
+
+        # the supply sources current into VPWR, which ngspice gives as negative
+        supply = [-current for current in columns[current_name]]
+        first = average(time, supply, start, middle)
+        second = average(time, supply, middle, end)
+        if abs(first - second) > SETTLE_SHARE * max(abs(first), abs(second)):
+            raise LeakError(f"the current for value {value} has not settled: {first * 1e9:.4g} nA "
+                            f"then {second * 1e9:.4g} nA over the two halves of the window")
+        figures[f"value{value}_na"] = average(time, supply, start, end) * 1e9
+
+    figures["clock_high_na"] = max(figures["value1_na"], figures["value0_na"])
+    return figures
+
+
+def environment_volts(name):
+    text = os.environ.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise LeakError(f"{name} is '{text}', not a voltage")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: leak.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vclk", type=float, help="CLK level in V (default: $SIGNOFF_VCLK)")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
+        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
+        if vdd is None or vclk is None:
+            raise LeakError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
+        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "leak.txt")
+        figures = judge(read_waveforms(path), vdd, vclk)
+    except LeakError as error:
+        print(f"leak: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
