@@ -237,3 +237,6 @@ def test_bench_agrees_with_operating_point(tmp_path):
     assert figures["value1_na"] == pytest.approx(one, rel=0.05)
     assert figures["value0_na"] == pytest.approx(zero, rel=0.05)
     assert figures["clock_high_na"] == max(figures["value1_na"], figures["value0_na"])
+
+    # the row's limit is at most twice the design's figure and never over 33 nA
+    assert row_max() <= min(2 * figures["clock_high_na"], 33)
