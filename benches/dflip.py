@@ -147,6 +147,10 @@ def judge_instance(columns, value, first, edge, vdd):
         raise DflipError(f"{label}: D already holds {value} on the capturing edge")
     if (value_at(time, data, edge) > vdd / 2) != bool(value):
         raise DflipError(f"{label}: D does not hold {value} on the judged edge")
+    if abs(value_at(time, q, edge) - (1 - value) * vdd) > (1 - SWING_SHARE) * vdd:
+        raise DflipError(f"{label}: Q does not hold {1 - value} from the capturing edge")
+    if min(value_at(time, low, edge), value_at(time, high, edge)) < SWING_SHARE * vdd:
+        raise DflipError(f"{label}: P and PB are not precharged at the judged edge")
 
     split = [abs(a - b) for a, b in zip(columns[names["p"]], columns[names["pb"]])]
     separated = crossings(time, split, SPLIT_SHARE * vdd, rising=True, start=edge)
@@ -167,22 +171,29 @@ def judge_instance(columns, value, first, edge, vdd):
         raise DflipError(f"{label}: the record ends {(time[-1] - flip) * 1e6:.3f} us after D flips, "
                          f"not {HOLD * 1e6:.0f} us")
 
-    fallen = crossings(time, low, LOW_SHARE * vdd, rising=False, start=edge)
-    if not fallen:
-        raise DflipError(f"{label}: the low sense node never falls below {LOW_SHARE:.0%} of VDD")
     rail = vdd if value else 0.0
     level = SWING_SHARE * vdd if value else (1 - SWING_SHARE) * vdd
+    fallen = crossings(time, low, LOW_SHARE * vdd, rising=False, start=edge)
     swung = crossings(time, q, level, rising=bool(value), start=edge)
-    if not swung:
-        raise DflipError(f"{label}: Q never crosses {SWING_SHARE:.0%} of its swing")
-    start = max(fallen[0], swung[0])
+    figures = {"separation_ns": (separation - edge) * 1e9}
 
-    return {
-        "separation_ns": (separation - edge) * 1e9,
-        "judged_from_ns": (start - edge) * 1e9,
-        "q_pct": largest_retreat(time, q, start, rail) / vdd * 100,
-        "node_pct": farthest_from(time, low, start, 0.0) / vdd * 100,
-    }
+    # The sense amplifier began to take the value, so a flop that never
+    # settles has lost it to the flip. It reads how far each node ends from
+    # its rail, which is over 10 % for the node that never got there.
+    if not fallen or not swung:
+        if not fallen:
+            print(f"dflip: {label}: the low sense node never falls below {LOW_SHARE:.0%} of VDD", file=sys.stderr)
+        if not swung:
+            print(f"dflip: {label}: Q never crosses {SWING_SHARE:.0%} of its swing", file=sys.stderr)
+        figures["q_pct"] = abs(q[-1] - rail) / vdd * 100
+        figures["node_pct"] = abs(low[-1]) / vdd * 100
+        return figures
+
+    start = max(fallen[0], swung[0])
+    figures["judged_from_ns"] = (start - edge) * 1e9
+    figures["q_pct"] = largest_retreat(time, q, start, rail) / vdd * 100
+    figures["node_pct"] = farthest_from(time, low, start, 0.0) / vdd * 100
+    return figures
 
 
 def judge(columns, vdd, vchar):

@@ -44,8 +44,11 @@ class Instance:
     so P and PB separate by 10 % of VDD at 12.12 ns, and Q crosses 90 % of
     its swing at 12.38 ns, which is the judging moment."""
 
-    def __init__(self, value, flip_delay=200e-12, q_end=1.0, node_end=0.0, decides=None, flips=True):
+    def __init__(self, value, flip_delay=200e-12, q_end=1.0, node_end=0.0, decides=None, flips=True,
+                 held_before=False, precharge=1.0):
         self.value = value
+        self.held_before = held_before
+        self.precharge = precharge
         self.flip = SEPARATION + flip_delay
         self.q_end = q_end
         self.node_end = node_end
@@ -62,7 +65,7 @@ class Instance:
         return level
 
     def low_node(self, t):
-        level = max(ramp(t, 12.1e-9, 0.2e-9, VDD, 0.0), self.node_end * VDD)
+        level = max(ramp(t, 12.1e-9, 0.2e-9, self.precharge * VDD, 0.0), self.node_end * VDD)
         return level + sum(bump(t, *shape) * VDD for shape in self.node_bumps)
 
     def nodes(self, t):
@@ -71,7 +74,7 @@ class Instance:
 
     def q(self, t):
         rail = self.value * VDD
-        start = (1 - self.value) * VDD
+        start = (self.value if self.held_before else 1 - self.value) * VDD
         level = ramp(t, 12.2e-9, 0.2e-9, start, start + (rail - start) * self.q_end)
         toward = -1 if self.value else 1
         return level + toward * sum(bump(t, *shape) * VDD for shape in self.q_bumps)
@@ -89,20 +92,20 @@ def clock(t, level=VCHAR, falls_at=None):
     return value
 
 
-def grid(hold=20.1e-6, extra=()):
+def grid(hold=20.1e-6):
     times = [i * FINE for i in range(int(round(25e-9 / FINE)) + 1)]
     t = 40e-9
     while t <= SEPARATION + 250e-12 + hold:
         times.append(t)
         t += COARSE
-    return sorted(set(times) | set(extra))
+    return times
 
 
-def write(path, one=None, zero=None, hold=20.1e-6, clock_level=VCHAR, clock_falls_at=None, extra=()):
+def write(path, one=None, zero=None, hold=20.1e-6, clock_level=VCHAR, clock_falls_at=None):
     one = one or Instance(1)
     zero = zero or Instance(0)
     lines = [" ".join(dflip.COLUMNS)]
-    for t in grid(hold, extra):
+    for t in grid(hold):
         row = [t, clock(t, clock_level, clock_falls_at)] + one.row(t) + zero.row(t)
         lines.append(" ".join(f"{value:.10e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -244,14 +247,38 @@ def test_clock_level_just_inside_and_past_its_tolerance(tmp_path, offset, code):
     assert result.returncode == code, result.stderr
 
 
+# A flop that never settles
+
+@pytest.mark.parametrize("instance, figure", [
+    (Instance(1, q_end=0.85), 15.0),
+    (Instance(0, q_end=0.85), 15.0),
+    (Instance(1, node_end=0.101), 10.1),
+    (Instance(0, node_end=0.101), 10.1),
+])
+def test_flop_that_never_settles_reads_its_distance_at_the_end(tmp_path, instance, figure):
+    result, figures = measure(write(tmp_path / "w.txt", **pair(instance)))
+    assert result.returncode == 0, result.stderr
+    assert "never" in result.stderr
+    assert figures["q_disturb_pct"] == pytest.approx(figure, abs=1e-6)
+    assert figures["q_disturb_pct"] > limit()
+
+
+def test_node_that_settles_just_inside_the_band_is_judged(tmp_path):
+    result, figures = measure(write(tmp_path / "w.txt", **pair(Instance(1, node_end=0.099))))
+    assert result.returncode == 0, result.stderr
+    assert figures["value1_node_pct"] == pytest.approx(9.9, abs=1e-6)
+    assert "value1_judged_from_ns" in figures
+
+
 # Failed measurements
 
 @pytest.mark.parametrize("instance, message", [
-    (Instance(1, q_end=0.85), "Q never crosses"),
-    (Instance(0, q_end=0.85), "Q never crosses"),
-    (Instance(1, node_end=0.12), "never falls below"),
     (Instance(1, decides=0), "decides for 0"),
+    (Instance(0, decides=1), "decides for 1"),
     (Instance(0, flips=False), "exactly once"),
+    (Instance(1, held_before=True), "Q does not hold 0"),
+    (Instance(0, held_before=True), "Q does not hold 1"),
+    (Instance(1, precharge=0.85), "not precharged"),
 ])
 def test_failed_measurement_fails_and_prints_no_figure(tmp_path, instance, message):
     result, figures = measure(write(tmp_path / "w.txt", **pair(instance)))
