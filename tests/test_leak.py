@@ -36,13 +36,13 @@ def ramp(t, start, width, low, high):
     return low + (high - low) * (t - start) / width
 
 
-def grid(stop=STOP, extra=()):
+def grid(stop=STOP):
     times = [i * 10e-12 for i in range(301)]
     t = 20e-9
     while t <= stop + 1e-15:
         times.append(t)
         t += 20e-9
-    return sorted(set(times) | set(extra))
+    return times
 
 
 def constant(amps):
@@ -50,10 +50,10 @@ def constant(amps):
 
 
 def write(path, one=constant(0.5e-9), zero=constant(0.4e-9), stop=STOP, clock_level=VCLK,
-          clock_start=0.0, q_one=VDD, q_zero=0.0, extra=()):
+          clock_start=0.0, q_one=VDD, q_zero=0.0):
     """one and zero give each flop's VPWR current in A at time t."""
     lines = [" ".join(leak.COLUMNS)]
-    for t in grid(stop, extra):
+    for t in grid(stop):
         clock = ramp(t, 2e-9, 0.1e-9, clock_start, clock_level)
         row = [t, clock, q_one, q_zero, -one(t), -zero(t)]
         lines.append(" ".join(f"{value:.10e}" for value in row))
