@@ -159,6 +159,21 @@ if {$failed} {
 }
 puts "char: [llength $runs] tables in [expr {[clock seconds] - $started}] s on $jobs processes"
 
+# Time of each cell at each corner, which sets the stage's share of CI
+foreach cell [dict get $options -cells] {
+    foreach corner [dict get $options -corners] {
+        set total 0.0
+        set parts {}
+        foreach table [dict get $char::tables [char::family $cell]] {
+            set path [file join $out char $corner $cell $table seconds]
+            set seconds [string trim [exec cat $path]]
+            set total [expr {$total + $seconds}]
+            lappend parts "$table $seconds"
+        }
+        puts "char: $cell $corner [format %.0f $total] s ([join $parts {, }])"
+    }
+}
+
 foreach corner [dict get $options -corners] {
     set dicts {}
     foreach cell [dict get $options -cells] {

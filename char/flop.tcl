@@ -525,6 +525,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } elseif {$table in {Q Q_N}} {
         set flop::phase $flop::long_phase
     }
+    set started [clock milliseconds]
     set session [spice::open_session $outdir flop.sp]
     set failed [catch {
         switch -- $table {
@@ -541,5 +542,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set out [open [file join $outdir $table.dict] w]
     puts $out $result
+    close $out
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts "flop: $cell $corner $table in [format %.1f $seconds] s"
+    set out [open [file join $outdir seconds] w]
+    puts $out [format %.1f $seconds]
     close $out
 }

@@ -55,8 +55,10 @@ First review
      - high
      - The corners are tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60. N1 and the driver are
        sized for ss -40 C, and dflip_hold flips D 200 ps after P and PB separate.
-     - signoff's logic and arcs at all three corners, and spec row dflip_hold.
-       Characterisation issue: Liberty and bench dflip not built yet.
+     - signoff's logic, liberty and arcs pass at all three corners on the Liberty of
+       ``make char`` (doc/characterisation.rst), and spec row dflip_hold passes at all
+       three: 1.41, 0.26 and 0.48 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60
+       (``signoff run`` at commit bab65e6 of the bench work).
    * - R5
      - A 350 nA limit from 100 MHz alone fails the hvt design at L = 0.15 um and lets a
        pfet_01v8 version through from L = 0.25 um.
@@ -64,8 +66,10 @@ First review
      - The budget is taken at 10 MHz, which gives 33 nA. P1 and P2 are lengthened within
        valid model bins, and the row is then tightened to twice the design's typical
        value.
-     - Spec row leak_high_tt (33 nA) and fault precharge_svt. Characterisation issue:
-       bench leak, the fault and the tightened row not built yet.
+     - Spec row leak_high_tt, now 0.90 nA: twice the drawn cell's 0.453 nA with CLK at
+       vclk = 1.18 V (``signoff sim signoff/hapuf.toml leak --corner tt_025C_1v80
+       --samples 0`` at commit e9fb468). The fault precharge_svt reads 6.22 nA and fails
+       it (signoff's faults check).
    * - R6
      - 16 instances of 512 bits fail an ideal source for most seeds, a bang-bang step
        gives strongly negative lag-one correlation, and a noisy transient takes hours.
@@ -195,8 +199,10 @@ Review of the slow-corner change
      - high
      - The dflip bench holds CLK high for 20 us after the flip and judges the low sense
        node as well as Q, at every corner.
-     - Spec row dflip_hold and the fault no_bypass_n2: characterisation issue, not built
-       yet. For every point of the slow-corner study, char/rcsff_study.tcl already checks
+     - Spec row dflip_hold and the fault no_bypass_n2. The bench flips D 200 ps after P
+       and PB separate and holds CLK at vchar for 20 us. The design reads 1.41, 0.26 and
+       0.48 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60, and without N2 106, 100 and
+       105 % (signoff's faults check catches it). For every point of the slow-corner study, char/rcsff_study.tcl already checks
        that the cell without N2 lets the low node pass 10 % of VDD within 20 us at tt or
        ss_100C_1v60 (column "no N2" of doc/rcsff.rst).
    * - S2
@@ -205,8 +211,9 @@ Review of the slow-corner change
      - high
      - The limit is twice the chosen design's typical value at the corner's vclk, with 33
        nA only as a ceiling.
-     - Spec row leak_high_tt and the fault precharge_svt: characterisation issue, not
-       built yet. The study prints for every point the CLK-high current with P1 and P2 as
+     - Spec row leak_high_tt at 0.90 nA, twice the design's 0.453 nA at vclk, and the
+       fault precharge_svt at 6.22 nA, which fails it. The limit is to be derived again
+       whenever vclk moves. The study prints for every point the CLK-high current with P1 and P2 as
        pfet_01v8 over the design's (column "svt ratio", 13.8 at the drawn point).
    * - S3
      - Liberty made with ideal edges to vclk is faster than the flop on its real driver,
@@ -215,8 +222,9 @@ Review of the slow-corner change
      - Flops are characterised and signed off with ideal edges to vchar, 90 % of vclk
        rounded down to 10 mV; clock_drive_delay compares with the real driver.
      - Each corner has a vchar parameter and signoff/hapuf.toml drives CLK to it
-       (``levels``). Spec row capture_low runs at vchar. Row clock_drive_delay comes with
-       the rcdrv_a1_4 issue, not built yet.
+       (``levels``). The Liberty is made with ideal edges to vchar, and signoff's logic
+       and arcs pass on it at all three corners. Spec row capture_low runs at vchar. Row
+       clock_drive_delay comes with the rcdrv_a1_4 issue, not built yet.
    * - S4
      - A smaller bleeder raises the DC level but not the level at capture, and 60 fF is
        less than 16 CLK pins.
@@ -297,5 +305,9 @@ Review of the weak-N2 change
      - low
      - Capture the opposite value first and judge from the moment the low node is below
        10 % of VDD and Q has crossed 90 % of its swing.
-     - Spec row dflip_hold: characterisation issue, not built yet.
+     - Spec row dflip_hold. The window opens once the low node is below 10 % of VDD and
+       Q has crossed 90 %. From then on the low node counts by its highest level and Q
+       by its largest move back from the closest it came to its rail, because Q's own
+       10 % at the opening moment would otherwise set the figure. It passes at all three
+       corners (see S1).
 

@@ -1,0 +1,102 @@
+Characterisation
+================
+
+Every cell is characterised on build/extracted/CELL.spice, the netlist that
+``signoff extract`` writes, with the kit's combined models, at tt_025C_1v80,
+ss_n40C_1v60 and ss_100C_1v60. ``make char`` runs char/char.tcl, which starts
+one process per cell, corner and table (char/flop.tcl for the rcsff family),
+as many at once as there are cores. Each process keeps one ngspice in pipe
+mode (char/spice.tcl), so the models load once per table, and measures the
+waveforms that ngspice writes with the helpers of char/measure.tcl. The results
+of one cell at one corner are merged into build/char/CORNER/CELL.dict, from
+which char/liberty.tcl writes build/lib/hapuf__CORNER.lib and char/verilog.tcl
+writes build/verilog/CELL.v from the typical corner. ``make views`` copies both
+into lib/ and verilog/, which are committed, and signoff's rebuilt check
+compares them with the ones CI builds.
+
+How the tables are made
+-----------------------
+
+CLK is driven with straight ramps between 0 and the corner's vchar (1.06, 0.79
+and 0.89 V), and its slews and delay points are taken on that swing. D, Q and
+Q_N swing between the rails. Delays are taken at 50 % and slews from 20 % to
+80 %, as in the kit's Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - table
+     - method
+   * - Q, Q_N
+     - CLK slew 0.01 to 1.5 ns by load 0.5 to 160 fF, five points each. One
+       transient per point sets Q to 0, captures 1 and 0, and captures 0 once
+       more. The other output carries 0.5 fF. The output's energy is a whole
+       cycle with Q moving less one without, less C VDD^2 of the load that
+       rises; the CLK pin's own energy comes from the last edge, which moves
+       nothing but CLK.
+   * - setup, hold
+     - CLK slew by D slew at 0.01, 0.5 and 1.5 ns. A bracketed secant search
+       on D's offset from the CLK 50 % point finds where CLK to Q is pushed out
+       by 10 % over D settled 4 ns away, or where the flop keeps its old value.
+       Each search starts from the neighbouring point's result.
+   * - width
+     - the shortest CLK high and low pulse, 50 % to 50 %, after which Q has
+       taken D, the larger over both values. Where a pulse that just reaches
+       vchar still works, the table holds the ramp time, as the kit's do.
+   * - pins
+     - CLK and D capacitance as the charge drawn from their source over their
+       swing, and D's own energy with CLK low.
+   * - leakage
+     - power from every source at one operating point of eight copies, each
+       held in its state by nodesets. With CLK high, CLK sits at vchar.
+
+Leakage is not taken from a transient. After CLK falls, the nodes X, Y and S
+of the sense amplifier charge through off devices for tens of ns, and the
+supply current 10 ns after the edge read 14 nA against 72 pW at the operating
+point, which signoff's arcs check rejected.
+
+rcsff_1 at the typical corner
+-----------------------------
+
+Figures of lib/hapuf__tt_025C_1v80.lib beside sky130_fd_sc_hd__dfxtp_1 in the
+kit's Liberty of the same corner. Delays are at CLK slew 0.12 ns and 8.9 fF
+(the kit's nearest index point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints
+at 0.5 ns on both pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rcsff_1
+     - dfxtp_1
+   * - CLK to Q, rise / fall (ns)
+     - 0.364 / 0.379
+     - 0.370 / 0.346
+   * - setup, D rise / fall (ns)
+     - -0.133 / -0.026
+     - 0.084 / 0.200
+   * - hold, D rise / fall (ns)
+     - 0.308 / 0.458
+     - -0.060 / -0.141
+   * - CLK capacitance (fF)
+     - 6.10
+     - 1.79
+   * - D capacitance (fF)
+     - 2.39
+     - 1.68
+   * - leakage, CLK low (pW)
+     - 71 to 72
+     - 8.0 to 9.2, every state
+   * - leakage, CLK high at vchar (nW)
+     - 11.8
+     -
+
+The sense amplifier samples D after the edge, not before it, so setup is
+negative and hold positive, by more at the cold corner (hold up to 0.95 ns at
+tt_025C_1v80 and 2.1 ns at ss_n40C_1v60 with both pins at 1.5 ns slews). With
+CLK high, P1 and P2 are not fully off at vchar, and their current through the
+low sense node is the cell's leakage. At the driver's level vclk (1.18 V) it is
+0.45 nA, the figure that leak_high_tt judges.
+
+These figures come from ``make char`` at commit f9f1a3a.
