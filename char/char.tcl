@@ -6,12 +6,15 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here pool.tcl]
 source [file join $here flop.tcl]
+source [file join $here buffer.tcl]
 source [file join $here celldict.tcl]
 
 namespace eval char {
     variable root [file dirname $here]
-    variable tables {
-        rcsff {Q Q_N setup hold width pins leakage}
+    # family: script and tables, longest first
+    variable families {
+        rcsff {script flop.tcl tables {setup hold width Q Q_N pins leakage}}
+        rcdrv {script buffer.tcl tables {X pins leakage}}
     }
 }
 
@@ -21,8 +24,8 @@ proc char::fail {message} {
 }
 
 proc char::family {cell} {
-    variable tables
-    foreach family [dict keys $tables] {
+    variable families
+    foreach family [dict keys $families] {
         if {[regexp "^${family}_\[0-9\]+\$" $cell]} {
             return $family
         }
@@ -96,6 +99,32 @@ proc char::flop_dict {cell corner dir} {
         leakage [dict get $result(leakage) leakage]]
 }
 
+proc char::buffer_dict {cell corner dir} {
+    set setup [corners::get $corner]
+    set params [corners::params $corner]
+    foreach table {X pins leakage} {
+        set result($table) [read_table [file join $dir $table $table.dict]]
+    }
+    set slews $buffer::slews
+    set zeros [lrepeat [llength $slews] 0.0]
+    set a [dict create direction input \
+        rise_capacitance [dict get $result(pins) A rise_capacitance] \
+        fall_capacitance [dict get $result(pins) A fall_capacitance] \
+        power [dict create rise $zeros fall $zeros]]
+    set x [dict create direction output function A related A swing [dict get $params vclk] \
+        max_capacitance [lindex $buffer::loads end]]
+    foreach key {cell_rise cell_fall rise_transition fall_transition power} {
+        dict set x $key [dict get $result(X) $key]
+    }
+    return [dict create cell $cell \
+        corner [dict create name $corner process [dict get $setup process] \
+            vdd [dict get $setup vdd] temp [dict get $setup temp]] \
+        area [area $cell] \
+        index [dict create slew $slews load $buffer::loads] \
+        pins [dict create A $a X $x] \
+        leakage [dict get $result(leakage) leakage]]
+}
+
 proc char::write_dict {path value} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -131,18 +160,19 @@ foreach cell [dict get $options -cells] {
         if {[catch {corners::params $corner}]} {
             char::fail "unknown corner '$corner' (known: [join [corners::names] {, }])"
         }
-        foreach table [dict get $char::tables $family] {
+        set script [file join $char::root char [dict get $char::families $family script]]
+        foreach table [dict get $char::families $family tables] {
             set dir [file join $out char $corner $cell $table]
             file delete -force $dir
             file mkdir $dir
-            lappend runs [list $dir {} [list tclsh [file join $char::root char flop.tcl] $cell $corner $table $dir]]
+            lappend runs [list $dir {} [list tclsh $script $cell $corner $table $dir]]
         }
     }
 }
 
 # Longest tables first, so that the last to finish are short ones
 set runs [lsort -command {apply {{a b} {
-    set order {setup 0 hold 1 width 2 Q 3 Q_N 4 pins 5 leakage 6}
+    set order {setup 0 hold 1 width 2 X 3 Q 4 Q_N 5 pins 6 leakage 7}
     expr {[dict get $order [file tail [lindex $a 0]]] - [dict get $order [file tail [lindex $b 0]]]}
 }}} $runs]
 set failed 0
@@ -164,7 +194,7 @@ foreach cell [dict get $options -cells] {
     foreach corner [dict get $options -corners] {
         set total 0.0
         set parts {}
-        foreach table [dict get $char::tables [char::family $cell]] {
+        foreach table [dict get $char::families [char::family $cell] tables] {
             set path [file join $out char $corner $cell $table seconds]
             set seconds [string trim [exec cat $path]]
             set total [expr {$total + $seconds}]
@@ -178,7 +208,8 @@ foreach corner [dict get $options -corners] {
     set dicts {}
     foreach cell [dict get $options -cells] {
         set path [file join $out char $corner $cell.dict]
-        if {[catch {char::write_dict $path [char::flop_dict $cell $corner [file join $out char $corner $cell]]} message]} {
+        set builder [expr {[char::family $cell] eq "rcsff" ? "char::flop_dict" : "char::buffer_dict"}]
+        if {[catch {char::write_dict $path [$builder $cell $corner [file join $out char $corner $cell]]} message]} {
             char::fail "$cell $corner: $message"
         }
         lappend dicts $path

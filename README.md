@@ -10,11 +10,13 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
 
 ## Commands
 
-    make          # builds the library: layouts, LEF, CDL, extraction, Vth' study
+    make          # builds the library: layouts, LEF, CDL, extraction, Vth' study, Liberty and Verilog
     make check    # builds, signs off with `signoff run`, then runs the tests
 
 `make check` prints the wall time of each stage. CI runs it through `.ci/run`
-on an empty HOME.
+on an empty HOME. After a change that moves the characterisation, `make views`
+copies the Liberty and Verilog that `make char` wrote under build/ into lib/ and
+verilog/, which are committed.
 
 ## Tools
 
@@ -35,7 +37,7 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 | char/ | ngspice studies and characterisation in Tcl |
 | benches/ | testbenches of the specification rows |
 | signoff/ | signoff configuration, specification limits and the pending list |
-| lef/, cdl/ | committed views, compared with their rebuilt copies by signoff |
+| lef/, cdl/, lib/, verilog/ | committed views, compared with their rebuilt copies by signoff |
 | doc/ | design notes, the specification table, the design review and CI budget |
 | tests/ | pytest; tests/cases/ holds inputs we wrote, tests/fixtures/ files from elsewhere |
 
