@@ -128,9 +128,20 @@ proc celldict::name {value where} {
 
 # Pins
 
-proc celldict::check_input {pin vdd sizes where} {
-    keys $pin {direction rise_capacitance fall_capacitance power} \
-        {clock swing min_pulse_width setup_rising hold_rising} $where
+proc celldict::swing {value vdd where} {
+    set swing [number $value $where positive]
+    if {$swing >= $vdd} {
+        fail $where "$swing V is not below the corner's $vdd V"
+    }
+    return $swing
+}
+
+proc celldict::check_input {pin vdd sizes sequential where} {
+    set optional {swing}
+    if {$sequential} {
+        lappend optional clock min_pulse_width setup_rising hold_rising
+    }
+    keys $pin {direction rise_capacitance fall_capacitance power} $optional $where
     set result [dict create direction input clock false]
     foreach key {rise_capacitance fall_capacitance} {
         dict set result $key [number [dict get $pin $key] [list {*}$where "key $key"] nonnegative]
@@ -145,11 +156,7 @@ proc celldict::check_input {pin vdd sizes where} {
     }
 
     if {[dict exists $pin swing]} {
-        set swing [number [dict get $pin swing] [list {*}$where "key swing"] positive]
-        if {$swing >= $vdd} {
-            fail [list {*}$where "key swing"] "$swing V is not below the corner's $vdd V"
-        }
-        dict set result swing $swing
+        dict set result swing [swing [dict get $pin swing] $vdd [list {*}$where "key swing"]]
     }
 
     set power [dict get $pin power]
@@ -168,11 +175,11 @@ proc celldict::check_input {pin vdd sizes where} {
         }
     }
 
-    set count [dict get $sizes constraint]
     foreach check {setup_rising hold_rising} {
         if {![dict exists $pin $check]} {
             continue
         }
+        set count [dict get $sizes constraint]
         set tables [dict get $pin $check]
         keys $tables {rise fall} {} [list {*}$where "table $check"]
         foreach edge {rise fall} {
@@ -183,14 +190,18 @@ proc celldict::check_input {pin vdd sizes where} {
     return $result
 }
 
-proc celldict::check_output {pin sizes where} {
+# An output's swing is the level its delays and transitions are measured on.
+proc celldict::check_output {pin vdd sizes where} {
     variable output_tables
-    keys $pin [list direction function related max_capacitance {*}$output_tables power] {} $where
+    keys $pin [list direction function related max_capacitance {*}$output_tables power] {swing} $where
     set result [dict create direction output]
     dict set result function [dict get $pin function]
     dict set result related [dict get $pin related]
     dict set result max_capacitance [number [dict get $pin max_capacitance] \
         [list {*}$where "key max_capacitance"] positive]
+    if {[dict exists $pin swing]} {
+        dict set result swing [swing [dict get $pin swing] $vdd [list {*}$where "key swing"]]
+    }
     set rows [dict get $sizes slew]
     set columns [dict get $sizes load]
     # A slew of zero stops delay calculation, so transitions must be above it.
@@ -208,7 +219,225 @@ proc celldict::check_output {pin sizes where} {
     return $result
 }
 
+# Functions
+
+# Output functions of combinational cells take pin names, ! & | ^ and
+# parentheses, with Liberty's precedence (! above ^ above & above |). The
+# result is a tree: {pin A}, {not TREE}, {and|or|xor TREE TREE}.
+proc celldict::parse_function {text where} {
+    set tokens {}
+    set rest $text
+    while {$rest ne ""} {
+        if {[regexp {^\s+(.*)$} $rest -> rest]} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*|[!&|^()])(.*)$} $rest -> token rest]} {
+            fail $where "'$text' is not a function of pins with ! & | ^ and parentheses"
+        }
+        lappend tokens $token
+    }
+    if {[llength $tokens] == 0} {
+        fail $where "function is empty"
+    }
+    set position 0
+    set tree [function_level $tokens position 0 $text $where]
+    if {$position != [llength $tokens]} {
+        fail $where "'$text' has '[lindex $tokens $position]' where it should end"
+    }
+    return $tree
+}
+
+proc celldict::function_level {tokens positionName level text where} {
+    upvar 1 $positionName position
+    set operators {| or & and ^ xor}
+    if {$level == [dict size $operators]} {
+        return [function_operand $tokens position $text $where]
+    }
+    set symbol [lindex [dict keys $operators] $level]
+    set tree [function_level $tokens position [expr {$level + 1}] $text $where]
+    while {[lindex $tokens $position] eq $symbol} {
+        incr position
+        set right [function_level $tokens position [expr {$level + 1}] $text $where]
+        set tree [list [dict get $operators $symbol] $tree $right]
+    }
+    return $tree
+}
+
+proc celldict::function_operand {tokens positionName text where} {
+    upvar 1 $positionName position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return [list not [function_operand $tokens position $text $where]]
+    }
+    if {$token eq "("} {
+        set tree [function_level $tokens position 0 $text $where]
+        if {[lindex $tokens $position] ne ")"} {
+            fail $where "'$text' has an unclosed parenthesis"
+        }
+        incr position
+        return $tree
+    }
+    if {[regexp {^[A-Za-z_]} $token]} {
+        return [list pin $token]
+    }
+    if {$token eq ""} {
+        fail $where "'$text' ends early"
+    }
+    fail $where "'$text' has '$token' where a pin should be"
+}
+
+proc celldict::function_pins {tree} {
+    if {[lindex $tree 0] eq "pin"} {
+        return [list [lindex $tree 1]]
+    }
+    set pins {}
+    foreach branch [lrange $tree 1 end] {
+        foreach pin [function_pins $branch] {
+            if {$pin ni $pins} {
+                lappend pins $pin
+            }
+        }
+    }
+    return $pins
+}
+
+proc celldict::evaluate {tree values} {
+    lassign $tree operator left right
+    switch -- $operator {
+        pin {return [dict get $values $left]}
+        not {return [expr {![evaluate $left $values]}]}
+        and {return [expr {[evaluate $left $values] && [evaluate $right $values]}]}
+        or {return [expr {[evaluate $left $values] || [evaluate $right $values]}]}
+        xor {return [expr {[evaluate $left $values] ^ [evaluate $right $values]}]}
+    }
+}
+
+# Timing sense of the output to one of its pins, over every value of the
+# others: empty if the output never follows that pin.
+proc celldict::sense {tree pin} {
+    set others [lsearch -all -inline -not -exact [function_pins $tree] $pin]
+    set rises 0
+    set falls 0
+    for {set vector 0} {$vector < (1 << [llength $others])} {incr vector} {
+        set values {}
+        set bit 0
+        foreach other $others {
+            dict set values $other [expr {($vector >> $bit) & 1}]
+            incr bit
+        }
+        dict set values $pin 0
+        set low [evaluate $tree $values]
+        dict set values $pin 1
+        set high [evaluate $tree $values]
+        if {$high > $low} {
+            set rises 1
+        } elseif {$high < $low} {
+            set falls 1
+        }
+    }
+    if {$rises && $falls} {
+        return non_unate
+    }
+    if {$rises} {
+        return positive_unate
+    }
+    if {$falls} {
+        return negative_unate
+    }
+    return ""
+}
+
 # Cell
+
+proc celldict::check_flop {ff pins where} {
+    set here [list {*}$where "key ff"]
+    keys $ff {state state_n clocked_on next_state} {} $here
+    foreach key {state state_n} {
+        set state [name [dict get $ff $key] $here]
+        if {[dict exists $pins $state]} {
+            fail $here "$key $state is also a pin"
+        }
+    }
+    if {[dict get $ff state] eq [dict get $ff state_n]} {
+        fail $here "state and state_n are both [dict get $ff state]"
+    }
+    set clock [dict get $ff clocked_on]
+    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"
+        || [dict get $pins $clock clock] ne "true"} {
+        fail $here "clocked_on '$clock' is not an input pin with clock true"
+    }
+    set data [dict get $ff next_state]
+    if {![dict exists $pins $data] || [dict get $pins $data direction] ne "input" || $data eq $clock} {
+        fail $here "next_state '$data' is not an input pin other than the clock"
+    }
+
+    # What each pin must carry
+    dict for {pin spec} $pins {
+        set here [list {*}$where "pin $pin"]
+        if {[dict get $spec direction] eq "output"} {
+            set function [dict get $spec function]
+            if {$function ni [list [dict get $ff state] [dict get $ff state_n]]} {
+                fail [list {*}$here "key function"] "'$function' is neither [dict get $ff state] nor [dict get $ff state_n]"
+            }
+            if {[dict get $spec related] ne $clock} {
+                fail [list {*}$here "key related"] "'[dict get $spec related]' is not the clock $clock"
+            }
+            continue
+        }
+        set is_clock [expr {$pin eq $clock}]
+        if {$is_clock && ![dict exists $spec min_pulse_width]} {
+            fail [list {*}$here "table min_pulse_width"] "missing on the clock"
+        }
+        if {!$is_clock && [dict exists $spec min_pulse_width]} {
+            fail [list {*}$here "table min_pulse_width"] "given on a pin that is not the clock"
+        }
+        foreach check {setup_rising hold_rising} {
+            if {$pin eq $data && ![dict exists $spec $check]} {
+                fail [list {*}$here "table $check"] "missing on the data pin"
+            }
+            if {$pin ne $data && [dict exists $spec $check]} {
+                fail [list {*}$here "table $check"] "given on a pin other than the data pin $data"
+            }
+        }
+    }
+    return [dict filter $ff key state state_n clocked_on next_state]
+}
+
+# The dict carries one set of tables for each output, so an output may
+# follow only its related pin. Another input in its function would have no
+# arc and STA would not time through it.
+proc celldict::check_logic {pins where} {
+    dict for {pin spec} $pins {
+        if {[dict get $spec direction] ne "output"} {
+            continue
+        }
+        set here [list {*}$where "pin $pin" "key function"]
+        set function [dict get $spec function]
+        set tree [parse_function $function $here]
+        foreach name [function_pins $tree] {
+            if {![dict exists $pins $name] || [dict get $pins $name direction] ne "input"} {
+                fail $here "'$function' names $name, which is not an input pin"
+            }
+        }
+        set related [dict get $spec related]
+        if {![dict exists $pins $related] || [dict get $pins $related direction] ne "input"} {
+            fail [list {*}$where "pin $pin" "key related"] "'$related' is not an input pin"
+        }
+        foreach name [function_pins $tree] {
+            if {$name ne $related} {
+                fail $here "'$function' names $name as well as the related pin $related"
+            }
+        }
+        set sense [sense $tree $related]
+        if {$sense eq ""} {
+            fail $here "'$function' does not follow the related pin $related"
+        }
+        dict set pins $pin tree $tree
+        dict set pins $pin sense $sense
+    }
+    return $pins
+}
 
 # Checks one dict and returns it with every number scanned. Delays,
 # capacitances, pulse widths and leakage can't be negative and transitions
@@ -221,8 +450,9 @@ proc celldict::check {value} {
     }
     set name [expr {[dict exists $value cell] ? [dict get $value cell] : "?"}]
     set where [list "cell $name"]
-    keys $value {cell corner area index ff pins leakage} {note} $where
+    keys $value {cell corner area index pins leakage} {note ff} $where
     set result [dict create cell [name $name $where]]
+    set sequential [dict exists $value ff]
 
     # Corner
     set corner [dict get $value corner]
@@ -249,8 +479,12 @@ proc celldict::check {value} {
 
     # Index
     set index [dict get $value index]
-    keys $index [dict keys $index_sizes] {} [list {*}$where "key index"]
-    dict for {key count} $index_sizes {
+    set sizes $index_sizes
+    if {!$sequential} {
+        dict unset sizes constraint
+    }
+    keys $index [dict keys $sizes] {} [list {*}$where "key index"]
+    dict for {key count} $sizes {
         set here [list {*}$where "index $key"]
         set values [vector [dict get $index $key] $count $here nonnegative]
         increasing $values $here
@@ -274,10 +508,10 @@ proc celldict::check {value} {
         }
         switch -- [dict get $spec direction] {
             input {
-                dict set result pins $pin [check_input $spec $vdd $index_sizes $here]
+                dict set result pins $pin [check_input $spec $vdd $sizes $sequential $here]
             }
             output {
-                dict set result pins $pin [check_output $spec $index_sizes $here]
+                dict set result pins $pin [check_output $spec $vdd $sizes $here]
             }
             default {
                 fail $here "direction '[dict get $spec direction]' is neither input nor output"
@@ -286,63 +520,22 @@ proc celldict::check {value} {
     }
     set pins [dict get $result pins]
 
-    # Flip-flop
-    set ff [dict get $value ff]
-    set here [list {*}$where "key ff"]
-    keys $ff {state state_n clocked_on next_state} {} $here
-    foreach key {state state_n} {
-        set state [name [dict get $ff $key] $here]
-        if {[dict exists $pins $state]} {
-            fail $here "$key $state is also a pin"
-        }
-    }
-    if {[dict get $ff state] eq [dict get $ff state_n]} {
-        fail $here "state and state_n are both [dict get $ff state]"
-    }
-    set clock [dict get $ff clocked_on]
-    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"
-        || [dict get $pins $clock clock] ne "true"} {
-        fail $here "clocked_on '$clock' is not an input pin with clock true"
-    }
-    set data [dict get $ff next_state]
-    if {![dict exists $pins $data] || [dict get $pins $data direction] ne "input" || $data eq $clock} {
-        fail $here "next_state '$data' is not an input pin other than the clock"
-    }
-    dict set result ff [dict filter $ff key state state_n clocked_on next_state]
-
-    # What each pin must carry for the flip-flop
+    # Flip-flop or logic
     set outputs 0
     dict for {pin spec} $pins {
-        set here [list {*}$where "pin $pin"]
         if {[dict get $spec direction] eq "output"} {
             incr outputs
-            set function [dict get $spec function]
-            if {$function ni [list [dict get $ff state] [dict get $ff state_n]]} {
-                fail [list {*}$here "key function"] "'$function' is neither [dict get $ff state] nor [dict get $ff state_n]"
-            }
-            if {[dict get $spec related] ne $clock} {
-                fail [list {*}$here "key related"] "'[dict get $spec related]' is not the clock $clock"
-            }
-            continue
-        }
-        set is_clock [expr {$pin eq $clock}]
-        if {$is_clock && ![dict exists $spec min_pulse_width]} {
-            fail [list {*}$here "table min_pulse_width"] "missing on the clock"
-        }
-        if {!$is_clock && [dict exists $spec min_pulse_width]} {
-            fail [list {*}$here "table min_pulse_width"] "given on a pin that is not the clock"
-        }
-        foreach check {setup_rising hold_rising} {
-            if {$pin eq $data && ![dict exists $spec $check]} {
-                fail [list {*}$here "table $check"] "missing on the data pin"
-            }
-            if {$pin ne $data && [dict exists $spec $check]} {
-                fail [list {*}$here "table $check"] "given on a pin other than the data pin $data"
-            }
         }
     }
     if {$outputs == 0} {
         fail $where "no output pin"
+    }
+
+    if {$sequential} {
+        dict set result ff [check_flop [dict get $value ff] $pins $where]
+    } else {
+        set pins [check_logic $pins $where]
+        dict set result pins $pins
     }
 
     # Leakage
