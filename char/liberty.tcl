@@ -97,7 +97,7 @@ proc liberty::volts_name {volts} {
 
 # Every table carries its own index, so the templates name only their
 # variables, and cells with other indices can share them.
-proc liberty::header {corner swings} {
+proc liberty::header {corner input_swings output_swings} {
     set name [dict get $corner name]
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
@@ -139,15 +139,24 @@ proc liberty::header {corner swings} {
         line "voltage_map (\"$supply\", $volts);"
     }
 
-    # The levels are the ones the characteriser drove, which are all the
-    # tables vouch for. OpenSTA 3.1.0 and Yosys 0.69 read this group and the
-    # pin attribute without a warning.
-    foreach swing $swings {
+    # The levels are the ones the characteriser drove or measured on, which
+    # are all the tables vouch for. A reduced-swing output has its delay
+    # thresholds and slew points on its own swing, not on VDD. OpenSTA 3.1.0
+    # and Yosys 0.69 read these groups and the pin attributes without a warning.
+    foreach swing $input_swings {
         open_group "input_voltage (\"clock_swing_[volts_name $swing]\")"
         attribute vil 0.0
         attribute vih [number $swing]
         attribute vimin 0.0
         attribute vimax [number $swing]
+        close_group
+    }
+    foreach swing $output_swings {
+        open_group "output_voltage (\"output_swing_[volts_name $swing]\")"
+        attribute vol 0.0
+        attribute voh [number $swing]
+        attribute vomin 0.0
+        attribute vomax [number $swing]
         close_group
     }
 
@@ -240,13 +249,18 @@ proc liberty::input_pin {name pin index clock} {
     close_group
 }
 
-proc liberty::output_pin {name pin index} {
+# A flop's outputs switch on the clock's rising edge, whatever the state.
+# A combinational output takes its sense from the function.
+proc liberty::output_pin {name pin index sequential} {
     set slew [dict get $index slew]
     set load [dict get $index load]
     open_group "pin (\"$name\")"
     quoted direction output
     quoted function [dict get $pin function]
     attribute max_capacitance [number [dict get $pin max_capacitance]]
+    if {[dict exists $pin swing]} {
+        quoted output_voltage output_swing_[volts_name [dict get $pin swing]]
+    }
     quoted power_down_function "(!VPWR + VGND)"
     quoted related_power_pin VPWR
     quoted related_ground_pin VGND
@@ -260,8 +274,13 @@ proc liberty::output_pin {name pin index} {
 
     open_group "timing ()"
     quoted related_pin [dict get $pin related]
-    quoted timing_type rising_edge
-    quoted timing_sense non_unate
+    if {$sequential} {
+        quoted timing_type rising_edge
+        quoted timing_sense non_unate
+    } else {
+        quoted timing_type combinational
+        quoted timing_sense [dict get $pin sense]
+    }
     foreach table {cell_rise rise_transition cell_fall fall_transition} {
         table2 $table delay_template $slew $load [dict get $pin $table]
     }
@@ -272,7 +291,8 @@ proc liberty::output_pin {name pin index} {
 proc liberty::cell {cell} {
     set name [dict get $cell cell]
     set index [dict get $cell index]
-    set ff [dict get $cell ff]
+    set sequential [dict exists $cell ff]
+    set clock ""
     open_group "cell (\"$name\")"
     attribute area [number [dict get $cell area]]
 
@@ -289,17 +309,21 @@ proc liberty::cell {cell} {
         close_group
     }
 
-    open_group "ff (\"[dict get $ff state]\", \"[dict get $ff state_n]\")"
-    quoted clocked_on [dict get $ff clocked_on]
-    quoted next_state [dict get $ff next_state]
-    close_group
+    if {$sequential} {
+        set ff [dict get $cell ff]
+        set clock [dict get $ff clocked_on]
+        open_group "ff (\"[dict get $ff state]\", \"[dict get $ff state_n]\")"
+        quoted clocked_on $clock
+        quoted next_state [dict get $ff next_state]
+        close_group
+    }
 
     supply_pins
     dict for {pin spec} [dict get $cell pins] {
         if {[dict get $spec direction] eq "input"} {
-            input_pin $pin $spec $index [dict get $ff clocked_on]
+            input_pin $pin $spec $index $clock
         } else {
-            output_pin $pin $spec $index
+            output_pin $pin $spec $index $sequential
         }
     }
     close_group
@@ -310,15 +334,17 @@ proc liberty::library {cells} {
     variable depth
     set lines {}
     set depth 0
-    set swings {}
+    set swings {input {} output {}}
     foreach cell $cells {
         dict for {pin spec} [dict get $cell pins] {
-            if {[dict exists $spec swing] && [dict get $spec swing] ni $swings} {
-                lappend swings [dict get $spec swing]
+            set direction [dict get $spec direction]
+            if {[dict exists $spec swing] && [dict get $spec swing] ni [dict get $swings $direction]} {
+                dict lappend swings $direction [dict get $spec swing]
             }
         }
     }
-    header [dict get [lindex $cells 0] corner] [lsort -real $swings]
+    header [dict get [lindex $cells 0] corner] [lsort -real [dict get $swings input]] \
+        [lsort -real [dict get $swings output]]
     foreach cell $cells {
         line ""
         cell $cell
