@@ -25,19 +25,22 @@ proc verilog::port_lines {names} {
     return $lines
 }
 
-# Timing checks use the plain $setuphold, with no delayed CLK and D. Tools
-# that skip the specify block (Yosys, Verilator) would leave delayed nets
-# undriven and the flop would never clock. A simulator without delayed nets
-# takes a negative limit as zero, which is stricter than the cell.
+# Verilog text of a function tree from celldict, with every operation in
+# parentheses because Verilog's & binds tighter than ^ and Liberty's the other way
+proc verilog::expression {tree} {
+    lassign $tree operator left right
+    switch -- $operator {
+        pin {return $left}
+        not {return "~[expression $left]"}
+        and {return "([expression $left] & [expression $right])"}
+        or {return "([expression $left] | [expression $right])"}
+        xor {return "([expression $left] ^ [expression $right])"}
+    }
+}
+
 proc verilog::model {cell} {
-    variable middle
-    variable middle_constraint
     set name [dict get $cell cell]
-    set ff [dict get $cell ff]
     set pins [dict get $cell pins]
-    set clock [dict get $ff clocked_on]
-    set data [dict get $ff next_state]
-    set state [dict get $ff state]
 
     set outputs {}
     set inputs {}
@@ -76,8 +79,29 @@ proc verilog::model {cell} {
     }
     lappend lines "`endif"
 
-    # Flip-flop
-    lappend lines \
+    if {[dict exists $cell ff]} {
+        lappend lines {*}[flop $cell $outputs]
+    } else {
+        lappend lines {*}[logic $cell $outputs]
+    }
+    lappend lines "endmodule" "`endcelldefine" "" "`default_nettype wire"
+    return [join $lines \n]\n
+}
+
+# Timing checks use the plain $setuphold, with no delayed CLK and D. Tools
+# that skip the specify block (Yosys, Verilator) would leave delayed nets
+# undriven and the flop would never clock. A simulator without delayed nets
+# takes a negative limit as zero, which is stricter than the cell.
+proc verilog::flop {cell outputs} {
+    variable middle
+    variable middle_constraint
+    set pins [dict get $cell pins]
+    set ff [dict get $cell ff]
+    set clock [dict get $ff clocked_on]
+    set data [dict get $ff next_state]
+    set state [dict get $ff state]
+
+    set lines [list \
         "" \
         "    reg $state;" \
         "    reg notifier;" \
@@ -97,7 +121,7 @@ proc verilog::model {cell} {
         "    always @(powered)" \
         "        if (!powered)" \
         "            $state <= 1'bx;" \
-        ""
+        ""]
     foreach pin $outputs {
         if {[dict get $pins $pin function] eq $state} {
             lappend lines "    buf ($pin, $state);"
@@ -126,8 +150,33 @@ proc verilog::model {cell} {
         set width [lindex [dict get $pulse $level] $middle_constraint]
         lappend lines "        \$width ($edge $clock &&& powered, [number $width], 0, notifier);"
     }
-    lappend lines "    endspecify" "endmodule" "`endcelldefine" "" "`default_nettype wire"
-    return [join $lines \n]\n
+    lappend lines "    endspecify"
+    return $lines
+}
+
+proc verilog::logic {cell outputs} {
+    variable middle
+    set pins [dict get $cell pins]
+    set lines {""}
+    foreach pin $outputs {
+        set tree [dict get $pins $pin tree]
+        if {[lindex $tree 0] eq "pin"} {
+            lappend lines "    buf ($pin, [lindex $tree 1]);"
+        } else {
+            lappend lines "    assign $pin = [expression $tree];"
+        }
+    }
+
+    # Timing at the middle slew and load of the tables
+    lappend lines "" "    specify"
+    foreach pin $outputs {
+        set spec [dict get $pins $pin]
+        set rise [lindex [dict get $spec cell_rise] $middle $middle]
+        set fall [lindex [dict get $spec cell_fall] $middle $middle]
+        lappend lines "        ([dict get $spec related] => $pin) = ([number $rise], [number $fall]);"
+    }
+    lappend lines "    endspecify"
+    return $lines
 }
 
 # Command line
