@@ -25,13 +25,20 @@ proc verilog::port_lines {names} {
     return $lines
 }
 
-# Verilog text of a function tree from celldict, with every operation in
-# parentheses because Verilog's & binds tighter than ^ and Liberty's the other way
+# Verilog text of a function tree from celldict. Every operation is put in
+# parentheses because Verilog's & binds tighter than ^ and Liberty's the
+# other way. A double negation gets them too, since ~~ is Verilog's
+# reduction XNOR.
 proc verilog::expression {tree} {
     lassign $tree operator left right
     switch -- $operator {
         pin {return $left}
-        not {return "~[expression $left]"}
+        not {
+            if {[lindex $left 0] eq "not"} {
+                return "~([expression $left])"
+            }
+            return "~[expression $left]"
+        }
         and {return "([expression $left] & [expression $right])"}
         or {return "([expression $left] | [expression $right])"}
         xor {return "([expression $left] ^ [expression $right])"}
