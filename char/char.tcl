@@ -125,6 +125,19 @@ proc char::buffer_dict {cell corner dir} {
         leakage [dict get $result(leakage) leakage]]
 }
 
+proc char::read_seconds {path} {
+    if {![file readable $path]} {
+        error "no run time in $path"
+    }
+    set channel [open $path r]
+    set seconds [string trim [read $channel]]
+    close $channel
+    if {![string is double -strict $seconds]} {
+        error "garbled run time '$seconds' in $path"
+    }
+    return $seconds
+}
+
 proc char::write_dict {path value} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -149,7 +162,8 @@ set jobs [dict get $options -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} {
     char::fail "-jobs must be a whole number above zero, not '$jobs'"
 }
-set out [dict get $options -out]
+# Each table runs in its own folder, so the output folder must not be relative
+set out [file normalize [dict get $options -out]]
 set runs {}
 set started [clock seconds]
 foreach cell [dict get $options -cells] {
@@ -196,7 +210,9 @@ foreach cell [dict get $options -cells] {
         set parts {}
         foreach table [dict get $char::families [char::family $cell] tables] {
             set path [file join $out char $corner $cell $table seconds]
-            set seconds [string trim [exec cat $path]]
+            if {[catch {char::read_seconds $path} seconds]} {
+                char::fail $seconds
+            }
             set total [expr {$total + $seconds}]
             lappend parts "$table $seconds"
         }
