@@ -6,6 +6,7 @@ source [file join $root gen sizes.tcl]
 # family, template, cell name pattern
 set families {
     rcsff netlists/rcsff.cdl.tcl {^rcsff_[0-9]+$}
+    rcdrv netlists/rcdrv.cdl.tcl {^rcdrv_a1_[0-9]+$}
 }
 
 proc fail {message} {

@@ -41,14 +41,26 @@ dict set sizes::cells rcsff_1 {
     pb2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
 }
 
-# Type-A clock driver, assumed here for the Vth' study until the cell is drawn.
-# The follower's gate is driven to VPWR, so with its drain on VPWR it works as
-# a diode at the bleeder current; for n = 2 the diode-connected drop device
-# sits between the follower's source and X. The series devices are lvt, which
-# the rcsff_1 study chose for the higher clock level.
+# Type-A clock driver. In the Vth' study the follower's gate is at VPWR, so
+# with its drain on VPWR it works as a diode at the bleeder current; for n = 2
+# the diode-connected drop device sits between the follower's source and X.
+# The series devices are lvt, which the rcsff_1 study chose for the higher
+# clock level.
+# rcdrv_a1_4 is drawn: lvtn runs the whole n row, so every nfet is lvt. The
+# bleeder is two nfets of 3.3 um in series with their gates on X; one device
+# of the same total length would carry the same current, but the two halves
+# stack on one poly in the layout. They draw 1.0 to 3.4 uA at vclk over the
+# three corners.
 dict set sizes::cells rcdrv_a1_4 {
     follower {model nfet_01v8_lvt w 4.00 l 0.15 nf 4}
     bleed_ua 1.0
+    pulldown {model nfet_01v8_lvt w 1.00 l 0.15 nf 1}
+    input_n  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    input_p  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    gate_n   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    gate_p   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    bleeder_top    {model nfet_01v8_lvt w 0.42 l 3.3 nf 1}
+    bleeder_bottom {model nfet_01v8_lvt w 0.42 l 3.3 nf 1}
 }
 dict set sizes::cells rcdrv_a2_4 {
     follower {model nfet_01v8_lvt w 4.00 l 0.15 nf 4}

@@ -1,6 +1,6 @@
 # Schematic template of the RCSFF family, written out by gen/cdl.tcl.
 
-namespace eval cdl {}
+source [file join [file dirname [info script]] device.cdl.tcl]
 
 # A drive strength changes only the sizes of the slave latch (NA*, NB*, PA*,
 # PB*), so every rcsff cell shares this device list.
@@ -37,25 +37,4 @@ proc cdl::rcsff {cell} {
     }
     append text ".ends $cell\n"
     return $text
-}
-
-# One subcircuit call of the kit model at the total width. The layout splits
-# a device into nf fingers, and LVS merges them back into this one device.
-proc cdl::device {cell name key terminals} {
-    set size [sizes::device $cell $key]
-    foreach field {model w l} {
-        if {![dict exists $size $field]} {
-            error "cdl: $cell device '$key' has no $field in gen/sizes.tcl"
-        }
-    }
-    set w [cdl::um $cell $key w [dict get $size w]]
-    set l [cdl::um $cell $key l [dict get $size l]]
-    return "X$name [join $terminals] sky130_fd_pr__[dict get $size model] w=$w l=$l"
-}
-
-proc cdl::um {cell key field value} {
-    if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value == 0} {
-        error "cdl: $cell device '$key' has $field '$value', not a positive length in um"
-    }
-    return [format %g $value]
 }
