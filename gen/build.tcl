@@ -7,10 +7,12 @@ source [file join $here sizes.tcl]
 source [file join $here template.tcl]
 source [file join $here devices.tcl]
 source [file join $here rcsff.tcl]
+source [file join $here rcdrv.tcl]
 
 # Width in sites of each cell, and its family's drawing procedure.
 set catalogue {
     rcsff_1 {family rcsff sites 16}
+    rcdrv_a1_4 {family rcdrv sites 19}
 }
 
 proc build_cell {name out} {

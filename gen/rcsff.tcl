@@ -221,12 +221,12 @@ proc rcsff::hints {sizes xname} {
     set hints {}
     # lvtn around the row's gates would come within the 0.38 um of lvtn.2
     # of the mirrored row below, wherever the two rows are offset. It runs
-    # instead from the bottom edge across the whole width, so that it merges
-    # with its neighbours' and its mirror image's, and every nfet of the row
-    # is lvt.
+    # instead from the bottom edge across the whole width, less two corner
+    # cuts (cell::lvtn_band), so that it merges with its neighbours' and its
+    # mirror image's, and every nfet of the row is lvt.
     if {[ntype $sizes] eq "nfetlvt"} {
         set top [expr {$dev::n_top + 0.18}]
-        set rects [list 0 0 $cell::width $top]
+        set rects [cell::lvtn_band $top]
         if {[n1_tall $sizes]} {
             lappend rects [expr {$x(g3) - 0.075 - 0.18}] $top \
                 [expr {$x(g4) + 0.075 + 0.18}] [expr {[n1_top $sizes] + 0.18}]

@@ -102,6 +102,17 @@ proc cell::finish {ports {hints {}}} {
     property LEFsymmetry "X Y"
 }
 
+# lvtn band along the bottom edge, up to top
+# Its two bottom corners are cut 0.22 um in and 0.38 um up. Two bands that
+# meet only corner to corner across a row boundary, with a tap or a kit cell
+# beside each, then stay 0.38 um apart (lvtn.2), and so does a cut from the
+# band of a cell that spans it in the mirrored row. The nearest nfet gate of
+# our cells is 0.405 um from the side, so the cut holds no gate's 0.18 um.
+proc cell::lvtn_band {top} {
+    variable width
+    return [list 0.22 0 [expr {$width - 0.22}] $top 0 0.38 $width $top]
+}
+
 # Standard supply ports in the kit's order after the signal ports.
 proc cell::supply_ports {} {
     variable width
