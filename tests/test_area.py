@@ -53,3 +53,9 @@ def test_unreadable_lef_fails(name):
 
 def test_other_cell_name_fails():
     assert run(ROOT / "lef" / "rcsff_1.lef", cell="sapuf_1").returncode == 2
+
+
+def test_rcdrv_a1_4_footprint():
+    width, height = lefsize.macro_size((ROOT / "lef" / "rcdrv_a1_4.lef").read_text(), "rcdrv_a1_4")
+    assert (width, height) == (8.74, 2.72)
+    assert round(width / 0.46, 6) == 19

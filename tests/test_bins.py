@@ -54,6 +54,9 @@ def test_every_size_passes_at_every_corner():
     assert failed == {}
     for key, current in measured.items():
         assert float(current) > 0, key
+    drawn = {"follower", "follower.finger", "pulldown", "input_n", "input_p", "gate_n", "gate_p",
+             "bleeder_top", "bleeder_bottom"}
+    assert {device for corner, cell, device in measured if cell == "rcdrv_a1_4"} == drawn
 
 
 def test_unknown_model_fails(tmp_path):

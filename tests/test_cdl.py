@@ -7,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "cdl" / "rcsff_1.cdl"
+DRIVER = ROOT / "cdl" / "rcdrv_a1_4.cdl"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
 RCSFF_CHECKS = [
     "--transistors", "20",
@@ -26,10 +28,11 @@ def cdlcheck(netlist, *arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def test_committed_cdl_matches_generator(tmp_path):
-    result = generate(tmp_path, "rcsff_1")
+@pytest.mark.parametrize("cell", ["rcsff_1", "rcdrv_a1_4"])
+def test_committed_cdl_matches_generator(tmp_path, cell):
+    result = generate(tmp_path, cell)
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "rcsff_1.cdl").read_bytes() == COMMITTED.read_bytes()
+    assert (tmp_path / f"{cell}.cdl").read_bytes() == (ROOT / "cdl" / f"{cell}.cdl").read_bytes()
 
 
 def test_first_line_names_generator():
@@ -39,7 +42,7 @@ def test_first_line_names_generator():
     assert "netlists/rcsff.cdl.tcl" in first and "gen/sizes.tcl" in first
 
 
-@pytest.mark.parametrize("cell", ["nosuch_1", "rcdrv_a1_4", "rcsff_9"])
+@pytest.mark.parametrize("cell", ["nosuch_1", "rcdrv_a2_4", "rcsff_9"])
 def test_unknown_cell_is_refused(tmp_path, cell):
     result = generate(tmp_path, "rcsff_1", cell)
     assert result.returncode != 0
@@ -98,3 +101,29 @@ def test_missing_device_fails():
     result = cdlcheck(COMMITTED, "--model", f"XP9={HVT}")
     assert result.returncode == 1
     assert "no device XP9" in result.stderr
+
+
+def test_rcdrv_a1_4_structure():
+    # every nfet lies under the lvtn band, so all are lvt
+    arguments = ["--transistors", "8", "--gates", "X"]
+    for device in ["XNA", "XNG", "XNF", "XNPD", "XNBT", "XNBB"]:
+        arguments += ["--model", f"{device}={LVT}"]
+    for device in ["XPA", "XPG"]:
+        arguments += ["--model", f"{device}={HVT}"]
+    result = subprocess.run([sys.executable, "char/cdlcheck.py", str(DRIVER), "rcdrv_a1_4", *arguments],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "gates on X: XNBT XNBB"
+
+
+def test_rcdrv_template_refuses_missing_device():
+    script = (
+        "source gen/sizes.tcl\n"
+        "source netlists/rcdrv.cdl.tcl\n"
+        "dict unset sizes::cells rcdrv_a1_4 pulldown\n"
+        "if {[catch {cdl::rcdrv rcdrv_a1_4} message]} { puts $message; exit 1 }\n"
+        "puts [cdl::rcdrv rcdrv_a1_4]\n"
+    )
+    result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "cell 'rcdrv_a1_4' has no device 'pulldown'" in result.stdout
