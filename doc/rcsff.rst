@@ -79,7 +79,9 @@ lvtn is the reason every nfet is lvt. Grown 0.18 um around the gates, it would
 reach 0.055 um from the cell's bottom edge, and the mirrored row below would
 bring its own lvtn within the 0.38 um of lvtn.2 wherever the two rows are
 offset. lvtn therefore runs as a band from the bottom edge across the whole
-width up to 0.835 um, with a step up to 1.365 um over N1. It merges with the
+width up to 0.835 um, with a step up to 1.365 um over N1. Its two bottom
+corners are cut 0.22 um in and 0.38 um up, for the reason given in the
+rcdrv_a1_4 design note (section Floorplan). It merges with the
 band of a mirrored or neighbouring rcsff_1, and the nearest nfet gate of any
 sky130_fd_sc_hd cell is 0.395 um from that cell's side, well over the 0.18 um
 the band must keep from a gate that is not lvt. hvtp starts at 1.75 um, 0.38 um
