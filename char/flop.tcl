@@ -20,9 +20,10 @@ namespace eval flop {
     # the slowest corner into the largest load before the next edge.
     variable phase 10.0
     # Constraint and pulse-width runs load Q lightly, so shorter phases do,
-    # and output tables need longer ones for 0.16 pF at the cold corner.
+    # and output tables need longer ones above 50 fF for the cold corner.
     variable short_phase 7.0
     variable long_phase 15.0
+    variable short_output_phase 10.0
     variable max_step 0.02
     variable push_out 0.10
 }
@@ -157,6 +158,8 @@ proc flop::output_table {session setup output} {
     variable loads
     variable other_load
     variable phase
+    variable long_phase
+    variable short_output_phase
     set vdd [dict get $setup vdd]
     set vchar [dict get $setup vchar]
     set edges [list {clk vchar d 0} {clk vchar d 1} {clk vchar d 0} {clk vchar d 0}]
@@ -174,6 +177,7 @@ proc flop::output_table {session setup output} {
         }
         foreach load $loads {
             spice::alter $session $mine ${load}p
+            set phase [expr {$load > 0.05 ? $long_phase : $short_output_phase}]
             lassign [run_edges $session $edges $slew 0.01 $setup] wave middles
             set ramp [ramp $slew]
             # Q rises on edge 1 and falls on edge 2; Q_N the other way
@@ -522,8 +526,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file delete [file join $outdir $table.dict]
     if {$table in {setup hold width}} {
         set flop::phase $flop::short_phase
-    } elseif {$table in {Q Q_N}} {
-        set flop::phase $flop::long_phase
     }
     set started [clock milliseconds]
     set session [spice::open_session $outdir flop.sp]

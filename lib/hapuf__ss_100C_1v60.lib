@@ -129,11 +129,11 @@ library ("hapuf__ss_100C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0097981715, 0.0098493081, 0.0095553416, 0.0091686877, 0.0088967342");
+                    values ("0.0097555169, 0.0097977489, 0.0095257076, 0.0091500933, 0.008896261");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0160328977, 0.0159297714, 0.0158441147, 0.0156929376, 0.0157874121");
+                    values ("0.0159141308, 0.0158023658, 0.0157279463, 0.01556133, 0.0156125616");
                 }
             }
             timing () {
@@ -216,20 +216,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149998873, 0.0150391649, 0.015117729, 0.0152329752, 0.0162635898", \
-                            "0.0149747349, 0.0150149371, 0.0150962734, 0.0152160089, 0.0162441056", \
-                            "0.0149243023, 0.014962214, 0.0150443379, 0.0151785365, 0.0162082647", \
-                            "0.0148724705, 0.0148998661, 0.0149658629, 0.0151183285, 0.0161652349", \
-                            "0.0147565318, 0.014762499, 0.0147938527, 0.0149792606, 0.0160928418");
+                    values ("0.0149677128, 0.0150068496, 0.0150851073, 0.0152013798, 0.0162635898", \
+                            "0.0149492972, 0.0149884434, 0.0150697523, 0.0151898852, 0.0162441056", \
+                            "0.014896402, 0.0149335422, 0.0150156186, 0.0151495668, 0.0162082647", \
+                            "0.0148382218, 0.0148657297, 0.0149310434, 0.0150830405, 0.0161652349", \
+                            "0.014724537, 0.0147293228, 0.0147602297, 0.0149465828, 0.0160928418");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111558301, 0.0111895073, 0.0111233941, 0.0108696549, 0.0107020744", \
-                            "0.0111623351, 0.01119681, 0.0111314831, 0.0108762004, 0.0107056604", \
-                            "0.0111873973, 0.0112210923, 0.0111575306, 0.0108985478, 0.0107276458", \
-                            "0.0112014646, 0.0112384317, 0.0111803701, 0.0109165522, 0.0107383046", \
-                            "0.0110756544, 0.0111143023, 0.0110882639, 0.0108480245, 0.0106453747");
+                    values ("0.0111341532, 0.01116782, 0.0111019134, 0.0108480667, 0.0107020744", \
+                            "0.0111411983, 0.0111757414, 0.0111105556, 0.0108550837, 0.0107056604", \
+                            "0.0111657924, 0.0111998012, 0.0111360434, 0.010876659, 0.0107276458", \
+                            "0.0111801363, 0.0112170868, 0.0111590631, 0.0108939751, 0.0107383046", \
+                            "0.0110522223, 0.0110907292, 0.0110651673, 0.0108256049, 0.0106453747");
                 }
             }
             timing () {
@@ -239,38 +239,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3458117588, 0.3862090041, 0.5368593233, 1.1339026878, 3.6153614095", \
-                            "0.3607589389, 0.4011968407, 0.5519493391, 1.149069285, 3.6305074786", \
-                            "0.4162861298, 0.4567755418, 0.6076872175, 1.2050853426, 3.6865214852", \
-                            "0.6068039736, 0.6472791627, 0.7983213497, 1.3960573909, 3.8777250386", \
-                            "1.2062574717, 1.2474604837, 1.3990351118, 1.9974202712, 4.4800961627");
+                    values ("0.3450303023, 0.3854303671, 0.5360706564, 1.1331078342, 3.6153614095", \
+                            "0.3598472121, 0.4002927146, 0.5510649002, 1.1481758417, 3.6305074786", \
+                            "0.4152187921, 0.4557093555, 0.6066309227, 1.204009065, 3.6865214852", \
+                            "0.6054715377, 0.645936753, 0.7969347844, 1.3946552503, 3.8777250386", \
+                            "1.2043682512, 1.2456165775, 1.3972119831, 1.9955742786, 4.4800961627");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1353123305, 0.1801767623, 0.3598344494, 1.0090864863, 3.5631220199", \
-                            "0.1350129351, 0.1800507972, 0.3598777729, 1.0090206303, 3.5631054661", \
-                            "0.1349258067, 0.1808112698, 0.3601134227, 1.0091186894, 3.5631171324", \
-                            "0.1358876372, 0.180758866, 0.3603925118, 1.0091092322, 3.5631132775", \
-                            "0.1419744292, 0.1865909446, 0.3623714875, 1.0092230029, 3.5631279374");
+                    values ("0.1353176623, 0.1802557198, 0.3597708759, 1.0089668234, 3.5631220199", \
+                            "0.1351048479, 0.179915709, 0.359806954, 1.0089109806, 3.5631054661", \
+                            "0.1350003387, 0.1806983165, 0.3600142223, 1.0089716054, 3.5631171324", \
+                            "0.1359230995, 0.1808906534, 0.3603115664, 1.0090026058, 3.5631132775", \
+                            "0.1420592359, 0.1865391922, 0.3623043295, 1.0090764247, 3.5631279374");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4776120231, 0.5010851949, 0.5901488251, 0.9511604517, 2.4626485061", \
-                            "0.4938415173, 0.5173619854, 0.6065524846, 0.9675120824, 2.4789771371", \
-                            "0.5529538549, 0.5765680029, 0.6657051512, 1.0266830535, 2.5381293585", \
-                            "0.7458944456, 0.7696017519, 0.8589577332, 1.2198839376, 2.7312399544", \
-                            "1.3470851173, 1.3707793926, 1.4604284751, 1.8216697971, 3.3328256337");
+                    values ("0.4770521081, 0.5005330085, 0.5895933503, 0.9506060655, 2.4626485061", \
+                            "0.4932028451, 0.5167241591, 0.6059045376, 0.9668721439, 2.4789771371", \
+                            "0.5521177416, 0.575768675, 0.6649192047, 1.0258846627, 2.5381293585", \
+                            "0.7448243817, 0.7684735174, 0.8578747056, 1.2187952565, 2.7312399544", \
+                            "1.3455335318, 1.3692402069, 1.4588960866, 1.8201305248, 3.3328256337");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0772616976, 0.1031241035, 0.2142609065, 0.7049176348, 2.7810513678", \
-                            "0.0765941403, 0.1031407446, 0.214597203, 0.7048417471, 2.7810068573", \
-                            "0.0771696462, 0.1025951057, 0.2146091018, 0.7049768672, 2.7810825267", \
-                            "0.0765208985, 0.1030533319, 0.2148252767, 0.7049516536, 2.7810767461", \
-                            "0.0777962359, 0.1034173846, 0.2146065359, 0.704998459, 2.7810716476");
+                    values ("0.0773268373, 0.1031190834, 0.2143022916, 0.7049247161, 2.7810513678", \
+                            "0.0767522123, 0.1031864449, 0.2145860987, 0.7048539495, 2.7810068573", \
+                            "0.0770817392, 0.1025858295, 0.2146574334, 0.7049753687, 2.7810825267", \
+                            "0.0766502082, 0.1031976978, 0.2148281954, 0.7049355407, 2.7810767461", \
+                            "0.0777739898, 0.103299613, 0.2146808333, 0.7050089659, 2.7810716476");
                 }
             }
         }
@@ -286,20 +286,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111558301, 0.0112435397, 0.0114377752, 0.0116468687, 0.0127080725", \
-                            "0.0111623351, 0.0112499898, 0.0114445554, 0.0116580626, 0.0127180191", \
-                            "0.0111873973, 0.011268429, 0.0114638356, 0.0116912801, 0.0127549713", \
-                            "0.0112014646, 0.0112770324, 0.0114556969, 0.0116995468, 0.0127781001", \
-                            "0.0110756544, 0.011125352, 0.0112641455, 0.0115368281, 0.0126835805");
+                    values ("0.0111341532, 0.0112216572, 0.0114156425, 0.0116260974, 0.0127080725", \
+                            "0.0111411983, 0.0112286508, 0.0114233277, 0.0116380088, 0.0127180191", \
+                            "0.0111657924, 0.0112471078, 0.0114420562, 0.0116703517, 0.0127549713", \
+                            "0.0111801363, 0.0112554951, 0.011433973, 0.0116786088, 0.0127781001", \
+                            "0.0110522223, 0.0111013176, 0.0112391085, 0.0115122757, 0.0126835805");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149998873, 0.0150586624, 0.015098545, 0.0150286307, 0.0149626456", \
-                            "0.0149747349, 0.0150341933, 0.0150739587, 0.0150020956, 0.0149348904", \
-                            "0.0149243023, 0.0149857386, 0.0150249107, 0.0149472563, 0.0148787101", \
-                            "0.0148724705, 0.0149349929, 0.0149780588, 0.0148948787, 0.0148207818", \
-                            "0.0147565318, 0.0148213038, 0.0148898187, 0.0148295411, 0.014745224");
+                    values ("0.0149677128, 0.0150264733, 0.015066055, 0.0149951745, 0.0149626456", \
+                            "0.0149492972, 0.0150084308, 0.0150476323, 0.014974672, 0.0149348904", \
+                            "0.014896402, 0.0149572993, 0.0149959543, 0.0149175123, 0.0148787101", \
+                            "0.0148382218, 0.0149005727, 0.0149432753, 0.0148596348, 0.0148207818", \
+                            "0.014724537, 0.0147892599, 0.0148573912, 0.014797986, 0.014745224");
                 }
             }
             timing () {
@@ -309,38 +309,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3728028614, 0.4139950616, 0.5662150796, 1.164511464, 3.6452517278", \
-                            "0.389073267, 0.4302955007, 0.5826487777, 1.1810191068, 3.6617631808", \
-                            "0.44772413, 0.4890450708, 0.6417906925, 1.240425453, 3.7211914551", \
-                            "0.6405472554, 0.6818977892, 0.8346274882, 1.4335631037, 3.91455882", \
-                            "1.2411331223, 1.2828001724, 1.4355021488, 2.0348546197, 4.5168488084");
+                    values ("0.3723469917, 0.4135521451, 0.5657989901, 1.164096283, 3.6452517278", \
+                            "0.3885399304, 0.4297726375, 0.5821380202, 1.1805134011, 3.6617631808", \
+                            "0.447056775, 0.4883900409, 0.64113839, 1.2397702338, 3.7211914551", \
+                            "0.6395946878, 0.6809465691, 0.8336654461, 1.4325998826, 3.91455882", \
+                            "1.239709576, 1.2813737038, 1.4341107923, 2.0334513361, 4.5168488084");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.143294814, 0.1884795142, 0.3632191476, 1.0074137914, 3.5576834311", \
-                            "0.14403809, 0.1887680229, 0.3633575191, 1.0075028106, 3.5576836013", \
-                            "0.1445595143, 0.1890795457, 0.363649035, 1.0074921793, 3.5576975103", \
-                            "0.1453040918, 0.1897939628, 0.3640542022, 1.0075636634, 3.5576946181", \
-                            "0.1495645313, 0.1938219779, 0.365372341, 1.0074967823, 3.5576854084");
+                    values ("0.1432648782, 0.1884654055, 0.363151704, 1.0072728989, 3.5576834311", \
+                            "0.1439985096, 0.1887843881, 0.3633050138, 1.0073688409, 3.5576836013", \
+                            "0.1446017553, 0.1890376915, 0.3635805975, 1.0073721258, 3.5576975103", \
+                            "0.1452519181, 0.1898311659, 0.363976157, 1.0074351965, 3.5576946181", \
+                            "0.1497811525, 0.1938324013, 0.3653121092, 1.0073924854, 3.5576854084");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4519677913, 0.4754925448, 0.5650953327, 0.9279376364, 2.4405947009", \
-                            "0.4670650425, 0.4905398266, 0.5801578235, 0.9430273046, 2.4556611865", \
-                            "0.5226922005, 0.5462093312, 0.6359879366, 0.9987726111, 2.5113699285", \
-                            "0.7136317115, 0.7372429251, 0.827013094, 1.1898252722, 2.7023853038", \
-                            "1.3133125369, 1.3369832629, 1.4272615225, 1.7903110635, 3.3027692437");
+                    values ("0.4510155292, 0.4745595502, 0.5641755771, 0.9270065611, 2.4405947009", \
+                            "0.4660392825, 0.489524773, 0.5791190128, 0.9419950492, 2.4556611865", \
+                            "0.5215220321, 0.5450384122, 0.6347903039, 0.997573799, 2.5113699285", \
+                            "0.7120881667, 0.7357225513, 0.8255001814, 1.1882852962, 2.7023853038", \
+                            "1.3113566546, 1.3350270059, 1.425272673, 1.7883408249, 3.3027692437");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0781904636, 0.1037651195, 0.2162489728, 0.7081470794, 2.7843974999", \
-                            "0.0783386761, 0.1041798614, 0.2161408652, 0.7081079724, 2.784423431", \
-                            "0.0779685198, 0.1043523389, 0.2165328434, 0.7081245763, 2.7844159966", \
-                            "0.0784960893, 0.1042037247, 0.2163983323, 0.7081812119, 2.7844152748", \
-                            "0.0783240685, 0.1047735294, 0.2168552102, 0.7082039126, 2.7844520029");
+                    values ("0.0781193544, 0.1037239743, 0.2163097797, 0.7081541867, 2.7843974999", \
+                            "0.0783826241, 0.1041332723, 0.2161615462, 0.7081231196, 2.784423431", \
+                            "0.0781581671, 0.1043873097, 0.2164843729, 0.7081019142, 2.7844159966", \
+                            "0.0784176817, 0.1040469371, 0.2164573945, 0.708194506, 2.7844152748", \
+                            "0.0786074661, 0.1048516423, 0.2167935248, 0.7081726627, 2.7844520029");
                 }
             }
         }

@@ -129,11 +129,11 @@ library ("hapuf__ss_n40C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0089981109, 0.0089739769, 0.0088037476, 0.0086880041, 0.0085575258");
+                    values ("0.0089776, 0.0089518057, 0.0087968919, 0.0086858145, 0.0085553079");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0142672183, 0.0141756683, 0.0141659542, 0.0141126618, 0.0140044115");
+                    values ("0.0141823996, 0.0140906174, 0.0140867505, 0.0140269591, 0.0138868006");
                 }
             }
             timing () {
@@ -216,20 +216,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140595065, 0.0140666696, 0.0141255982, 0.0142492103, 0.0142909698", \
-                            "0.0140631597, 0.0140674145, 0.0141169929, 0.0142455934, 0.0142895607", \
-                            "0.0140530927, 0.0140576071, 0.0141102961, 0.0142399519, 0.014290624", \
-                            "0.0140567249, 0.0140558532, 0.0140967016, 0.014228338, 0.0142962519", \
-                            "0.014058396, 0.0140560967, 0.0140889814, 0.0142105875, 0.0142915418");
+                    values ("0.0140450538, 0.0140525182, 0.0141092592, 0.0142323484, 0.0142909698", \
+                            "0.0140421893, 0.0140475729, 0.0141015486, 0.0142280894, 0.0142895607", \
+                            "0.0140400943, 0.0140444335, 0.0140915949, 0.0142219888, 0.014290624", \
+                            "0.0140306199, 0.0140313633, 0.0140763851, 0.0142063335, 0.0142962519", \
+                            "0.0140372989, 0.0140345993, 0.0140625745, 0.0141843809, 0.0142915418");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104952708, 0.0105360358, 0.0105580396, 0.0103299321, 0.0100610801", \
-                            "0.010496652, 0.0105338277, 0.0105587403, 0.0103300033, 0.0100610512", \
-                            "0.0104997846, 0.0105427657, 0.0105661645, 0.0103350926, 0.0100642054", \
-                            "0.0105100822, 0.0105517624, 0.0105788708, 0.010344682, 0.0100690845", \
-                            "0.0105121061, 0.0105565421, 0.0105809017, 0.0103464482, 0.0100648375");
+                    values ("0.0104770357, 0.01052074, 0.010544524, 0.0103163746, 0.0100610801", \
+                            "0.0104854432, 0.0105215058, 0.0105446421, 0.0103157652, 0.0100610512", \
+                            "0.0104812246, 0.0105260391, 0.0105512005, 0.0103201456, 0.0100642054", \
+                            "0.0104988784, 0.0105382451, 0.0105636853, 0.0103294816, 0.0100690845", \
+                            "0.0104878724, 0.0105343222, 0.0105605545, 0.0103266347, 0.0100648375");
                 }
             }
             timing () {
@@ -239,38 +239,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.8709611145, 0.9392332338, 1.1658803922, 2.030242873, 5.6253055671", \
-                            "0.8883387068, 0.9565772473, 1.1833394364, 2.0477564276, 5.6428471173", \
-                            "0.9491035984, 1.0175375324, 1.2444403972, 2.1089572819, 5.7041965185", \
-                            "1.175247612, 1.2437487681, 1.4709909697, 2.33563167, 5.9312126141", \
-                            "1.9559147069, 2.0245805692, 2.2520925385, 3.116603183, 6.7125107777");
+                    values ("0.8681834098, 0.9365022549, 1.1631618134, 2.0274823806, 5.6253055671", \
+                            "0.8855942995, 0.9538565826, 1.1805834841, 2.0449949084, 5.6428471173", \
+                            "0.9464094176, 1.014807792, 1.2417272493, 2.1062236958, 5.7041965185", \
+                            "1.1724860168, 1.2410216881, 1.4682287223, 2.3328695632, 5.9312126141", \
+                            "1.9529586466, 2.0215738169, 2.2491044823, 3.1135925887, 6.7125107777");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2437431806, 0.2992304876, 0.5084647275, 1.4160284845, 5.1226891055", \
-                            "0.2440558232, 0.2992838314, 0.5084880734, 1.4160110827, 5.122689194", \
-                            "0.2436067424, 0.2998578611, 0.5087429458, 1.4160306062, 5.1226777356", \
-                            "0.2444763611, 0.3000680159, 0.5092724254, 1.4160559995, 5.1226938397", \
-                            "0.2437433634, 0.3008636736, 0.5096136063, 1.4160653776, 5.1226812837");
+                    values ("0.2434006726, 0.299375376, 0.5083411344, 1.4159150764, 5.1226891055", \
+                            "0.2440501124, 0.2992214248, 0.5084778796, 1.4159237396, 5.122689194", \
+                            "0.2435059274, 0.2999474016, 0.5086439053, 1.4159037174, 5.1226777356", \
+                            "0.2443458911, 0.3000436412, 0.5092382542, 1.415964673, 5.1226938397", \
+                            "0.2440149317, 0.3006344079, 0.5095217541, 1.4159268369, 5.1226812837");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("1.0556956566, 1.0765961094, 1.1504330073, 1.4318863222, 2.5975993075", \
-                            "1.0736227422, 1.0945847717, 1.1684829572, 1.4499289846, 2.6156280825", \
-                            "1.1361867126, 1.1570887911, 1.230930754, 1.5123779561, 2.6780777209", \
-                            "1.3647395409, 1.3857206674, 1.4596450837, 1.7410805737, 2.9067276968", \
-                            "2.1467159885, 2.1676580792, 2.2415861999, 2.5230446869, 3.6886487656");
+                    values ("1.0530527043, 1.0739302115, 1.147723011, 1.4291780375, 2.5975993075", \
+                            "1.0709473195, 1.0919044256, 1.1658117483, 1.4472526284, 2.6156280825", \
+                            "1.1336157325, 1.1545023483, 1.2283131925, 1.5097554519, 2.6780777209", \
+                            "1.3621818171, 1.3831765292, 1.4571370804, 1.7385699031, 2.9067276968", \
+                            "2.1440169024, 2.1649389454, 2.2388285804, 2.5202875317, 3.6886487656");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0674718163, 0.0864025761, 0.1653943008, 0.5229515238, 2.0564329496", \
-                            "0.0678895595, 0.0859202733, 0.1654134017, 0.5230198234, 2.0564124312", \
-                            "0.0675243412, 0.0864113728, 0.1653705239, 0.5229443088, 2.0564426293", \
-                            "0.0681291069, 0.0856626691, 0.1653983837, 0.5230504316, 2.0564255175", \
-                            "0.0674553245, 0.0865001657, 0.165528038, 0.5230062898, 2.0564448156");
+                    values ("0.0677587202, 0.0863170825, 0.165231868, 0.5228949721, 2.0564329496", \
+                            "0.0679292293, 0.0862510508, 0.1654937288, 0.5230160915, 2.0564124312", \
+                            "0.0679503443, 0.0862410395, 0.1652550524, 0.5228873515, 2.0564426293", \
+                            "0.0678900541, 0.0860813768, 0.1655418707, 0.5230639357, 2.0564255175", \
+                            "0.0679328864, 0.0863600413, 0.1653835481, 0.5229463392, 2.0564448156");
                 }
             }
         }
@@ -286,20 +286,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104952708, 0.0105284059, 0.0106592003, 0.010888118, 0.0109908178", \
-                            "0.010496652, 0.0105320785, 0.0106582818, 0.0108888598, 0.0109935344", \
-                            "0.0104997846, 0.0105319059, 0.0106606619, 0.0108923456, 0.0110021464", \
-                            "0.0105100822, 0.0105410191, 0.0106627263, 0.0108923618, 0.0110140619", \
-                            "0.0105121061, 0.0105386725, 0.0106543812, 0.0108742973, 0.0110024066");
+                    values ("0.0104770357, 0.0105113371, 0.0106465247, 0.0108734441, 0.0109908178", \
+                            "0.0104854432, 0.0105190396, 0.0106427376, 0.0108734228, 0.0109935344", \
+                            "0.0104812246, 0.0105140089, 0.0106463195, 0.0108762707, 0.0110021464", \
+                            "0.0104988784, 0.0105289171, 0.0106453882, 0.0108758368, 0.0110140619", \
+                            "0.0104878724, 0.0105151322, 0.0106346113, 0.0108519741, 0.0110024066");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140595065, 0.0141144201, 0.0141883889, 0.0141339481, 0.0140410221", \
-                            "0.0140631597, 0.0141153144, 0.0141851134, 0.014129604, 0.0140356836", \
-                            "0.0140530927, 0.0141073905, 0.0141819541, 0.0141236201, 0.0140267194", \
-                            "0.0140567249, 0.0141110555, 0.0141834922, 0.0141202424, 0.0140160321", \
-                            "0.014058396, 0.0141122326, 0.0141882341, 0.0141235394, 0.0140100137");
+                    values ("0.0140450538, 0.0140986721, 0.0141725044, 0.0141176565, 0.0140410221", \
+                            "0.0140421893, 0.0140970181, 0.0141685284, 0.014112599, 0.0140356836", \
+                            "0.0140400943, 0.014091423, 0.0141645278, 0.0141058322, 0.0140267194", \
+                            "0.0140306199, 0.0140876994, 0.0141621951, 0.0140985306, 0.0140160321", \
+                            "0.0140372989, 0.0140894699, 0.0141632885, 0.0140985578, 0.0140100137");
                 }
             }
             timing () {
@@ -309,38 +309,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9371382777, 1.0054964962, 1.2331340875, 2.0986652147, 5.6940237077", \
-                            "0.9550550395, 1.0235024125, 1.2511950622, 2.1167469222, 5.7121407733", \
-                            "1.017401972, 1.085887553, 1.3137034866, 2.1793436895, 5.7748375724", \
-                            "1.2457107197, 1.3144032597, 1.5424538582, 2.4080821167, 6.003847043", \
-                            "2.027461312, 2.0961732607, 2.3244013844, 3.1898846802, 6.7858464356");
+                    values ("0.9345211329, 1.0029038115, 1.2305153941, 2.0960435573, 5.6940237077", \
+                            "0.9524907624, 1.0209029218, 1.2486170229, 2.1141566476, 5.7121407733", \
+                            "1.0148563917, 1.0833724382, 1.3111638233, 2.1768053656, 5.7748375724", \
+                            "1.2433015136, 1.3119612759, 1.5400341606, 2.4056504702, 6.003847043", \
+                            "2.024776741, 2.0935201744, 2.3217206115, 3.187199696, 6.7858464356");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2545886309, 0.3080961949, 0.5122744913, 1.4139617534, 5.1153907863", \
-                            "0.2544202459, 0.3085893255, 0.5122192733, 1.4139165582, 5.1153972027", \
-                            "0.2549342626, 0.3084243526, 0.5125837128, 1.4139720862, 5.1153788936", \
-                            "0.2549190517, 0.3090864965, 0.5128408774, 1.4139148667, 5.1153877638", \
-                            "0.2550932339, 0.3091544727, 0.5132715632, 1.4140083832, 5.1153823693");
+                    values ("0.2546248335, 0.3078980382, 0.5122246348, 1.4138616875, 5.1153907863", \
+                            "0.2543786385, 0.3085884483, 0.5121971056, 1.4138438518, 5.1153972027", \
+                            "0.2548967704, 0.3082559891, 0.5125160708, 1.4138650069, 5.1153788936", \
+                            "0.2547810496, 0.309341201, 0.5127456143, 1.4138396428, 5.1153877638", \
+                            "0.255065263, 0.3089538544, 0.5132116567, 1.4139080853, 5.1153823693");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9898370363, 1.0103243783, 1.0836164602, 1.3660652507, 2.5333101455", \
-                            "1.0071523665, 1.0276916412, 1.1010356308, 1.383495273, 2.5507300571", \
-                            "1.0681548036, 1.0887151229, 1.1620980402, 1.4445424185, 2.611747716", \
-                            "1.2946020552, 1.3151657217, 1.3885812205, 1.6710521437, 2.8382091217", \
-                            "2.0754888275, 2.0961381084, 2.1697063411, 2.4522002298, 3.6192820571");
+                    values ("0.9869333885, 1.0074682758, 1.0808056258, 1.3632501663, 2.5333101455", \
+                            "1.0043741679, 1.0248847803, 1.0981879482, 1.3806427612, 2.5507300571", \
+                            "1.0652759093, 1.0858687067, 1.1592965068, 1.441735684, 2.611747716", \
+                            "1.2918047188, 1.3123532294, 1.3857503165, 1.6682016376, 2.8382091217", \
+                            "2.0723975501, 2.0930545281, 2.166635345, 2.4491248342, 3.6192820571");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0682982816, 0.0862488002, 0.1659786343, 0.5256454228, 2.0598578982", \
-                            "0.0679422238, 0.0866660267, 0.1662156203, 0.5257654969, 2.0598393668", \
-                            "0.0684263145, 0.0861722851, 0.1660229131, 0.5257542704, 2.0598541877", \
-                            "0.0677462118, 0.086749133, 0.1663019922, 0.5258185887, 2.0598478113", \
-                            "0.0683687931, 0.0861592665, 0.1663849525, 0.5258802144, 2.0598509275");
+                    values ("0.0684264392, 0.0861962204, 0.1659196212, 0.5257133953, 2.0598578982", \
+                            "0.0679170625, 0.086613924, 0.1660692892, 0.5257256883, 2.0598393668", \
+                            "0.0683122172, 0.0861075068, 0.1662188203, 0.5257946851, 2.0598541877", \
+                            "0.0682166508, 0.0865807472, 0.1662400357, 0.5257655795, 2.0598478113", \
+                            "0.0682882715, 0.0865804425, 0.1665086684, 0.5259017678, 2.0598509275");
                 }
             }
         }

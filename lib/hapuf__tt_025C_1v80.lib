@@ -129,11 +129,11 @@ library ("hapuf__tt_025C_1v80") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.012651046, 0.0127958088, 0.0122531252, 0.0113723354, 0.0115902366");
+                    values ("0.0127439053, 0.0126953641, 0.012235029, 0.011351766, 0.0115886439");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0203821552, 0.0200719512, 0.0198810631, 0.0197724565, 0.0204039804");
+                    values ("0.0202536273, 0.0199631319, 0.019782442, 0.0196658026, 0.0202606139");
                 }
             }
             timing () {
@@ -216,20 +216,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.01902741, 0.019123241, 0.0192740881, 0.0197789642, 0.0228306378", \
-                            "0.0190102625, 0.0191067429, 0.0192600192, 0.0197724554, 0.0228192943", \
-                            "0.0189399122, 0.0189775732, 0.0191504123, 0.0196714619, 0.0227303764", \
-                            "0.0187607097, 0.0188163729, 0.0189288274, 0.0194956738, 0.0226025983", \
-                            "0.0186085247, 0.0186079773, 0.0186881421, 0.0192693883, 0.022481523");
+                    values ("0.0190138547, 0.0191085507, 0.0192606371, 0.0197674742, 0.0228306378", \
+                            "0.0189738725, 0.019068949, 0.0192234547, 0.0197401723, 0.0228192943", \
+                            "0.0189035715, 0.0189404554, 0.0191135923, 0.019635762, 0.0227303764", \
+                            "0.0187348962, 0.0187893108, 0.0189030751, 0.0194722514, 0.0226025983", \
+                            "0.0185846139, 0.0185877116, 0.0186658179, 0.0192490067, 0.022481523");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141269777, 0.0141568803, 0.014027235, 0.0137179931, 0.0135378931", \
-                            "0.0141440927, 0.0141783358, 0.0140503437, 0.0137392363, 0.0135567895", \
-                            "0.0142284676, 0.0142501235, 0.0141296251, 0.0138118148, 0.0136283362", \
-                            "0.0140907893, 0.0141362462, 0.0140353423, 0.0137211614, 0.0135282705", \
-                            "0.0138394832, 0.0138869602, 0.013883733, 0.013622335, 0.0133853653");
+                    values ("0.0141189482, 0.0141478951, 0.0140183777, 0.0137086624, 0.0135378931", \
+                            "0.0141224897, 0.0141559807, 0.0140278105, 0.0137190246, 0.0135567895", \
+                            "0.0142104398, 0.0142329657, 0.0141131664, 0.0137953327, 0.0136283362", \
+                            "0.0140757852, 0.014119758, 0.0140178404, 0.013703694, 0.0135282705", \
+                            "0.013815328, 0.0138652471, 0.0138634573, 0.0136028536, 0.0133853653");
                 }
             }
             timing () {
@@ -239,38 +239,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1853466636, 0.2108151981, 0.3091025269, 0.7072015227, 2.3373254624", \
-                            "0.1969238142, 0.2224383631, 0.3207810433, 0.7189145671, 2.349032028", \
-                            "0.23991094, 0.265219518, 0.3636556546, 0.7619316125, 2.3921915258", \
-                            "0.3670932044, 0.3925917022, 0.4906420596, 0.8891729816, 2.5197286787", \
-                            "0.7231160675, 0.7511297978, 0.8521840044, 1.2517628162, 2.883146233");
+                    values ("0.1851288222, 0.2105824881, 0.3088811005, 0.7069891452, 2.3373254624", \
+                            "0.1966221279, 0.222115684, 0.3204680369, 0.7186078496, 2.349032028", \
+                            "0.2395144141, 0.2648247338, 0.3632414577, 0.7615074163, 2.3921915258", \
+                            "0.3665455114, 0.3920205133, 0.4900732697, 0.888599987, 2.5197286787", \
+                            "0.7222280165, 0.7502789717, 0.8513463959, 1.2509177274, 2.883146233");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0873246641, 0.1180663591, 0.226710568, 0.6334170827, 2.2557888166", \
-                            "0.0873868412, 0.1181065474, 0.226774524, 0.633434837, 2.2557789934", \
-                            "0.0874567534, 0.1181339961, 0.2268034717, 0.6333815616, 2.2557825469", \
-                            "0.0890330061, 0.118971454, 0.2269824243, 0.6334483265, 2.2557819752", \
-                            "0.1057066557, 0.1322924588, 0.2326139181, 0.6342456384, 2.2557883702");
+                    values ("0.0873081742, 0.1180572498, 0.2266615921, 0.6333594934, 2.2557888166", \
+                            "0.0873700655, 0.1180975962, 0.2267219358, 0.6333759698, 2.2557789934", \
+                            "0.0875245788, 0.1180788864, 0.2267664541, 0.633341852, 2.2557825469", \
+                            "0.089005863, 0.1189644479, 0.2269214467, 0.6333864314, 2.2557819752", \
+                            "0.1059296222, 0.1323408577, 0.2326081313, 0.6342188245, 2.2557883702");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2565040349, 0.2702301206, 0.3214306414, 0.5266735942, 1.3836793531", \
-                            "0.2686634641, 0.2824959605, 0.3336373561, 0.5388791483, 1.3958912941", \
-                            "0.3135400808, 0.3271451981, 0.3785978774, 0.5838331603, 1.4408038894", \
-                            "0.4397929255, 0.4537780147, 0.5049259379, 0.7101697864, 1.5671090022", \
-                            "0.7998395667, 0.8139884234, 0.8661365635, 1.071644297, 1.9281870931");
+                    values ("0.2563658603, 0.27007834, 0.3212947276, 0.5265341679, 1.3836793531", \
+                            "0.2684963055, 0.2823175868, 0.3334734231, 0.5387133328, 1.3958912941", \
+                            "0.313312902, 0.3269314094, 0.378386246, 0.5836220355, 1.4408038894", \
+                            "0.4393474015, 0.4533131767, 0.5044729869, 0.7097055554, 1.5671090022", \
+                            "0.7990724399, 0.8132648012, 0.86539236, 1.0709058812, 1.9281870931");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.04727273, 0.0615888176, 0.1225209743, 0.3982307494, 1.5695907804", \
-                            "0.0472368672, 0.0614163598, 0.1226428523, 0.3982248787, 1.5695713715", \
-                            "0.0473288042, 0.0620020253, 0.123208317, 0.3983934913, 1.5695546283", \
-                            "0.0470524256, 0.0609243119, 0.1227930945, 0.3982991248, 1.5696250046", \
-                            "0.0488452123, 0.0627631053, 0.1237575358, 0.3982757328, 1.5695451654");
+                    values ("0.0473008965, 0.0616252415, 0.1225308754, 0.3982374067, 1.5695907804", \
+                            "0.0472686149, 0.0614629532, 0.1226459679, 0.3982201497, 1.5695713715", \
+                            "0.0473381851, 0.0620163303, 0.123233226, 0.3983990305, 1.5695546283", \
+                            "0.0471106616, 0.0610444724, 0.1227455788, 0.3982854008, 1.5696250046", \
+                            "0.0488792521, 0.0626827916, 0.1237809756, 0.3982824682, 1.5695451654");
                 }
             }
         }
@@ -286,20 +286,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141269777, 0.0142423576, 0.0145646535, 0.0151831805, 0.0182802779", \
-                            "0.0141440927, 0.014260995, 0.0145840363, 0.0152133515, 0.0183089936", \
-                            "0.0142284676, 0.0143270166, 0.0146443472, 0.0152926175, 0.0183993653", \
-                            "0.0140907893, 0.0142040487, 0.0144644875, 0.0151448604, 0.0182962762", \
-                            "0.0138394832, 0.013895869, 0.0141157986, 0.0148236466, 0.018095479");
+                    values ("0.0141189482, 0.0142302161, 0.0145564727, 0.0151774134, 0.0182802779", \
+                            "0.0141224897, 0.014237984, 0.0145618302, 0.0151931648, 0.0183089936", \
+                            "0.0142104398, 0.0143110724, 0.0146277904, 0.0152789711, 0.0183993653", \
+                            "0.0140757852, 0.0141853454, 0.0144481118, 0.0151293792, 0.0182962762", \
+                            "0.013815328, 0.0138758622, 0.0140941945, 0.0148037191, 0.018095479");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.01902741, 0.019109155, 0.0191413693, 0.0190481368, 0.0189757527", \
-                            "0.0190102625, 0.0190914395, 0.0191228116, 0.019027158, 0.018954668", \
-                            "0.0189399122, 0.0190033054, 0.0190178554, 0.0189119863, 0.0188367795", \
-                            "0.0187607097, 0.018847625, 0.0189008959, 0.0188084033, 0.0187324272", \
-                            "0.0186085247, 0.0186888348, 0.0188055782, 0.0187702775, 0.0186853559");
+                    values ("0.0190138547, 0.0190951198, 0.0191265672, 0.0190326392, 0.0189757527", \
+                            "0.0189738725, 0.019054785, 0.0190850515, 0.0189888008, 0.018954668", \
+                            "0.0189035715, 0.0189658515, 0.018980298, 0.0188741617, 0.0188367795", \
+                            "0.0187348962, 0.0188231561, 0.0188756543, 0.0187830002, 0.0187324272", \
+                            "0.0185846139, 0.0186667392, 0.0187841786, 0.0187493129, 0.0186853559");
                 }
             }
             timing () {
@@ -309,38 +309,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2011878148, 0.2269305399, 0.3261804452, 0.7245534952, 2.351972205", \
-                            "0.2132793123, 0.2390282024, 0.3383605075, 0.7368266485, 2.3642124097", \
-                            "0.2581094562, 0.2839721455, 0.3833017811, 0.7819573524, 2.409545146", \
-                            "0.3840827057, 0.4099107682, 0.508783753, 0.9075871996, 2.5353823375", \
-                            "0.744079974, 0.7719960194, 0.8734044196, 1.2731847513, 2.9018315711");
+                    values ("0.2010933501, 0.2268399898, 0.3260968303, 0.7244725032, 2.351972205", \
+                            "0.2131558073, 0.2389093323, 0.3382484369, 0.7367155177, 2.3642124097", \
+                            "0.2579364643, 0.2838070705, 0.3831402978, 0.7817993009, 2.409545146", \
+                            "0.3836792551, 0.4094863678, 0.5083692744, 0.9071788934, 2.5353823375", \
+                            "0.7433574387, 0.7713041398, 0.8727204969, 1.2724928952, 2.9018315711");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0927323122, 0.1221510254, 0.2278439606, 0.6323737431, 2.2531516713", \
-                            "0.0929262482, 0.1223005942, 0.2278831269, 0.6323989272, 2.2531494614", \
-                            "0.0930343667, 0.122395966, 0.2282325131, 0.632513814, 2.253129787", \
-                            "0.093972604, 0.1227556961, 0.2281675079, 0.632453302, 2.2531590928", \
-                            "0.1086368849, 0.1347417927, 0.2335185969, 0.633334242, 2.253145689");
+                    values ("0.0927356842, 0.1221435607, 0.2278142774, 0.6323265675, 2.2531516713", \
+                            "0.0929235347, 0.1222921854, 0.2278525576, 0.6323409326, 2.2531494614", \
+                            "0.0930685009, 0.122374537, 0.2282013658, 0.6324665509, 2.253129787", \
+                            "0.0939305239, 0.1227458952, 0.2280989101, 0.6323879429, 2.2531590928", \
+                            "0.1086906596, 0.1347652786, 0.2335087223, 0.6333016822, 2.253145689");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2420552648, 0.2560193322, 0.3073358204, 0.5135754356, 1.3711554069", \
-                            "0.2536829767, 0.267656603, 0.3189765409, 0.5252268092, 1.3828030751", \
-                            "0.2967509296, 0.3102828825, 0.3619518891, 0.5680664978, 1.4256522512", \
-                            "0.423929082, 0.4379240747, 0.4893783946, 0.6956140179, 1.5531798424", \
-                            "0.7804454136, 0.7944659968, 0.8467861239, 1.0532515019, 1.9105631775");
+                    values ("0.2417854681, 0.25575084, 0.3070713735, 0.5133027403, 1.3711554069", \
+                            "0.253330703, 0.2673023475, 0.3186237769, 0.5248639958, 1.3828030751", \
+                            "0.2962873745, 0.3097846725, 0.3614799833, 0.567590182, 1.4256522512", \
+                            "0.4233119697, 0.4373032805, 0.4887325329, 0.6949786699, 1.5531798424", \
+                            "0.7794775673, 0.7935857943, 0.8458707903, 1.0523504142, 1.9105631775");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0469907367, 0.0606901819, 0.1239226549, 0.4002176341, 1.5716267335", \
-                            "0.0468980414, 0.0608898265, 0.1239927655, 0.4002337583, 1.5715750736", \
-                            "0.0476124198, 0.062143817, 0.1235798609, 0.4000722947, 1.5716224772", \
-                            "0.0468985522, 0.0611483787, 0.1239836281, 0.4002253251, 1.5716187267", \
-                            "0.0493204718, 0.0633188805, 0.1245736402, 0.4000343261, 1.5715155304");
+                    values ("0.0470496993, 0.0606619642, 0.1239138967, 0.4002155064, 1.5716267335", \
+                            "0.0469754486, 0.0607810427, 0.1239788321, 0.4002307124, 1.5715750736", \
+                            "0.0476406645, 0.0621952361, 0.1236467263, 0.4000900251, 1.5716224772", \
+                            "0.0467806525, 0.0609385107, 0.1239658184, 0.4002211962, 1.5716187267", \
+                            "0.049399335, 0.0632472748, 0.1246161352, 0.400043093, 1.5715155304");
                 }
             }
         }

@@ -56,8 +56,8 @@ module rcsff_1 (
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3637, 0.3786);
-        (posedge CLK => (Q_N -: D)) = (0.3833, 0.362);
+        (posedge CLK => (Q +: D)) = (0.3632, 0.3784);
+        (posedge CLK => (Q_N -: D)) = (0.3831, 0.3615);
         $setuphold (posedge CLK &&& powered, posedge D, -0.1333, 0.3082, notifier);
         $setuphold (posedge CLK &&& powered, negedge D, -0.026, 0.458, notifier);
         $width (posedge CLK &&& powered, 0.8342, 0, notifier);
