@@ -59,6 +59,35 @@ proc vth::devices {} {
     return $result
 }
 
+# The drawn bleeder of a driver, top device first, or nothing where the
+# cell has only a nominal bleed_ua
+proc vth::bleeder {driver} {
+    variable drivers
+    set sizes [sizes::cell [dict get $drivers $driver cell]]
+    set stack {}
+    foreach key {bleeder_top bleeder_bottom} {
+        if {[dict exists $sizes $key]} {
+            lappend stack [dict get $sizes $key]
+        }
+    }
+    return $stack
+}
+
+# The bleeder as drawn: devices in series from top to VGND, every gate on top
+proc vth::bleeder_lines {driver top} {
+    set lines {}
+    set stack [bleeder $driver]
+    set drain $top
+    set index 0
+    foreach size $stack {
+        incr index
+        set source [expr {$index == [llength $stack] ? 0 : "${driver}_b$index"}]
+        lappend lines "xb${index}_$driver $drain $top $source 0 sky130_fd_pr__[dict get $size model] w=[dict get $size w] l=[dict get $size l] nf=[dict get $size nf]"
+        set drain $source
+    }
+    return $lines
+}
+
 proc vth::instance {device drain source} {
     dict with device {
         return "x$prefix $drain $drain $source 0 $model w=$w l=$l nf=$nf"
@@ -83,6 +112,8 @@ proc vth::prepare_run {dir} {
     set out [open [file join $dir .spiceinit] w]
     puts $out "set num_threads=1"
     puts $out "set ngbehavior=hsa"
+    # currents print with fewer digits than voltages unless told
+    puts $out "set numdgt=8"
     close $out
 }
 
@@ -94,6 +125,12 @@ proc vth::write_diode_deck {corner path} {
             "vs_$prefix ${prefix}_s 0 dc 0" \
             "ib_$prefix 0 ${prefix}_d dc [dict get $device bleed_ua]u" \
             [instance $device ${prefix}_d ${prefix}_s]
+    }
+    variable drivers
+    foreach driver [dict keys $drivers] {
+        if {[llength [bleeder $driver]]} {
+            lappend lines "vb_$driver ${driver}_b0 0 dc 0" {*}[bleeder_lines $driver ${driver}_b0]
+        }
     }
     lappend lines .end
     write_text $path [join $lines \n]
@@ -117,7 +154,11 @@ proc vth::write_stack_deck {corner path} {
     }
     foreach driver [lsort [array names last]] {
         lassign $last($driver) prefix bleed
-        lappend lines "ib_$driver ${prefix}_s 0 dc ${bleed}u"
+        if {[llength [bleeder $driver]]} {
+            lappend lines {*}[bleeder_lines $driver ${prefix}_s]
+        } else {
+            lappend lines "ib_$driver ${prefix}_s 0 dc ${bleed}u"
+        }
     }
     lappend lines .control op "print [join $prints]" "echo $marker" .endc .end
     write_text $path [join $lines \n]
@@ -292,6 +333,17 @@ proc vth::fixed_points {names maxiter out} {
         lappend names_wanted {*}[testbench_names $device]
     }
 
+    # Drivers with a drawn bleeder carry its current at the level found so
+    # far, read from the bleeder held at that level, instead of bleed_ua.
+    variable drivers
+    set bleeding {}
+    foreach driver [dict keys $drivers] {
+        if {[llength [bleeder $driver]]} {
+            lappend bleeding $driver
+            lappend names_wanted i(vb_$driver)
+        }
+    }
+
     set runs {}
     try {
         foreach corner $names {
@@ -300,7 +352,12 @@ proc vth::fixed_points {names maxiter out} {
             write_diode_deck $corner [file join $dir diodes.cir]
             dict set runs $corner [spawn $dir diodes.cir pipe]
             foreach device $devices {
-                dict set state $corner [dict get $device key] {vs 0.0}
+                dict set state $corner [dict get $device key] [dict create vs 0.0 bleed_ua [dict get $device bleed_ua]]
+            }
+            foreach driver $bleeding {
+                dict set bleeds $corner $driver [dict create \
+                    x [expr {[dict get [corners::get $corner] vdd] - 0.6}] \
+                    ua [dict get [sizes::cell [dict get $drivers $driver cell]] bleed_ua]]
             }
         }
 
@@ -324,6 +381,15 @@ proc vth::fixed_points {names maxiter out} {
                 foreach device $devices {
                     set vs [dict get $state $corner [dict get $device key] vs]
                     lappend commands {*}[source_commands $device $vs]
+                }
+                foreach driver $bleeding {
+                    set current [format %.6e [expr {1e-6 * [dict get $bleeds $corner $driver ua]}]]
+                    lappend commands "alter vb_$driver dc = [format %.9f [dict get $bleeds $corner $driver x]]"
+                    foreach device $devices {
+                        if {[dict get $device driver] eq $driver} {
+                            lappend commands "alter ib_[dict get $device prefix] dc = $current"
+                        }
+                    }
                 }
                 lappend commands op "print [join $names_wanted]"
                 send [dict get $runs $corner] $commands
@@ -352,6 +418,11 @@ proc vth::fixed_points {names maxiter out} {
                     dict set record node $node
                     dict set record move $move
                     dict set record vs $node
+                    set driver [dict get $device driver]
+                    if {$driver in $bleeding} {
+                        dict set record bleed_ua [dict get $bleeds $corner $driver ua]
+                    }
+                    set level($driver) $node
                     if {$move >= $tolerance} {
                         set settled 0
                         dict set record iterations [expr {$iteration + 1}]
@@ -361,11 +432,42 @@ proc vth::fixed_points {names maxiter out} {
                     dict set state $corner $key $record
                     set top $node
                 }
+                foreach driver $bleeding {
+                    set drawn [expr {-1e6 * [dict get $values i(vb_$driver)]}]
+                    if {$drawn <= 0} {
+                        error "$corner: the bleeder of $driver draws [format %.4g $drawn] uA at [dict get $bleeds $corner $driver x] V"
+                    }
+                    set old_ua [dict get $bleeds $corner $driver ua]
+                    if {abs($drawn - $old_ua) > 1e-3 * $drawn} {
+                        set settled 0
+                    }
+                    dict set bleeds $corner $driver [dict create x $level($driver) ua $drawn]
+                }
                 if {!$settled} {
                     lappend unsettled $corner
                 }
             }
             set active $unsettled
+        }
+
+        # Vth' at Vsb = 0 once more at the bleeder's settled current, so
+        # that the body shift of a device is taken at one current
+        foreach corner $names {
+            if {![llength $bleeding]} {
+                break
+            }
+            set commands {}
+            foreach device $devices {
+                lappend commands {*}[source_commands $device 0.0]
+            }
+            lappend commands op "print [join $names_wanted]"
+            send [dict get $runs $corner] $commands
+            set values [receive [dict get $runs $corner] $names_wanted]
+            foreach device $devices {
+                if {[dict get $device driver] in $bleeding} {
+                    dict set state $corner [dict get $device key] vth0 [vgs $values $device 0.0]
+                }
+            }
         }
 
         dict for {corner run} $runs {
@@ -448,6 +550,11 @@ proc vth::summarise {corner fixed stack} {
     set single [expr {$vdd - 2.0 * [dict get $fixed a1.follower vth]}]
     set iterations [tcl::mathfunc::max {*}[lmap record [dict values $fixed] {dict get $record iterations}]]
 
+    set bleed {}
+    foreach device [devices] {
+        dict set bleed [dict get $device driver] [dict get $fixed [dict get $device key] bleed_ua]
+    }
+
     set stack_diff {}
     dict for {key record} $fixed {
         dict set stack_diff $key \
@@ -460,7 +567,7 @@ proc vth::summarise {corner fixed stack} {
         swing_a1 $swing(a1) swing_a2 $swing(a2) \
         swing_a2_single $single \
         single_diff_mv [expr {1e3 * ($swing(a2) - $single)}] \
-        stack $stack stack_diff_mv $stack_diff \
+        stack $stack stack_diff_mv $stack_diff bleed_ua $bleed \
         vclk [round_down_10mv $swing(a1)]]
 }
 
@@ -474,13 +581,13 @@ proc vth::print_table {results} {
         }
     }
     puts ""
-    puts [format "%-13s %5s %8s %8s %9s %7s %8s %8s %5s" \
-        corner VDD "A1 V" "A2 V" "A2 1Vth'" "diff mV" "stack A1" "stack A2" vclk]
+    puts [format "%-13s %5s %8s %8s %9s %7s %8s %8s %8s %5s" \
+        corner VDD "A1 V" "A2 V" "A2 1Vth'" "diff mV" "stack A1" "stack A2" "A1 uA" vclk]
     dict for {corner result} $results {
         dict with result {
-            puts [format "%-13s %5.2f %8.4f %8.4f %9.4f %7.1f %8.4f %8.4f %5s" \
+            puts [format "%-13s %5.2f %8.4f %8.4f %9.4f %7.1f %8.4f %8.4f %8.3f %5s" \
                 $corner $vdd $swing_a1 $swing_a2 $swing_a2_single $single_diff_mv \
-                [dict get $stack a1.follower] [dict get $stack a2.drop] $vclk]
+                [dict get $stack a1.follower] [dict get $stack a2.drop] [dict get $bleed_ua a1] $vclk]
         }
     }
 }
@@ -518,6 +625,7 @@ proc vth::write_json {path results} {
             single_diff_mv [json_number [dict get $result single_diff_mv] 3] \
             stack [json::write object {*}$stack] \
             stack_diff_mv [json::write object {*}$stack_diff] \
+            bleed_ua [json::write object {*}[dict map {driver value} [dict get $result bleed_ua] {json_number $value 4}]] \
             vclk [dict get $result vclk]]
     }
     variable tolerance
@@ -583,6 +691,7 @@ proc vth::write_rst {path results command} {
         }
         dict with result {
             lappend level_rows [list $corner [format %.2f $vdd] \
+                [format %.3f [dict get $bleed_ua a1]] \
                 [format %.4f $swing_a1] [format %.4f $swing_a2] \
                 [format %.4f $swing_a2_single] [format %.1f $single_diff_mv] \
                 [format %.4f [dict get $stack a1.follower]] \
@@ -604,7 +713,7 @@ proc vth::write_rst {path results command} {
         @BLEED@ $bleed @MODEL@ $model \
         @W@ [dict get $follower w] @L@ [dict get $follower l] @NF@ [dict get $follower nf] \
         @DEVICES@ [rst_table {corner device "Vsb (V)" "Vth' (V)" "Vth' at Vsb = 0 (V)" iterations} $device_rows] \
-        @LEVELS@ [rst_table {corner "VDD (V)" "A1 level (V)" "A2 level (V)" "A2 by single Vth' (V)" "difference (mV)" "stack .op A1 (V)" "stack .op A2 (V)" "vclk (V)"} $level_rows] \
+        @LEVELS@ [rst_table {corner "VDD (V)" "A1 bleeder (uA)" "A1 level (V)" "A2 level (V)" "A2 by single Vth' (V)" "difference (mV)" "stack .op A1 (V)" "stack .op A2 (V)" "vclk (V)"} $level_rows] \
         @GAMMA@ $gamma @PHI@ $two_phi_f \
         @VTH0@ [format %.4f $vth0] @VSB@ [format %.4f $vsb] \
         @FORMULA@ [format %.4f $formula] @SIMULATED@ [format %.4f $simulated] \
@@ -617,12 +726,12 @@ proc vth::write_rst {path results command} {
 Vth' of the type-A clock driver
 ===============================
 
-The type-A clock driver pulls X up through an @MODEL@ source follower whose gate and drain are both at VPWR. Under the bleeder current (@BLEED@ uA) the follower works as a diode, so X settles at VDD - Vth', where Vth' is the follower's gate-source voltage at that current with its source above the grounded body. In rcdrv_a2_4 a second diode-connected @MODEL@ (the drop device) sits between the follower's source M and X. Then M = VDD - Vth1' and X = M - Vth2', and each device has its own source-to-body bias. Every series device is @W@ um wide in @NF@ fingers at L = @L@ um.
+The type-A clock driver pulls X up through an @MODEL@ source follower whose gate and drain are both at VPWR. Under the bleeder current the follower works as a diode, so X settles at VDD - Vth', where Vth' is the follower's gate-source voltage at that current with its source above the grounded body. rcdrv_a1_4's bleeder is drawn (two nfets in series from X to VGND, both gates on X), so its current depends on the level and the corner, and the study finds both together. rcdrv_a2_4 is not drawn yet and takes a nominal @BLEED@ uA. In rcdrv_a2_4 a second diode-connected @MODEL@ (the drop device) sits between the follower's source M and X. Then M = VDD - Vth1' and X = M - Vth2', and each device has its own source-to-body bias. Every series device is @W@ um wide in @NF@ fingers at L = @L@ um.
 
 How the levels are found
 ------------------------
 
-Each device is simulated alone at every corner. The bleeder current flows into its drain and gate, its source is held by a voltage source and its body is at 0 V. Starting from Vsb = 0, the script moves each source to the level that its last Vgs gives, and stops once every source moves by less than 0.1 mV in one iteration. A run that has not settled after 50 iterations fails. An operating point of the real series stacks, with a current sink at X, must then agree with the fixed point within 2 mV at every node, or the run fails.
+Each device is simulated alone at every corner. The bleeder current flows into its drain and gate, its source is held by a voltage source and its body is at 0 V. Starting from Vsb = 0, the script moves each source to the level that its last Vgs gives, and stops once every source moves by less than 0.1 mV in one iteration. A drawn bleeder sits in the same deck with its top held at the level of the last iteration, and its current feeds the next one, which must also have settled to 0.1 %. Vth' at Vsb = 0 is then taken again at the settled current. A run that has not settled after 50 iterations fails. An operating point of the real series stacks, with the drawn bleeder (or a current sink) at X, must then agree with the fixed point within 2 mV at every node, or the run fails.
 
 The kit's models are loaded in ngspice's HSPICE mode, as the kit's own spinit does. In that mode a device with fingers is binned by its finger width, which matches the 1 um fingers that are drawn. Without it ngspice bins by the total width, which gives a different model bin and a different Vth'.
 
@@ -640,7 +749,7 @@ Levels and vclk
 
 The A2 level is VDD - Vth1' - Vth2'. The single-Vth' column is VDD - 2 Vth' with the Vth' of the A1 follower, and the difference column is the A2 level minus it. The drop device sits at a smaller source-to-body bias than the follower, so it has the smaller Vth', and the single-Vth' formula undershoots the A2 level.
 
-vclk is the A1 level rounded down to 10 mV. Signoff and characterisation drive CLK between 0 and vclk at each corner. Note that it is a DC level at the bleeder current. The level a quarter period after a clock edge into a real load is set by the driver's transient and can differ from it.
+vclk is the A1 level rounded down to 10 mV, the corner parameter of signoff/hapuf.limits.toml. Signoff and characterisation drive CLK between 0 and vclk at each corner. Note that it is a DC level at the bleeder current. The level a quarter period after a clock edge into a real load is set by the driver's transient and can differ from it.
 
 @LEVELS@
 
@@ -649,7 +758,7 @@ Body-effect formula
 
 As a check at one point we take the A1 follower at tt_025C_1v80. Its Vth' at Vsb = 0 is @VTH0@ V. The textbook formula Vth0 + gamma (sqrt(2 phiF + Vsb) - sqrt(2 phiF)) with gamma = @GAMMA@ V^0.5 and 2 phiF = @PHI@ V gives @FORMULA@ V at the fixed point's Vsb of @VSB@ V, against @SIMULATED@ V simulated (@GAP@ mV). Both constants come from the oxide thickness (toxe = 4.148 nm) and channel doping (ndep = 1.7e17 cm^-3) that every bin of sky130_fd_pr__@MODEL@ in the kit's combined models gives, at 25 C.
 
-The formula describes the threshold and not Vgs at a fixed current. At 1 uA the series devices are below threshold, where the slope factor falls as Vsb rises, so Vgs moves by less than the threshold. The lvt bins also set K1 and K2 themselves. For nfet_01v8 the textbook constants land within a few mV, for nfet_01v8_lvt they overstate the shift by about half. We therefore also take gamma from the drop device of rcdrv_a2_4, the same device at its own bias (Vth' = @DROPVTH@ V at Vsb = @DROPVSB@ V), which gives gamma = @FITTED@ V^0.5. The formula with it predicts @REFIT@ V for the follower, @REGAP@ mV from the simulation. The study's tests work both by hand, the textbook one for nfet_01v8 within 10 mV and the fitted one for nfet_01v8_lvt within 20 mV, a fifth of the body shift, so a doubled or reversed shift fails either.
+The formula describes the threshold and not Vgs at a fixed current. At 1 to 3 uA the series devices are below threshold, where the slope factor falls as Vsb rises, so Vgs moves by less than the threshold. The lvt bins also set K1 and K2 themselves. For nfet_01v8 the textbook constants land within a few mV, for nfet_01v8_lvt they overstate the shift by about half. We therefore also take gamma from the drop device of rcdrv_a2_4, the same device at its own bias (Vth' = @DROPVTH@ V at Vsb = @DROPVSB@ V), which gives gamma = @FITTED@ V^0.5. The formula with it predicts @REFIT@ V for the follower, @REGAP@ mV from the simulation. The study's tests work both by hand, the textbook one for nfet_01v8 within 10 mV and the fitted one for nfet_01v8_lvt within 20 mV, a fifth of the body shift, so a doubled or reversed shift fails either.
 }]
     write_text $path [string trimright $text]
 }

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,7 +14,8 @@ TYPICAL = "tt_025C_1v80"
 LIBRARY = ROOT / "lib" / f"hapuf__{TYPICAL}.lib"
 NETLIST = ROOT / "build" / "extracted" / "rcsff_1.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-VCHAR = 1.06
+LIMITS = tomllib.loads((ROOT / "signoff" / "hapuf.limits.toml").read_text())
+VCHAR = next(c for c in LIMITS["corner"] if c["name"] == TYPICAL)["params"]["vchar"]
 VDD = 1.8
 
 

@@ -14,8 +14,9 @@ CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
 TYPICAL = "tt_025C_1v80"
 STACK_NAMES = "v(a1_follower_s) v(a2_follower_s) v(a2_drop_s)"
 
-# The typical corner settles in 6 iterations (a2.drop last) in the full run.
-TYPICAL_ITERATIONS = 6
+# The typical corner settles in 9 iterations (a1.follower and its bleeder
+# last) in the full run.
+TYPICAL_ITERATIONS = 9
 
 
 def start(out, *args):
@@ -82,7 +83,8 @@ def test_vclk_is_a1_level_rounded_down(study):
 def test_body_effect_by_hand(runs):
     # The study's other follower device, nfet_01v8, run with -model.
     # Hand numbers for the A1 follower at tt_025C_1v80 (4 um in 4 fingers,
-    # L = 0.15 um, 1 uA). toxe = 4.148e-9 m and ndep = 1.7e17 cm^-3 are the
+    # L = 0.15 um, at the 2.24 uA that the drawn bleeder draws at its level).
+    # toxe = 4.148e-9 m and ndep = 1.7e17 cm^-3 are the
     # same in every nshort_model bin of sky130_fd_pr__nfet_01v8 in
     # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
     #   Cox   = 3.9 * 8.854e-14 / 4.148e-7 cm = 8.325e-7 F/cm2
@@ -90,14 +92,14 @@ def test_body_effect_by_hand(runs):
     #         = sqrt(5.642e-14) / 8.325e-7 = 2.3754e-7 / 8.325e-7 = 0.2853 V^0.5
     #   2phiF = 2 * 0.025692 * ln(1.7e17 / 1.45e10)   (kT/q at 25 C)
     #         = 0.051383 * 16.277 = 0.8364 V
-    # Read from `tclsh char/vth.tcl`: Vth0 = 0.5958 V at Vsb = 0, and the
-    # fixed point at Vsb = 1.0754 V.
-    #   Vth'  = 0.5958 + 0.2853 * (sqrt(0.8364 + 1.0754) - sqrt(0.8364))
-    #         = 0.5958 + 0.2853 * (1.3827 - 0.9145)
-    #         = 0.5958 + 0.1336 = 0.7294 V
-    # Twice the body term gives 0.8630 V. A source below the body (Vsb of the
+    # Read from `tclsh char/vth.tcl -model nfet_01v8`: Vth0 = 0.6311 V at
+    # Vsb = 0, and the fixed point at Vsb = 1.0448 V.
+    #   Vth'  = 0.6311 + 0.2853 * (sqrt(0.8364 + 1.0448) - sqrt(0.8364))
+    #         = 0.6311 + 0.2853 * (1.3716 - 0.9145)
+    #         = 0.6311 + 0.1304 = 0.7615 V
+    # Twice the body term gives 0.8919 V. A source below the body (Vsb of the
     # wrong sign) gives a Vth' below Vth0. Either is far outside 10 mV.
-    vth0, vsb, body, hand = 0.5958, 1.0754, 0.1336, 0.7294
+    vth0, vsb, body, hand = 0.6311, 1.0448, 0.1304, 0.7615
     assert math.isclose(vth0 + 0.2853 * (math.sqrt(0.8364 + vsb) - math.sqrt(0.8364)),
                         hand, abs_tol=1e-4)
 
@@ -114,27 +116,29 @@ def test_body_effect_by_hand(runs):
 
 def test_body_effect_of_lvt_follower_by_hand(runs, study):
     # The drawn follower is nfet_01v8_lvt, whose bins set K1 and K2 and whose
-    # Vgs at 1 uA is below threshold, so gamma is taken from the same device
-    # at another bias: the drop device of rcdrv_a2_4 at tt_025C_1v80.
+    # Vgs at 1 to 3 uA is below threshold, so gamma is taken from the same
+    # device at another bias: the drop device of rcdrv_a2_4 at tt_025C_1v80,
+    # at its nominal 1 uA. The follower runs at the 2.99 uA of its drawn bleeder.
     # Read from `tclsh char/vth.tcl`:
     #   drop:     Vth0 = 0.5242 V, Vth' = 0.5846 V at Vsb = 0.5968 V
     #   gamma   = (0.5846 - 0.5242) / (sqrt(0.8364 + 0.5968) - sqrt(0.8364))
     #           = 0.0604 / (1.19716 - 0.91455) = 0.0604 / 0.28261 = 0.2137 V^0.5
-    #   follower: Vsb = 1.1815 V
-    #   Vth'    = 0.5242 + 0.2137 * (sqrt(2.0179) - 0.91455)
-    #           = 0.5242 + 0.2137 * 0.50598 = 0.5242 + 0.1081 = 0.6323 V
-    # The simulation gives 0.6185 V. Twice the body shift (0.7128 V) or a
-    # reversed one (0.4299 V) is 80 mV or more from the hand figure.
+    #   follower: Vth0 = 0.5709 V, Vsb = 1.1389 V
+    #   Vth'    = 0.5709 + 0.2137 * (sqrt(1.9753) - 0.91455)
+    #           = 0.5709 + 0.2137 * 0.49090 = 0.5709 + 0.1049 = 0.6758 V
+    # The simulation gives 0.6611 V. Twice the body shift (0.7513 V) or a
+    # reversed one (0.4807 V) is 75 mV or more from the hand figure.
     assert json.loads((runs["all"]["out"] / "vth.json").read_text())["model"] == \
         "sky130_fd_pr__nfet_01v8_lvt"
-    vth0, drop_vth, drop_vsb, vsb, hand = 0.5242, 0.5846, 0.5968, 1.1815, 0.6323
-    gamma = (drop_vth - vth0) / (math.sqrt(0.8364 + drop_vsb) - math.sqrt(0.8364))
+    drop_vth0, drop_vth, drop_vsb = 0.5242, 0.5846, 0.5968
+    vth0, vsb, hand = 0.5709, 1.1389, 0.6758
+    gamma = (drop_vth - drop_vth0) / (math.sqrt(0.8364 + drop_vsb) - math.sqrt(0.8364))
     assert gamma == pytest.approx(0.2137, abs=1e-4)
     assert vth0 + gamma * (math.sqrt(0.8364 + vsb) - math.sqrt(0.8364)) == pytest.approx(hand, abs=1e-4)
 
     devices = study[TYPICAL]["devices"]
     drop, follower = devices["a2.drop"], devices["a1.follower"]
-    assert (drop["vth0"], drop["vth"], drop["vsb"]) == pytest.approx((vth0, drop_vth, drop_vsb), abs=1e-3)
+    assert (drop["vth0"], drop["vth"], drop["vsb"]) == pytest.approx((drop_vth0, drop_vth, drop_vsb), abs=1e-3)
     assert (follower["vth0"], follower["vsb"]) == pytest.approx((vth0, vsb), abs=1e-3)
     assert follower["vth"] == pytest.approx(hand, abs=0.020)
     for wrong in (vth0 + 2 * (follower["vth"] - vth0), vth0 - (follower["vth"] - vth0)):
@@ -177,7 +181,7 @@ def test_iteration_cap_one_short_fails(runs):
     run = runs["cap_short"]
     assert run["rc"] != 0
     assert f"no fixed point within {TYPICAL_ITERATIONS - 1} iterations" in run["stderr"]
-    assert "a2.drop" in run["stderr"]
+    assert "a1.follower" in run["stderr"]
     assert not (run["out"] / "vth.json").exists()
 
 
