@@ -3,8 +3,6 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := rcsff_1 rcdrv_a1_4
-# Liberty and Verilog of rcdrv_a1_4 are not made here yet
-CHAR_CELLS := rcsff_1
 # The tests run in a virtual environment of their own, so that `make check`
 # needs no pytest on the machine.
 VENV := build/venv
@@ -30,7 +28,7 @@ extract: cells
 # then Liberty and Verilog of every cell from its extracted netlist
 char:
 	tclsh char/vth.tcl -out build/vth
-	tclsh char/char.tcl -cells "$(CHAR_CELLS)" -out build
+	tclsh char/char.tcl -cells "$(CELLS)" -out build
 
 # Committed views from the last `make char`; signoff's rebuilt check
 # compares them with the ones it builds

@@ -14,7 +14,9 @@ namespace eval buffer {
     # X creeps over its last tens of mV for several ns under its bleeder,
     # so each phase is long enough for the level and the load's charge.
     variable phase 20.0
-    variable max_step 0.02
+    # a 20 ps step reads a 44 ps fall as 47 ps
+    variable max_step 0.005
+    variable reach 5.4
 }
 
 proc buffer::fail {message} {
@@ -76,16 +78,18 @@ proc buffer::deck {cell setup} {
         ".end"] \n]
 }
 
-# A low, a rise, a fall and a second rise, each phase long
+# A starts high, so that X starts at its DC level under the bleeder, then
+# falls and rises again once X has settled low. Returns the wave and the
+# 50 % times of A's fall and rise.
 proc buffer::run {session setup slew} {
     variable phase
     variable max_step
     set vdd [dict get $setup vdd]
     set full [ramp $slew]
-    set points [list 0 0]
+    set points [list 0 $vdd]
     set middles {}
-    set level 0
-    foreach edge {1 2 3} {
+    set level $vdd
+    foreach edge {1 2} {
         set middle [expr {$edge * $phase}]
         lappend middles $middle
         set start [expr {$middle - $full / 2.0}]
@@ -95,7 +99,7 @@ proc buffer::run {session setup slew} {
     }
     lappend points [format %.6gn [expr {10.0 * $phase}]] $level
     spice::pwl $session va $points
-    set stop [expr {4.0 * $phase}]
+    set stop [expr {3.0 * $phase}]
     set wave [spice::transient $session [expr {$stop * 1e-9}] [expr {$max_step * 1e-9}] {v(a) v(x) i(vpwr) i(vpb) i(va)}]
     dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
     dict set wave supply [lmap a [dict get $wave i(vpwr)] b [dict get $wave i(vpb)] {expr {-($a + $b)}}]
@@ -110,14 +114,31 @@ proc buffer::energy {wave vdd start end} {
     return [expr {$vdd * ($charge - $quiet * ($end - $start)) * 1e3}]
 }
 
+# X has no sharp top: under its bleeder it creeps over its last tens of mV
+# for several ns. A rise is therefore measured on the level that X holds a
+# settling time after A's 50 % point, taken as reach times the delay plus
+# the transition, which the loop finds together. A fall starts from the DC
+# level.
+proc buffer::rise_on_own_level {wave input_mid} {
+    variable reach
+    set level [lindex [dict get $wave v(x)] end]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set output_mid [measure::crossing $wave v(x) [expr {$level / 2.0}] rise $input_mid]
+        set delay [expr {$output_mid - $input_mid}]
+        set transition [measure::slew $wave v(x) 0 $level rise $input_mid]
+        set level [measure::value_at $wave v(x) [expr {$input_mid + $reach * ($delay + $transition)}]]
+    }
+    return [list $delay $transition $level]
+}
+
 # Delay and transition of X on its own swing, and X's energy, over slew
-# and load. The load that X charges draws C VDD vclk from the supply.
+# and load. The load that X charges draws C VDD times its level from the
+# supply.
 proc buffer::output_table {session setup} {
     variable slews
     variable loads
     variable phase
     set vdd [dict get $setup vdd]
-    set swing [dict get $setup vclk]
     foreach key {cell_rise cell_fall rise_transition fall_transition power_rise power_fall} {
         set table($key) {}
     }
@@ -128,25 +149,32 @@ proc buffer::output_table {session setup} {
         foreach load $loads {
             spice::alter $session cx ${load}p
             lassign [run $session $setup $slew] wave middles
-            foreach edge {1 2} direction {rise fall} {
-                set middle [lindex $middles $edge]
-                set start [expr {$middle - [ramp $slew]}]
-                set input_mid [measure::crossing $wave v(a) [expr {$vdd / 2.0}] $direction $start]
-                set output_mid [measure::crossing $wave v(x) [expr {$swing / 2.0}] $direction $input_mid]
-                lappend row(cell_$direction) [expr {$output_mid - $input_mid}]
-                lappend row(${direction}_transition) [measure::slew $wave v(x) 0 $swing $direction $input_mid]
-                set end [expr {$middle + $phase - [ramp $slew]}]
-                set settled [measure::value_at $wave v(x) $end]
-                set target [expr {$direction eq "rise" ? $swing : 0.0}]
-                if {$direction eq "rise" ? $settled < 0.98 * $swing : $settled > 0.02 * $swing} {
-                    error "X at [format %.3f $settled] V has not settled $phase ns after edge $edge"
-                }
-                set energy [energy $wave $vdd [expr {$middle - [ramp $slew]}] $end]
-                if {$direction eq "rise"} {
-                    set energy [expr {$energy - $load * $vdd * $settled}]
-                }
-                lappend row(power_$direction) $energy
+            lassign $middles fall_mid rise_mid
+
+            # fall from the DC level
+            set top [lindex [dict get $wave v(x)] 0]
+            set input_mid [measure::crossing $wave v(a) [expr {$vdd / 2.0}] fall [expr {$fall_mid - [ramp $slew]}]]
+            set output_mid [measure::crossing $wave v(x) [expr {$top / 2.0}] fall $input_mid]
+            lappend row(cell_fall) [expr {$output_mid - $input_mid}]
+            lappend row(fall_transition) [measure::slew $wave v(x) 0 $top fall $input_mid]
+            set end [expr {$rise_mid - [ramp $slew]}]
+            if {[measure::value_at $wave v(x) $end] > 0.02 * $top} {
+                error "X has not fallen below 2 % of its level by the next edge"
             }
+            lappend row(power_fall) [energy $wave $vdd [expr {$fall_mid - [ramp $slew]}] $end]
+
+            # rise on the level X reaches
+            set input_mid [measure::crossing $wave v(a) [expr {$vdd / 2.0}] rise [expr {$rise_mid - [ramp $slew]}]]
+            lassign [rise_on_own_level $wave $input_mid] delay transition level
+            lappend row(cell_rise) $delay
+            lappend row(rise_transition) $transition
+            set end [expr {$rise_mid + $phase - 0.1}]
+            set settled [measure::value_at $wave v(x) $end]
+            if {$settled < 0.98 * $top} {
+                error "X at [format %.3f $settled] V is not within 2 % of its DC level $top V $phase ns after the rise"
+            }
+            set energy [energy $wave $vdd [expr {$rise_mid - [ramp $slew]}] $end]
+            lappend row(power_rise) [expr {$energy - $load * $vdd * $settled}]
         }
         foreach key {cell_rise cell_fall rise_transition fall_transition power_rise power_fall} {
             lappend table($key) $row($key)
@@ -169,7 +197,7 @@ proc buffer::pins_table {session setup} {
     set slew [lindex $slews 2]
     lassign [run $session $setup $slew] wave middles
     set result [dict create]
-    foreach edge {1 2} name {rise_capacitance fall_capacitance} {
+    foreach edge {1 0} name {rise_capacitance fall_capacitance} {
         set start [expr {[lindex $middles $edge] - [ramp $slew]}]
         set charge [measure::integral $wave i(va) $start [expr {$start + 3.0}]]
         dict set result A $name [expr {abs($charge) / $vdd * 1e3}]

@@ -26,7 +26,7 @@ proc char::fail {message} {
 proc char::family {cell} {
     variable families
     foreach family [dict keys $families] {
-        if {[regexp "^${family}_\[0-9\]+\$" $cell]} {
+        if {[regexp "^${family}_\[a-z0-9_\]+\$" $cell]} {
             return $family
         }
     }

@@ -32,11 +32,17 @@ library ("hapuf__ss_100C_1v60") {
     voltage_map ("VGND", 0.0);
     voltage_map ("VPB", 1.6);
     voltage_map ("VNB", 0.0);
-    input_voltage ("clock_swing_0v89") {
+    input_voltage ("clock_swing_0v88") {
         vil : 0.0;
-        vih : 0.89;
+        vih : 0.88;
         vimin : 0.0;
-        vimax : 0.89;
+        vimax : 0.88;
+    }
+    output_voltage ("output_swing_0v98") {
+        vol : 0.0;
+        voh : 0.98;
+        vomin : 0.0;
+        vomax : 0.98;
     }
     lu_table_template ("delay_template") {
         variable_1 : input_net_transition;
@@ -59,7 +65,7 @@ library ("hapuf__ss_100C_1v60") {
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 21.4702149125;
+        cell_leakage_power : 25.1939161625;
         leakage_power () {
             when : "!CLK&!D&!Q";
             value : 0.1345226;
@@ -78,19 +84,19 @@ library ("hapuf__ss_100C_1v60") {
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 42.81451;
+            value : 50.26198;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 42.81111;
+            value : 50.25845;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 42.80727;
+            value : 50.25461;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 42.80455;
+            value : 50.25201;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -119,21 +125,21 @@ library ("hapuf__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0059449352;
-            rise_capacitance : 0.0059449352;
-            fall_capacitance : 0.0058883355;
+            capacitance : 0.0059574195;
+            rise_capacitance : 0.0059574195;
+            fall_capacitance : 0.0059004326;
             max_transition : 1.5;
-            input_voltage : "clock_swing_0v89";
+            input_voltage : "clock_swing_0v88";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0097555169, 0.0097977489, 0.0095257076, 0.0091500933, 0.008896261");
+                    values ("0.0097398442, 0.0097497014, 0.0094970318, 0.009168217, 0.008906746");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0159141308, 0.0158023658, 0.0157279463, 0.01556133, 0.0156125616");
+                    values ("0.0158679343, 0.0157644265, 0.0156912317, 0.0155311962, 0.0155878157");
                 }
             }
             timing () {
@@ -141,30 +147,30 @@ library ("hapuf__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2704084147, 0.8341666667, 2.5025");
+                    values ("0.2762189128, 0.8341666667, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.8898744717, 1.1431485494, 2.5025");
+                    values ("0.8898744717, 1.1365802542, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023483693;
-            rise_capacitance : 0.0023396857;
-            fall_capacitance : 0.0023483693;
+            capacitance : 0.002348367;
+            rise_capacitance : 0.0023396853;
+            fall_capacitance : 0.002348367;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0010005467, 0.0009186947, 0.0007824517, 0.0006893217, 0.0010745434");
+                    values ("0.0010005392, 0.000918677, 0.0007824378, 0.0006893121, 0.0010745164");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.006289686, 0.0061097042, 0.0059652796, 0.0059717119, 0.0063613704");
+                    values ("0.0062896712, 0.0061096837, 0.0059652562, 0.0059716931, 0.0063613312");
                 }
             }
             timing () {
@@ -173,16 +179,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.040050429, 0.1383275832, 0.7615508722", \
-                            "-0.3382819439, -0.2420119187, 0.2150091185", \
-                            "-0.7909891126, -0.7466478081, -0.6154581607");
+                    values ("-0.0437481415, 0.1325707675, 0.7539844355", \
+                            "-0.3462630351, -0.2512414743, 0.2035820601", \
+                            "-0.8126001456, -0.7681934735, -0.6437608903");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0013169792, 0.2123545549, 0.5047202072", \
-                            "-0.3202797928, -0.1249966691, 0.1614670364", \
-                            "-0.7713454636, -0.7201965603, -0.4393111186");
+                    values ("-0.0069920977, 0.2089968, 0.5023137215", \
+                            "-0.3226862785, -0.1332531065, 0.1530341991", \
+                            "-0.7920862436, -0.7454164335, -0.4641365877");
                 }
             }
             timing () {
@@ -191,16 +197,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1076358724, 0.1624707818, 0.2576560481", \
-                            "0.3979657488, 0.4169457708, 0.5368819444", \
-                            "0.8478194444, 0.8478194444, 1.0111722575");
+                    values ("0.1098371327, 0.1664489891, 0.2621354069", \
+                            "0.4057280415, 0.4238189869, 0.5445684399", \
+                            "0.8688236151, 0.8688236151, 1.0523306711");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2349430481, 0.4308805481, 0.9943163382", \
-                            "0.5028913732, 0.6878929399, 1.1308700233", \
-                            "0.8268958793, 1.1815594153, 1.4778396122");
+                    values ("0.2398818787, 0.4358193787, 0.9927676034", \
+                            "0.51204277, 0.6958567304, 1.1388338137", \
+                            "0.8442654912, 1.2045082943, 1.4964259556");
                 }
             }
         }
@@ -216,20 +222,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149677128, 0.0150068496, 0.0150851073, 0.0152013798, 0.0162635898", \
-                            "0.0149492972, 0.0149884434, 0.0150697523, 0.0151898852, 0.0162441056", \
-                            "0.014896402, 0.0149335422, 0.0150156186, 0.0151495668, 0.0162082647", \
-                            "0.0148382218, 0.0148657297, 0.0149310434, 0.0150830405, 0.0161652349", \
-                            "0.014724537, 0.0147293228, 0.0147602297, 0.0149465828, 0.0160928418");
+                    values ("0.0149568849, 0.0149960518, 0.0150759032, 0.0151949673, 0.0162566961", \
+                            "0.0149360712, 0.0149761712, 0.0150578738, 0.0151815357, 0.0162372879", \
+                            "0.0148875777, 0.014924312, 0.015007449, 0.0151455629, 0.0162046709", \
+                            "0.0148322957, 0.0148611592, 0.0149274794, 0.0150823673, 0.0161645154", \
+                            "0.0147240815, 0.0147284636, 0.0147583112, 0.0149454092, 0.0160921796");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111341532, 0.01116782, 0.0111019134, 0.0108480667, 0.0107020744", \
-                            "0.0111411983, 0.0111757414, 0.0111105556, 0.0108550837, 0.0107056604", \
-                            "0.0111657924, 0.0111998012, 0.0111360434, 0.010876659, 0.0107276458", \
-                            "0.0111801363, 0.0112170868, 0.0111590631, 0.0108939751, 0.0107383046", \
-                            "0.0110522223, 0.0110907292, 0.0110651673, 0.0108256049, 0.0106453747");
+                    values ("0.0111271853, 0.0111618426, 0.0110978323, 0.0108448652, 0.0106973557", \
+                            "0.0111364097, 0.0111699994, 0.0111059735, 0.0108513652, 0.0107021967", \
+                            "0.0111576473, 0.0111925221, 0.0111313305, 0.0108730362, 0.0107227142", \
+                            "0.0111749061, 0.0112114519, 0.0111559561, 0.0108927393, 0.0107348529", \
+                            "0.0110506684, 0.0110893102, 0.0110640226, 0.0108254782, 0.0106450827");
                 }
             }
             timing () {
@@ -239,38 +245,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3450303023, 0.3854303671, 0.5360706564, 1.1331078342, 3.6153614095", \
-                            "0.3598472121, 0.4002927146, 0.5510649002, 1.1481758417, 3.6305074786", \
-                            "0.4152187921, 0.4557093555, 0.6066309227, 1.204009065, 3.6865214852", \
-                            "0.6054715377, 0.645936753, 0.7969347844, 1.3946552503, 3.8777250386", \
-                            "1.2043682512, 1.2456165775, 1.3972119831, 1.9955742786, 4.4800961627");
+                    values ("0.3508715598, 0.3914450582, 0.5423787616, 1.1396070679, 3.6221555301", \
+                            "0.3660375394, 0.4066287386, 0.5575980336, 1.1549298647, 3.6375617278", \
+                            "0.4218690676, 0.4625265261, 0.6137704098, 1.2113463852, 3.694124724", \
+                            "0.614916931, 0.655563467, 0.8068062687, 1.4047525633, 3.888035822", \
+                            "1.2275442801, 1.2687898896, 1.4204931009, 2.0190192313, 4.5037803449");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1353176623, 0.1802557198, 0.3597708759, 1.0089668234, 3.5631220199", \
-                            "0.1351048479, 0.179915709, 0.359806954, 1.0089109806, 3.5631054661", \
-                            "0.1350003387, 0.1806983165, 0.3600142223, 1.0089716054, 3.5631171324", \
-                            "0.1359230995, 0.1808906534, 0.3603115664, 1.0090026058, 3.5631132775", \
-                            "0.1420592359, 0.1865391922, 0.3623043295, 1.0090764247, 3.5631279374");
+                    values ("0.135589271, 0.1808474806, 0.3601961036, 1.0090139651, 3.5633390676", \
+                            "0.1353289046, 0.1813124034, 0.3603023288, 1.0090965574, 3.5633567021", \
+                            "0.1362886395, 0.1816745511, 0.3605553135, 1.0091446562, 3.5633628512", \
+                            "0.1358450745, 0.181929424, 0.3608229606, 1.0091557758, 3.5633593625", \
+                            "0.1424534082, 0.1869611388, 0.3625603871, 1.0092252185, 3.5633643719");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4770521081, 0.5005330085, 0.5895933503, 0.9506060655, 2.4626485061", \
-                            "0.4932028451, 0.5167241591, 0.6059045376, 0.9668721439, 2.4789771371", \
-                            "0.5521177416, 0.575768675, 0.6649192047, 1.0258846627, 2.5381293585", \
-                            "0.7448243817, 0.7684735174, 0.8578747056, 1.2187952565, 2.7312399544", \
-                            "1.3455335318, 1.3692402069, 1.4588960866, 1.8201305248, 3.3328256337");
+                    values ("0.4829513051, 0.5064840673, 0.5957016763, 0.956716491, 2.4688558592", \
+                            "0.4994480258, 0.5231376328, 0.6122850231, 0.9732927331, 2.4855378252", \
+                            "0.559057557, 0.5826210285, 0.6718322185, 1.0328447611, 2.5451050976", \
+                            "0.7547983871, 0.7784331985, 0.8677245949, 1.228726462, 2.7411525484", \
+                            "1.3689130638, 1.3926029819, 1.4823111286, 1.8435625422, 3.3562210161");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0773268373, 0.1031190834, 0.2143022916, 0.7049247161, 2.7810513678", \
-                            "0.0767522123, 0.1031864449, 0.2145860987, 0.7048539495, 2.7810068573", \
-                            "0.0770817392, 0.1025858295, 0.2146574334, 0.7049753687, 2.7810825267", \
-                            "0.0766502082, 0.1031976978, 0.2148281954, 0.7049355407, 2.7810767461", \
-                            "0.0777739898, 0.103299613, 0.2146808333, 0.7050089659, 2.7810716476");
+                    values ("0.0766272936, 0.1031731238, 0.2146223371, 0.7048564074, 2.7810539711", \
+                            "0.076704803, 0.1025239874, 0.2146749693, 0.7049437147, 2.7810323396", \
+                            "0.0775029889, 0.1033249578, 0.2144326467, 0.7049727803, 2.7810324146", \
+                            "0.0776406995, 0.1032371148, 0.2146274835, 0.7050077728, 2.7810689484", \
+                            "0.0777997509, 0.1035674101, 0.2145816718, 0.7049945708, 2.7810570236");
                 }
             }
         }
@@ -286,20 +292,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111341532, 0.0112216572, 0.0114156425, 0.0116260974, 0.0127080725", \
-                            "0.0111411983, 0.0112286508, 0.0114233277, 0.0116380088, 0.0127180191", \
-                            "0.0111657924, 0.0112471078, 0.0114420562, 0.0116703517, 0.0127549713", \
-                            "0.0111801363, 0.0112554951, 0.011433973, 0.0116786088, 0.0127781001", \
-                            "0.0110522223, 0.0111013176, 0.0112391085, 0.0115122757, 0.0126835805");
+                    values ("0.0111271853, 0.0112155929, 0.0114088655, 0.0116230174, 0.0127051781", \
+                            "0.0111364097, 0.0112207499, 0.0114161314, 0.0116345665, 0.0127163661", \
+                            "0.0111576473, 0.0112384159, 0.0114341166, 0.0116663029, 0.0127519561", \
+                            "0.0111749061, 0.0112479538, 0.0114281998, 0.0116753895, 0.0127758663", \
+                            "0.0110506684, 0.011099894, 0.0112367323, 0.01151022, 0.0126826419");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149677128, 0.0150264733, 0.015066055, 0.0149951745, 0.0149626456", \
-                            "0.0149492972, 0.0150084308, 0.0150476323, 0.014974672, 0.0149348904", \
-                            "0.014896402, 0.0149572993, 0.0149959543, 0.0149175123, 0.0148787101", \
-                            "0.0148382218, 0.0149005727, 0.0149432753, 0.0148596348, 0.0148207818", \
-                            "0.014724537, 0.0147892599, 0.0148573912, 0.014797986, 0.014745224");
+                    values ("0.0149568849, 0.0150164304, 0.0150576733, 0.0149883175, 0.0149551592", \
+                            "0.0149360712, 0.0149966488, 0.0150373705, 0.0149665228, 0.0149271961", \
+                            "0.0148875777, 0.0149490949, 0.0149894205, 0.0149123372, 0.0148737847", \
+                            "0.0148322957, 0.0148960111, 0.0149405379, 0.0148575937, 0.0148184443", \
+                            "0.0147240815, 0.0147897709, 0.014859129, 0.0148000424, 0.0147466866");
                 }
             }
             timing () {
@@ -309,38 +315,161 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3723469917, 0.4135521451, 0.5657989901, 1.164096283, 3.6452517278", \
-                            "0.3885399304, 0.4297726375, 0.5821380202, 1.1805134011, 3.6617631808", \
-                            "0.447056775, 0.4883900409, 0.64113839, 1.2397702338, 3.7211914551", \
-                            "0.6395946878, 0.6809465691, 0.8336654461, 1.4325998826, 3.91455882", \
-                            "1.239709576, 1.2813737038, 1.4341107923, 2.0334513361, 4.5168488084");
+                    values ("0.3783019667, 0.419654965, 0.5722328627, 1.1707101835, 3.6521943115", \
+                            "0.3946908643, 0.4360839179, 0.5888572701, 1.1874185906, 3.6690072614", \
+                            "0.4538241081, 0.4953417879, 0.6483326789, 1.2472054534, 3.7288872393", \
+                            "0.649183389, 0.6907577898, 0.8438656192, 1.4430145985, 3.9251518819", \
+                            "1.2628546855, 1.3047066675, 1.4575427802, 2.0570704113, 4.5406932411");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1432648782, 0.1884654055, 0.363151704, 1.0072728989, 3.5576834311", \
-                            "0.1439985096, 0.1887843881, 0.3633050138, 1.0073688409, 3.5576836013", \
-                            "0.1446017553, 0.1890376915, 0.3635805975, 1.0073721258, 3.5576975103", \
-                            "0.1452519181, 0.1898311659, 0.363976157, 1.0074351965, 3.5576946181", \
-                            "0.1497811525, 0.1938324013, 0.3653121092, 1.0073924854, 3.5576854084");
+                    values ("0.1446593658, 0.1893417862, 0.3636754244, 1.0074894039, 3.5578981455", \
+                            "0.1449311621, 0.1891985691, 0.3637694578, 1.0074862243, 3.5579088381", \
+                            "0.1449233228, 0.1900323279, 0.3641342987, 1.007461556, 3.5578801994", \
+                            "0.1455532445, 0.1906632501, 0.3645078214, 1.0074411333, 3.5578911164", \
+                            "0.1501185006, 0.1941674983, 0.3656928413, 1.0075365883, 3.557884298");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4510155292, 0.4745595502, 0.5641755771, 0.9270065611, 2.4405947009", \
-                            "0.4660392825, 0.489524773, 0.5791190128, 0.9419950492, 2.4556611865", \
-                            "0.5215220321, 0.5450384122, 0.6347903039, 0.997573799, 2.5113699285", \
-                            "0.7120881667, 0.7357225513, 0.8255001814, 1.1882852962, 2.7023853038", \
-                            "1.3113566546, 1.3350270059, 1.425272673, 1.7883408249, 3.3027692437");
+                    values ("0.4570176486, 0.4804888568, 0.5701479146, 0.9330332215, 2.4466831367", \
+                            "0.472143375, 0.4956322554, 0.5853927801, 0.9482357815, 2.4619681229", \
+                            "0.5281140788, 0.5517640706, 0.6415671175, 1.0043817166, 2.5182601732", \
+                            "0.7215610046, 0.7451542937, 0.8350972737, 1.1978948999, 2.7119414192", \
+                            "1.3346231123, 1.358306783, 1.4486289309, 1.8117091422, 3.326183615");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0781193544, 0.1037239743, 0.2163097797, 0.7081541867, 2.7843974999", \
-                            "0.0783826241, 0.1041332723, 0.2161615462, 0.7081231196, 2.784423431", \
-                            "0.0781581671, 0.1043873097, 0.2164843729, 0.7081019142, 2.7844159966", \
-                            "0.0784176817, 0.1040469371, 0.2164573945, 0.708194506, 2.7844152748", \
-                            "0.0786074661, 0.1048516423, 0.2167935248, 0.7081726627, 2.7844520029");
+                    values ("0.0783519411, 0.1042577901, 0.2162230632, 0.7080978527, 2.7844403284", \
+                            "0.0779221691, 0.1043209464, 0.2164889191, 0.7081215319, 2.7844476645", \
+                            "0.0774002088, 0.1039662225, 0.2166350759, 0.7082003875, 2.7844269955", \
+                            "0.0780403472, 0.1044994617, 0.2167036937, 0.7081750296, 2.7844482676", \
+                            "0.0781033975, 0.1046905435, 0.21687965, 0.7082285791, 2.7844472973");
+                }
+            }
+        }
+    }
+
+    cell ("rcdrv_a1_4") {
+        area : 23.7728;
+        cell_leakage_power : 981.4362387;
+        leakage_power () {
+            when : "!A";
+            value : 0.1824774;
+        }
+        leakage_power () {
+            when : "A";
+            value : 1962.69;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0016645615;
+            rise_capacitance : 0.0016645028;
+            fall_capacitance : 0.0016645615;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+            }
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            max_capacitance : 0.3;
+            output_voltage : "output_swing_0v98";
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0240085489, 0.0240185015, 0.0238724193, 0.0227042176, 0.0100100144", \
+                            "0.0238146693, 0.0238264128, 0.0236901633, 0.0225287586, 0.0098067267", \
+                            "0.0231114974, 0.0231147976, 0.0230030028, 0.0219039331, 0.0091238633", \
+                            "0.021527371, 0.021517655, 0.021394876, 0.020352012, 0.0073536743", \
+                            "0.0178883205, 0.0178664017, 0.0177027434, 0.0166492681, 0.0028539876");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0176087487, 0.0173873798, 0.017320827, 0.0173243404, 0.0173285952", \
+                            "0.0175516658, 0.0173296293, 0.0172628863, 0.017266364, 0.0172705709", \
+                            "0.0176827497, 0.0174678325, 0.0174052607, 0.0174103202, 0.0174150243", \
+                            "0.0187579374, 0.0185692926, 0.0185301308, 0.0185490233, 0.0185596105", \
+                            "0.0231373068, 0.0228897033, 0.0228368084, 0.0228666783, 0.0228844727");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.2573573204, 0.2633071454, 0.2836178636, 0.3337403083, 0.4620154884", \
+                            "0.2670008878, 0.272949321, 0.2932756002, 0.3434463091, 0.4717790009", \
+                            "0.298652968, 0.304579935, 0.324895189, 0.3751925194, 0.5037543494", \
+                            "0.3733079856, 0.3792348574, 0.3995930094, 0.4501347905, 0.5792002379", \
+                            "0.474355366, 0.4802674365, 0.5006672881, 0.551539539, 0.681327256");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.1278445056, 0.131565997, 0.1478958132, 0.2063699098, 0.4786717438", \
+                            "0.1279868471, 0.1317374502, 0.1480764431, 0.2068074258, 0.4798234843", \
+                            "0.128737038, 0.1324131574, 0.1488860187, 0.2082540667, 0.4835436919", \
+                            "0.1304701071, 0.1340731292, 0.1507559642, 0.2115568813, 0.4919878345", \
+                            "0.1333460928, 0.1369367175, 0.1539690888, 0.2164551346, 0.5028152593");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.1553198647, 0.1639377823, 0.1988546526, 0.3114268825, 0.685487257", \
+                            "0.1655868488, 0.1742097253, 0.2091258335, 0.32169554, 0.6957592007", \
+                            "0.2049446003, 0.213589347, 0.2485166846, 0.3610950083, 0.7351533856", \
+                            "0.351122997, 0.3604108968, 0.3966186583, 0.5098830624, 0.8839455496", \
+                            "0.6834587243, 0.6973082319, 0.7486604023, 0.882516134, 1.2625708288");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0475029213, 0.0553330986, 0.0949238134, 0.2395515007, 0.7755198941", \
+                            "0.0475002358, 0.0552895353, 0.0949348024, 0.2395596791, 0.7755210794", \
+                            "0.0475432259, 0.0554241524, 0.0949564759, 0.2395719913, 0.775519927", \
+                            "0.051667556, 0.0593420972, 0.0976115818, 0.2402472812, 0.7755360388", \
+                            "0.0820890121, 0.0910231225, 0.1325255571, 0.2646666468, 0.7799257185");
                 }
             }
         }

@@ -38,6 +38,12 @@ library ("hapuf__ss_n40C_1v60") {
         vimin : 0.0;
         vimax : 0.79;
     }
+    output_voltage ("output_swing_0v88") {
+        vol : 0.0;
+        voh : 0.88;
+        vomin : 0.0;
+        vomax : 0.88;
+    }
     lu_table_template ("delay_template") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -341,6 +347,129 @@ library ("hapuf__ss_n40C_1v60") {
                             "0.0683122172, 0.0861075068, 0.1662188203, 0.5257946851, 2.0598541877", \
                             "0.0682166508, 0.0865807472, 0.1662400357, 0.5257655795, 2.0598478113", \
                             "0.0682882715, 0.0865804425, 0.1665086684, 0.5259017678, 2.0598509275");
+                }
+            }
+        }
+    }
+
+    cell ("rcdrv_a1_4") {
+        area : 23.7728;
+        cell_leakage_power : 764.11547579;
+        leakage_power () {
+            when : "!A";
+            value : 0.01595158;
+        }
+        leakage_power () {
+            when : "A";
+            value : 1528.215;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0015865924;
+            rise_capacitance : 0.0015865924;
+            fall_capacitance : 0.0015865504;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+            }
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            max_capacitance : 0.3;
+            output_voltage : "output_swing_0v88";
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0214171654, 0.0214432751, 0.0213879486, 0.020649626, 0.013066406", \
+                            "0.0212754374, 0.0213004901, 0.021256634, 0.0205313372, 0.0129321168", \
+                            "0.0207039451, 0.0207220632, 0.0206913958, 0.0200369539, 0.0124269758", \
+                            "0.0193980021, 0.0194002353, 0.0193427277, 0.0187306132, 0.0110366906", \
+                            "0.0161254213, 0.0161138197, 0.0160174749, 0.0153790474, 0.0072490647");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0170304723, 0.0168027124, 0.016797626, 0.0168377072, 0.0168578168", \
+                            "0.0169682195, 0.0167391824, 0.0167339875, 0.0167743116, 0.0167945288", \
+                            "0.0171051385, 0.0168771001, 0.0168720645, 0.0169119525, 0.0169318597", \
+                            "0.0179685887, 0.0177674713, 0.017776407, 0.0178221267, 0.0178440753", \
+                            "0.0213803333, 0.0211970276, 0.021241909, 0.0213263959, 0.0213679061");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.3181207167, 0.3240475323, 0.3436264004, 0.3898195922, 0.4980088429", \
+                            "0.3286715013, 0.3345898954, 0.3541616841, 0.4003950801, 0.5086369781", \
+                            "0.363100679, 0.3689950619, 0.388504486, 0.4348087075, 0.5432183287", \
+                            "0.4489408264, 0.4548137508, 0.4743275684, 0.520754842, 0.6295664853", \
+                            "0.5998705206, 0.6057575349, 0.6253173947, 0.6719987194, 0.7814445215");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.1419286605, 0.1442351332, 0.1549409243, 0.192896478, 0.3564740572", \
+                            "0.1420391761, 0.1443295717, 0.1550459619, 0.1931113909, 0.3570489095", \
+                            "0.1426138492, 0.1448546521, 0.155467692, 0.193811085, 0.3588729604", \
+                            "0.1433811643, 0.1455785589, 0.1563595068, 0.1954226549, 0.3631304385", \
+                            "0.1453745292, 0.147507089, 0.1584399115, 0.198589844, 0.3701528597");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.1941648222, 0.2023712136, 0.2345273489, 0.3279447938, 0.6081060617", \
+                            "0.2063041184, 0.2144917093, 0.2466536972, 0.3400650637, 0.6202271337", \
+                            "0.2543334122, 0.2625473215, 0.2946837655, 0.3880985876, 0.668258531", \
+                            "0.4389235765, 0.4471920874, 0.4794095013, 0.5728420811, 0.8529926468", \
+                            "1.0205921105, 1.0317823068, 1.0733110132, 1.1786417327, 1.4616731981");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0440690449, 0.0503367413, 0.0801354624, 0.1805503197, 0.5451343354", \
+                            "0.0440923622, 0.0504207087, 0.0800672712, 0.1805657449, 0.5451422728", \
+                            "0.0441510802, 0.0503946255, 0.0801334702, 0.1805461501, 0.5451398985", \
+                            "0.0441166073, 0.0504061179, 0.0802037963, 0.1805475344, 0.5451301667", \
+                            "0.0620928132, 0.0692507341, 0.1006263462, 0.1944112398, 0.5470145211");
                 }
             }
         }

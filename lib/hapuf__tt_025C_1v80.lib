@@ -32,11 +32,17 @@ library ("hapuf__tt_025C_1v80") {
     voltage_map ("VGND", 0.0);
     voltage_map ("VPB", 1.8);
     voltage_map ("VNB", 0.0);
-    input_voltage ("clock_swing_1v06") {
+    input_voltage ("clock_swing_1v01") {
         vil : 0.0;
-        vih : 1.06;
+        vih : 1.01;
         vimin : 0.0;
-        vimax : 1.06;
+        vimax : 1.01;
+    }
+    output_voltage ("output_swing_1v13") {
+        vol : 0.0;
+        voh : 1.13;
+        vomin : 0.0;
+        vomax : 1.13;
     }
     lu_table_template ("delay_template") {
         variable_1 : input_net_transition;
@@ -59,7 +65,7 @@ library ("hapuf__tt_025C_1v80") {
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 5.9287351388;
+        cell_leakage_power : 15.2137926388;
         leakage_power () {
             when : "!CLK&!D&!Q";
             value : 0.07125471;
@@ -78,19 +84,19 @@ library ("hapuf__tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 11.78516;
+            value : 30.35532;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 11.78515;
+            value : 30.35522;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 11.78621;
+            value : 30.35628;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 11.78622;
+            value : 30.35638;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -119,21 +125,21 @@ library ("hapuf__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0061036915;
-            rise_capacitance : 0.0061036915;
-            fall_capacitance : 0.0060688084;
+            capacitance : 0.006168129;
+            rise_capacitance : 0.006168129;
+            fall_capacitance : 0.0061322708;
             max_transition : 1.5;
-            input_voltage : "clock_swing_1v06";
+            input_voltage : "clock_swing_1v01";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0127439053, 0.0126953641, 0.012235029, 0.011351766, 0.0115886439");
+                    values ("0.0127477429, 0.0128318172, 0.0123747975, 0.0114701175, 0.0117449197");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0202536273, 0.0199631319, 0.019782442, 0.0196658026, 0.0202606139");
+                    values ("0.0200362545, 0.0197567964, 0.0196257339, 0.0195176666, 0.020170061");
                 }
             }
             timing () {
@@ -141,30 +147,30 @@ library ("hapuf__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.1309564616, 0.8341666667, 2.5025");
+                    values ("0.1367669596, 0.8341666667, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.6077054809, 0.9053297424, 2.5025");
+                    values ("0.6064767446, 0.8807539113, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023898812;
-            rise_capacitance : 0.0023846775;
-            fall_capacitance : 0.0023898812;
+            capacitance : 0.0023898774;
+            rise_capacitance : 0.0023846753;
+            fall_capacitance : 0.0023898774;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013057964, 0.0009897836, 0.0008344157, 0.0010721655, 0.0030983648");
+                    values ("0.0013056782, 0.0009898349, 0.0008345112, 0.0010720137, 0.0030984629");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0078333812, 0.0075044, 0.0074397602, 0.0077951588, 0.0096948503");
+                    values ("0.0078332495, 0.0075044423, 0.0074398205, 0.0077949906, 0.0096948958");
                 }
             }
             timing () {
@@ -173,16 +179,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0176281476, 0.2241952269, 0.7652193442", \
-                            "-0.1957514378, -0.1332820673, 0.2871842317", \
-                            "-0.4124251433, -0.4124251433, -0.266544595");
+                    values ("-0.0201529373, 0.2170751478, 0.7559865064", \
+                            "-0.2237009936, -0.1709067898, 0.2330652735", \
+                            "-0.4877718915, -0.4877718915, -0.4087474248");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0081907188, 0.1954683385, 0.4477116514", \
-                            "-0.1710383486, -0.0259790524, 0.2179946624", \
-                            "-0.397402473, -0.3347753407, -0.1066471551");
+                    values ("0.0056301019, 0.1926289434, 0.4457616028", \
+                            "-0.2152480638, -0.0595045298, 0.1835054059", \
+                            "-0.4727179782, -0.4329738794, -0.2006253315");
                 }
             }
             timing () {
@@ -191,16 +197,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0535009841, 0.1261660539, 0.2826705683", \
-                            "0.2311080683, 0.3081914017, 0.4619745864", \
-                            "0.4619745864, 0.4706178402, 0.7461383111");
+                    values ("0.0568164971, 0.1301613099, 0.2875385661", \
+                            "0.2574367408, 0.3345200742, 0.4880881599", \
+                            "0.5139996182, 0.5462912849, 0.8120080175");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1199697016, 0.3352139063, 0.8621304567", \
-                            "0.3053849777, 0.4580302443, 0.8268567759", \
-                            "0.4214265806, 0.7151940731, 0.9529162857");
+                    values ("0.1231445045, 0.3371223774, 0.8606925832", \
+                            "0.3342647434, 0.4820816998, 0.8352427964", \
+                            "0.4935977712, 0.7921711929, 1.0092240367");
                 }
             }
         }
@@ -216,20 +222,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0190138547, 0.0191085507, 0.0192606371, 0.0197674742, 0.0228306378", \
-                            "0.0189738725, 0.019068949, 0.0192234547, 0.0197401723, 0.0228192943", \
-                            "0.0189035715, 0.0189404554, 0.0191135923, 0.019635762, 0.0227303764", \
-                            "0.0187348962, 0.0187893108, 0.0189030751, 0.0194722514, 0.0226025983", \
-                            "0.0185846139, 0.0185877116, 0.0186658179, 0.0192490067, 0.022481523");
+                    values ("0.0189760372, 0.0190655091, 0.0192191967, 0.0197240328, 0.0227933142", \
+                            "0.0189562295, 0.0190359008, 0.0191975016, 0.0197072759, 0.0227877474", \
+                            "0.0188660459, 0.0189512475, 0.0190959603, 0.0196398195, 0.0227380297", \
+                            "0.0187471922, 0.0187858097, 0.0189004085, 0.0194655912, 0.0225989971", \
+                            "0.018593501, 0.0185795097, 0.0186565517, 0.0192408311, 0.0224762339");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141189482, 0.0141478951, 0.0140183777, 0.0137086624, 0.0135378931", \
-                            "0.0141224897, 0.0141559807, 0.0140278105, 0.0137190246, 0.0135567895", \
-                            "0.0142104398, 0.0142329657, 0.0141131664, 0.0137953327, 0.0136283362", \
-                            "0.0140757852, 0.014119758, 0.0140178404, 0.013703694, 0.0135282705", \
-                            "0.013815328, 0.0138652471, 0.0138634573, 0.0136028536, 0.0133853653");
+                    values ("0.0140839936, 0.0141259353, 0.0140096979, 0.0137020227, 0.0135295108", \
+                            "0.0140860419, 0.0141286124, 0.0140165685, 0.0137076597, 0.0135420982", \
+                            "0.0141718342, 0.0142171035, 0.0141036538, 0.0137857016, 0.0136221866", \
+                            "0.014059448, 0.0141002179, 0.0140072627, 0.0136928155, 0.013515823", \
+                            "0.013825506, 0.0138667064, 0.0138624491, 0.0136061354, 0.0133871858");
                 }
             }
             timing () {
@@ -239,38 +245,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1851288222, 0.2105824881, 0.3088811005, 0.7069891452, 2.3373254624", \
-                            "0.1966221279, 0.222115684, 0.3204680369, 0.7186078496, 2.349032028", \
-                            "0.2395144141, 0.2648247338, 0.3632414577, 0.7615074163, 2.3921915258", \
-                            "0.3665455114, 0.3920205133, 0.4900732697, 0.888599987, 2.5197286787", \
-                            "0.7222280165, 0.7502789717, 0.8513463959, 1.2509177274, 2.883146233");
+                    values ("0.1899342373, 0.2156165359, 0.3140283207, 0.712128133, 2.3427167621", \
+                            "0.2021186393, 0.2277565745, 0.3262291133, 0.724381204, 2.3550228896", \
+                            "0.2487737568, 0.274474049, 0.3730697017, 0.7715078532, 2.4023280154", \
+                            "0.3925183257, 0.4180441083, 0.5161324751, 0.9147010889, 2.5460434425", \
+                            "0.805834469, 0.8340922487, 0.9354904721, 1.3350957497, 2.9673040306");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0873081742, 0.1180572498, 0.2266615921, 0.6333594934, 2.2557888166", \
-                            "0.0873700655, 0.1180975962, 0.2267219358, 0.6333759698, 2.2557789934", \
-                            "0.0875245788, 0.1180788864, 0.2267664541, 0.633341852, 2.2557825469", \
-                            "0.089005863, 0.1189644479, 0.2269214467, 0.6333864314, 2.2557819752", \
-                            "0.1059296222, 0.1323408577, 0.2326081313, 0.6342188245, 2.2557883702");
+                    values ("0.0884522485, 0.118411674, 0.2270223331, 0.633483543, 2.2558820535", \
+                            "0.0885687424, 0.1184089987, 0.2270610602, 0.6334871684, 2.2558705402", \
+                            "0.0882966022, 0.1187673097, 0.2271816401, 0.6334781918, 2.2558965018", \
+                            "0.0891353545, 0.1189205988, 0.2271698846, 0.6334783025, 2.2558836208", \
+                            "0.1070690319, 0.1336797244, 0.233136502, 0.6341159235, 2.2559154564");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2563658603, 0.27007834, 0.3212947276, 0.5265341679, 1.3836793531", \
-                            "0.2684963055, 0.2823175868, 0.3334734231, 0.5387133328, 1.3958912941", \
-                            "0.313312902, 0.3269314094, 0.378386246, 0.5836220355, 1.4408038894", \
-                            "0.4393474015, 0.4533131767, 0.5044729869, 0.7097055554, 1.5671090022", \
-                            "0.7990724399, 0.8132648012, 0.86539236, 1.0709058812, 1.9281870931");
+                    values ("0.2613501884, 0.2753774995, 0.326469206, 0.5318301624, 1.3890112477", \
+                            "0.273935657, 0.2879669468, 0.3390695748, 0.5444610547, 1.4016531839", \
+                            "0.3230815299, 0.33715109, 0.3883302934, 0.5936852898, 1.4510220515", \
+                            "0.4647383766, 0.4787591108, 0.5300087639, 0.735313809, 1.5926844661", \
+                            "0.883338308, 0.8972313791, 0.9495172412, 1.1550654316, 2.0124425997");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0473008965, 0.0616252415, 0.1225308754, 0.3982374067, 1.5695907804", \
-                            "0.0472686149, 0.0614629532, 0.1226459679, 0.3982201497, 1.5695713715", \
-                            "0.0473381851, 0.0620163303, 0.123233226, 0.3983990305, 1.5695546283", \
-                            "0.0471106616, 0.0610444724, 0.1227455788, 0.3982854008, 1.5696250046", \
-                            "0.0488792521, 0.0626827916, 0.1237809756, 0.3982824682, 1.5695451654");
+                    values ("0.0469632432, 0.0605149798, 0.123011072, 0.3983673727, 1.5696112657", \
+                            "0.046724715, 0.060515938, 0.123178702, 0.398407196, 1.5696221077", \
+                            "0.0470528689, 0.0606389134, 0.1231588988, 0.3984012578, 1.5696006419", \
+                            "0.0469874791, 0.0610607123, 0.1232579969, 0.3984279488, 1.5696160818", \
+                            "0.0486858332, 0.0630986877, 0.1236352904, 0.398262813, 1.5695824233");
                 }
             }
         }
@@ -286,20 +292,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141189482, 0.0142302161, 0.0145564727, 0.0151774134, 0.0182802779", \
-                            "0.0141224897, 0.014237984, 0.0145618302, 0.0151931648, 0.0183089936", \
-                            "0.0142104398, 0.0143110724, 0.0146277904, 0.0152789711, 0.0183993653", \
-                            "0.0140757852, 0.0141853454, 0.0144481118, 0.0151293792, 0.0182962762", \
-                            "0.013815328, 0.0138758622, 0.0140941945, 0.0148037191, 0.018095479");
+                    values ("0.0140839936, 0.0142281059, 0.0145385323, 0.0151756124, 0.0182855927", \
+                            "0.0140860419, 0.0142379728, 0.0145476968, 0.0151925504, 0.0183077349", \
+                            "0.0141718342, 0.0143020534, 0.0146013221, 0.0152711446, 0.0184024145", \
+                            "0.014059448, 0.0141787168, 0.0144307582, 0.0151165378, 0.0182873561", \
+                            "0.013825506, 0.0138619737, 0.0140799765, 0.014790149, 0.0180879448");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0190138547, 0.0190951198, 0.0191265672, 0.0190326392, 0.0189757527", \
-                            "0.0189738725, 0.019054785, 0.0190850515, 0.0189888008, 0.018954668", \
-                            "0.0189035715, 0.0189658515, 0.018980298, 0.0188741617, 0.0188367795", \
-                            "0.0187348962, 0.0188231561, 0.0188756543, 0.0187830002, 0.0187324272", \
-                            "0.0185846139, 0.0186667392, 0.0187841786, 0.0187493129, 0.0186853559");
+                    values ("0.0189760372, 0.0190499521, 0.0190899042, 0.0189985281, 0.0189482271", \
+                            "0.0189562295, 0.0190263605, 0.0190634013, 0.0189690404, 0.0189305664", \
+                            "0.0188660459, 0.0189475757, 0.0189811223, 0.0188773853, 0.0188402256", \
+                            "0.0187471922, 0.0188190844, 0.0188740847, 0.0187841105, 0.0187347661", \
+                            "0.018593501, 0.0186701702, 0.0187838607, 0.0187528914, 0.018687769");
                 }
             }
             timing () {
@@ -309,38 +315,161 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2010933501, 0.2268399898, 0.3260968303, 0.7244725032, 2.351972205", \
-                            "0.2131558073, 0.2389093323, 0.3382484369, 0.7367155177, 2.3642124097", \
-                            "0.2579364643, 0.2838070705, 0.3831402978, 0.7817993009, 2.409545146", \
-                            "0.3836792551, 0.4094863678, 0.5083692744, 0.9071788934, 2.5353823375", \
-                            "0.7433574387, 0.7713041398, 0.8727204969, 1.2724928952, 2.9018315711");
+                    values ("0.2060394008, 0.2321629553, 0.3315642614, 0.7300705111, 2.3576608424", \
+                            "0.2185800351, 0.2447946946, 0.3442312548, 0.7428100391, 2.3704042982", \
+                            "0.2675006291, 0.2936427725, 0.3932306139, 0.7920620421, 2.4199227851", \
+                            "0.4095278324, 0.4355044466, 0.5344513858, 0.9333171059, 2.5616115816", \
+                            "0.827402195, 0.855500161, 0.9571988667, 1.3569532254, 2.9862997508");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0927356842, 0.1221435607, 0.2278142774, 0.6323265675, 2.2531516713", \
-                            "0.0929235347, 0.1222921854, 0.2278525576, 0.6323409326, 2.2531494614", \
-                            "0.0930685009, 0.122374537, 0.2282013658, 0.6324665509, 2.253129787", \
-                            "0.0939305239, 0.1227458952, 0.2280989101, 0.6323879429, 2.2531590928", \
-                            "0.1086906596, 0.1347652786, 0.2335087223, 0.6333016822, 2.253145689");
+                    values ("0.0936267272, 0.1227734607, 0.2283142399, 0.6325063138, 2.2532517939", \
+                            "0.0937387135, 0.1228428573, 0.2283933255, 0.6325379144, 2.2532466212", \
+                            "0.0942125199, 0.123296111, 0.2286106625, 0.6325273566, 2.2532531837", \
+                            "0.0942711226, 0.1231582319, 0.2285137744, 0.6325510363, 2.2532352349", \
+                            "0.110047023, 0.1359487009, 0.2339762701, 0.6331530951, 2.2532557031");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2417854681, 0.25575084, 0.3070713735, 0.5133027403, 1.3711554069", \
-                            "0.253330703, 0.2673023475, 0.3186237769, 0.5248639958, 1.3828030751", \
-                            "0.2962873745, 0.3097846725, 0.3614799833, 0.567590182, 1.4256522512", \
-                            "0.4233119697, 0.4373032805, 0.4887325329, 0.6949786699, 1.5531798424", \
-                            "0.7794775673, 0.7935857943, 0.8458707903, 1.0523504142, 1.9105631775");
+                    values ("0.2464457262, 0.2603607594, 0.311881181, 0.5180997965, 1.3760332671", \
+                            "0.2585875839, 0.2724728532, 0.3240574793, 0.5302539467, 1.3882282728", \
+                            "0.3056535283, 0.319664304, 0.3711158842, 0.5773741651, 1.4354874176", \
+                            "0.4491293456, 0.4629159321, 0.5145942584, 0.7207607611, 1.5789521232", \
+                            "0.8633227029, 0.8771293175, 0.9295689506, 1.1360785143, 1.9943769202");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0470496993, 0.0606619642, 0.1239138967, 0.4002155064, 1.5716267335", \
-                            "0.0469754486, 0.0607810427, 0.1239788321, 0.4002307124, 1.5715750736", \
-                            "0.0476406645, 0.0621952361, 0.1236467263, 0.4000900251, 1.5716224772", \
-                            "0.0467806525, 0.0609385107, 0.1239658184, 0.4002211962, 1.5716187267", \
-                            "0.049399335, 0.0632472748, 0.1246161352, 0.400043093, 1.5715155304");
+                    values ("0.0477293115, 0.0618666508, 0.1241048052, 0.4002511563, 1.5715933191", \
+                            "0.0477859759, 0.0620687742, 0.1241208578, 0.4002494989, 1.5715829129", \
+                            "0.0471096478, 0.0614004999, 0.1241729769, 0.4002873644, 1.5715694757", \
+                            "0.047519647, 0.0621543207, 0.1240147401, 0.4002129977, 1.5715834562", \
+                            "0.0491702947, 0.0635626991, 0.1244620052, 0.4000423598, 1.5715980494");
+                }
+            }
+        }
+    }
+
+    cell ("rcdrv_a1_4") {
+        area : 23.7728;
+        cell_leakage_power : 2689.77016592;
+        leakage_power () {
+            when : "!A";
+            value : 0.04433184;
+        }
+        leakage_power () {
+            when : "A";
+            value : 5379.496;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0017068565;
+            rise_capacitance : 0.0017067148;
+            fall_capacitance : 0.0017068565;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0, 0.0, 0.0, 0.0, 0.0");
+                }
+            }
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            max_capacitance : 0.3;
+            output_voltage : "output_swing_1v13";
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0302973532, 0.03035678, 0.030347407, 0.0294933775, 0.0244280832", \
+                            "0.0297951722, 0.0298503522, 0.0298592818, 0.029039339, 0.0239847017", \
+                            "0.0283795845, 0.0284175707, 0.0284279035, 0.0277062196, 0.0227166187", \
+                            "0.0252605225, 0.0252748424, 0.0252489815, 0.0245730839, 0.0196626807", \
+                            "0.0174186272, 0.0174097051, 0.0173198353, 0.0166026547, 0.0117199351");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0226368789, 0.0223734486, 0.0223215775, 0.0223398853, 0.0223516192", \
+                            "0.0226174281, 0.0223554224, 0.0223034334, 0.0223211932, 0.0223326142", \
+                            "0.0233090399, 0.0230745725, 0.0230448934, 0.0230751232, 0.0230914489", \
+                            "0.0267806412, 0.0265634462, 0.0265598998, 0.026620223, 0.0266517172", \
+                            "0.0394930535, 0.0391933993, 0.0391514863, 0.0392276998, 0.0392747115");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.1572452611, 0.1611033847, 0.1751653341, 0.2115836692, 0.3040104974", \
+                            "0.1652653898, 0.1691192371, 0.1831523951, 0.2195924522, 0.3120469943", \
+                            "0.187143998, 0.1909893133, 0.2049796308, 0.2414514844, 0.334051948", \
+                            "0.2105458404, 0.2143481132, 0.2283035327, 0.2648118834, 0.3575618305", \
+                            "0.1745239389, 0.1782955692, 0.1921504072, 0.2285735695, 0.321245357");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0783096499, 0.0800834383, 0.0890806328, 0.1266857668, 0.2942047144", \
+                            "0.0784630368, 0.0801591469, 0.089118288, 0.1268198485, 0.2946764141", \
+                            "0.0789005371, 0.0805747696, 0.0894833137, 0.1272498717, 0.2958605828", \
+                            "0.0797474186, 0.0814095785, 0.0902648671, 0.1279774933, 0.2972754696", \
+                            "0.081449426, 0.0829865368, 0.091573575, 0.1286230069, 0.2959341009");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0995029349, 0.1055978469, 0.1304702121, 0.2099331654, 0.4726219198", \
+                            "0.1093441156, 0.1154345, 0.1403239614, 0.2197869272, 0.4824731171", \
+                            "0.1482410076, 0.1543459051, 0.1792816944, 0.2587550181, 0.5214425098", \
+                            "0.2704448211, 0.2780404455, 0.3069868114, 0.3901515843, 0.6530200428", \
+                            "0.5377260142, 0.5489027909, 0.59123135, 0.6945414541, 0.9632734159");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.004, 0.02, 0.08, 0.3");
+                    values ("0.0317712488, 0.0371348268, 0.0644196715, 0.1610366912, 0.5211660045", \
+                            "0.031745581, 0.0371304918, 0.0644409438, 0.1610229626, 0.5211718183", \
+                            "0.0317265522, 0.0371543548, 0.0643778927, 0.1610377789, 0.5211707139", \
+                            "0.0409731166, 0.0464797734, 0.0728855743, 0.1648317722, 0.5212992258", \
+                            "0.0642517178, 0.0717728241, 0.104196965, 0.1889576636, 0.5263560624");
                 }
             }
         }

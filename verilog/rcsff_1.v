@@ -56,12 +56,12 @@ module rcsff_1 (
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3632, 0.3784);
-        (posedge CLK => (Q_N -: D)) = (0.3831, 0.3615);
-        $setuphold (posedge CLK &&& powered, posedge D, -0.1333, 0.3082, notifier);
-        $setuphold (posedge CLK &&& powered, negedge D, -0.026, 0.458, notifier);
+        (posedge CLK => (Q +: D)) = (0.3731, 0.3883);
+        (posedge CLK => (Q_N -: D)) = (0.3932, 0.3711);
+        $setuphold (posedge CLK &&& powered, posedge D, -0.1709, 0.3345, notifier);
+        $setuphold (posedge CLK &&& powered, negedge D, -0.0595, 0.4821, notifier);
         $width (posedge CLK &&& powered, 0.8342, 0, notifier);
-        $width (negedge CLK &&& powered, 0.9053, 0, notifier);
+        $width (negedge CLK &&& powered, 0.8808, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
