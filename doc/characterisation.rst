@@ -4,8 +4,8 @@ Characterisation
 Every cell is characterised on build/extracted/CELL.spice, the netlist that
 ``signoff extract`` writes, with the kit's combined models, at tt_025C_1v80,
 ss_n40C_1v60 and ss_100C_1v60. ``make char`` runs char/char.tcl, which starts
-one process per cell, corner and table (char/flop.tcl for the rcsff family),
-as many at once as there are cores. Each process keeps one ngspice in pipe
+one process per cell, corner and table (char/flop.tcl for the rcsff family,
+char/buffer.tcl for the type-A driver), as many at once as there are cores. Each process keeps one ngspice in pipe
 mode (char/spice.tcl), so the models load once per table, and measures the
 waveforms that ngspice writes with the helpers of char/measure.tcl. The results
 of one cell at one corner are merged into build/char/CORNER/CELL.dict, from
@@ -17,10 +17,11 @@ compares them with the ones CI builds.
 How the tables are made
 -----------------------
 
-CLK is driven with straight ramps between 0 and the corner's vchar (1.06, 0.79
-and 0.89 V), and its slews and delay points are taken on that swing. D, Q and
-Q_N swing between the rails. Delays are taken at 50 % and slews from 20 % to
-80 %, as in the kit's Liberty.
+CLK is driven with straight ramps between 0 and the corner's vchar (1.01, 0.79
+and 0.88 V at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60), and its slews and
+delay points are taken on that swing. D, Q, Q_N and the driver's A swing
+between the rails. Delays are taken at 50 % and slews from 20 % to 80 %, as in
+the kit's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +51,14 @@ Q_N swing between the rails. Delays are taken at 50 % and slews from 20 % to
    * - leakage
      - power from every source at one operating point of eight copies, each
        held in its state by nodesets. With CLK high, CLK sits at vchar.
+   * - X (rcdrv_a1_4)
+     - A slew by X load (0.5 to 300 fF). A starts high, so X falls from its DC
+       level under the bleeder, and rises again once X has settled low. X has
+       no sharp top, because the follower's current dies away as X nears
+       VDD - Vth', and X creeps over its last tens of mV for several ns. A rise
+       is therefore taken on the level that X holds 5.4 times its delay plus
+       transition after A's 50 % point, found together with the two. Steps are
+       at most 5 ps, because 20 ps read a 44 ps fall as 47 ps.
 
 Leakage is not taken from a transient. After CLK falls, the nodes X, Y and S
 of the sense amplifier charge through off devices for tens of ns, and the
@@ -59,8 +68,8 @@ point, which signoff's arcs check rejected.
 rcsff_1 at the typical corner
 -----------------------------
 
-Figures of lib/hapuf__tt_025C_1v80.lib beside sky130_fd_sc_hd__dfxtp_1 in the
-kit's Liberty of the same corner. Delays are at CLK slew 0.12 ns and 8.9 fF
+Figures of lib/hapuf__tt_025C_1v80.lib (CLK to vchar = 1.01 V) beside
+sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty of the same corner. Delays are at CLK slew 0.12 ns and 8.9 fF
 (the kit's nearest index point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints
 at 0.5 ns on both pins.
 
@@ -71,16 +80,16 @@ at 0.5 ns on both pins.
      - rcsff_1
      - dfxtp_1
    * - CLK to Q, rise / fall (ns)
-     - 0.364 / 0.379
+     - 0.373 / 0.388
      - 0.370 / 0.346
    * - setup, D rise / fall (ns)
-     - -0.133 / -0.026
+     - -0.171 / -0.060
      - 0.084 / 0.200
    * - hold, D rise / fall (ns)
-     - 0.308 / 0.458
+     - 0.335 / 0.482
      - -0.060 / -0.141
    * - CLK capacitance (fF)
-     - 6.10
+     - 6.17
      - 1.79
    * - D capacitance (fF)
      - 2.39
@@ -89,14 +98,19 @@ at 0.5 ns on both pins.
      - 71 to 72
      - 8.0 to 9.2, every state
    * - leakage, CLK high at vchar (nW)
-     - 11.8
+     - 30.4
      -
 
 The sense amplifier samples D after the edge, not before it, so setup is
-negative and hold positive, by more at the cold corner (hold up to 0.95 ns at
+negative and hold positive, by more at the cold corner (hold up to 1.0 ns at
 tt_025C_1v80 and 2.1 ns at ss_n40C_1v60 with both pins at 1.5 ns slews). With
 CLK high, P1 and P2 are not fully off at vchar, and their current through the
-low sense node is the cell's leakage. At the driver's level vclk (1.18 V) it is
-0.45 nA, the figure that leak_high_tt judges.
+low sense node is the cell's leakage, 16.9 nA at 1.01 V. At the driver's level
+vclk (1.13 V) it is 1.46 nA, the figure that leak_high_tt judges.
 
-These figures come from ``make char`` at commit f9f1a3a.
+rcdrv_a1_4 at the typical corner: A capacitance 1.71 fF against 2.11 fF for
+sky130_fd_sc_hd__clkbuf_4, A to X 0.33 ns rising and 0.52 ns falling at
+0.12 ns slew into 300 fF, and 5.38 uW of leakage with A high, which is the
+bleeder's 2.99 uA at 1.8 V, against 0.04 nW with A low.
+
+These figures come from ``make char`` at commit 05d7348.

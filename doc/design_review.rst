@@ -57,8 +57,8 @@ First review
        sized for ss -40 C, and dflip_hold flips D 200 ps after P and PB separate.
      - signoff's logic, liberty and arcs pass at all three corners on the Liberty of
        ``make char`` (doc/characterisation.rst), and spec row dflip_hold passes at all
-       three: 1.41, 0.26 and 0.48 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60
-       (``signoff run`` at commit bab65e6 of the bench work).
+       three: 1.43, 0.26 and 0.47 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60
+       (``signoff run`` at commit 05d7348).
    * - R5
      - A 350 nA limit from 100 MHz alone fails the hvt design at L = 0.15 um and lets a
        pfet_01v8 version through from L = 0.25 um.
@@ -66,10 +66,12 @@ First review
      - The budget is taken at 10 MHz, which gives 33 nA. P1 and P2 are lengthened within
        valid model bins, and the row is then tightened to twice the design's typical
        value.
-     - Spec row leak_high_tt, now 0.90 nA: twice the drawn cell's 0.453 nA with CLK at
-       vclk = 1.18 V (``signoff sim signoff/hapuf.toml leak --corner tt_025C_1v80
-       --samples 0`` at commit e9fb468). The fault precharge_svt reads 6.22 nA and fails
-       it (signoff's faults check).
+     - Spec row leak_high_tt, now 2.9 nA: twice the drawn cell's 1.46 nA with CLK at
+       vclk = 1.13 V, the level of the drawn rcdrv_a1_4 under its own bleeder
+       (``signoff sim signoff/hapuf.toml leak --corner tt_025C_1v80 --samples 0`` at
+       commit bf3d072). The fault precharge_svt reads 13.3 nA and fails it (signoff's
+       faults check, ``signoff run`` at commit 05d7348). At the earlier vclk of 1.18 V
+       the figures were 0.453 and 6.22 nA.
    * - R6
      - 16 instances of 512 bits fail an ideal source for most seeds, a bang-bang step
        gives strongly negative lag-one correlation, and a noisy transient takes hours.
@@ -200,9 +202,9 @@ Review of the slow-corner change
      - The dflip bench holds CLK high for 20 us after the flip and judges the low sense
        node as well as Q, at every corner.
      - Spec row dflip_hold and the fault no_bypass_n2. The bench flips D 200 ps after P
-       and PB separate and holds CLK at vchar for 20 us. The design reads 1.41, 0.26 and
-       0.48 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60, and without N2 106, 100 and
-       105 % (signoff's faults check catches it). For every point of the slow-corner study, char/rcsff_study.tcl already checks
+       and PB separate and holds CLK at vchar for 20 us. The design reads 1.43, 0.26 and
+       0.47 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60, and without N2 107, 100 and
+       at least 100 % (``signoff run`` at commit 05d7348; its faults check catches it). For every point of the slow-corner study, char/rcsff_study.tcl already checks
        that the cell without N2 lets the low node pass 10 % of VDD within 20 us at tt or
        ss_100C_1v60 (column "no N2" of doc/rcsff.rst).
    * - S2
@@ -211,8 +213,9 @@ Review of the slow-corner change
      - high
      - The limit is twice the chosen design's typical value at the corner's vclk, with 33
        nA only as a ceiling.
-     - Spec row leak_high_tt at 0.90 nA, twice the design's 0.453 nA at vclk, and the
-       fault precharge_svt at 6.22 nA, which fails it. The limit is to be derived again
+     - Spec row leak_high_tt at 2.9 nA, twice the design's 1.46 nA at vclk = 1.13 V, and
+       the fault precharge_svt at 13.3 nA, which fails it (``signoff run`` at commit
+       05d7348). The limit is to be derived again
        whenever vclk moves. The study prints for every point the CLK-high current with P1 and P2 as
        pfet_01v8 over the design's (column "svt ratio", 13.8 at the drawn point).
    * - S3
