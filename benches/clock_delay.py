@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Reach, captures and A-to-Q delay against Liberty of the clock bench."""
+
+import argparse
+import math
+import os
+import sys
+
+import liberty_lookup
+
+FLOPS = 16
+QUARTER = 2.5e-9
+RAIL_SHARE = 0.1
+DRIVER = "rcdrv_a1_4"
+FLOP = "rcsff_1"
+
+# Loads of the deck, in pF: the clock wire (160 um at 0.156 fF/um) and the
+# 5 fF on each Q
+WIRE_PF = 160 * 0.156e-3
+Q_LOAD_PF = 0.005
+# 100 ps ramp of A, read 20 % to 80 % as the Liberty's thresholds are
+A_SLEW_NS = 0.06
+
+
+class ClockError(Exception):
+    pass
+
+
+def columns_wanted():
+    return (["time", "v(a)", "v(d)", "v(x)"] + [f"v(ck{i})" for i in range(FLOPS)]
+            + [f"v(q{i})" for i in range(FLOPS)])
+
+
+def read_waveforms(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ClockError(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        raise ClockError(f"{path} is empty")
+    names = lines[0].split()
+    if names != columns_wanted():
+        raise ClockError(f"{path}: columns are {' '.join(names[:5])} ..., not those of benches/clock.sp")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise ClockError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ClockError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
+        if not all(math.isfinite(value) for value in values):
+            raise ClockError(f"{path} line {number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise ClockError(f"{path}: time does not increase over at least two points")
+    return columns
+
+
+def crossings(time, values, level, rising):
+    found = []
+    for i in range(1, len(time)):
+        before, after = values[i - 1] - level, values[i] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            found.append(time[i - 1] + (time[i] - time[i - 1]) * before / (before - after))
+    return found
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise ClockError(f"no sample at {at * 1e9:.3f} ns")
+    for i in range(1, len(time)):
+        if time[i] >= at:
+            share = (at - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+
+
+# Edges
+
+def edges(columns, vdd):
+    """Rising edges of A after the first, each with the D it samples and the
+    end of its window (the next D change or the end of the record)."""
+    time = columns["time"]
+    rises = crossings(time, columns["v(a)"], vdd / 2, True)
+    changes = sorted(crossings(time, columns["v(d)"], vdd / 2, True)
+                     + crossings(time, columns["v(d)"], vdd / 2, False))
+    if len(rises) < 3:
+        raise ClockError(f"A rises {len(rises)} times; the first sets the slave, so at least three are needed")
+    found = []
+    for edge in rises[1:]:
+        if edge + QUARTER > time[-1]:
+            raise ClockError(f"the record ends within a quarter period of the edge at {edge * 1e9:.2f} ns")
+        later = [at for at in changes if at > edge]
+        found.append({"edge": edge, "data": 1 if value_at(time, columns["v(d)"], edge) > vdd / 2 else 0,
+                      "until": later[0] if later else time[-1]})
+    for previous, current in zip(found, found[1:]):
+        if previous["data"] == current["data"]:
+            raise ClockError(f"D does not alternate at the edge at {current['edge'] * 1e9:.2f} ns")
+    return found
+
+
+# Figures
+
+def reach_pct(columns, found, vclk):
+    time = columns["time"]
+    lowest = min(value_at(time, columns[f"v(ck{i})"], edge["edge"] + QUARTER)
+                 for edge in found for i in range(FLOPS))
+    return 100.0 * lowest / vclk
+
+
+def flop_edges(columns, index, found, vdd):
+    """For one flop and each edge: (captured, A-to-Q delay in s or None, Q sense)."""
+    time, q = columns["time"], columns[f"v(q{index})"]
+    results = []
+    for edge in found:
+        rising = bool(edge["data"])
+        rail = vdd if rising else 0.0
+        settled = abs(value_at(time, q, edge["until"]) - rail) <= RAIL_SHARE * vdd
+        inside = [at for at in crossings(time, q, vdd / 2, rising) if edge["edge"] <= at <= edge["until"]]
+        delay = inside[-1] - edge["edge"] if inside else None
+        results.append((settled and delay is not None, delay, "rise" if rising else "fall"))
+    return results
+
+
+def measure(columns, vdd, vclk):
+    found = edges(columns, vdd)
+    captured = 0
+    delays = {"rise": [], "fall": []}
+    for index in range(FLOPS):
+        results = flop_edges(columns, index, found, vdd)
+        if all(ok for ok, _, _ in results):
+            captured += 1
+        for ok, delay, sense in results:
+            if ok:
+                delays[sense].append((delay, index))
+    return {"reach_pct": reach_pct(columns, found, vclk), "captured": captured}, delays
+
+
+# Liberty
+
+def liberty_delays(path, a_slew, q_load, wire):
+    """Liberty A-to-Q of the driver and the flop, per Q sense, in ns, as OpenSTA
+    chains them: the flop's CLK slew is the driver's X transition, and the
+    driver's load is the wire and every flop's CLK pin."""
+    library = liberty_lookup.read(path)
+    sums = {}
+    for sense in ("rise", "fall"):
+        flop_cap = liberty_lookup.capacitance(library, FLOP, "CLK", "rise")
+        load = wire + FLOPS * flop_cap
+        driver = liberty_lookup.arc(library, DRIVER, "X", "A", "cell_rise").lookup(a_slew, load)
+        clock_slew = liberty_lookup.arc(library, DRIVER, "X", "A", "rise_transition").lookup(a_slew, load)
+        flop = liberty_lookup.arc(library, FLOP, "Q", "CLK", f"cell_{sense}").lookup(clock_slew, q_load)
+        sums[sense] = driver + flop
+    return sums
+
+
+def delay_ratio(delays, sums):
+    """Largest simulated over Liberty delay over flops and both Q senses."""
+    worst = None
+    for sense in ("rise", "fall"):
+        if not delays[sense]:
+            raise ClockError(f"no flop has a Q {sense} to time")
+        if sums[sense] <= 0:
+            raise ClockError(f"the Liberty sum for Q {sense} is {sums[sense]} ns")
+        for delay, index in delays[sense]:
+            ratio = delay * 1e9 / sums[sense]
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, index, sense)
+    return worst
+
+
+def environment_volts(name):
+    text = os.environ.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise ClockError(f"{name} is '{text}', not a voltage")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: clock.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vclk", type=float, help="corner's vclk in V (default: $SIGNOFF_VCLK)")
+    parser.add_argument("--liberty", help="default: lib/hapuf__$SIGNOFF_CORNER.lib")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
+        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
+        if vdd is None or vclk is None:
+            raise ClockError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
+        liberty = args.liberty
+        if liberty is None:
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
+            liberty = f"lib/hapuf__{corner}.lib"
+        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt")
+        figures, delays = measure(read_waveforms(path), vdd, vclk)
+    except ClockError as error:
+        print(f"clock: {error}", file=sys.stderr)
+        return 2
+
+    print(f"reach_pct = {figures['reach_pct']:.4g}")
+    print(f"captured = {figures['captured']}")
+
+    # A missing arc leaves q_delay_ratio unprinted, so its row fails as not
+    # measured while the other two are still judged. Any other fault fails the run.
+    try:
+        sums = liberty_delays(liberty, A_SLEW_NS, Q_LOAD_PF, WIRE_PF)
+    except liberty_lookup.MissingArc as error:
+        print(f"q_delay_ratio not measured: {liberty}: {error}")
+        print(f"clock: q_delay_ratio not measured: {liberty}: {error}", file=sys.stderr)
+        return 0
+    except liberty_lookup.LibertyError as error:
+        print(f"clock: {error}", file=sys.stderr)
+        return 2
+    try:
+        ratio, index, sense = delay_ratio(delays, sums)
+    except ClockError as error:
+        print(f"clock: {error}", file=sys.stderr)
+        return 2
+    print(f"q_delay_ratio = {ratio:.4g}")
+    print(f"worst: q{index} {sense}, Liberty sum {sums[sense]:.4f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
