@@ -3,6 +3,8 @@
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := rcsff_1
+# Kit cells that the energy bench sets beside ours
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 # The tests run in a virtual environment of their own, so that `make check`
 # needs no pytest on the machine.
 VENV := build/venv
@@ -22,7 +24,7 @@ cells:
 
 # Netlists with parasitics that characterisation and benches simulate
 extract: cells
-	signoff extract signoff/hapuf.toml $(CELLS)
+	signoff extract signoff/hapuf.toml $(CELLS) $(KIT_CELLS)
 
 # Vth' of the type-A driver's series devices, which sets vclk per corner,
 # then Liberty and Verilog of every cell from its extracted netlist
