@@ -5,7 +5,7 @@ VDD vdd 0 {vdd}
 VA a 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 VD d 0 pulse(0 {vdd} 8n 100p 100p 9.9n 20n)
 
-XDRV a x 0 0 vdd vdd rcdrv_a1_4
+XDRV a 0 0 vdd vdd x rcdrv_a1_4
 XNET x ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 clock_net
 
 * Row clock net, 160 um of met2 at 0.14 um: a 20 um lead from the driver, then

@@ -27,7 +27,7 @@ VD14 d14 0 pwl(0 0 {3.8*per} 0 {3.8*per+100p} {vdd} {6.8*per} {vdd} {6.8*per+100
 VD15 d15 0 pwl(0 0 {0.8*per} 0 {0.8*per+100p} {vdd} {4.8*per} {vdd} {4.8*per+100p} 0 {7.8*per} 0 {7.8*per+100p} {vdd} {10.8*per} {vdd} {10.8*per+100p} 0 {14.8*per} 0 {14.8*per+100p} {vdd} {17.8*per} {vdd} {17.8*per+100p} 0 {20.8*per} 0 {20.8*per+100p} {vdd})
 
 * reduced swing
-XDRV a xr 0 0 vrc vrc rcdrv_a1_4
+XDRV a 0 0 vrc vrc xr rcdrv_a1_4
 XNETR xr cr0 cr1 cr2 cr3 cr4 cr5 cr6 cr7 cr8 cr9 cr10 cr11 cr12 cr13 cr14 cr15 clock_net
 VCKR cr0 ckr 0
 XR0 ckr d0 0 0 vrc vrc qr0 qnr0 rcsff_1

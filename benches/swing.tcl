@@ -70,7 +70,7 @@ proc swing::settle_deck {path header netlist cell} {
         ".include $netlist" \
         "VDD vdd 0 {vdd}" \
         "VA a 0 {vdd}" \
-        "XDRV a x 0 0 vdd vdd $cell" \
+        "XDRV a 0 0 vdd vdd x $cell" \
         ".control" op "let supply = -i(vdd)" "print v(x) supply" "echo $vth::marker" ".endc" .end] \n]
 }
 
