@@ -210,6 +210,9 @@ def main(argv=None):
 
     print(f"reach_pct = {figures['reach_pct']:.4g}")
     print(f"captured = {figures['captured']}")
+    for sense in ("rise", "fall"):
+        if delays[sense]:
+            print(f"a_to_q_{sense}_ns = {max(delay for delay, _ in delays[sense]) * 1e9:.4g}")
 
     # A missing arc leaves q_delay_ratio unprinted, so its row fails as not
     # measured while the other two are still judged. Any other fault fails the run.

@@ -226,7 +226,8 @@ def test_missing_driver_arc_leaves_the_ratio_unprinted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "q_delay_ratio" not in figures
     assert "no cell rcdrv_a1_4" in result.stdout
-    assert set(figures) == {"reach_pct", "captured"}
+    assert set(figures) == {"reach_pct", "captured", "a_to_q_rise_ns", "a_to_q_fall_ns"}
+    assert figures["a_to_q_fall_ns"] == pytest.approx(0.45, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", ["truncated.lib", "garbled.lib", "absent.lib"])
