@@ -1,5 +1,6 @@
 * Clock energy of 16 rcsff_1 on rcdrv_a1_4 against 16 sky130_fd_sc_hd__dfxtp_1 on sky130_fd_sc_hd__clkbuf_4
 .param per = 10n
+.option reltol=1e-4
 
 * Own supply for each group
 VRC vrc 0 {vdd}
@@ -145,14 +146,18 @@ C15 t15 0 {8.76 * cwire}
 .ends clock_net
 
 .control
+* Steps are capped at a hundredth of the period, and reltol is tightened
+* instead. At the default cap of one output step (20 ps) the 10 MHz run took
+* longer than 9 minutes, while with the caps below and the default reltol the
+* kit group read 2 % high at 100 MHz against the 20 ps run.
 save i(vrc) i(vkit) v(a) i(vckr) v(ckr) i(vckk) v(ckk)
 set wr_singlescale
 set wr_vecnames
-tran 20p 220n
+tran 20p 220n 0 100p
 wrdata energy_100mhz.txt i(vrc) i(vkit) v(a) i(vckr) v(ckr) i(vckk) v(ckk)
 alterparam per = 100n
 reset
-tran 20p 2200n
+tran 20p 2200n 0 1n
 wrdata energy_10mhz.txt i(vrc) i(vkit) v(a) i(vckr) v(ckr) i(vckk) v(ckk)
 .endc
 .end
