@@ -1,0 +1,200 @@
+Driver benches
+==============
+
+rcdrv_a1_4 makes the reduced-swing clock of a row of rcsff_1. Three benches
+judge it in signoff, each on the extracted netlists at every corner. The swing
+bench holds the driver's settled high level against the Vth' study, the clock
+bench drives 16 rcsff_1 over the row's clock wire, and the energy bench sets
+that group beside 16 sky130_fd_sc_hd__dfxtp_1 on a sky130_fd_sc_hd__clkbuf_4.
+
+Row clock net
+-------------
+
+The clock and energy decks load the driver with the same wire, a ladder of one
+segment per flop. It stands for the clock net of a 16-stage shift register row
+(16 x 7.36 um of flops) until the routed block gives the real one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece
+     - length (um)
+   * - lead from the driver to the first flop
+     - 20
+   * - one segment along the row for each flop
+     - 7.36
+   * - one drop to each CLK pin
+     - 1.4
+   * - total
+     - 160
+
+The wire is met2 at its minimum width of 0.14 um. The tech LEF of
+sky130_fd_sc_hd gives 0.125 ohm/sq and 0.078 fF/um to ground at that width. We
+double the capacitance for the neighbouring tracks at minimum pitch on both
+sides, which gives 0.893 ohm/um and 0.156 fF/um, or 143 ohm and 25 fF in all.
+Each segment carries its own resistance and the capacitance of its length and
+drop at its far end.
+
+Swing
+-----
+
+benches/swing.tcl runs as signoff's command bench on rcdrv_a1_4. It sources
+char/vth.tcl and runs its fixed point for the corner, so the follower's Vth' is
+taken at the bleeder current of gen/sizes.tcl (1 uA) and at its own
+source-to-body bias. It then runs an operating point of the extracted driver
+with A at VDD and nothing on X but its own bleeder. The bench refuses a corner
+that the fixed point does not hold and a device whose source still moved by
+0.1 mV or more in the last iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - a1_formula_v
+     - VDD less the sum of Vth' over the series devices
+   * - a1_single_v
+     - VDD less the number of series devices times the follower's Vth' (the same for A1)
+   * - a1_settled_v
+     - X at the operating point
+   * - a1_supply_na
+     - current from VDD at that point, mostly the bleeder
+   * - a1_vclk_gap_mv
+     - settled level less the corner's vclk
+   * - a1_error_mv
+     - settled level less a1_formula_v, judged by swing_a1
+
+Clock
+-----
+
+benches/clock.sp drives A full swing at 100 MHz with 100 ps ramps. D moves 6 ns
+after each rising edge and alternates, so every flop captures both values. The
+post benches/clock_delay.py reads the waveforms from the second edge on. A flop
+has taken D when Q crosses VDD/2 toward D's value after the edge and is within
+10 % of VDD of that rail when D next moves.
+
+The delay figure divides each flop's A-to-Q delay (both at VDD/2) by the
+Liberty sum of rcdrv_a1_4 A to X and rcsff_1 CLK to Q, looked up as OpenSTA
+chains them. The driver's arc is read at the 60 ps input slew (20 % to 80 % of
+the 100 ps ramp) and a load of the wire plus 16 CLK pins, its X transition is
+the flop's CLK slew, and the flop's load is the 5 fF on Q. Inside the grid the
+lookup is bilinear, and outside it continues linearly from the two outer
+points. On lib/hapuf__tt_025C_1v80.lib it gives OpenSTA's ``report_dcalc``
+values to 1e-6 ns, inside and outside the grid. The wire's RC delay is not in
+the sum, because OpenSTA adds none without parasitics.
+
+rcdrv_a1_4 has no Liberty yet. The post then prints the other figures and a line
+``q_delay_ratio not measured`` with the reason, and signoff fails
+clock_drive_delay as not measured. A post that exits with an error would void
+the other two rows as well.
+
+Energy
+------
+
+benches/energy.sp holds both groups in one deck, each on its own supply (VRC for
+rcsff_1 and rcdrv_a1_4, VKIT for dfxtp_1 and clkbuf_4) and each with its own copy
+of the row net. A comes from one ideal source for both. Flop i of either group
+takes the same D, which changes before the edge of cycle k when
+(3 i + 7 k) mod 10 < 3. That is 6 changes in the 20 measured cycles of every
+flop, or 30 % data activity. Q carries 5 fF, and Q_N of rcsff_1 is left open as
+it would be in the row.
+
+The deck runs 22 cycles at 100 MHz, then again at 10 MHz. The post
+benches/energy.py integrates each supply's current over cycles 2 to 21 and
+prints the energy per cycle, refusing a supply that takes energy in. CLK
+capacitance is the charge into the first flop's CLK pin on each rising edge
+over that edge's own swing, averaged over the 20 edges of the 100 MHz run.
+
+A test runs tests/cases/energy/charge.sp, where ideal switches charge 100 fF to
+vclk from one supply and to VDD from the other. The post must give
+C VDD vclk = 212.4 fJ and C VDD^2 = 324 fJ per cycle within 5 %, so a half or a
+double in the integration fails.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/hapuf.toml swing``, ``clock``
+and ``energy`` at commit 6b1cbe4, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ss_100C_1v60
+   * - vclk (V)
+     - 1.18
+     - 0.88
+     - 0.99
+   * - follower Vth' at the fixed point (V)
+     - 0.6185
+     - 0.7160
+     - 0.6031
+   * - VDD - Vth' (V)
+     - 1.1815
+     - 0.8840
+     - 0.9969
+   * - settled X (V)
+     - 1.1389
+     - 0.8747
+     - 0.9770
+   * - driver supply current, X high (uA)
+     - 2.99
+     - 0.96
+     - 1.23
+   * - swing error, swing_a1 (mV)
+     - -42.6
+     - -9.3
+     - -19.9
+   * - settled X less vclk (mV)
+     - -41.1
+     - -5.3
+     - -13.0
+   * - lowest CLK 2.5 ns after A, clock_drive_reach (% of vclk)
+     - 95.48
+     - 94.81
+     - 93.29
+   * - flops that captured, clock_drive_capture
+     - 16
+     - 16
+     - 16
+   * - worst A to Q, Q rising / falling (ns)
+     - 0.585 / 0.708
+     - 1.716 / 1.973
+     - 1.105 / 1.339
+   * - rcsff_1 group, 100 / 10 MHz (fJ per cycle)
+     - 936.1 / 1193.7
+     - 646.4 / 727.0
+     - 713.7 / 826.9
+   * - dfxtp_1 group, 100 / 10 MHz (fJ per cycle)
+     - 1110.7 / 1112.7
+     - 863.7 / 865.8
+     - 876.8 / 876.6
+   * - energy ratio, clock_energy_100mhz
+     - 0.843
+     - 0.748
+     - 0.814
+   * - energy ratio, clock_energy_10mhz
+     - 1.073
+     - 0.840
+     - 0.943
+   * - CLK capacitance, rcsff_1 / dfxtp_1 (fF)
+     - 6.00 / 2.03
+     - 5.37 / 1.91
+     - 5.84 / 1.99
+   * - CLK capacitance ratio, clock_cap
+     - 2.95
+     - 2.81
+     - 2.93
+
+The driver settles 41 mV below vclk at the typical corner and 13 mV below it at
+ss_100C_1v60. The Vth' study takes the follower at 1 uA, while the drawn bleeder
+draws about 3 uA at the typical corner, so the follower needs a larger Vgs. The
+corner's vclk stays as it is until that is settled.
+
+The same bleeder current costs the 10 MHz ratio. In the 50 ns that X is high in
+each cycle, 2.99 uA from 1.8 V is about 270 fJ, which is the step from 936 to
+1194 fJ, and the ratio ends over 1.0 at the typical corner. At 100 MHz the
+rcsff_1 group saves 16 to 25 %. Its clock net moves less, but each rcsff_1 CLK
+pin carries about three times the capacitance of a dfxtp_1 one.
