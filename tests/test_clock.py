@@ -129,19 +129,34 @@ def test_lookup_template_with_load_first(made_up):
     assert fall.lookup(0.5, 0.01) == pytest.approx(5.0)
 
 
-def test_lookup_matches_opensta_on_rcsff_1():
-    # OpenSTA 's report_dcalc on lib/hapuf__tt_025C_1v80.lib with a 0.27 ns
-    # CLK slew and 13.7 fF on Q gave 0.473578 ns falling and 0.293946 ns
-    # rising transition; 2.0 ns and 0.2 fF, beyond the grid, gave 0.884009 and 0.965418 ns.
-    library = liberty_lookup.read(ROOT / "lib" / "hapuf__tt_025C_1v80.lib")
-    assert liberty_lookup.arc(library, "rcsff_1", "Q", "CLK", "cell_fall").lookup(0.27, 0.0137) == \
-        pytest.approx(0.473578, abs=1e-6)
-    assert liberty_lookup.arc(library, "rcsff_1", "Q", "CLK", "rise_transition").lookup(0.27, 0.0137) == \
-        pytest.approx(0.293946, abs=1e-6)
-    assert liberty_lookup.arc(library, "rcsff_1", "Q", "CLK", "cell_rise").lookup(2.0, 0.0002) == \
-        pytest.approx(0.884009, abs=1e-6)
-    assert liberty_lookup.arc(library, "rcsff_1", "Q", "CLK", "cell_fall").lookup(2.0, 0.0002) == \
-        pytest.approx(0.965418, abs=1e-6)
+OPENSTA_SCRIPT = """read_liberty {liberty}
+read_verilog {netlist}
+link_design one_flop
+set_input_transition {slew} [get_ports clk]
+set_load {load} [get_ports q]
+report_dcalc -from u/CLK -to u/Q -digits 6
+exit
+"""
+
+
+@pytest.mark.parametrize("slew, load", [(0.27, 0.0137), (2.0, 0.0002)])
+def test_lookup_matches_opensta(tmp_path, slew, load):
+    # inside the grid, and beyond it on both axes
+    liberty = ROOT / "lib" / "hapuf__tt_025C_1v80.lib"
+    netlist = tmp_path / "one_flop.v"
+    netlist.write_text("module one_flop (clk, d, q);\n input clk, d;\n output q;\n wire qn;\n"
+                       " rcsff_1 u (.CLK(clk), .D(d), .Q(q), .Q_N(qn));\nendmodule\n")
+    script = tmp_path / "dcalc.tcl"
+    script.write_text(OPENSTA_SCRIPT.format(liberty=liberty, netlist=netlist, slew=slew, load=load))
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    # report_dcalc prints the rising Q's delay and slew, then the falling Q's
+    values = [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("Table value")]
+    assert len(values) == 4, result.stdout
+    library = liberty_lookup.read(liberty)
+    ours = [liberty_lookup.arc(library, "rcsff_1", "Q", "CLK", kind).lookup(slew, load)
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+    assert ours == pytest.approx(values, abs=2e-6)
 
 
 def test_missing_driver_arc(made_up):
