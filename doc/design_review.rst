@@ -28,8 +28,11 @@ First review
      - high
      - The pull-up is an nfet_01v8 source follower whose gate the pre-stage drives to
        VPWR, so the high level is VDD - Vth' with NMOS drive.
-     - Spec rows clock_drive_reach and clock_drive_capture. rcdrv_a1_4 issue: bench clock
-       not built yet.
+     - Spec rows clock_drive_reach and clock_drive_capture (benches/clock.sp, 16 extracted
+       rcsff_1 on the extracted rcdrv_a1_4 over 160 um of met2). The CLK net reaches
+       99.7, 94.8 and 94.2 % of vclk 2.5 ns after A at tt, ss_n40C_1v60 and ss_100C_1v60,
+       and all 16 flops capture at each corner (``signoff run`` at commit 05d7348 with
+       the benches merged).
    * - R2
      - OpenROAD's remove_buffers deletes rcdrv as a buffer, and CTS stops with ODB-0372 on
        a dont_touch clock net.
@@ -47,8 +50,9 @@ First review
      - The Vth' DC run (char/vth.tcl, doc/vth.rst) and tests/test_vth.py, which compares
        one Vth' with the body-effect formula by hand and the two-device fixed point with
        an operating point of the stack.
-       Spec rows swing_a1 (rcdrv_a1_4 issue) and swing_a2 (rcdrv_a2_4 issue), bench
-       swing not built yet.
+       Spec row swing_a1 (benches/swing.tcl) passes: the drawn driver's settled level
+       is -0.02, -9.1 and -9.0 mV from VDD - Vth' at tt, ss_n40C_1v60 and ss_100C_1v60.
+       swing_a2 waits for rcdrv_a2_4 and stands in signoff/pending.
    * - R4
      - At ss, 1.60 V, -40 C the swing and N1's overdrive are lowest, so the latch resolves
        late and a D flip at a fixed 1 ns fails the correct design.
@@ -227,14 +231,19 @@ Review of the slow-corner change
      - Each corner has a vchar parameter and signoff/hapuf.toml drives CLK to it
        (``levels``). The Liberty is made with ideal edges to vchar, and signoff's logic
        and arcs pass on it at all three corners. Spec row capture_low runs at vchar. Row
-       clock_drive_delay comes with the rcdrv_a1_4 issue, not built yet.
+       clock_drive_delay runs (benches/clock.sp) and fails: the flop on its driver is
+       1.009, 1.066 and 1.117 times the Liberty sum on a Q rise at tt, ss_n40C_1v60 and
+       ss_100C_1v60, and 1.14 to 1.24 times on a Q fall, where the bench's 5 fF on Q_N
+       adds to it. It stands in signoff/pending with these figures.
    * - S4
      - A smaller bleeder raises the DC level but not the level at capture, and 60 fF is
        less than 16 CLK pins.
      - medium
      - The bleeder is no lever on the level; the driver is sized for 16 CLK pins plus wire.
-     - Spec row clock_drive_reach: rcdrv_a1_4 issue, not built yet. vclk still comes from
-       the 1 uA bleeder of the Vth' study.
+     - Spec row clock_drive_reach on 16 CLK pins (6.2 fF each) and 25 fF of wire passes
+       at every corner (see R1). vclk now comes from the Vth' study at the current of the
+       drawn bleeder, 2.99, 1.01 and 1.27 uA, which moved it to 1.13 V at tt_025C_1v80
+       and 0.98 V at ss_100C_1v60.
    * - S5
      - One lvtn region over the sense-amplifier strip makes Magic extract N2 to N6 as lvt
        while the schematic keeps nfet_01v8.

@@ -40,8 +40,7 @@ Swing
 
 benches/swing.tcl runs as signoff's command bench on rcdrv_a1_4. It sources
 char/vth.tcl and runs its fixed point for the corner, so the follower's Vth' is
-taken at the bleeder current of gen/sizes.tcl (1 uA) and at its own
-source-to-body bias. It then runs an operating point of the extracted driver
+taken at the current of the drawn bleeder and at its own source-to-body bias. It then runs an operating point of the extracted driver
 with A at VDD and nothing on X but its own bleeder. The bench refuses a corner
 that the fixed point does not hold and a device whose source still moved by
 0.1 mV or more in the last iteration.

@@ -95,7 +95,12 @@ two strips lie one above the other. The current at vclk is 3.35 uA at
 tt_025C_1v80, 0.98 uA at ss_n40C_1v60 and 1.28 uA at ss_100C_1v60 (the drive
 run below). We sized it for about 1 uA at the two slow corners, where the
 level matters most for rcsff_1. At tt_025C_1v80 the larger current lowers the
-settled level, which the run shows at 1.136 V against vclk = 1.18 V. Every
+settled level, which the run shows at 1.136 V against the vclk of 1.18 V that
+the Vth' study gave at a nominal 1 uA. The study now runs the follower at the
+drawn bleeder's own current (doc/vth.rst), which set vclk to 1.13 V at
+tt_025C_1v80 and 0.98 V at ss_100C_1v60. The same 3 uA costs about 270 fJ a
+cycle at 10 MHz with X high for half of it, which keeps clock_energy_10mhz
+open at the typical corner (doc/driver_benches.rst). Every
 size has a model bin at every corner (char/bins.tcl, all 105 sizes of
 gen/sizes.tcl, from ``tclsh char/bins.tcl -j 1``).
 
@@ -196,6 +201,9 @@ second cycle. Rise is from A at VDD/2 to X at 90 % of vclk, and fall to
      - 93.3
      - 0.953
      - 1.28
+
+These runs were made before vclk moved to 1.13 and 0.98 V, so the table keeps
+the earlier vclk.
 
 The load is lumped, so the run does not show the spread along a real clock
 net. Spec rows clock_drive_reach and swing_a1 will judge the cell with their
