@@ -237,7 +237,13 @@ def test_delay_ratio_takes_the_worse_sense(tmp_path):
 
 
 def test_missing_driver_arc_leaves_the_ratio_unprinted(tmp_path):
-    result, figures = run(write(tmp_path / "clock.txt"), liberty=ROOT / "lib" / "hapuf__tt_025C_1v80.lib")
+    # a library of the flop alone, from the writer's made-up test dict
+    flop_only = tmp_path / "flop_only.lib"
+    written = subprocess.run(["tclsh", str(ROOT / "char" / "liberty.tcl"), str(flop_only),
+                              str(ROOT / "tests" / "cases" / "liberty" / "rcsff_1_tt_025C_1v80.dict")],
+                             capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+    result, figures = run(write(tmp_path / "clock.txt"), liberty=flop_only)
     assert result.returncode == 0, result.stderr
     assert "q_delay_ratio" not in figures
     assert "no cell rcdrv_a1_4" in result.stdout
