@@ -1,4 +1,5 @@
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -54,4 +55,6 @@ def test_deck_loads_the_drawn_load():
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "cload x 0 117.6f" in result.stdout
-    assert "val=1.062" in result.stdout
+    limits = tomllib.loads((ROOT / "signoff" / "hapuf.limits.toml").read_text())
+    vclk = next(c for c in limits["corner"] if c["name"] == "tt_025C_1v80")["params"]["vclk"]
+    assert f"val={0.9 * vclk:g}" in result.stdout
