@@ -265,33 +265,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } message]} {
         buffer::fail $message
     }
-    file mkdir $outdir
-    set out [open [file join $outdir buffer.sp] w]
-    puts $out $deck
-    close $out
-    set init [open [file join $outdir .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
-    file delete [file join $outdir $table.dict]
-    set started [clock milliseconds]
-    set session [spice::open_session $outdir buffer.sp]
-    set failed [catch {
-        switch -- $table {
-            X { set result [buffer::output_table $session $setup] }
-            pins { set result [buffer::pins_table $session $setup] }
-            leakage { set result [buffer::leakage_table $session $setup] }
-        }
-    } message]
-    spice::close_session $session
-    if {$failed} {
-        buffer::fail "$cell $corner $table: $message"
+    set command [dict get {X buffer::output_table pins buffer::pins_table leakage buffer::leakage_table} $table]
+    if {[catch {spice::run_table $outdir buffer.sp $deck $table [list apply {{command setup session} {
+        $command $session $setup
+    }} $command $setup]} seconds]} {
+        buffer::fail "$cell $corner $table: $seconds"
     }
-    set out [open [file join $outdir $table.dict] w]
-    puts $out $result
-    close $out
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts "buffer: $cell $corner $table in [format %.1f $seconds] s"
-    set out [open [file join $outdir seconds] w]
-    puts $out [format %.1f $seconds]
-    close $out
+    puts "buffer: $cell $corner $table in $seconds s"
 }

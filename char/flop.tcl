@@ -513,41 +513,23 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } message]} {
         flop::fail $message
     }
-    file mkdir $outdir
-    set out [open [file join $outdir flop.sp] w]
     if {[catch {expr {$table eq "leakage" ? [flop::leakage_deck $cell $setup] : [flop::deck $cell $setup]}} deck]} {
         flop::fail $deck
     }
-    puts $out $deck
-    close $out
-    set init [open [file join $outdir .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
-    file delete [file join $outdir $table.dict]
     if {$table in {setup hold width}} {
         set flop::phase $flop::short_phase
     }
-    set started [clock milliseconds]
-    set session [spice::open_session $outdir flop.sp]
-    set failed [catch {
+    set command [list apply {{table setup session} {
         switch -- $table {
-            Q - Q_N { set result [flop::output_table $session $setup $table] }
-            pins { set result [flop::pins_table $session $setup] }
-            setup - hold { set result [flop::constraint_table $session $setup $table] }
-            width { set result [flop::width_table $session $setup] }
-            leakage { set result [flop::leakage_table $session $setup] }
+            Q - Q_N { flop::output_table $session $setup $table }
+            pins { flop::pins_table $session $setup }
+            setup - hold { flop::constraint_table $session $setup $table }
+            width { flop::width_table $session $setup }
+            leakage { flop::leakage_table $session $setup }
         }
-    } message]
-    spice::close_session $session
-    if {$failed} {
-        flop::fail "$cell $corner $table: $message"
+    }} $table $setup]
+    if {[catch {spice::run_table $outdir flop.sp $deck $table $command} seconds]} {
+        flop::fail "$cell $corner $table: $seconds"
     }
-    set out [open [file join $outdir $table.dict] w]
-    puts $out $result
-    close $out
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts "flop: $cell $corner $table in [format %.1f $seconds] s"
-    set out [open [file join $outdir seconds] w]
-    puts $out [format %.1f $seconds]
-    close $out
+    puts "flop: $cell $corner $table in $seconds s"
 }

@@ -117,3 +117,33 @@ proc spice::alter {session device value} {
         error "spice: alter of $device failed: $fault"
     }
 }
+
+# One table in its own folder: writes the deck and a .spiceinit with one
+# thread, runs command (with the session appended) in one ngspice, and
+# leaves TABLE.dict and the run time. Returns the seconds taken; any
+# error leaves no dict behind.
+proc spice::run_table {outdir deck_name deck table command} {
+    file mkdir $outdir
+    set out [open [file join $outdir $deck_name] w]
+    puts $out $deck
+    close $out
+    set init [open [file join $outdir .spiceinit] w]
+    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
+    file delete [file join $outdir $table.dict]
+    set started [clock milliseconds]
+    set session [open_session $outdir $deck_name]
+    set failed [catch {{*}$command $session} result options]
+    close_session $session
+    if {$failed} {
+        return -options $options $result
+    }
+    set out [open [file join $outdir $table.dict] w]
+    puts $out $result
+    close $out
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set out [open [file join $outdir seconds] w]
+    puts $out $seconds
+    close $out
+    return $seconds
+}
