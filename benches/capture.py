@@ -11,6 +11,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 LEVEL_TOLERANCE = 0.005
 LOW_OFFSET = 0.04
 RAIL_SHARE = 0.1
@@ -23,42 +25,8 @@ class CaptureError(Exception):
 
 # Waveforms
 
-def read_waveforms(path, instances):
-    """Returns {name: [values]} from a wrdata file with one time column and a header."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise CaptureError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise CaptureError(f"{path} is empty")
-
-    names = lines[0].split()
-    wanted = ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
-    if names != wanted:
-        raise CaptureError(f"{path}: columns are {' '.join(names[:6])} ..., "
-                           f"not time, v(clk), v(d) and v(q0) to v(q{instances - 1})")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CaptureError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise CaptureError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise CaptureError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if len(time) < 2:
-        raise CaptureError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise CaptureError(f"{path}: time does not increase on every line")
-    return columns
+def columns_wanted(instances):
+    return ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
 
 
 def crossing(time, values, level, start, stop, rising, last=False):
@@ -218,7 +186,7 @@ def main(argv=None):
         if vdd is None or vchar is None:
             raise CaptureError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
         path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "capture.txt")
-        columns = read_waveforms(path, args.instances)
+        columns = wrdata.read(path, columns_wanted(args.instances), CaptureError)
         figures, failed = judge(columns, args.instances, vdd, vchar)
     except CaptureError as error:
         print(f"capture: {error}", file=sys.stderr)

@@ -2,11 +2,11 @@
 """Reach, captures and A-to-Q delay against Liberty of the clock bench."""
 
 import argparse
-import math
 import os
 import sys
 
 import liberty_lookup
+import wrdata
 
 FLOPS = 16
 QUARTER = 2.5e-9
@@ -29,36 +29,6 @@ class ClockError(Exception):
 def columns_wanted():
     return (["time", "v(a)", "v(d)", "v(x)"] + [f"v(ck{i})" for i in range(FLOPS)]
             + [f"v(q{i})" for i in range(FLOPS)])
-
-
-def read_waveforms(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ClockError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise ClockError(f"{path} is empty")
-    names = lines[0].split()
-    if names != columns_wanted():
-        raise ClockError(f"{path}: columns are {' '.join(names[:5])} ..., not those of benches/clock.sp")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ClockError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ClockError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise ClockError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise ClockError(f"{path}: time does not increase over at least two points")
-    return columns
 
 
 def crossings(time, values, level, rising):
@@ -203,7 +173,7 @@ def main(argv=None):
                 raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
             liberty = f"lib/hapuf__{corner}.lib"
         path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt")
-        figures, delays = measure(read_waveforms(path), vdd, vclk)
+        figures, delays = measure(wrdata.read(path, columns_wanted(), ClockError), vdd, vclk)
     except ClockError as error:
         print(f"clock: {error}", file=sys.stderr)
         return 2

@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 # Each instance by the value it captures on the judged edge, with its columns
 INSTANCES = {
     1: {"d": "v(d1)", "p": "v(x1.p)", "pb": "v(x1.pb)", "q": "v(q1)"},
@@ -27,42 +29,6 @@ class DflipError(Exception):
 
 
 # Waveforms
-
-def read_waveforms(path):
-    """Returns {name: [values]} from the deck's wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DflipError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise DflipError(f"{path} is empty")
-
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise DflipError(f"{path}: columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DflipError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DflipError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise DflipError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if len(time) < 2:
-        raise DflipError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise DflipError(f"{path}: time does not increase on every line")
-    return columns
-
 
 def crossings(time, values, level, rising, start=-math.inf):
     """Every time after start at which values cross level in the given sense."""
@@ -230,7 +196,7 @@ def main(argv=None):
         if vdd is None or vchar is None:
             raise DflipError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
         path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dflip.txt")
-        figures = judge(read_waveforms(path), vdd, vchar)
+        figures = judge(wrdata.read(path, COLUMNS, DflipError), vdd, vchar)
     except DflipError as error:
         print(f"dflip: {error}", file=sys.stderr)
         return 2

@@ -2,9 +2,10 @@
 """Clock energy per cycle and CLK capacitance of the energy bench."""
 
 import argparse
-import math
 import os
 import sys
+
+import wrdata
 
 COLUMNS = ["time", "i(vrc)", "i(vkit)", "v(a)", "i(vckr)", "v(ckr)", "i(vckk)", "v(ckk)"]
 RATES = {"100mhz": 10e-9, "10mhz": 100e-9}
@@ -17,36 +18,6 @@ EDGE_WINDOW = (0.1, 0.65)
 
 class EnergyError(Exception):
     pass
-
-
-def read_waveforms(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise EnergyError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise EnergyError(f"{path} is empty")
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise EnergyError(f"{path}: columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise EnergyError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise EnergyError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise EnergyError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise EnergyError(f"{path}: time does not increase over at least two points")
-    return columns
 
 
 def value_at(time, values, at):
@@ -112,7 +83,7 @@ def ratio(numerator, denominator, what):
 def measure(folder, vdd):
     figures = {}
     for rate, period in RATES.items():
-        columns = read_waveforms(os.path.join(folder, f"energy_{rate}.txt"))
+        columns = wrdata.read(os.path.join(folder, f"energy_{rate}.txt"), COLUMNS, EnergyError)
         rcsff = energy_per_cycle(columns, "vrc", vdd, period)
         kit = energy_per_cycle(columns, "vkit", vdd, period)
         figures[f"rcsff_fj_{rate}"] = rcsff * 1e15

@@ -2,9 +2,10 @@
 """VPWR current of the leak bench's two flops with CLK held high, from the waveforms that its deck writes."""
 
 import argparse
-import math
 import os
 import sys
+
+import wrdata
 
 # Each flop by the value it stores, with its Q and supply current columns
 INSTANCES = {1: ("v(q1)", "i(vdd1)"), 0: ("v(q0)", "i(vdd0)")}
@@ -22,42 +23,6 @@ class LeakError(Exception):
 
 
 # Waveforms
-
-def read_waveforms(path):
-    """Returns {name: [values]} from the deck's wrdata file."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LeakError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise LeakError(f"{path} is empty")
-
-    names = lines[0].split()
-    if names != COLUMNS:
-        raise LeakError(f"{path}: columns are {' '.join(names)}, not {' '.join(COLUMNS)}")
-
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise LeakError(f"{path} line {number}: {len(fields)} values, not {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LeakError(f"{path} line {number}: not a number in '{line.strip()[:60]}'")
-        if not all(math.isfinite(value) for value in values):
-            raise LeakError(f"{path} line {number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-
-    time = columns["time"]
-    if len(time) < 2:
-        raise LeakError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise LeakError(f"{path}: time does not increase on every line")
-    return columns
-
 
 def value_at(time, values, at):
     for i in range(1, len(time)):
@@ -145,7 +110,7 @@ def main(argv=None):
         if vdd is None or vclk is None:
             raise LeakError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
         path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "leak.txt")
-        figures = judge(read_waveforms(path), vdd, vclk)
+        figures = judge(wrdata.read(path, COLUMNS, LeakError), vdd, vclk)
     except LeakError as error:
         print(f"leak: {error}", file=sys.stderr)
         return 2
