@@ -9,10 +9,10 @@ its budget lines (3 min for cells and extraction, 15 min for characterisation,
 estimates until the first measurement.
 
 The run below was made on an 8-core machine on 2026-12-20 from a fresh clone of
-main at commit af6effa, with ``env -i`` keeping only PATH and the PDK and flow
+main at commit 26a4fb8, with ``env -i`` keeping only PATH and the PDK and flow
 variables, ``CI=true``, and the run pinned to two cores with ``taskset -c 0,1``.
-The first column repeats the two-core run of the first layout (commit 700005a)
-for comparison.
+The other columns repeat the two-core runs of the first layout (commit 700005a)
+and of the capture rows (commit af6effa).
 
 .. list-table::
    :header-rows: 1
@@ -20,45 +20,66 @@ for comparison.
    * - stage
      - what it runs
      - first layout (s)
+     - capture rows (s)
      - now (s)
    * - cells
-     - Magic generator for rcsff_1 (GDS, .mag, LEF) and its CDL
+     - Magic generator for rcsff_1 and rcdrv_a1_4 (GDS, .mag, LEF) and their CDL
      - 1
      - 2
+     - 2
    * - extract
-     - ``signoff extract`` of rcsff_1
+     - ``signoff extract`` of both cells and of the kit's dfxtp_1 and clkbuf_4
      - 3
      - 3
+     - 7
    * - char
-     - Vth' DC study at three corners (char/vth.tcl)
+     - Vth' study, then 30 characterisation tables (7 per corner for rcsff_1,
+       3 for rcdrv_a1_4), Liberty at three corners and Verilog
      - 32
      - 35
+     - 631
    * - signoff
-     - ``signoff run signoff/hapuf.toml``, whole, no faults listed yet
+     - ``signoff run signoff/hapuf.toml``, both planted faults included
      - 12
      - 171
-   * - of which capture rows
-     - the capture bench, 64 flops, two mismatch samples at each of three corners
-     - not built
-     - about 150
+     - 620
    * - test
      - pytest, in the virtual environment that ``make check`` builds
      - 99 (79 tests)
      - 223 (127 tests)
+     - 254
    * - all of .ci/run
      - including ``apt-get update``, the package installs and the pytest install
      - 153
      - 440
+     - 1522
 
-The capture rows are six ngspice runs of 64 extracted flops each, and with the
-spec group's other rows failing at once for want of their benches they are
-almost all of the signoff stage. The deck uses ngspice's KLU solver, which ran
-a capture deck at tt_025C_1v80 in 60 s against 95 s for the default solver.
-The test stage grew mostly by tests/test_rcsff_study.py, which runs the capture
-bench once more through ``signoff sim``, and by a third Vth' run with the
-nfet_01v8 follower. The whole run is about 7.5 minutes on two cores, well inside
-the hour; characterisation, the block and the faults will be measured the same
-way when they land.
+Characterisation prints the time of every table (one ngspice process each, one
+thread). On two cores the tables of one corner took, in seconds of their own
+run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ss_100C_1v60
+   * - rcsff_1 (setup, hold, width, Q, Q_N, pins, leakage)
+     - 339
+     - 356
+     - 316
+   * - rcdrv_a1_4 (X, pins, leakage)
+     - 57
+     - 64
+     - 63
+
+Setup and hold are the longest tables, about 90 s each per corner: 18 secant
+searches of 6 to 9 transients each. The signoff stage grew with the energy
+bench (two 16-flop groups at two clock rates, three corners), the clock and
+swing benches, the driver's logic and arcs, and the two faults, each of which
+rebuilds the cells, extracts them and runs its row. The whole run is about 25
+minutes on two cores, inside the hour with room for the block.
 
 The slow-corner study (char/rcsff_study.tcl) is not part of CI. Stages 2 and 3
 took 24 minutes of wall time and 8,141 s of CPU with seven processes, stage 1
