@@ -10,7 +10,7 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 VENV := build/venv
 PYTEST_VERSION := 8.3.4
 
-.PHONY: all cells extract char views signoff test check clean
+.PHONY: all cells extract char views block signoff test check clean
 
 all: cells extract char
 
@@ -38,6 +38,22 @@ views:
 	@mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Routed readout block: ORFS on sky130hd, every output under build/block
+BLOCK_CORES ?= $(shell nproc)
+BLOCK_DIRS := WORK_HOME=$(CURDIR)/build/block RESULTS_DIR=$(CURDIR)/build/block/results \
+	LOG_DIR=$(CURDIR)/build/block/logs REPORTS_DIR=$(CURDIR)/build/block/reports \
+	OBJECTS_DIR=$(CURDIR)/build/block/objects
+
+block: cells
+	@mkdir -p build/block
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		$(BLOCK_DIRS) NUM_CORES=$(BLOCK_CORES) finish > build/block/flow.log 2>&1; rc=$$?; \
+	echo "block: flow took $$(( $$(date +%s) - start )) s on $(BLOCK_CORES) cores, exit $$rc"; \
+	if [ $$rc -ne 0 ]; then tail -n 30 build/block/flow.log; echo "block: ORFS failed, see build/block/flow.log"; exit 1; fi
+	@test -s build/block/results/6_final.odb && test -s build/block/results/6_final.gds
+	python3 block/reduced_swing_check.py build/block/results/6_final.v
 
 signoff:
 	signoff run signoff/hapuf.toml
