@@ -10,7 +10,7 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 VENV := build/venv
 PYTEST_VERSION := 8.3.4
 
-.PHONY: all cells extract char views block signoff test check clean
+.PHONY: all cells extract char views block block-sim block-sta signoff test check clean
 
 all: cells extract char
 
@@ -54,6 +54,29 @@ block: cells
 	if [ $$rc -ne 0 ]; then tail -n 30 build/block/flow.log; echo "block: ORFS failed, see build/block/flow.log"; exit 1; fi
 	@test -s build/block/results/6_final.odb && test -s build/block/results/6_final.gds
 	python3 block/reduced_swing_check.py build/block/results/6_final.v
+	@if [ -s build/block/reports/5_route_drc.rpt ]; then \
+		echo "block: detailed route left $$(grep -c '^violation type' build/block/reports/5_route_drc.rpt) violations (build/block/reports/5_route_drc.rpt)"; \
+		exit 1; \
+	fi
+
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+BLOCK_CORNERS := tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60
+BLOCK_RESULTS ?= build/block/results
+
+# Routed netlist shifting a known pattern through every stage
+block-sim:
+	iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/block/puf_readout_tb.vvp block/puf_readout_tb.v \
+		$(BLOCK_RESULTS)/6_final.v verilog/*.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n build/block/puf_readout_tb.vvp | tee build/block/sim.log
+	@tail -n 2 build/block/sim.log | grep -q '^PASS'
+
+# OpenSTA on the routed block at each corner, on the typical SPEF of the flow
+block-sta:
+	@for corner in $(BLOCK_CORNERS); do \
+		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
+			|| { tail -n 5 build/block/sta_$$corner.log; exit 1; }; \
+		grep "^$$corner:" build/block/sta_$$corner.log || exit 1; \
+	done
 
 signoff:
 	signoff run signoff/hapuf.toml
