@@ -23,12 +23,30 @@ set_propagated_clock [all_clocks]
 set flops [all_registers]
 report_checks -path_delay max -from $flops -to $flops -format full_clock_expanded -digits 3
 report_checks -path_delay min -from $flops -to $flops -format full_clock_expanded -digits 3
-report_check_types -min_pulse_width -verbose -digits 3
 
-set period [get_property [get_clocks clock] period]
-set setup [get_property [lindex [find_timing_paths -path_delay max -from $flops -to $flops] 0] slack]
+# Highest clock frequency: the shortest period at 50 % duty at which every
+# flop-to-flop setup and every CLK pulse width still passes
+proc passes { period } {
+  global flops
+  create_clock -name clock -period $period -waveform [list 0 [expr {$period / 2.0}]] [get_ports CLK]
+  set_propagated_clock [all_clocks]
+  set setup [get_property [lindex [find_timing_paths -path_delay max -from $flops -to $flops] 0] slack]
+  with_output_to_variable violators { report_check_types -min_pulse_width -violators }
+  return [expr {$setup >= 0 && ![string match "*VIOLATED*" $violators]}]
+}
+
 set hold [get_property [lindex [find_timing_paths -path_delay min -from $flops -to $flops] 0] slack]
-set minimum [expr {$period - $setup}]
-puts [format "%s: flop-to-flop period %.3f ns (%.0f MHz), worst hold slack %.3f ns" \
-  $corner $minimum [expr {1000.0 / $minimum}] $hold]
-report_clock_min_period
+set fast 0.0
+set slow [get_property [get_clocks clock] period]
+if { ![passes $slow] } {
+  puts "FAIL $corner: flop-to-flop paths fail at the SDC's own period of $slow ns"
+  exit 1
+}
+while { $slow - $fast > 0.001 } {
+  set middle [expr {($slow + $fast) / 2.0}]
+  if { [passes $middle] } { set slow $middle } else { set fast $middle }
+}
+passes $slow
+report_check_types -min_pulse_width -verbose -digits 3
+puts [format "%s: shortest period %.3f ns (%.0f MHz), worst flop-to-flop hold slack %.3f ns" \
+  $corner $slow [expr {1000.0 / $slow}] $hold]
