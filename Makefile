@@ -41,6 +41,8 @@ views:
 
 # Routed readout block: ORFS on sky130hd, every output under build/block
 BLOCK_CORES ?= $(shell nproc)
+# Extra ORFS variables, e.g. DETAILED_ROUTE_END_ITERATION=6 for a quick layout
+BLOCK_FLOW_ARGS ?=
 BLOCK_DIRS := WORK_HOME=$(CURDIR)/build/block RESULTS_DIR=$(CURDIR)/build/block/results \
 	LOG_DIR=$(CURDIR)/build/block/logs REPORTS_DIR=$(CURDIR)/build/block/reports \
 	OBJECTS_DIR=$(CURDIR)/build/block/objects
@@ -49,7 +51,7 @@ block: cells
 	@mkdir -p build/block
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-		$(BLOCK_DIRS) NUM_CORES=$(BLOCK_CORES) finish > build/block/flow.log 2>&1; rc=$$?; \
+		$(BLOCK_DIRS) NUM_CORES=$(BLOCK_CORES) $(BLOCK_FLOW_ARGS) finish > build/block/flow.log 2>&1; rc=$$?; \
 	echo "block: flow took $$(( $$(date +%s) - start )) s on $(BLOCK_CORES) cores, exit $$rc"; \
 	if [ $$rc -ne 0 ]; then tail -n 30 build/block/flow.log; echo "block: ORFS failed, see build/block/flow.log"; exit 1; fi
 	@test -s build/block/results/6_final.odb && test -s build/block/results/6_final.gds
