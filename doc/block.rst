@@ -124,7 +124,8 @@ run of those files, because only the detailed router has a seed.
      - 732 um2, 63 % of the core, with 19 port buffers (sky130_fd_sc_hd__clkdlybuf4s50_1) and 14 taps
    * - wall time on 3 cores (``taskset -c 2-4``)
      - 50 s from synthesis to global route; 136 s in all with six router iterations;
-       more than 43 min with the default 64, most of it in the detailed router
+       with the default 64 the detailed router was at its 45th iteration after 54 min,
+       where we stopped it
 
 CTS builds no tree. The CLK port has one sink (the driver's A) and
 clock_swing is skipped, which is what we want here. The routed netlist
@@ -150,7 +151,8 @@ that a via1 landing and its spacing need.
    * - run
      - violations left
    * - ``taskset -c 2-4 make block BLOCK_CORES=3``, at the 40th of 64 iterations
-     - 92 (46 met1 spacing, 33 met1 shorts, 10 met2 shorts in rcsff_1, 3 met1 shorts to VDD)
+     - 92 (46 met1 spacing, 33 met1 shorts, 10 met2 shorts in rcsff_1, 3 met1 shorts to
+       VDD), and 90 after the 44th, when we stopped the run
    * - the same flow with DETAILED_ROUTE_END_ITERATION=6, ORFS called by hand into
        build/block/try/short (``make block BLOCK_FLOW_ARGS=DETAILED_ROUTE_END_ITERATION=6``
        does the same into build/block)
