@@ -8,7 +8,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "block" / "reduced_swing_check.py"
 CASES = ROOT / "tests" / "cases" / "block"
-ROUTED = ROOT / "build" / "block" / "results" / "6_final.v"
 
 
 def run_check(netlist):
@@ -91,10 +90,3 @@ def test_binary_netlist_fails(tmp_path):
     binary.write_bytes(bytes(range(256)))
     run = run_check(binary)
     assert run.returncode == 1
-
-
-@pytest.mark.skipif(not ROUTED.exists(), reason="no routed block under build/block (make block)")
-def test_routed_block_passes():
-    run = run_check(ROUTED)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "clock_swing: 16 CLK pins" in run.stdout

@@ -16,7 +16,9 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
 `make check` prints the wall time of each stage. CI runs it through `.ci/run`
 on an empty HOME. After a change that moves the characterisation, `make views`
 copies the Liberty and Verilog that `make char` wrote under build/ into lib/ and
-verilog/, which are committed.
+verilog/, which are committed. `make block` places and routes the readout
+block with OpenROAD-flow-scripts under build/block (doc/block.rst); it is not
+part of `make check` yet, because its detailed route does not converge.
 
 ## Tools
 
@@ -36,6 +38,7 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 | netlists/ | schematic (CDL) templates, written apart from the layout |
 | char/ | ngspice studies and characterisation in Tcl |
 | benches/ | testbenches of the specification rows |
+| block/ | the readout block: structural netlist, flow configuration and hooks, reduced-swing net check |
 | signoff/ | signoff configuration, specification limits and the pending list |
 | lef/, cdl/, lib/, verilog/ | committed views, compared with their rebuilt copies by signoff |
 | doc/ | design notes, the specification table, the design review and CI budget |
