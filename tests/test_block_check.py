@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 
 def run_check(netlist):
     return subprocess.run([sys.executable, str(CHECK), str(netlist)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case, loads", [

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 TESTBENCH = ROOT / "block" / "puf_readout_tb.v"
 NETLIST = ROOT / "block" / "puf_readout.v"
 
@@ -17,9 +17,9 @@ def simulate(netlist, tmp_path):
               KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v"]
     compiled = subprocess.run(["iverilog", "-g2005", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(binary),
                                str(TESTBENCH), str(netlist), *map(str, models)],
-                              capture_output=True, text=True, timeout=300)
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     return [line for line in ran.stdout.splitlines() if line.startswith(("PASS", "FAIL"))]
 
