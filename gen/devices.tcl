@@ -17,7 +17,7 @@ namespace eval dev {
     variable pad_y {a 0.93 b 1.47}
 
     # met1 tracks with their mcon centres
-    variable track_y {t0 0.495 t1 0.865 tb 1.47 tb_high 1.55 t3 1.84 tp 2.22}
+    variable track_y {t0 0.495 t1 0.865 tb 1.47 tb_high 1.55 t3 1.84 t2 1.87 tdb 2.21 tp 2.22}
 }
 
 proc dev::n_strip {x1 x2} {

@@ -69,6 +69,11 @@ proc rcsff::columns {sizes} {
     set x(inv_vgnd) 0.695
     set x(p_vdd_left) [expr {($x(g0) + $x(g1)) / 2.0}]
     set x(p_vdd_right) [expr {($x(g8) + $x(g9)) / 2.0}]
+    # DB's drop to met1 and P's via to met2 sit either side of the met2
+    # column over CLK, 0.14 um clear of a via landing on the CLK pad.
+    set x(db_drop) [expr {$x(c3) - 0.13 - 0.14 - 0.16 - 0.08}]
+    set x(p_up) [expr {$x(c3) + 0.13 + 0.14 + 0.16 + 0.03}]
+    set x(db_land) [expr {$x(p_up) + 0.16 + 0.14 + 0.115}]
     return [array get x]
 }
 
@@ -295,7 +300,9 @@ proc rcsff::route_sense_nodes {xname} {
     }
 }
 
-# D on an li bar at level b, CLK pin raised for access, DB over met2.
+# D on an li bar at level b, CLK pin raised for access. DB crosses P's
+# strap on met2 and the CLK column on met1 at the top, so that the met2
+# column over CLK stays open for the router.
 proc rcsff::route_inputs {xname} {
     upvar $xname x
     set a [dev::level_y a]
@@ -308,17 +315,25 @@ proc rcsff::route_inputs {xname} {
     # CLK pin
     cell::rect locali [expr {$x(c3) - 0.085}] $x(clk_bottom) [expr {$x(c3) + 0.085}] 1.90
 
-    # DB: inverter drains joined by one strap, then over met2 to N6
+    # DB: inverter drains joined by one strap
     dev::n_contact $x(inv_db)
     dev::p_contact $x(inv_db)
     cell::rect locali [expr {$x(inv_db) - 0.085}] 0.255 [expr {$x(inv_db) + 0.085}] 2.465
     set y 2.19
     dev::mcon $x(inv_db) $y v
     dev::via1 $x(inv_db) $y h
-    dev::hwire metal2 $y $x(inv_db) $x(g5)
-    dev::via1 $x(g5) $y h
-    dev::vwire metal1 $x(g5) [dev::track tb] $y
-    dev::mcon $x(g5) [dev::track tb] v
+
+    # met2 over P's strap, down to met1 left of the CLK column
+    set y_db [dev::track tdb]
+    set drop $x(db_drop)
+    dev::hwire metal2 [expr {($y + $y_db) / 2.0}] $x(inv_db) $drop
+    dev::via1 $drop $y_db h
+    dev::hwire metal1 $y_db $drop $x(db_land)
+
+    # N6's pad reaches right to a landing clear of P's via
+    cell::rect locali [expr {$x(g5) - 0.075}] [expr {$b - 0.165}] [expr {$x(db_land) + 0.085}] [expr {$b + 0.165}]
+    dev::mcon $x(db_land) $b v
+    dev::vwire metal1 $x(db_land) $b [expr {$y_db + 0.07}]
 }
 
 # P and PB: each node's n and p contacts are joined on met1 at its own end
@@ -340,10 +355,14 @@ proc rcsff::route_latch_nodes {xname} {
     dev::p_contact $x(c1)
     dev::mcon $x(c1) $tp
     dev::hwire metal1 $tp $rise $x(c1) 0.23
-    set y_p 1.78
+
+    # P runs over D and CLK on met1, then over DB's landing on met2 to N4
+    set t2 [dev::track t2]
     set tbh [dev::track tb_high]
-    dev::via1 $rise $y_p h
-    dev::hwire metal2 $y_p $rise $x(g8)
+    dev::hwire metal1 $t2 $rise $x(p_up)
+    dev::via1 $x(p_up) $t2 h
+    dev::hwire metal2 $t2 $x(p_up) $x(g8)
+    set y_p 1.78
     dev::via1 $x(g8) $y_p v
     dev::vwire metal1 $x(g8) $tbh $y_p 0.26
     dev::mcon $x(g8) $tbh v
