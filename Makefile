@@ -48,6 +48,7 @@ BLOCK_DIRS := WORK_HOME=$(CURDIR)/build/block RESULTS_DIR=$(CURDIR)/build/block/
 	OBJECTS_DIR=$(CURDIR)/build/block/objects
 
 block: cells
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME ('$(FLOW_HOME)') is not OpenROAD-flow-scripts' flow folder"; exit 1; }
 	@mkdir -p build/block
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
@@ -60,6 +61,7 @@ block: cells
 		echo "block: detailed route left $$(grep -c '^violation type' build/block/reports/5_route_drc.rpt) violations (build/block/reports/5_route_drc.rpt)"; \
 		exit 1; \
 	fi
+	$(MAKE) --no-print-directory block-sim block-sta
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BLOCK_CORNERS := tt_025C_1v80 ss_n40C_1v60 ss_100C_1v60
@@ -74,11 +76,13 @@ block-sim:
 
 # OpenSTA on the routed block at each corner, on the typical SPEF of the flow
 block-sta:
+	@rm -f build/block/sta.rpt
 	@for corner in $(BLOCK_CORNERS); do \
 		CORNER=$$corner RESULTS=$(BLOCK_RESULTS) sta -no_init -exit block/sta.tcl > build/block/sta_$$corner.log 2>&1 \
 			|| { tail -n 5 build/block/sta_$$corner.log; exit 1; }; \
-		grep "^$$corner:" build/block/sta_$$corner.log || exit 1; \
+		grep "^$$corner:" build/block/sta_$$corner.log >> build/block/sta.rpt || exit 1; \
 	done
+	@cat build/block/sta.rpt
 
 signoff:
 	signoff run signoff/hapuf.toml
@@ -94,7 +98,7 @@ test: $(VENV)/.pytest-$(PYTEST_VERSION)
 
 # Each stage is timed so that CI shows where its budget goes.
 check:
-	@for stage in cells extract char signoff test; do \
+	@for stage in cells extract char block signoff test; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage; rc=$$?; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -39,10 +39,10 @@ First review
      - high
      - The floorplan hook sets dont_touch on every rcdrv instance and its output net before
        remove_buffers, and set_cts_config -skip_nets keeps CTS off those nets.
-     - The block run (``make block``, doc/block.rst) and the own check that no kit cell
-       hangs on a reduced-swing net. In the routed block the driver and clock_swing are
-       kept and the check passes. The block is not yet in CI, because its detailed route
-       does not converge (doc/block.rst).
+     - The block run (``make block``, a stage of ``make check``, doc/block.rst) and the own
+       check that no kit cell hangs on a reduced-swing net. In the routed block the driver
+       and clock_swing are kept, the check passes with 16 CLK pins on clock_swing, and
+       signoff's routed check passes DRC and LVS on the block.
    * - R3
      - One Vth' for the two-drop stack puts the formula 60 to 90 mV below the real level,
        outside the 50 mV row.

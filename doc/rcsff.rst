@@ -91,8 +91,15 @@ N2 stays in two fingers because the strip is one diffusion only while X and Y
 each have an even number of device ends; one N2 finger needs a fourth strip,
 which takes the cell to 17 sites.
 
-P, PB, DB and the slave's Q_N feedback cross the cell on met2, which the LEF
-lists as an obstruction.
+PB and the slave's Q_N feedback cross the cell on met2, which the LEF lists as
+an obstruction. P and DB keep the column over CLK free of met2, because the
+router lands there on the CLK pad and leaves upwards on met2. P runs on met1
+at y = 1.87 um over D and CLK and climbs to met2 only right of CLK, to pass
+over DB's landing on N6. DB climbs over P's strap on met2 and comes down to
+met1 at y = 2.21 um left of CLK, and N6's pad reaches right to meet it. The
+first layout took P and DB across CLK on met2 as well; with it, the readout
+block's detailed router left about 90 violations at the D and CLK pins of
+every rcsff_1 (doc/block.rst).
 
 Pins
 ----

@@ -125,9 +125,9 @@ library ("hapuf__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0059574195;
-            rise_capacitance : 0.0059574195;
-            fall_capacitance : 0.0059004326;
+            capacitance : 0.0059519666;
+            rise_capacitance : 0.0059519666;
+            fall_capacitance : 0.0058954594;
             max_transition : 1.5;
             input_voltage : "clock_swing_0v88";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__ss_100C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0097398442, 0.0097497014, 0.0094970318, 0.009168217, 0.008906746");
+                    values ("0.0096744779, 0.009683357, 0.0094434511, 0.0091180274, 0.0088387107");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0158679343, 0.0157644265, 0.0156912317, 0.0155311962, 0.0155878157");
+                    values ("0.0158973744, 0.0157921383, 0.0157267531, 0.0155640065, 0.0156186928");
                 }
             }
             timing () {
@@ -151,26 +151,26 @@ library ("hapuf__ss_100C_1v60") {
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.8898744717, 1.1365802542, 2.5025");
+                    values ("0.8820999623, 1.1302561919, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002348367;
-            rise_capacitance : 0.0023396853;
-            fall_capacitance : 0.002348367;
+            capacitance : 0.0023587383;
+            rise_capacitance : 0.0023504717;
+            fall_capacitance : 0.0023587383;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0010005392, 0.000918677, 0.0007824378, 0.0006893121, 0.0010745164");
+                    values ("0.0013229398, 0.0012514853, 0.0011179944, 0.0010186586, 0.0013953208");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0062896712, 0.0061096837, 0.0059652562, 0.0059716931, 0.0063613312");
+                    values ("0.0062552921, 0.0060621437, 0.0059292886, 0.0059264914, 0.0063102271");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0437481415, 0.1325707675, 0.7539844355", \
-                            "-0.3462630351, -0.2512414743, 0.2035820601", \
-                            "-0.8126001456, -0.7681934735, -0.6437608903");
+                    values ("-0.0411842651, 0.1650657349, 0.7563630218", \
+                            "-0.3424653773, -0.2421006775, 0.2397709257", \
+                            "-0.7966874077, -0.7599314471, -0.6323443541");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0069920977, 0.2089968, 0.5023137215", \
-                            "-0.3226862785, -0.1332531065, 0.1530341991", \
-                            "-0.7920862436, -0.7454164335, -0.4641365877");
+                    values ("-0.00056946, 0.2185777105, 0.5178456385", \
+                            "-0.3071543615, -0.1234415766, 0.1676886451", \
+                            "-0.7751464116, -0.7344813688, -0.4480834129");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1098371327, 0.1664489891, 0.2621354069", \
-                            "0.4057280415, 0.4238189869, 0.5445684399", \
-                            "0.8688236151, 0.8688236151, 1.0523306711");
+                    values ("0.1024585658, 0.159471892, 0.2584191709", \
+                            "0.4022746303, 0.4153584031, 0.5389344285", \
+                            "0.8589339016, 0.8589339016, 1.0342400058");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2398818787, 0.4358193787, 0.9927676034", \
-                            "0.51204277, 0.6958567304, 1.1388338137", \
-                            "0.8442654912, 1.2045082943, 1.4964259556");
+                    values ("0.2395732345, 0.4355107345, 0.9931688973", \
+                            "0.5085068673, 0.6930860426, 1.1360631259", \
+                            "0.8251256259, 1.1990217481, 1.4921524494");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149568849, 0.0149960518, 0.0150759032, 0.0151949673, 0.0162566961", \
-                            "0.0149360712, 0.0149761712, 0.0150578738, 0.0151815357, 0.0162372879", \
-                            "0.0148875777, 0.014924312, 0.015007449, 0.0151455629, 0.0162046709", \
-                            "0.0148322957, 0.0148611592, 0.0149274794, 0.0150823673, 0.0161645154", \
-                            "0.0147240815, 0.0147284636, 0.0147583112, 0.0149454092, 0.0160921796");
+                    values ("0.0146408473, 0.0146807571, 0.0147606773, 0.0148759089, 0.0159316442", \
+                            "0.014614406, 0.0146545339, 0.0147368017, 0.0148563527, 0.0159055218", \
+                            "0.0145456181, 0.0145841695, 0.0146681601, 0.0148017662, 0.0158538337", \
+                            "0.0144709089, 0.0144995568, 0.0145673901, 0.0147189947, 0.015794405", \
+                            "0.0144057868, 0.0144102907, 0.0144440685, 0.0146289364, 0.0157697526");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111271853, 0.0111618426, 0.0110978323, 0.0108448652, 0.0106973557", \
-                            "0.0111364097, 0.0111699994, 0.0111059735, 0.0108513652, 0.0107021967", \
-                            "0.0111576473, 0.0111925221, 0.0111313305, 0.0108730362, 0.0107227142", \
-                            "0.0111749061, 0.0112114519, 0.0111559561, 0.0108927393, 0.0107348529", \
-                            "0.0110506684, 0.0110893102, 0.0110640226, 0.0108254782, 0.0106450827");
+                    values ("0.0111329086, 0.0111674187, 0.0111035046, 0.0108516942, 0.0107053376", \
+                            "0.0111438235, 0.0111775494, 0.0111137555, 0.0108600942, 0.010711285", \
+                            "0.0111677382, 0.0112025287, 0.011141627, 0.0108841038, 0.0107347968", \
+                            "0.0111883612, 0.0112250676, 0.0111701841, 0.0109074233, 0.0107502788", \
+                            "0.0110578718, 0.0110961872, 0.0110706778, 0.0108329755, 0.0106545726");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3508715598, 0.3914450582, 0.5423787616, 1.1396070679, 3.6221555301", \
-                            "0.3660375394, 0.4066287386, 0.5575980336, 1.1549298647, 3.6375617278", \
-                            "0.4218690676, 0.4625265261, 0.6137704098, 1.2113463852, 3.694124724", \
-                            "0.614916931, 0.655563467, 0.8068062687, 1.4047525633, 3.888035822", \
-                            "1.2275442801, 1.2687898896, 1.4204931009, 2.0190192313, 4.5037803449");
+                    values ("0.3465792614, 0.3869380151, 0.5374221939, 1.1343982208, 3.6168860022", \
+                            "0.3615892335, 0.4019836551, 0.5525221191, 1.1495750213, 3.6321457866", \
+                            "0.4171160515, 0.4575523575, 0.6082426777, 1.2055944005, 3.6882905761", \
+                            "0.6095915897, 0.6500207899, 0.8008168404, 1.3984716433, 3.881668868", \
+                            "1.2220305052, 1.2631608355, 1.4145647889, 2.0128432096, 4.4975253601");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.135589271, 0.1808474806, 0.3601961036, 1.0090139651, 3.5633390676", \
-                            "0.1353289046, 0.1813124034, 0.3603023288, 1.0090965574, 3.5633567021", \
-                            "0.1362886395, 0.1816745511, 0.3605553135, 1.0091446562, 3.5633628512", \
-                            "0.1358450745, 0.181929424, 0.3608229606, 1.0091557758, 3.5633593625", \
-                            "0.1424534082, 0.1869611388, 0.3625603871, 1.0092252185, 3.5633643719");
+                    values ("0.1353617716, 0.1800963664, 0.3596308972, 1.0090158735, 3.5633646848", \
+                            "0.1350586329, 0.1801393326, 0.3596671455, 1.0089454909, 3.5633454489", \
+                            "0.1348674066, 0.1808155279, 0.3598840255, 1.009056848, 3.5633715021", \
+                            "0.1355945046, 0.180573899, 0.3601246054, 1.0089951095, 3.5633479394", \
+                            "0.1424270856, 0.1862939792, 0.3619411155, 1.009098942, 3.5633707212");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4829513051, 0.5064840673, 0.5957016763, 0.956716491, 2.4688558592", \
-                            "0.4994480258, 0.5231376328, 0.6122850231, 0.9732927331, 2.4855378252", \
-                            "0.559057557, 0.5826210285, 0.6718322185, 1.0328447611, 2.5451050976", \
-                            "0.7547983871, 0.7784331985, 0.8677245949, 1.228726462, 2.7411525484", \
-                            "1.3689130638, 1.3926029819, 1.4823111286, 1.8435625422, 3.3562210161");
+                    values ("0.4824517695, 0.5059440247, 0.5950754073, 0.9560430159, 2.468274866", \
+                            "0.4990773196, 0.5227452133, 0.6118253466, 0.9727817583, 2.4851044892", \
+                            "0.5591851691, 0.5827132907, 0.6718489172, 1.0328074642, 2.5451659445", \
+                            "0.7554114492, 0.7790075087, 0.8682276605, 1.2291763759, 2.7417174442", \
+                            "1.368233987, 1.3918884576, 1.4814941843, 1.8426982841, 3.3554657474");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0766272936, 0.1031731238, 0.2146223371, 0.7048564074, 2.7810539711", \
-                            "0.076704803, 0.1025239874, 0.2146749693, 0.7049437147, 2.7810323396", \
-                            "0.0775029889, 0.1033249578, 0.2144326467, 0.7049727803, 2.7810324146", \
-                            "0.0776406995, 0.1032371148, 0.2146274835, 0.7050077728, 2.7810689484", \
-                            "0.0777997509, 0.1035674101, 0.2145816718, 0.7049945708, 2.7810570236");
+                    values ("0.0766390241, 0.103097478, 0.2144761026, 0.7048213647, 2.7810553289", \
+                            "0.076526118, 0.1024840834, 0.2145605779, 0.7049005814, 2.7810367348", \
+                            "0.0774041881, 0.1032201034, 0.2143119824, 0.7049338628, 2.7810324196", \
+                            "0.0775571513, 0.1031834347, 0.2144875579, 0.7049657829, 2.7810711386", \
+                            "0.0777259186, 0.1034077462, 0.2144583204, 0.7049619848, 2.7810622424");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111271853, 0.0112155929, 0.0114088655, 0.0116230174, 0.0127051781", \
-                            "0.0111364097, 0.0112207499, 0.0114161314, 0.0116345665, 0.0127163661", \
-                            "0.0111576473, 0.0112384159, 0.0114341166, 0.0116663029, 0.0127519561", \
-                            "0.0111749061, 0.0112479538, 0.0114281998, 0.0116753895, 0.0127758663", \
-                            "0.0110506684, 0.011099894, 0.0112367323, 0.01151022, 0.0126826419");
+                    values ("0.0111329086, 0.0112218899, 0.0114152896, 0.011629331, 0.0127124682", \
+                            "0.0111438235, 0.0112284162, 0.0114239527, 0.0116427393, 0.0127250976", \
+                            "0.0111677382, 0.0112483938, 0.0114442087, 0.0116772604, 0.0127643405", \
+                            "0.0111883612, 0.0112612995, 0.0114417048, 0.0116899672, 0.0127923983", \
+                            "0.0110578718, 0.0111074482, 0.0112452771, 0.0115182443, 0.0126914396");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0149568849, 0.0150164304, 0.0150576733, 0.0149883175, 0.0149551592", \
-                            "0.0149360712, 0.0149966488, 0.0150373705, 0.0149665228, 0.0149271961", \
-                            "0.0148875777, 0.0149490949, 0.0149894205, 0.0149123372, 0.0148737847", \
-                            "0.0148322957, 0.0148960111, 0.0149405379, 0.0148575937, 0.0148184443", \
-                            "0.0147240815, 0.0147897709, 0.014859129, 0.0148000424, 0.0147466866");
+                    values ("0.0146408473, 0.0146992175, 0.0147400584, 0.0146745343, 0.0146413202", \
+                            "0.014614406, 0.0146728135, 0.0147134546, 0.0146466567, 0.0146062498", \
+                            "0.0145456181, 0.0146063947, 0.0146465278, 0.0145735845, 0.0145340802", \
+                            "0.0144709089, 0.0145329542, 0.0145773639, 0.0144988225, 0.0144595281", \
+                            "0.0144057868, 0.0144693641, 0.0145385658, 0.0144834159, 0.0144312441");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3783019667, 0.419654965, 0.5722328627, 1.1707101835, 3.6521943115", \
-                            "0.3946908643, 0.4360839179, 0.5888572701, 1.1874185906, 3.6690072614", \
-                            "0.4538241081, 0.4953417879, 0.6483326789, 1.2472054534, 3.7288872393", \
-                            "0.649183389, 0.6907577898, 0.8438656192, 1.4430145985, 3.9251518819", \
-                            "1.2628546855, 1.3047066675, 1.4575427802, 2.0570704113, 4.5406932411");
+                    values ("0.377995549, 0.4192471043, 0.5715976611, 1.1700057214, 3.6515819307", \
+                            "0.3945396056, 0.4358311351, 0.5883810823, 1.1868744577, 3.6685480409", \
+                            "0.4541500989, 0.4955617728, 0.6483332021, 1.2471498439, 3.7289418159", \
+                            "0.6499929264, 0.6914590579, 0.8443423866, 1.4434424717, 3.9257232863", \
+                            "1.2623797435, 1.3041270054, 1.4567531904, 2.05618785, 4.5398973455");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1446593658, 0.1893417862, 0.3636754244, 1.0074894039, 3.5578981455", \
-                            "0.1449311621, 0.1891985691, 0.3637694578, 1.0074862243, 3.5579088381", \
-                            "0.1449233228, 0.1900323279, 0.3641342987, 1.007461556, 3.5578801994", \
-                            "0.1455532445, 0.1906632501, 0.3645078214, 1.0074411333, 3.5578911164", \
-                            "0.1501185006, 0.1941674983, 0.3656928413, 1.0075365883, 3.557884298");
+                    values ("0.1443076939, 0.1889976343, 0.363398382, 1.0074583019, 3.5579078516", \
+                            "0.1446122779, 0.1888275399, 0.3634841347, 1.0074633849, 3.5579207874", \
+                            "0.1445937287, 0.1896528246, 0.3638441474, 1.0074330501, 3.5578916274", \
+                            "0.1451170804, 0.1903029309, 0.3642225919, 1.0074215139, 3.5579006901", \
+                            "0.1496875062, 0.1937753148, 0.3653729225, 1.0074881746, 3.5578916957");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4570176486, 0.4804888568, 0.5701479146, 0.9330332215, 2.4466831367", \
-                            "0.472143375, 0.4956322554, 0.5853927801, 0.9482357815, 2.4619681229", \
-                            "0.5281140788, 0.5517640706, 0.6415671175, 1.0043817166, 2.5182601732", \
-                            "0.7215610046, 0.7451542937, 0.8350972737, 1.1978948999, 2.7119414192", \
-                            "1.3346231123, 1.358306783, 1.4486289309, 1.8117091422, 3.326183615");
+                    values ("0.4522624811, 0.4757250197, 0.5652154308, 0.928019804, 2.4417120874", \
+                            "0.4673734725, 0.4907875981, 0.5802958345, 0.9431251563, 2.4568611354", \
+                            "0.5229878782, 0.5464447913, 0.6361106776, 0.998856836, 2.5127103313", \
+                            "0.7158931818, 0.7394089277, 0.8290708409, 1.1918506045, 2.7059083552", \
+                            "1.3287983591, 1.3523921918, 1.4424561242, 1.805502193, 3.3199926427");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0783519411, 0.1042577901, 0.2162230632, 0.7080978527, 2.7844403284", \
-                            "0.0779221691, 0.1043209464, 0.2164889191, 0.7081215319, 2.7844476645", \
-                            "0.0774002088, 0.1039662225, 0.2166350759, 0.7082003875, 2.7844269955", \
-                            "0.0780403472, 0.1044994617, 0.2167036937, 0.7081750296, 2.7844482676", \
-                            "0.0781033975, 0.1046905435, 0.21687965, 0.7082285791, 2.7844472973");
+                    values ("0.0781067335, 0.1036378493, 0.2160574906, 0.7080898768, 2.7844268716", \
+                            "0.0782195277, 0.1040416338, 0.2159549316, 0.7080491889, 2.7844388339", \
+                            "0.0777996008, 0.1041830404, 0.2163317642, 0.7080663801, 2.7844159602", \
+                            "0.0783924397, 0.104190425, 0.2161036791, 0.7080940284, 2.7844340854", \
+                            "0.0787574414, 0.1046255519, 0.2164135409, 0.7080947691, 2.7844464019");
                 }
             }
         }

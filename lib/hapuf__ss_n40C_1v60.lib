@@ -125,9 +125,9 @@ library ("hapuf__ss_n40C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0054912501;
-            rise_capacitance : 0.0054912501;
-            fall_capacitance : 0.0054587557;
+            capacitance : 0.0054868314;
+            rise_capacitance : 0.0054868314;
+            fall_capacitance : 0.0054542031;
             max_transition : 1.5;
             input_voltage : "clock_swing_0v79";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__ss_n40C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0089776, 0.0089518057, 0.0087968919, 0.0086858145, 0.0085553079");
+                    values ("0.0088831133, 0.0088587278, 0.0087169804, 0.0086028264, 0.0084743152");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0141823996, 0.0140906174, 0.0140867505, 0.0140269591, 0.0138868006");
+                    values ("0.0142166702, 0.0141258981, 0.0141159594, 0.0140605336, 0.0139180919");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("hapuf__ss_n40C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.8204688965, 1.3897591146, 2.785859375");
+                    values ("0.8165952311, 1.3874820964, 2.785859375");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("1.2191320381, 1.6143314866, 2.5025");
+                    values ("1.2136021123, 1.6073361639, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0022670983;
-            rise_capacitance : 0.0022596537;
-            fall_capacitance : 0.0022670983;
+            capacitance : 0.0022771835;
+            rise_capacitance : 0.0022704425;
+            fall_capacitance : 0.0022771835;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0010594129, 0.000998102, 0.0009064172, 0.0007611096, 0.0006740769");
+                    values ("0.0013667675, 0.0013363431, 0.0012412877, 0.0010942914, 0.0010061538");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0060262918, 0.0058306439, 0.0057697339, 0.0057283707, 0.0056911528");
+                    values ("0.0059979669, 0.0057857008, 0.0057324332, 0.0056848073, 0.0056454709");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1198134422, -0.0533915173, 0.4960138236", \
-                            "-0.5000567795, -0.4422442795, -0.2285633496", \
-                            "-1.2391102246, -1.1847152685, -1.1332294745");
+                    values ("-0.1104575537, -0.0462428175, 0.4980833845", \
+                            "-0.4913720211, -0.4335595211, -0.2357170608", \
+                            "-1.2287722482, -1.1762967557, -1.1220885974");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1114144663, 0.1706388971, 0.6847635196", \
-                            "-0.4888432758, -0.243792501, 0.2728741656", \
-                            "-1.2231886599, -1.0518810144, -0.5411958793");
+                    values ("-0.1002914381, 0.1839151747, 0.7057934525", \
+                            "-0.4775659225, -0.23055427, 0.2912790633", \
+                            "-1.2094910658, -1.0381122608, -0.5228185663");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1635416667, 0.1635416667, 0.5089163048", \
-                            "0.5346975548, 0.4961558881, 0.8036966217", \
-                            "1.2701028717, 1.2141213491, 1.3394106697");
+                    values ("0.1425789448, 0.1425789448, 0.4909513071", \
+                            "0.5237588791, 0.4852172124, 0.7754759904", \
+                            "1.2561144467, 1.2076769467, 1.300794916");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.6051727642, 0.793659156, 1.1833864906", \
-                            "0.5646364906, 1.130640783, 1.4768532182", \
-                            "1.2695615516, 1.837652672, 2.1364803155");
+                    values ("0.6209677105, 0.7855879291, 1.1800086965", \
+                            "0.5612586965, 1.121493005, 1.4726779645", \
+                            "1.2377774159, 1.8282798913, 2.1285946667");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140450538, 0.0140525182, 0.0141092592, 0.0142323484, 0.0142909698", \
-                            "0.0140421893, 0.0140475729, 0.0141015486, 0.0142280894, 0.0142895607", \
-                            "0.0140400943, 0.0140444335, 0.0140915949, 0.0142219888, 0.014290624", \
-                            "0.0140306199, 0.0140313633, 0.0140763851, 0.0142063335, 0.0142962519", \
-                            "0.0140372989, 0.0140345993, 0.0140625745, 0.0141843809, 0.0142915418");
+                    values ("0.0138030639, 0.0138093172, 0.0138626778, 0.0139864242, 0.0140381967", \
+                            "0.0137945984, 0.013803433, 0.0138558388, 0.0139814146, 0.014034456", \
+                            "0.0137798118, 0.0137852478, 0.0138414813, 0.013969708, 0.0140297329", \
+                            "0.0137658259, 0.0137683008, 0.0138088196, 0.0139396941, 0.0140223356", \
+                            "0.0137421671, 0.0137434327, 0.0137875845, 0.0139051983, 0.0140048069");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104770357, 0.01052074, 0.010544524, 0.0103163746, 0.0100610801", \
-                            "0.0104854432, 0.0105215058, 0.0105446421, 0.0103157652, 0.0100610512", \
-                            "0.0104812246, 0.0105260391, 0.0105512005, 0.0103201456, 0.0100642054", \
-                            "0.0104988784, 0.0105382451, 0.0105636853, 0.0103294816, 0.0100690845", \
-                            "0.0104878724, 0.0105343222, 0.0105605545, 0.0103266347, 0.0100648375");
+                    values ("0.0104868022, 0.0105304179, 0.0105551875, 0.0103282839, 0.0100744793", \
+                            "0.0104959656, 0.0105332365, 0.010554882, 0.010327386, 0.0100747619", \
+                            "0.0104911904, 0.0105355854, 0.0105617678, 0.0103320366, 0.0100784386", \
+                            "0.0105134049, 0.0105518069, 0.0105756709, 0.0103426208, 0.0100839946", \
+                            "0.010498661, 0.0105450719, 0.0105723707, 0.0103396505, 0.0100805619");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.8681834098, 0.9365022549, 1.1631618134, 2.0274823806, 5.6253055671", \
-                            "0.8855942995, 0.9538565826, 1.1805834841, 2.0449949084, 5.6428471173", \
-                            "0.9464094176, 1.014807792, 1.2417272493, 2.1062236958, 5.7041965185", \
-                            "1.1724860168, 1.2410216881, 1.4682287223, 2.3328695632, 5.9312126141", \
-                            "1.9529586466, 2.0215738169, 2.2491044823, 3.1135925887, 6.7125107777");
+                    values ("0.8592016751, 0.926843148, 1.1525049353, 2.0165965626, 5.6142878828", \
+                            "0.8763773577, 0.9441371373, 1.1698489098, 2.033980056, 5.6317094366", \
+                            "0.9369785983, 1.0047618527, 1.23059105, 2.0948841011, 5.692715685", \
+                            "1.1622947071, 1.2302481027, 1.4564296124, 2.3207785097, 5.9189620025", \
+                            "1.9420948903, 2.0102204133, 2.2365796944, 3.1008074165, 6.6995665578");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2434006726, 0.299375376, 0.5083411344, 1.4159150764, 5.1226891055", \
-                            "0.2440501124, 0.2992214248, 0.5084778796, 1.4159237396, 5.122689194", \
-                            "0.2435059274, 0.2999474016, 0.5086439053, 1.4159037174, 5.1226777356", \
-                            "0.2443458911, 0.3000436412, 0.5092382542, 1.415964673, 5.1226938397", \
-                            "0.2440149317, 0.3006344079, 0.5095217541, 1.4159268369, 5.1226812837");
+                    values ("0.2419490233, 0.2970524629, 0.5069211984, 1.4158393145, 5.1227076599", \
+                            "0.2413035519, 0.2974843923, 0.5070210379, 1.4158063143, 5.1226873647", \
+                            "0.2423339384, 0.297462349, 0.5073136623, 1.4158694329, 5.1227024377", \
+                            "0.2421798287, 0.2981754904, 0.507687458, 1.415825773, 5.1226945063", \
+                            "0.2424016678, 0.298494867, 0.5081398331, 1.4159185122, 5.1227159003");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("1.0530527043, 1.0739302115, 1.147723011, 1.4291780375, 2.5975993075", \
-                            "1.0709473195, 1.0919044256, 1.1658117483, 1.4472526284, 2.6156280825", \
-                            "1.1336157325, 1.1545023483, 1.2283131925, 1.5097554519, 2.6780777209", \
-                            "1.3621818171, 1.3831765292, 1.4571370804, 1.7385699031, 2.9067276968", \
-                            "2.1440169024, 2.1649389454, 2.2388285804, 2.5202875317, 3.6886487656");
+                    values ("1.0508334845, 1.0716787469, 1.1453946544, 1.4267745878, 2.595231732", \
+                            "1.0687445988, 1.0896567249, 1.1634820412, 1.4448582062, 2.6132833013", \
+                            "1.131445113, 1.1523108749, 1.2260543794, 1.5074270566, 2.6757931816", \
+                            "1.3602622954, 1.3812256428, 1.4551281738, 1.7364869618, 2.9047139", \
+                            "2.142368284, 2.1632654733, 2.2370854409, 2.5184688193, 3.6869565328");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0677587202, 0.0863170825, 0.165231868, 0.5228949721, 2.0564329496", \
-                            "0.0679292293, 0.0862510508, 0.1654937288, 0.5230160915, 2.0564124312", \
-                            "0.0679503443, 0.0862410395, 0.1652550524, 0.5228873515, 2.0564426293", \
-                            "0.0678900541, 0.0860813768, 0.1655418707, 0.5230639357, 2.0564255175", \
-                            "0.0679328864, 0.0863600413, 0.1653835481, 0.5229463392, 2.0564448156");
+                    values ("0.0679820029, 0.0859940097, 0.1650741244, 0.5228292641, 2.0564390021", \
+                            "0.0678016279, 0.0863307848, 0.1653746386, 0.5229191857, 2.0564242288", \
+                            "0.0680991539, 0.0859331882, 0.1650760024, 0.522876562, 2.0564487415", \
+                            "0.0679220337, 0.0862342303, 0.1654850129, 0.5229842965, 2.0564151443", \
+                            "0.0680688928, 0.0860837416, 0.1652432355, 0.5228976349, 2.0564491146");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104770357, 0.0105113371, 0.0106465247, 0.0108734441, 0.0109908178", \
-                            "0.0104854432, 0.0105190396, 0.0106427376, 0.0108734228, 0.0109935344", \
-                            "0.0104812246, 0.0105140089, 0.0106463195, 0.0108762707, 0.0110021464", \
-                            "0.0104988784, 0.0105289171, 0.0106453882, 0.0108758368, 0.0110140619", \
-                            "0.0104878724, 0.0105151322, 0.0106346113, 0.0108519741, 0.0110024066");
+                    values ("0.0104868022, 0.0105230343, 0.0106631659, 0.0108888999, 0.0110030716", \
+                            "0.0104959656, 0.0105303032, 0.0106585457, 0.0108884923, 0.0110063213", \
+                            "0.0104911904, 0.0105267673, 0.0106625864, 0.0108917192, 0.0110153802", \
+                            "0.0105134049, 0.0105440163, 0.0106620075, 0.0108923703, 0.011028465", \
+                            "0.010498661, 0.0105280971, 0.0106513319, 0.0108680061, 0.0110178366");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140450538, 0.0140986721, 0.0141725044, 0.0141176565, 0.0140410221", \
-                            "0.0140421893, 0.0140970181, 0.0141685284, 0.014112599, 0.0140356836", \
-                            "0.0140400943, 0.014091423, 0.0141645278, 0.0141058322, 0.0140267194", \
-                            "0.0140306199, 0.0140876994, 0.0141621951, 0.0140985306, 0.0140160321", \
-                            "0.0140372989, 0.0140894699, 0.0141632885, 0.0140985578, 0.0140100137");
+                    values ("0.0138030639, 0.0138523629, 0.0139203387, 0.01386817, 0.013793279", \
+                            "0.0137945984, 0.0138436758, 0.0139151384, 0.0138618094, 0.0137855071", \
+                            "0.0137798118, 0.0138338753, 0.0139046349, 0.013848673, 0.0137704106", \
+                            "0.0137658259, 0.0138158616, 0.0138873039, 0.0138267738, 0.0137467706", \
+                            "0.0137421671, 0.0137990693, 0.013875492, 0.0138143685, 0.0137276341");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9345211329, 1.0029038115, 1.2305153941, 2.0960435573, 5.6940237077", \
-                            "0.9524907624, 1.0209029218, 1.2486170229, 2.1141566476, 5.7121407733", \
-                            "1.0148563917, 1.0833724382, 1.3111638233, 2.1768053656, 5.7748375724", \
-                            "1.2433015136, 1.3119612759, 1.5400341606, 2.4056504702, 6.003847043", \
-                            "2.024776741, 2.0935201744, 2.3217206115, 3.187199696, 6.7858464356");
+                    values ("0.9324862336, 1.0007178788, 1.228001215, 2.0934746447, 5.6914416704", \
+                            "0.9504911371, 1.0187088861, 1.246125591, 2.1116059315, 5.7095753563", \
+                            "1.0128819458, 1.0812554587, 1.3087357286, 2.174307798, 5.7723429609", \
+                            "1.2416097386, 1.3100872227, 1.537871445, 2.403423021, 6.0016445211", \
+                            "2.0233063088, 2.0919243822, 2.319809585, 3.1852299856, 6.7839816499");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2546248335, 0.3078980382, 0.5122246348, 1.4138616875, 5.1153907863", \
-                            "0.2543786385, 0.3085884483, 0.5121971056, 1.4138438518, 5.1153972027", \
-                            "0.2548967704, 0.3082559891, 0.5125160708, 1.4138650069, 5.1153788936", \
-                            "0.2547810496, 0.309341201, 0.5127456143, 1.4138396428, 5.1153877638", \
-                            "0.255065263, 0.3089538544, 0.5132116567, 1.4139080853, 5.1153823693");
+                    values ("0.2540354558, 0.3071974039, 0.5117800557, 1.4138356048, 5.1153977613", \
+                            "0.2539612946, 0.3077375313, 0.5118348296, 1.4138452429, 5.1154057662", \
+                            "0.2544039708, 0.3076307463, 0.5120554542, 1.4138356271, 5.1153891123", \
+                            "0.2543833463, 0.3088326585, 0.5123960844, 1.4138490761, 5.115405812", \
+                            "0.2547605461, 0.308418314, 0.5127919614, 1.4138815938, 5.1153917219");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9869333885, 1.0074682758, 1.0808056258, 1.3632501663, 2.5333101455", \
-                            "1.0043741679, 1.0248847803, 1.0981879482, 1.3806427612, 2.5507300571", \
-                            "1.0652759093, 1.0858687067, 1.1592965068, 1.441735684, 2.611747716", \
-                            "1.2918047188, 1.3123532294, 1.3857503165, 1.6682016376, 2.8382091217", \
-                            "2.0723975501, 2.0930545281, 2.166635345, 2.4491248342, 3.6192820571");
+                    values ("0.9772121697, 0.9976957724, 1.0708891032, 1.353190861, 2.5232373915", \
+                            "0.994452401, 1.0149645744, 1.0882100912, 1.3704950768, 2.5405193789", \
+                            "1.0552771767, 1.0757384403, 1.1489107193, 1.431203312, 2.6012112431", \
+                            "1.280805994, 1.3013656333, 1.3747091041, 1.6569941025, 2.8269233921", \
+                            "2.0610476348, 2.0815544791, 2.154858265, 2.4371908938, 3.6072937395");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0684264392, 0.0861962204, 0.1659196212, 0.5257133953, 2.0598578982", \
-                            "0.0679170625, 0.086613924, 0.1660692892, 0.5257256883, 2.0598393668", \
-                            "0.0683122172, 0.0861075068, 0.1662188203, 0.5257946851, 2.0598541877", \
-                            "0.0682166508, 0.0865807472, 0.1662400357, 0.5257655795, 2.0598478113", \
-                            "0.0682882715, 0.0865804425, 0.1665086684, 0.5259017678, 2.0598509275");
+                    values ("0.0678895698, 0.08643744, 0.1659608812, 0.5256024268, 2.0598248702", \
+                            "0.0680996254, 0.0858662261, 0.1659174678, 0.5256129822, 2.0598523288", \
+                            "0.0677288063, 0.0864246097, 0.1658342693, 0.5255773941, 2.0598354603", \
+                            "0.0680222254, 0.0863018819, 0.1661389899, 0.5256887279, 2.0598448487", \
+                            "0.0682645799, 0.0862078856, 0.1659209987, 0.5256085494, 2.0598533151");
                 }
             }
         }

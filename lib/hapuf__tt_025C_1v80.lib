@@ -125,9 +125,9 @@ library ("hapuf__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.006168129;
-            rise_capacitance : 0.006168129;
-            fall_capacitance : 0.0061322708;
+            capacitance : 0.0061627783;
+            rise_capacitance : 0.0061627783;
+            fall_capacitance : 0.0061270968;
             max_transition : 1.5;
             input_voltage : "clock_swing_1v01";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__tt_025C_1v80") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0127477429, 0.0128318172, 0.0123747975, 0.0114701175, 0.0117449197");
+                    values ("0.0126754365, 0.0127717178, 0.0123309916, 0.0114039219, 0.0116530854");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0200362545, 0.0197567964, 0.0196257339, 0.0195176666, 0.020170061");
+                    values ("0.0200784435, 0.0197996789, 0.0196576284, 0.0195586738, 0.0202128729");
                 }
             }
             timing () {
@@ -151,26 +151,26 @@ library ("hapuf__tt_025C_1v80") {
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.6064767446, 0.8807539113, 2.5025");
+                    values ("0.6010294027, 0.8757403056, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023898774;
-            rise_capacitance : 0.0023846753;
-            fall_capacitance : 0.0023898774;
+            capacitance : 0.0024001994;
+            rise_capacitance : 0.0023951579;
+            fall_capacitance : 0.0024001994;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013056782, 0.0009898349, 0.0008345112, 0.0010720137, 0.0030984629");
+                    values ("0.0017808134, 0.0014037595, 0.0012565909, 0.001481278, 0.0034878951");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0078332495, 0.0075044423, 0.0074398205, 0.0077949906, 0.0096948958");
+                    values ("0.007816798, 0.0074222243, 0.0073959637, 0.0077301352, 0.0096124609");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0201529373, 0.2170751478, 0.7559865064", \
-                            "-0.2237009936, -0.1709067898, 0.2330652735", \
-                            "-0.4877718915, -0.4877718915, -0.4087474248");
+                    values ("-0.017998665, 0.2245020284, 0.7585254153", \
+                            "-0.2211620847, -0.1650912679, 0.2345000778", \
+                            "-0.4780650264, -0.4780650264, -0.3989273491");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0056301019, 0.1926289434, 0.4457616028", \
-                            "-0.2152480638, -0.0595045298, 0.1835054059", \
-                            "-0.4727179782, -0.4329738794, -0.2006253315");
+                    values ("0.0098964417, 0.2004233328, 0.4571463286", \
+                            "-0.2096980146, -0.0520517729, 0.1946775708", \
+                            "-0.4595867521, -0.424982059, -0.1892248602");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0568164971, 0.1301613099, 0.2875385661", \
-                            "0.2574367408, 0.3345200742, 0.4880881599", \
-                            "0.5139996182, 0.5462912849, 0.8120080175");
+                    values ("0.0542895402, 0.1268643102, 0.2850062281", \
+                            "0.255029817, 0.3321131504, 0.4854521413", \
+                            "0.5047237884, 0.5370154551, 0.8117812626");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1231445045, 0.3371223774, 0.8606925832", \
-                            "0.3342647434, 0.4820816998, 0.8352427964", \
-                            "0.4935977712, 0.7921711929, 1.0092240367");
+                    values ("0.1222936702, 0.3380429203, 0.864452607", \
+                            "0.330831446, 0.4806300374, 0.8324629679", \
+                            "0.4803302418, 0.7903038612, 1.0072059504");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0189760372, 0.0190655091, 0.0192191967, 0.0197240328, 0.0227933142", \
-                            "0.0189562295, 0.0190359008, 0.0191975016, 0.0197072759, 0.0227877474", \
-                            "0.0188660459, 0.0189512475, 0.0190959603, 0.0196398195, 0.0227380297", \
-                            "0.0187471922, 0.0187858097, 0.0189004085, 0.0194655912, 0.0225989971", \
-                            "0.018593501, 0.0185795097, 0.0186565517, 0.0192408311, 0.0224762339");
+                    values ("0.0185064149, 0.0186060993, 0.0187563994, 0.0192588649, 0.0223206018", \
+                            "0.0184711436, 0.0185675509, 0.0187216636, 0.0192309131, 0.0223050384", \
+                            "0.0183498414, 0.0184287102, 0.0185817737, 0.0191174776, 0.0222083741", \
+                            "0.0182728666, 0.0183344748, 0.0184420111, 0.0190091433, 0.0221327734", \
+                            "0.0182010069, 0.0182023516, 0.0182835309, 0.0188651028, 0.0220919759");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140839936, 0.0141259353, 0.0140096979, 0.0137020227, 0.0135295108", \
-                            "0.0140860419, 0.0141286124, 0.0140165685, 0.0137076597, 0.0135420982", \
-                            "0.0141718342, 0.0142171035, 0.0141036538, 0.0137857016, 0.0136221866", \
-                            "0.014059448, 0.0141002179, 0.0140072627, 0.0136928155, 0.013515823", \
-                            "0.013825506, 0.0138667064, 0.0138624491, 0.0136061354, 0.0133871858");
+                    values ("0.0141000059, 0.014144167, 0.0140293156, 0.0137225338, 0.0135503348", \
+                            "0.0141049181, 0.0141475766, 0.0140369463, 0.0137290799, 0.0135654011", \
+                            "0.0141994286, 0.0142450501, 0.0141345954, 0.0138173729, 0.0136564294", \
+                            "0.0140874193, 0.0141270296, 0.0140351295, 0.0137212185, 0.0135441555", \
+                            "0.0138333193, 0.0138747683, 0.0138711784, 0.0136162602, 0.0133986912");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1899342373, 0.2156165359, 0.3140283207, 0.712128133, 2.3427167621", \
-                            "0.2021186393, 0.2277565745, 0.3262291133, 0.724381204, 2.3550228896", \
-                            "0.2487737568, 0.274474049, 0.3730697017, 0.7715078532, 2.4023280154", \
-                            "0.3925183257, 0.4180441083, 0.5161324751, 0.9147010889, 2.5460434425", \
-                            "0.805834469, 0.8340922487, 0.9354904721, 1.3350957497, 2.9673040306");
+                    values ("0.1874321111, 0.2130400464, 0.3111924243, 0.7091787366, 2.3397173143", \
+                            "0.1995115639, 0.2251482109, 0.32334795, 0.7213839318, 2.3519464186", \
+                            "0.2460338041, 0.2714208235, 0.3698057846, 0.768139658, 2.3988847863", \
+                            "0.3897835608, 0.4153261345, 0.5131829842, 0.9116593212, 2.542896145", \
+                            "0.8025305002, 0.8308117526, 0.9320423685, 1.3315613933, 2.9637856485");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0884522485, 0.118411674, 0.2270223331, 0.633483543, 2.2558820535", \
-                            "0.0885687424, 0.1184089987, 0.2270610602, 0.6334871684, 2.2558705402", \
-                            "0.0882966022, 0.1187673097, 0.2271816401, 0.6334781918, 2.2558965018", \
-                            "0.0891353545, 0.1189205988, 0.2271698846, 0.6334783025, 2.2558836208", \
-                            "0.1070690319, 0.1336797244, 0.233136502, 0.6341159235, 2.2559154564");
+                    values ("0.0878129035, 0.1181374199, 0.2267163596, 0.6334393549, 2.2559105032", \
+                            "0.0880053567, 0.1181342454, 0.2267549731, 0.6334563815, 2.2559031319", \
+                            "0.0877534346, 0.1184364377, 0.2267573623, 0.6333930353, 2.2559176371", \
+                            "0.088943932, 0.1185987286, 0.2269032643, 0.6334618713, 2.2558904968", \
+                            "0.1074800954, 0.1335433327, 0.2329669786, 0.6341995219, 2.2559209092");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2613501884, 0.2753774995, 0.326469206, 0.5318301624, 1.3890112477", \
-                            "0.273935657, 0.2879669468, 0.3390695748, 0.5444610547, 1.4016531839", \
-                            "0.3230815299, 0.33715109, 0.3883302934, 0.5936852898, 1.4510220515", \
-                            "0.4647383766, 0.4787591108, 0.5300087639, 0.735313809, 1.5926844661", \
-                            "0.883338308, 0.8972313791, 0.9495172412, 1.1550654316, 2.0124425997");
+                    values ("0.261584529, 0.2755983951, 0.3266358331, 0.5319557463, 1.3891643754", \
+                            "0.2742739045, 0.2882840102, 0.339345078, 0.5446919807, 1.4019169722", \
+                            "0.3238677778, 0.3379279964, 0.3890622771, 0.594386437, 1.4517674729", \
+                            "0.4650477321, 0.4790433617, 0.5302579453, 0.7355183892, 1.5929279723", \
+                            "0.8829278035, 0.8968179817, 0.9490420676, 1.1545300323, 2.0119298168");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0469632432, 0.0605149798, 0.123011072, 0.3983673727, 1.5696112657", \
-                            "0.046724715, 0.060515938, 0.123178702, 0.398407196, 1.5696221077", \
-                            "0.0470528689, 0.0606389134, 0.1231588988, 0.3984012578, 1.5696006419", \
-                            "0.0469874791, 0.0610607123, 0.1232579969, 0.3984279488, 1.5696160818", \
-                            "0.0486858332, 0.0630986877, 0.1236352904, 0.398262813, 1.5695824233");
+                    values ("0.0468952983, 0.0603760437, 0.1229431305, 0.3983378856, 1.569627056", \
+                            "0.0466160924, 0.0605556687, 0.1231036186, 0.3983786725, 1.5696240062", \
+                            "0.046900839, 0.060312231, 0.1231428113, 0.3983847115, 1.5695962956", \
+                            "0.0470372365, 0.0610719723, 0.1231894025, 0.3983980366, 1.5696175843", \
+                            "0.0486224273, 0.0630387845, 0.1235859577, 0.398220427, 1.5695796038");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0140839936, 0.0142281059, 0.0145385323, 0.0151756124, 0.0182855927", \
-                            "0.0140860419, 0.0142379728, 0.0145476968, 0.0151925504, 0.0183077349", \
-                            "0.0141718342, 0.0143020534, 0.0146013221, 0.0152711446, 0.0184024145", \
-                            "0.014059448, 0.0141787168, 0.0144307582, 0.0151165378, 0.0182873561", \
-                            "0.013825506, 0.0138619737, 0.0140799765, 0.014790149, 0.0180879448");
+                    values ("0.0141000059, 0.0142465035, 0.0145571962, 0.0151971226, 0.0183097029", \
+                            "0.0141049181, 0.0142570799, 0.0145669453, 0.0152139962, 0.0183320962", \
+                            "0.0141994286, 0.0143329901, 0.0146306992, 0.0153041149, 0.0184399863", \
+                            "0.0140874193, 0.0142066078, 0.0144589198, 0.0151454269, 0.0183172521", \
+                            "0.0138333193, 0.0138720671, 0.0140932284, 0.0148028023, 0.018099277");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0189760372, 0.0190499521, 0.0190899042, 0.0189985281, 0.0189482271", \
-                            "0.0189562295, 0.0190263605, 0.0190634013, 0.0189690404, 0.0189305664", \
-                            "0.0188660459, 0.0189475757, 0.0189811223, 0.0188773853, 0.0188402256", \
-                            "0.0187471922, 0.0188190844, 0.0188740847, 0.0187841105, 0.0187347661", \
-                            "0.018593501, 0.0186701702, 0.0187838607, 0.0187528914, 0.018687769");
+                    values ("0.0185064149, 0.0185860066, 0.0186258618, 0.0185407241, 0.0184899768", \
+                            "0.0184711436, 0.0185479136, 0.0185879591, 0.0184991689, 0.0184637037", \
+                            "0.0183498414, 0.0184321318, 0.0184591786, 0.0183613713, 0.0183255388", \
+                            "0.0182728666, 0.0183524558, 0.0184140178, 0.0183311178, 0.018279149", \
+                            "0.0182010069, 0.0182817914, 0.0184024669, 0.0183765496, 0.0183119609");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2060394008, 0.2321629553, 0.3315642614, 0.7300705111, 2.3576608424", \
-                            "0.2185800351, 0.2447946946, 0.3442312548, 0.7428100391, 2.3704042982", \
-                            "0.2675006291, 0.2936427725, 0.3932306139, 0.7920620421, 2.4199227851", \
-                            "0.4095278324, 0.4355044466, 0.5344513858, 0.9333171059, 2.5616115816", \
-                            "0.827402195, 0.855500161, 0.9571988667, 1.3569532254, 2.9862997508");
+                    values ("0.2063586042, 0.2324467241, 0.3317333929, 0.7302237462, 2.3578612433", \
+                            "0.2190015542, 0.2451859616, 0.3445090269, 0.7430727439, 2.3707223997", \
+                            "0.2683575, 0.2944993383, 0.3939723419, 0.7928061302, 2.4207434852", \
+                            "0.409947682, 0.4358630197, 0.5347078869, 0.9335501232, 2.5619054699", \
+                            "0.8270821131, 0.8551548358, 0.9567679711, 1.3564795578, 2.985851922");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0936267272, 0.1227734607, 0.2283142399, 0.6325063138, 2.2532517939", \
-                            "0.0937387135, 0.1228428573, 0.2283933255, 0.6325379144, 2.2532466212", \
-                            "0.0942125199, 0.123296111, 0.2286106625, 0.6325273566, 2.2532531837", \
-                            "0.0942711226, 0.1231582319, 0.2285137744, 0.6325510363, 2.2532352349", \
-                            "0.110047023, 0.1359487009, 0.2339762701, 0.6331530951, 2.2532557031");
+                    values ("0.0934808958, 0.1226010112, 0.2281812234, 0.6325018492, 2.2532597297", \
+                            "0.0935608276, 0.1226686835, 0.2282592539, 0.6325333382, 2.2532519061", \
+                            "0.0940858258, 0.1231362687, 0.2284982609, 0.6325322781, 2.253256234", \
+                            "0.0941221082, 0.1229838638, 0.2283765991, 0.6325452178, 2.2532401786", \
+                            "0.1100031211, 0.1358376637, 0.2338611136, 0.6331466309, 2.2532622235");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2464457262, 0.2603607594, 0.311881181, 0.5180997965, 1.3760332671", \
-                            "0.2585875839, 0.2724728532, 0.3240574793, 0.5302539467, 1.3882282728", \
-                            "0.3056535283, 0.319664304, 0.3711158842, 0.5773741651, 1.4354874176", \
-                            "0.4491293456, 0.4629159321, 0.5145942584, 0.7207607611, 1.5789521232", \
-                            "0.8633227029, 0.8771293175, 0.9295689506, 1.1360785143, 1.9943769202");
+                    values ("0.2438464439, 0.2577739378, 0.3090448714, 0.5152556687, 1.3731854796", \
+                            "0.2559337471, 0.2698453204, 0.3211775542, 0.5273586054, 1.3853362684", \
+                            "0.3026466051, 0.3165814275, 0.3678668797, 0.5740391393, 1.4321559567", \
+                            "0.4462867451, 0.4601849915, 0.5116419229, 0.7177879916, 1.57595955", \
+                            "0.8597100924, 0.8737912365, 0.9260422564, 1.1324957084, 1.9907931277");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0477293115, 0.0618666508, 0.1241048052, 0.4002511563, 1.5715933191", \
-                            "0.0477859759, 0.0620687742, 0.1241208578, 0.4002494989, 1.5715829129", \
-                            "0.0471096478, 0.0614004999, 0.1241729769, 0.4002873644, 1.5715694757", \
-                            "0.047519647, 0.0621543207, 0.1240147401, 0.4002129977, 1.5715834562", \
-                            "0.0491702947, 0.0635626991, 0.1244620052, 0.4000423598, 1.5715980494");
+                    values ("0.0468710313, 0.061087386, 0.1238604876, 0.4001837583, 1.5716134426", \
+                            "0.0472984955, 0.0614059886, 0.1239201979, 0.4001944653, 1.5716064229", \
+                            "0.0471730842, 0.0609281152, 0.1237844576, 0.4001794306, 1.5715819708", \
+                            "0.0475379911, 0.0616335323, 0.1238940956, 0.4001806848, 1.571595324", \
+                            "0.0494830942, 0.0632890383, 0.1245290618, 0.4000499489, 1.5715709438");
                 }
             }
         }

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "block" / "reduced_swing_check.py"
 CASES = ROOT / "tests" / "cases" / "block"
+ROUTED = ROOT / "build" / "block" / "results" / "6_final.v"
 
 
 def run_check(netlist):
@@ -90,3 +91,10 @@ def test_binary_netlist_fails(tmp_path):
     binary.write_bytes(bytes(range(256)))
     run = run_check(binary)
     assert run.returncode == 1
+
+
+def test_routed_block_passes():
+    assert ROUTED.exists(), f"{ROUTED} is missing: make block runs the flow before the tests"
+    run = run_check(ROUTED)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "clock_swing: 16 CLK pins" in run.stdout

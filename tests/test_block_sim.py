@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 TESTBENCH = ROOT / "block" / "puf_readout_tb.v"
 NETLIST = ROOT / "block" / "puf_readout.v"
+ROUTED = ROOT / "build" / "block" / "results" / "6_final.v"
 
 
 def simulate(netlist, tmp_path):
@@ -36,3 +37,8 @@ def test_stage_fed_from_itself_fails(tmp_path):
     miswired.write_text(text.replace(".A0(chain[i])", wrong))
     lines = simulate(miswired, tmp_path)
     assert lines[-1].startswith("FAIL") and "bits wrong" in lines[-1]
+
+
+def test_routed_netlist_shifts_the_pattern(tmp_path):
+    assert ROUTED.exists(), f"{ROUTED} is missing: make block runs the flow before the tests"
+    assert simulate(ROUTED, tmp_path) == ["PASS 32 bits shifted out of 16 stages"]

@@ -56,12 +56,12 @@ module rcsff_1 (
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3731, 0.3883);
-        (posedge CLK => (Q_N -: D)) = (0.3932, 0.3711);
-        $setuphold (posedge CLK &&& powered, posedge D, -0.1709, 0.3345, notifier);
-        $setuphold (posedge CLK &&& powered, negedge D, -0.0595, 0.4821, notifier);
+        (posedge CLK => (Q +: D)) = (0.3698, 0.3891);
+        (posedge CLK => (Q_N -: D)) = (0.394, 0.3679);
+        $setuphold (posedge CLK &&& powered, posedge D, -0.1651, 0.3321, notifier);
+        $setuphold (posedge CLK &&& powered, negedge D, -0.0521, 0.4806, notifier);
         $width (posedge CLK &&& powered, 0.8342, 0, notifier);
-        $width (negedge CLK &&& powered, 0.8808, 0, notifier);
+        $width (negedge CLK &&& powered, 0.8757, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -11,20 +11,21 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
 ## Commands
 
     make          # builds the library: layouts, LEF, CDL, extraction, Vth' study, Liberty and Verilog
-    make check    # builds, signs off with `signoff run`, then runs the tests
+    make check    # builds, routes the readout block, signs off with `signoff run`, then runs the tests
 
 `make check` prints the wall time of each stage. CI runs it through `.ci/run`
 on an empty HOME. After a change that moves the characterisation, `make views`
 copies the Liberty and Verilog that `make char` wrote under build/ into lib/ and
-verilog/, which are committed. `make block` places and routes the readout
-block with OpenROAD-flow-scripts under build/block (doc/block.rst); it is not
-part of `make check` yet, because its detailed route does not converge.
+verilog/, which are committed. `make block`, a stage of `make check`, places
+and routes the readout block with OpenROAD-flow-scripts under build/block,
+then simulates the routed netlist and times it with OpenSTA (doc/block.rst).
 
 ## Tools
 
 The build needs the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, ngspice,
-netgen, KLayout, tclsh 8.6 with tcllib, Python 3 with its venv module, and
-the `signoff` command, which is the project's sign-off. `make check` puts
+netgen, KLayout, tclsh 8.6 with tcllib, Python 3 with its venv module,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, OpenSTA and Yosys,
+Icarus Verilog, and the `signoff` command, which is the project's sign-off. `make check` puts
 pytest into a virtual environment under build/ from PyPI. Only a run of
 `signoff run signoff/hapuf.toml` whose last line is `SIGNOFF PASS` is signed
 off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
