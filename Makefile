@@ -49,7 +49,7 @@ BLOCK_DIRS := WORK_HOME=$(CURDIR)/build/block RESULTS_DIR=$(CURDIR)/build/block/
 
 block: cells
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME ('$(FLOW_HOME)') is not OpenROAD-flow-scripts' flow folder"; exit 1; }
-	@mkdir -p build/block
+	@rm -rf build/block && mkdir -p build/block
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		$(BLOCK_DIRS) NUM_CORES=$(BLOCK_CORES) $(BLOCK_FLOW_ARGS) finish > build/block/flow.log 2>&1; rc=$$?; \

@@ -100,14 +100,15 @@ a tie, any other pin, a port or an assign on that net fails the check, and so
 does a netlist it cannot read completely (a missing file, a truncated module,
 positional connections, no rcdrv instance, a driver without a net on X).
 tests/test_block_check.py runs it on the netlists in tests/cases/block and on
-the routed block when build/block exists.
+the routed block, which ``make block`` builds before the tests in ``make
+check``. That test fails when build/block holds no routed netlist.
 
 Results
 -------
 
-The figures below come from the block/ files of commit 9417792, which are
-unchanged at 1d407b3. The floorplan and the placement are the same in every
-run of those files, because only the detailed router has a seed.
+The figures below come from ``make block`` at commit @RUN@, with the
+cells of that commit. The floorplan and the placement are the same in every
+run of the same files, because only the detailed router has a seed.
 
 .. list-table::
    :header-rows: 1
@@ -122,56 +123,44 @@ run of those files, because only the detailed router has a seed.
      - 524.3 um2, 45 % of the core
    * - after placement
      - 732 um2, 63 % of the core, with 19 port buffers (sky130_fd_sc_hd__clkdlybuf4s50_1) and 14 taps
-   * - wall time on 3 cores (``taskset -c 2-4``)
-     - 50 s from synthesis to global route; 136 s in all with six router iterations;
-       with the default 64 the detailed router was at its 45th iteration after 54 min,
-       where we stopped it
+   * - detailed route
+     - no violation after 11 iterations, 789 um of wire
+   * - wall time
+     - @TIME@
 
 CTS builds no tree. The CLK port has one sink (the driver's A) and
 clock_swing is skipped, which is what we want here. The routed netlist
-passes the reduced-swing check with 16 CLK pins on clock_swing.
+passes the reduced-swing check with 16 CLK pins on clock_swing, and
+signoff's routed check passes DRC (Magic and KLayout) and LVS (672 devices)
+on the block's GDS.
 
 Routing
 -------
 
-The detailed router does not converge. Nearly every violation it leaves lies
-inside an rcsff_1, in met1 or met2 next to the cell's own wiring by its D pin
-or its CLK pin, and the nets involved are data[i], chain[i] and clock_swing.
-The few others are met1 shorts of the same nets to a VDD rail. In the
-cell's coordinates the two spots are the met1 bar at x = 0.975 to 1.115 um,
-which runs past D, and the one at x = 3.235 to 3.465 um, right of CLK. Both
-pins are on li1 and are boxed in by the met1 and met2 that rcsff_1 uses
-inside (release:design:rcsff_1_met2). The met2 channel above CLK between the
-cell's bars at y = 1.17 and 1.71 um is 0.54 um high, which is just the room
-that a via1 landing and its spacing need.
+The detailed router lands on rcsff_1's li1 pins with an mcon and leaves on
+met1 or, through a via1, on met2. In the first layout of rcsff_1, P and DB
+crossed the cell on met2 right over the CLK pin, and P's met1 riser ran past
+D. Neither pin then had room for a via1 landing with a way out, and the
+router left about 90 violations at those two pins in every run we tried:
 
 .. list-table::
    :header-rows: 1
 
-   * - run
+   * - run on the first layout
      - violations left
-   * - ``taskset -c 2-4 make block BLOCK_CORES=3``, at the 40th of 64 iterations
-     - 92 (46 met1 spacing, 33 met1 shorts, 10 met2 shorts in rcsff_1, 3 met1 shorts to
-       VDD), and 90 after the 44th, when we stopped the run
-   * - the same flow with DETAILED_ROUTE_END_ITERATION=6, ORFS called by hand into
-       build/block/try/short (``make block BLOCK_FLOW_ARGS=DETAILED_ROUTE_END_ITERATION=6``
-       does the same into build/block)
-     - 94 (48 met1 spacing, 37 met1 shorts, 6 met2 shorts in rcsff_1, 3 elsewhere)
-   * - CORE_UTILIZATION=25 PLACE_DENSITY=0.35 with 2 and 1 sites of padding (die 47.8 um
-       square), stopped after 10 iterations
+   * - ``make block BLOCK_CORES=3``, stopped after the 44th of 64 iterations at 54 min
+     - 90, 89 of them inside rcsff_1 at D and CLK
+   * - ``DETAILED_ROUTE_END_ITERATION=6``
+     - 94
+   * - CORE_UTILIZATION=25 PLACE_DENSITY=0.35 with 2 and 1 sites of padding, 10 iterations
      - 86
    * - MIN_ROUTING_LAYER=li1, 6 iterations
      - 107
 
-More room between the cells and routing on li1 do not help, so the cure lies
-in the cell's pin access and not in the block's settings.
-
-signoff's routed check (``signoff run signoff/hapuf.toml --only routed -D
-block=build/block/try/short/results``) passes its uses items for rcsff_1 and
-rcdrv_a1_4 and fails DRC and LVS on that layout. Magic finds 292 and KLayout
-50 met1.2 spacing errors, and LVS finds the router's shorts, which join
-signal nets to VDD and to each other. The row hapuf:routed stays in
-signoff/pending with this reason.
+More room between the cells and routing on li1 did not help. The redrawn
+cell keeps the met2 column over CLK free from the pad up to the top edge, and
+takes P over D on met1 (doc/rcsff.rst). With it the router has no violation
+left after its 11th iteration.
 
 Timing
 ------
@@ -183,9 +172,10 @@ platform's typical rules. The shortest period is the smallest one at 50 %
 duty at which every flop-to-flop setup check and every CLK pulse-width check
 passes. The ports are left out, because the SDC gives them 20 % of the period
 on each side. The kit ships sky130_fd_sc_hd__ss_n40C_1v60.lib and
-sky130_fd_sc_hd__ss_100C_1v60.lib, so each corner uses the kit's own. The
-figures come from ``make block-sta BLOCK_RESULTS=build/block/try/short/results``
-at commit 1d407b3, on the layout of the six-iteration run in the routing table.
+sky130_fd_sc_hd__ss_100C_1v60.lib, so each corner uses the kit's own.
+``make block`` runs ``make block-sta`` after the flow and collects the
+three summary lines in build/block/sta.rpt. The figures come from the run
+named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -195,22 +185,20 @@ at commit 1d407b3, on the layout of the six-iteration run in the routing table.
      - frequency (MHz)
      - worst flop-to-flop hold slack (ns)
    * - tt_025C_1v80
-     - 1.517
-     - 659
+     - 1.481
+     - 675
      - 0.312
    * - ss_n40C_1v60
-     - 2.715
-     - 368
-     - 1.089
+     - 2.671
+     - 374
+     - 1.098
    * - ss_100C_1v60
-     - 2.141
-     - 467
-     - 0.557
+     - 2.092
+     - 478
+     - 0.558
 
-The low pulse width of rcsff_1's CLK sets the period at every corner. Setup
-alone would allow 0.63 ns at tt_025C_1v80. The CLK port is driven with an
-ideal edge. Note that the routed block still has DRC violations (see above),
-so these figures stand for a layout that is not yet clean.
+The low pulse width of rcsff_1's CLK sets the period at every corner. The CLK
+port is driven with an ideal edge.
 
 Simulation
 ----------
@@ -219,9 +207,7 @@ Simulation
 verilog/*.v and the kit's functional models in Icarus Verilog. The testbench
 loads 16'hA5C3 in parallel, then shifts 32 times with 16'h1E69 on SI, and
 checks SO before every edge: first the loaded bits from stage 15 down, then
-the SI bits. On the six-iteration layout
-(``make block-sim BLOCK_RESULTS=build/block/try/short/results`` at commit
-1d407b3) it prints ``PASS 32 bits shifted out of 16 stages``.
-tests/test_block_sim.py runs the same testbench on
-block/puf_readout.v and on a copy in which each stage is fed from its own
-output, which must fail.
+the SI bits. ``make block`` runs it on the routed netlist after the flow, and
+it prints ``PASS 32 bits shifted out of 16 stages``. tests/test_block_sim.py
+runs the same testbench on the routed netlist, on block/puf_readout.v and on a
+copy in which each stage is fed from its own output, which must fail.

@@ -80,19 +80,19 @@ at 0.5 ns on both pins.
      - rcsff_1
      - dfxtp_1
    * - CLK to Q, rise / fall (ns)
-     - 0.373 / 0.388
+     - 0.370 / 0.389
      - 0.370 / 0.346
    * - setup, D rise / fall (ns)
-     - -0.171 / -0.060
+     - -0.165 / -0.052
      - 0.084 / 0.200
    * - hold, D rise / fall (ns)
-     - 0.335 / 0.482
+     - 0.332 / 0.481
      - -0.060 / -0.141
    * - CLK capacitance (fF)
-     - 6.17
+     - 6.16
      - 1.79
    * - D capacitance (fF)
-     - 2.39
+     - 2.40
      - 1.68
    * - leakage, CLK low (pW)
      - 71 to 72
@@ -113,4 +113,7 @@ sky130_fd_sc_hd__clkbuf_4, A to X 0.33 ns rising and 0.52 ns falling at
 0.12 ns slew into 300 fF, and 5.38 uW of leakage with A high, which is the
 bleeder's 2.99 uA at 1.8 V, against 0.04 nW with A low.
 
-These figures come from ``make char`` at commit 05d7348.
+These figures come from ``make char`` at commit e546352, on the layout whose P
+and DB keep the met2 column over CLK free (doc/rcsff.rst). The first layout's
+run at commit 05d7348 gave the same leakage, CLK to Q within 3 ps, setup and
+hold within 8 ps, and CLK and D capacitance within 0.01 fF.
