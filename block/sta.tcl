@@ -48,5 +48,14 @@ while { $slow - $fast > 0.001 } {
 }
 passes $slow
 report_check_types -min_pulse_width -verbose -digits 3
+
+# CLK pin slews, for the pulse-width check by hand in the tests
+foreach cell [get_cells *] {
+  if { [string match rcsff* [get_property $cell ref_name]] } {
+    set pin [get_pins -of_objects $cell -filter "lib_pin_name == CLK"]
+    puts [format "clk_slew %s fall %.4f rise %.4f" [get_full_name $pin] \
+      [get_property $pin slew_max_fall] [get_property $pin slew_max_rise]]
+  }
+}
 puts [format "%s: shortest period %.3f ns (%.0f MHz), worst flop-to-flop hold slack %.3f ns" \
   $corner $slow [expr {1000.0 / $slow}] $hold]

@@ -198,7 +198,14 @@ named under Results.
      - 0.558
 
 The low pulse width of rcsff_1's CLK sets the period at every corner. The CLK
-port is driven with an ideal edge.
+port is driven with an ideal edge. At tt_025C_1v80 the limiting pin's falling
+CLK slew is 0.215 ns. rcsff_1's Liberty gives 0.601 ns of low pulse at 0.01 ns
+and 0.876 ns at 0.5 ns, so 0.716 ns at 0.215 ns by linear interpolation. The
+fall reaches the pin 24 ps after the rise (0.250 against 0.226 ns of clock
+latency), so the period is 2 x (0.716 + 0.024) = 1.48 ns. block/sta.tcl prints
+every CLK pin's slew, and tests/test_block_sta.py repeats this reckoning at
+each corner. With the rising slew (0.151 ns) in place of the falling one the
+table would give 0.680 ns, which the test also rejects.
 
 Simulation
 ----------
