@@ -106,8 +106,9 @@ check``. That test fails when build/block holds no routed netlist.
 Results
 -------
 
-The figures below come from ``make block`` at commit @RUN@, with the
-cells of that commit. The floorplan and the placement are the same in every
+The figures below come from ``make block BLOCK_CORES=2`` at commit b8eb9ac,
+run on two cores (``taskset -c 2,3``) with an empty HOME, and with the cells
+of that commit. The floorplan and the placement are the same in every
 run of the same files, because only the detailed router has a seed.
 
 .. list-table::
@@ -124,9 +125,9 @@ run of the same files, because only the detailed router has a seed.
    * - after placement
      - 732 um2, 63 % of the core, with 19 port buffers (sky130_fd_sc_hd__clkdlybuf4s50_1) and 14 taps
    * - detailed route
-     - no violation after 11 iterations, 789 um of wire
-   * - wall time
-     - @TIME@
+     - no violation left at iteration 11 (the router counts from 0), 789 um of wire
+   * - wall time on 2 cores
+     - 153 s for the flow, of which 88 s in the detailed router
 
 CTS builds no tree. The CLK port has one sink (the driver's A) and
 clock_swing is skipped, which is what we want here. The routed netlist
@@ -159,8 +160,8 @@ router left about 90 violations at those two pins in every run we tried:
 
 More room between the cells and routing on li1 did not help. The redrawn
 cell keeps the met2 column over CLK free from the pad up to the top edge, and
-takes P over D on met1 (doc/rcsff.rst). With it the router has no violation
-left after its 11th iteration.
+takes P over D on met1 (doc/rcsff.rst). With it the router starts from 133
+violations and has none left at iteration 11.
 
 Timing
 ------
