@@ -337,7 +337,7 @@ proc rcsff::route_inputs {xname} {
 }
 
 # P and PB: each node's n and p contacts are joined on met1 at its own end
-# of the sense amplifier, and cross to the far gates on met2.
+# of the sense amplifier. PB crosses to the far gates on met2, P on met1 and then met2.
 proc rcsff::route_latch_nodes {xname} {
     upvar $xname x
     set t0 [dev::track t0]
