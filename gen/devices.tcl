@@ -13,8 +13,10 @@ namespace eval dev {
     variable n_cut_y  0.42
     variable p_cut_y  2.30
 
-    # gate pads: level a just above the n row, level b above it
-    variable pad_y {a 0.93 b 1.47}
+    # gate pads: level a just above the n row, level b above it. Pads that
+    # lie under the corner of a long pfet's poly use b_low, which keeps
+    # 0.21 um to that corner.
+    variable pad_y {a 0.93 b 1.47 b_low 1.445}
 
     # met1 tracks with their mcon centres
     variable track_y {t0 0.495 t1 0.865 tb 1.47 tb_high 1.55 t3 1.84 t2 1.87 tdb 2.21 tp 2.22}

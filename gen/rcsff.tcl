@@ -1,11 +1,12 @@
 # RCSFF family: current-latch sense amplifier, data inverter and NAND RS
 # slave in one n row and one p row.
 #
-# The n row holds three strips: the data inverter, the sense amplifier
-# P |N3| X |N5| S |N1a| VGND |N1b| S |N6| Y |N2a| X |N2b| Y |N4| PB, and
-# the slave Q |NA1| . |NA2| VGND |NB2| . |NB1| QN. The p row is one strip.
-# N2 is split into two fingers so that the sense amplifier needs no
-# diffusion break; P1 and P2 sit over N1's fingers.
+# The n row holds four strips: the data inverter, the sense amplifier
+# P |N3| X |N5| S |N1a| VGND |N1b| S |N6| Y |N2| X, the strip Y |N4| PB,
+# and the slave Q |NA1| . |NA2| VGND |NB2| . |NB1| QN. N2 is one finger,
+# so X and Y each have an odd number of device ends and the sense
+# amplifier cannot be one diffusion. The p row is one strip; P1 and P2 sit
+# over N1's fingers, each 0.1 um outside its finger.
 
 namespace eval rcsff {}
 
@@ -23,19 +24,22 @@ proc rcsff::n1_tall {sizes} {
 proc rcsff::columns {sizes} {
     set lp [dict get $sizes p1 l]
     set pitch 0.43
-    # P1 and P2 are long, so their pair needs more than one pitch.
+    # P1 and P2 are long, so their pair needs more than one pitch. Each
+    # sits p12_shift outside its N1 finger, as far as the lowered pads of
+    # N5 and N6 allow.
     set p_pitch [expr {max($pitch, $lp + 0.28)}]
-    set n1_pitch $p_pitch
-    set side $pitch
-    # Tall N1 fingers step the diffusion up between N5 and N1a and between
-    # N1b and N6. The step keeps 0.075 um from the neighbour's poly and 0.25
-    # um of diffusion beyond N1's gate (poly.4, poly.7), which takes 0.48 um
-    # of pitch. P1 and P2 then sit 0.05 um outside N1's fingers, as far as
-    # the poly pads of N5 and N6 allow, and give back most of that width.
+    set p12_shift 0.1
+    set n1_pitch [expr {max($pitch, $p_pitch - 2 * $p12_shift)}]
+    # The corner of the P1 (P2) poly needs 0.08 um across to the lowered
+    # N5 (N6) pad, which keeps 0.21 um diagonally to it (poly.2). Tall N1
+    # fingers also step the diffusion up between N5 and N1a and between N1b
+    # and N6; the step keeps 0.075 um from the neighbour's poly and 0.25 um
+    # of diffusion beyond N1's gate (poly.4, poly.7), which takes 0.48 um.
+    set side [expr {max($pitch, 0.08 + 0.125 + $p12_shift + $lp / 2.0)}]
     if {[n1_tall $sizes]} {
-        set side 0.48
-        set n1_pitch [expr {max($pitch, $p_pitch - 0.1)}]
+        set side [expr {max($side, 0.48)}]
     }
+    set side [expr {ceil($side * 200.0 - 1e-6) / 200.0}]
     set x(g0) 0.48
     set x(g1) 1.43
     set x(g2) [expr {$x(g1) + $pitch}]
@@ -45,14 +49,16 @@ proc rcsff::columns {sizes} {
     set x(p2) [expr {$x(g4) + ($p_pitch - $n1_pitch) / 2.0}]
     set x(g5) [expr {$x(g4) + $side}]
     set x(g6) [expr {$x(g5) + $pitch}]
-    set x(g7) [expr {$x(g6) + $pitch}]
-    set x(g8) [expr {$x(g7) + $pitch}]
+    # the sense strip ends at X; Y |N4| PB starts one diffusion space on
+    set x(c6) [expr {$x(g6) + 0.215}]
+    set x(c7) [expr {$x(c6) + 0.125 + 0.27 + 0.125}]
+    set x(g8) [expr {$x(c7) + 0.215}]
     set x(g9) [expr {$x(g8) + 0.95}]
     set x(g10) [expr {$x(g9) + $pitch}]
     set x(g11) [expr {$x(g10) + $pitch}]
     set x(g12) [expr {$x(g11) + $pitch}]
     foreach {name left right} {
-        c0 - g1  c1 g1 g2  c2 g2 g3  c4 g4 g5  c5 g5 g6  c6 g6 g7  c7 g7 g8
+        c0 - g1  c1 g1 g2  c2 g2 g3  c4 g4 g5  c5 g5 g6
         d1 g9 g10  d2 g10 g11  d3 g11 g12
     } {
         if {$left eq "-"} {
@@ -69,9 +75,11 @@ proc rcsff::columns {sizes} {
     set x(inv_vgnd) 0.695
     set x(p_vdd_left) [expr {($x(g0) + $x(g1)) / 2.0}]
     set x(p_vdd_right) [expr {($x(g8) + $x(g9)) / 2.0}]
+    # N2's pad sits right of its gate, clear of Y's raised strap
+    set x(n2_pad) [expr {$x(g6) + 0.125}]
     # DB's drop to met1 and P's via to met2 sit either side of the met2
     # column over CLK, 0.14 um clear of a via landing on the CLK pad.
-    set x(db_drop) [expr {$x(c3) - 0.13 - 0.14 - 0.16 - 0.08}]
+    set x(db_drop) [expr {$x(c3) - 0.13 - 0.14 - 0.16 - 0.03}]
     set x(p_up) [expr {$x(c3) + 0.13 + 0.14 + 0.16 + 0.03}]
     set x(db_land) [expr {$x(p_up) + 0.16 + 0.14 + 0.115}]
     return [array get x]
@@ -145,7 +153,8 @@ proc rcsff::place_devices {sizes xname} {
 
     # diffusion
     dev::n_strip 0.14 [expr {$x(inv_vgnd) + 0.125}]
-    dev::n_strip [expr {$x(c0) - 0.125}] [expr {$x(c8) + 0.125}]
+    dev::n_strip [expr {$x(c0) - 0.125}] [expr {$x(c6) + 0.125}]
+    dev::n_strip [expr {$x(c7) - 0.125}] [expr {$x(c8) + 0.125}]
     dev::n_strip [expr {$x(d0) - 0.125}] [expr {$x(d4) + 0.125}]
     dev::p_strip 0.14 [expr {$x(d4) + 0.125}]
     if {[n1_tall $sizes]} {
@@ -158,17 +167,19 @@ proc rcsff::place_devices {sizes xname} {
     }
     dev::gate $x(g3) full 0.15 $lp 0 0 [dict merge $strip [list ntop $n1_top pshift [expr {$x(p1) - $x(g3)}]]]
     dev::gate $x(g4) full 0.15 $lp 0 0 [dict merge $strip [list ntop $n1_top pshift [expr {$x(p2) - $x(g4)}]]]
-    foreach g {g2 g5 g6 g7} {
-        dev::gate $x($g) n 0.15 0.15 [expr {[dev::level_y b] + 0.165}] 0 $strip
+    foreach g {g2 g5} {
+        dev::gate $x($g) n 0.15 0.15 [expr {[dev::level_y b_low] + 0.165}] 0 $strip
     }
+    dev::gate $x(g6) n 0.15 0.15 [expr {[dev::level_y a] + 0.165}] 0 $strip
 
     # gate pads
     set a [dev::level_y a]
     set b [dev::level_y b]
     dev::pad $x(g1) a
     # g2 and g5 pads step away from the wide P1/P2 poly above them
-    dev::pad $x(g2) b -0.01
-    dev::pad $x(g5) b 0.01
+    dev::pad $x(g2) b_low -0.01
+    dev::pad $x(g5) b_low 0.01
+    dev::pad $x(g6) a [expr {$x(n2_pad) - $x(g6)}]
     dev::pad $x(g8) b
     dev::pad $x(g9) b
     dev::pad $x(g10) a
@@ -194,10 +205,6 @@ proc rcsff::place_devices {sizes xname} {
         dev::pad $x(c3) a
         set x(clk_bottom) [expr {$a - 0.165}]
     }
-
-    # N2 fingers share one pad, tied to VPWR
-    cell::rect poly [expr {$x(g6) - 0.075}] [expr {$b - 0.165}] [expr {$x(g7) + 0.075}] [expr {$b + 0.165}]
-    dev::pad $x(c6) b 0.02
 }
 
 # Wells
@@ -243,8 +250,10 @@ proc rcsff::hints {sizes xname} {
     }
     set width $cell::width
     set top [n1_top $sizes]
-    set cut_left [expr {$x(g2) + 0.15 - 0.09}]
-    set cut_right [expr {$x(g5) - 0.15 + 0.09}]
+    # The lowered N5 and N6 pads need 0.1 um of cut below their contacts,
+    # which reaches 25 nm over the step of the tall diffusion.
+    set cut_left [expr {$x(g2) - 0.01 + 0.085 + 0.1}]
+    set cut_right [expr {$x(g5) + 0.01 - 0.085 - 0.1}]
     set low $cell::npc_bottom
     set high $cell::npc_top
     return [dict merge $hints [dict create \
@@ -275,7 +284,7 @@ proc rcsff::route_supplies {sizes xname} {
     }
 
     # N2 gate pad fed from the top rail over the PB diffusion
-    cell::rect locali [expr {$x(c6) + 0.02 - 0.085}] [dev::level_y b] [expr {$x(c6) + 0.02 + 0.085}] $top
+    cell::rect locali [expr {$x(n2_pad) - 0.085}] [dev::level_y a] [expr {$x(n2_pad) + 0.085}] $top
 }
 
 # X on met1 track t0; S and Y on t1, their straps raised to reach it.

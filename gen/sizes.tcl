@@ -24,7 +24,7 @@ dict set sizes::cells rcsff_1 {
     p3   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     p4   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
     n1   {model nfet_01v8_lvt w 1.90 l 0.15 nf 2}
-    n2   {model nfet_01v8_lvt w 0.84 l 0.15 nf 2}
+    n2   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
     n3   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
     n4   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
     n5   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
