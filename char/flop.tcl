@@ -321,13 +321,19 @@ proc flop::leakage_deck {cell setup} {
         # with CLK high the side that took the stored value is low
         set p [expr {$clock && $stored ? 0 : $vdd}]
         set pb [expr {$clock && !$stored ? 0 : $vdd}]
+        # Without hints on DB and the sense nodes the solver can fall back
+        # to gmin stepping, which drops the nodesets and may settle on the
+        # slave's metastable point.
+        set db [expr {$data ? 0 : $vdd}]
+        set sense [expr {$clock ? 0 : 0.8 * $vdd}]
         lappend lines \
             "VPWR$index vpwr$index 0 $vdd" \
             "VPB$index vpb$index 0 $vdd" \
             "VCLK$index clk$index 0 [expr {$clock ? $vchar : 0}]" \
             "VD$index d$index 0 [expr {$data ? $vdd : 0}]" \
             "X$index clk$index d$index 0 0 vpb$index vpwr$index q$index qn$index $cell" \
-            ".nodeset v(q$index)=$q v(qn$index)=$qn v(x$index.p)=$p v(x$index.pb)=$pb"
+            ".nodeset v(q$index)=$q v(qn$index)=$qn v(x$index.p)=$p v(x$index.pb)=$pb v(x$index.db)=$db" \
+            ".nodeset v(x$index.x)=$sense v(x$index.y)=$sense v(x$index.s)=$sense"
         incr index
     }
     lappend lines ".end"

@@ -65,38 +65,38 @@ library ("hapuf__ss_100C_1v60") {
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 25.1939161625;
+        cell_leakage_power : 25.1920103;
         leakage_power () {
             when : "!CLK&!D&!Q";
-            value : 0.1345226;
+            value : 0.1309609;
         }
         leakage_power () {
             when : "!CLK&!D&Q";
-            value : 0.1345225;
+            value : 0.1309609;
         }
         leakage_power () {
             when : "!CLK&D&!Q";
-            value : 0.1276172;
+            value : 0.1240553;
         }
         leakage_power () {
             when : "!CLK&D&Q";
-            value : 0.127617;
+            value : 0.1240553;
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 50.26198;
+            value : 50.26212;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 50.25845;
+            value : 50.25781;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 50.25461;
+            value : 50.25429;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 50.25201;
+            value : 50.25183;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -125,9 +125,9 @@ library ("hapuf__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0059519666;
-            rise_capacitance : 0.0059519666;
-            fall_capacitance : 0.0058954594;
+            capacitance : 0.0059450408;
+            rise_capacitance : 0.0059450408;
+            fall_capacitance : 0.0058903064;
             max_transition : 1.5;
             input_voltage : "clock_swing_0v88";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__ss_100C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0096744779, 0.009683357, 0.0094434511, 0.0091180274, 0.0088387107");
+                    values ("0.0087519403, 0.0087770751, 0.0085379281, 0.0081836953, 0.0080091368");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0158973744, 0.0157921383, 0.0157267531, 0.0155640065, 0.0156186928");
+                    values ("0.0156419199, 0.015519465, 0.0154477833, 0.0152928281, 0.0153649418");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("hapuf__ss_100C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2762189128, 0.8341666667, 2.5025");
+                    values ("0.2645979167, 0.8341666667, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.8820999623, 1.1302561919, 2.5025");
+                    values ("0.7864981229, 1.0534383265, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023587383;
-            rise_capacitance : 0.0023504717;
-            fall_capacitance : 0.0023587383;
+            capacitance : 0.0023595554;
+            rise_capacitance : 0.0023497428;
+            fall_capacitance : 0.0023595554;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013229398, 0.0012514853, 0.0011179944, 0.0010186586, 0.0013953208");
+                    values ("0.0013127381, 0.0012477679, 0.0011111293, 0.0010130479, 0.0013919142");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0062552921, 0.0060621437, 0.0059292886, 0.0059264914, 0.0063102271");
+                    values ("0.0062814836, 0.0060866244, 0.0059557989, 0.0059487889, 0.0063222955");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0411842651, 0.1650657349, 0.7563630218", \
-                            "-0.3424653773, -0.2421006775, 0.2397709257", \
-                            "-0.7966874077, -0.7599314471, -0.6323443541");
+                    values ("-0.0396095791, 0.1666404209, 0.7701978359", \
+                            "-0.3383959141, -0.2336943425, 0.2473143971", \
+                            "-0.7891439362, -0.7512299048, -0.6276527517");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.00056946, 0.2185777105, 0.5178456385", \
-                            "-0.3071543615, -0.1234415766, 0.1676886451", \
-                            "-0.7751464116, -0.7344813688, -0.4480834129");
+                    values ("0.0061645984, 0.2261028595, 0.5276644929", \
+                            "-0.3129892503, -0.1131774034, 0.1794869417", \
+                            "-0.7684455438, -0.7210863215, -0.436096143");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__ss_100C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1024585658, 0.159471892, 0.2584191709", \
-                            "0.4022746303, 0.4153584031, 0.5389344285", \
-                            "0.8589339016, 0.8589339016, 1.0342400058");
+                    values ("0.1202919146, 0.1617510802, 0.2514246709", \
+                            "0.4061121709, 0.4202015863, 0.5306053812", \
+                            "0.8569734409, 0.8569734409, 1.029722859");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2395732345, 0.4355107345, 0.9931688973", \
-                            "0.5085068673, 0.6930860426, 1.1360631259", \
-                            "0.8251256259, 1.1990217481, 1.4921524494");
+                    values ("0.2261773901, 0.4324273901, 0.9858988965", \
+                            "0.5062961423, 0.6821003149, 1.1250773983", \
+                            "0.8412094967, 1.1846571823, 1.4693804794");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0146408473, 0.0146807571, 0.0147606773, 0.0148759089, 0.0159316442", \
-                            "0.014614406, 0.0146545339, 0.0147368017, 0.0148563527, 0.0159055218", \
-                            "0.0145456181, 0.0145841695, 0.0146681601, 0.0148017662, 0.0158538337", \
-                            "0.0144709089, 0.0144995568, 0.0145673901, 0.0147189947, 0.015794405", \
-                            "0.0144057868, 0.0144102907, 0.0144440685, 0.0146289364, 0.0157697526");
+                    values ("0.0144547666, 0.0144998992, 0.0145760283, 0.0146742404, 0.015718008", \
+                            "0.0144376893, 0.0144829617, 0.0145607374, 0.0146629156, 0.015699005", \
+                            "0.014383984, 0.0144271139, 0.0145081513, 0.0146219443, 0.0156620988", \
+                            "0.0143212124, 0.0143531736, 0.014418929, 0.0145561102, 0.0156202854", \
+                            "0.0142450548, 0.0142526435, 0.0142884132, 0.0144693958, 0.0156042686");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111329086, 0.0111674187, 0.0111035046, 0.0108516942, 0.0107053376", \
-                            "0.0111438235, 0.0111775494, 0.0111137555, 0.0108600942, 0.010711285", \
-                            "0.0111677382, 0.0112025287, 0.011141627, 0.0108841038, 0.0107347968", \
-                            "0.0111883612, 0.0112250676, 0.0111701841, 0.0109074233, 0.0107502788", \
-                            "0.0110578718, 0.0110961872, 0.0110706778, 0.0108329755, 0.0106545726");
+                    values ("0.0111679004, 0.0111991309, 0.0111289002, 0.0108783188, 0.0107328295", \
+                            "0.0111728532, 0.0112041907, 0.011135313, 0.0108832486, 0.0107383722", \
+                            "0.0111874278, 0.0112205092, 0.0111532517, 0.0108969308, 0.0107512133", \
+                            "0.0111878609, 0.0112217211, 0.0111601693, 0.0108990669, 0.0107464693", \
+                            "0.0110482645, 0.0110865551, 0.0110600787, 0.0108236486, 0.0106478919");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3465792614, 0.3869380151, 0.5374221939, 1.1343982208, 3.6168860022", \
-                            "0.3615892335, 0.4019836551, 0.5525221191, 1.1495750213, 3.6321457866", \
-                            "0.4171160515, 0.4575523575, 0.6082426777, 1.2055944005, 3.6882905761", \
-                            "0.6095915897, 0.6500207899, 0.8008168404, 1.3984716433, 3.881668868", \
-                            "1.2220305052, 1.2631608355, 1.4145647889, 2.0128432096, 4.4975253601");
+                    values ("0.3310437892, 0.3708625335, 0.5201582114, 1.1165560818, 3.5989527255", \
+                            "0.3458842658, 0.3857284943, 0.5350630514, 1.131544654, 3.6139475056", \
+                            "0.4009069631, 0.4408167601, 0.5903392038, 1.1870837941, 3.6695838718", \
+                            "0.5930506466, 0.6329268986, 0.7825541344, 1.3796803649, 3.8626338103", \
+                            "1.2037817609, 1.2446171233, 1.3951807859, 1.9930953004, 4.4776143505");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1353617716, 0.1800963664, 0.3596308972, 1.0090158735, 3.5633646848", \
-                            "0.1350586329, 0.1801393326, 0.3596671455, 1.0089454909, 3.5633454489", \
-                            "0.1348674066, 0.1808155279, 0.3598840255, 1.009056848, 3.5633715021", \
-                            "0.1355945046, 0.180573899, 0.3601246054, 1.0089951095, 3.5633479394", \
-                            "0.1424270856, 0.1862939792, 0.3619411155, 1.009098942, 3.5633707212");
+                    values ("0.1331255814, 0.1779433682, 0.3582311656, 1.0088402098, 3.5633587076", \
+                            "0.1329079389, 0.1784310964, 0.3582753587, 1.0088437557, 3.5633595874", \
+                            "0.133432517, 0.1788767199, 0.3585266928, 1.0089289163, 3.5633745193", \
+                            "0.1336087779, 0.1788942118, 0.3587470773, 1.0088653891, 3.5633573122", \
+                            "0.1413688847, 0.1851650953, 0.3610239151, 1.0089705803, 3.5633744784");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4824517695, 0.5059440247, 0.5950754073, 0.9560430159, 2.468274866", \
-                            "0.4990773196, 0.5227452133, 0.6118253466, 0.9727817583, 2.4851044892", \
-                            "0.5591851691, 0.5827132907, 0.6718489172, 1.0328074642, 2.5451659445", \
-                            "0.7554114492, 0.7790075087, 0.8682276605, 1.2291763759, 2.7417174442", \
-                            "1.368233987, 1.3918884576, 1.4814941843, 1.8426982841, 3.3554657474");
+                    values ("0.4690179096, 0.4925567076, 0.5814370433, 0.9423411701, 2.4546807061", \
+                            "0.4852943779, 0.508712721, 0.5975572241, 0.9584847001, 2.470888858", \
+                            "0.5435634584, 0.5670195454, 0.6560592059, 1.0169160146, 2.529316751", \
+                            "0.7382682537, 0.7617600704, 0.8508438434, 1.2116960069, 2.7242229655", \
+                            "1.3514667992, 1.3750785918, 1.464660861, 1.8257895643, 3.3385932649");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0766390241, 0.103097478, 0.2144761026, 0.7048213647, 2.7810553289", \
-                            "0.076526118, 0.1024840834, 0.2145605779, 0.7049005814, 2.7810367348", \
-                            "0.0774041881, 0.1032201034, 0.2143119824, 0.7049338628, 2.7810324196", \
-                            "0.0775571513, 0.1031834347, 0.2144875579, 0.7049657829, 2.7810711386", \
-                            "0.0777259186, 0.1034077462, 0.2144583204, 0.7049619848, 2.7810622424");
+                    values ("0.07650829, 0.1021262444, 0.2143589488, 0.7048550045, 2.7810790282", \
+                            "0.077159516, 0.1026571012, 0.2142179627, 0.7048701001, 2.7810322525", \
+                            "0.0767089714, 0.103062477, 0.2143859949, 0.7048229742, 2.7810225089", \
+                            "0.07725435, 0.1031568963, 0.2142372467, 0.7048883711, 2.7810586055", \
+                            "0.0773879818, 0.1034080912, 0.2144931181, 0.7048772834, 2.7810711432");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111329086, 0.0112218899, 0.0114152896, 0.011629331, 0.0127124682", \
-                            "0.0111438235, 0.0112284162, 0.0114239527, 0.0116427393, 0.0127250976", \
-                            "0.0111677382, 0.0112483938, 0.0114442087, 0.0116772604, 0.0127643405", \
-                            "0.0111883612, 0.0112612995, 0.0114417048, 0.0116899672, 0.0127923983", \
-                            "0.0110578718, 0.0111074482, 0.0112452771, 0.0115182443, 0.0126914396");
+                    values ("0.0111679004, 0.0112591715, 0.011452394, 0.0116538725, 0.0127281155", \
+                            "0.0111728532, 0.0112621675, 0.0114585758, 0.0116641108, 0.0127389623", \
+                            "0.0111874278, 0.0112747469, 0.0114709273, 0.0116887228, 0.012766371", \
+                            "0.0111878609, 0.0112654155, 0.0114470159, 0.0116824599, 0.0127754229", \
+                            "0.0110482645, 0.0111009694, 0.011240855, 0.0115119192, 0.012683135");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0146408473, 0.0146992175, 0.0147400584, 0.0146745343, 0.0146413202", \
-                            "0.014614406, 0.0146728135, 0.0147134546, 0.0146466567, 0.0146062498", \
-                            "0.0145456181, 0.0146063947, 0.0146465278, 0.0145735845, 0.0145340802", \
-                            "0.0144709089, 0.0145329542, 0.0145773639, 0.0144988225, 0.0144595281", \
-                            "0.0144057868, 0.0144693641, 0.0145385658, 0.0144834159, 0.0144312441");
+                    values ("0.0144547666, 0.0145131295, 0.0145531924, 0.0144933576, 0.0144599319", \
+                            "0.0144376893, 0.014496125, 0.0145358796, 0.0144744941, 0.0144346174", \
+                            "0.014383984, 0.014443418, 0.0144815127, 0.0144149825, 0.0143777987", \
+                            "0.0143212124, 0.0143817407, 0.0144237773, 0.0143511678, 0.0143151608", \
+                            "0.0142450548, 0.0143079585, 0.0143757833, 0.0143243152, 0.0142737849");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.377995549, 0.4192471043, 0.5715976611, 1.1700057214, 3.6515819307", \
-                            "0.3945396056, 0.4358311351, 0.5883810823, 1.1868744577, 3.6685480409", \
-                            "0.4541500989, 0.4955617728, 0.6483332021, 1.2471498439, 3.7289418159", \
-                            "0.6499929264, 0.6914590579, 0.8443423866, 1.4434424717, 3.9257232863", \
-                            "1.2623797435, 1.3041270054, 1.4567531904, 2.05618785, 4.5398973455");
+                    values ("0.3649805377, 0.4058424476, 0.5573947803, 1.1552979262, 3.6368119748", \
+                            "0.3809922808, 0.4219186935, 0.5735669612, 1.1715626879, 3.6531383373", \
+                            "0.4391805645, 0.4801772031, 0.6320120389, 1.2302600781, 3.7118955525", \
+                            "0.6334812926, 0.6745141249, 0.8264070053, 1.424980036, 3.9070469528", \
+                            "1.2461335667, 1.2875608979, 1.4394987825, 2.0386294855, 4.5222856592");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1443076939, 0.1889976343, 0.363398382, 1.0074583019, 3.5579078516", \
-                            "0.1446122779, 0.1888275399, 0.3634841347, 1.0074633849, 3.5579207874", \
-                            "0.1445937287, 0.1896528246, 0.3638441474, 1.0074330501, 3.5578916274", \
-                            "0.1451170804, 0.1903029309, 0.3642225919, 1.0074215139, 3.5579006901", \
-                            "0.1496875062, 0.1937753148, 0.3653729225, 1.0074881746, 3.5578916957");
+                    values ("0.1428306164, 0.1869677327, 0.3622225703, 1.0073000138, 3.5579044094", \
+                            "0.1424616193, 0.1873670069, 0.3623030464, 1.0072429647, 3.5578919648", \
+                            "0.1433907806, 0.1880746035, 0.3626590047, 1.007313323, 3.5578835981", \
+                            "0.143569108, 0.1885803151, 0.3629892698, 1.0072836712, 3.5578800891", \
+                            "0.149359762, 0.1928137523, 0.3644985463, 1.0073760433, 3.5578908663");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4522624811, 0.4757250197, 0.5652154308, 0.928019804, 2.4417120874", \
-                            "0.4673734725, 0.4907875981, 0.5802958345, 0.9431251563, 2.4568611354", \
-                            "0.5229878782, 0.5464447913, 0.6361106776, 0.998856836, 2.5127103313", \
-                            "0.7158931818, 0.7394089277, 0.8290708409, 1.1918506045, 2.7059083552", \
-                            "1.3287983591, 1.3523921918, 1.4424561242, 1.805502193, 3.3199926427");
+                    values ("0.4360723779, 0.4593941324, 0.5487159349, 0.9115184936, 2.4252314579", \
+                            "0.4508795825, 0.4742070357, 0.5636306999, 0.926397675, 2.4401437061", \
+                            "0.5060130806, 0.5294000918, 0.618953772, 0.9816803862, 2.4955278975", \
+                            "0.6986015561, 0.7220192654, 0.8115707132, 1.1742966548, 2.6882788246", \
+                            "1.3100284672, 1.3335791982, 1.4235697537, 1.7865798001, 3.3009732219");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0781067335, 0.1036378493, 0.2160574906, 0.7080898768, 2.7844268716", \
-                            "0.0782195277, 0.1040416338, 0.2159549316, 0.7080491889, 2.7844388339", \
-                            "0.0777996008, 0.1041830404, 0.2163317642, 0.7080663801, 2.7844159602", \
-                            "0.0783924397, 0.104190425, 0.2161036791, 0.7080940284, 2.7844340854", \
-                            "0.0787574414, 0.1046255519, 0.2164135409, 0.7080947691, 2.7844464019");
+                    values ("0.0779503426, 0.1037269696, 0.2156834234, 0.7079877831, 2.7844349488", \
+                            "0.0776716398, 0.1038777508, 0.2159441724, 0.7079517731, 2.7844050127", \
+                            "0.0771042117, 0.1037429593, 0.2161613623, 0.7080402142, 2.784419329", \
+                            "0.077985844, 0.1040466431, 0.2160591499, 0.7079891581, 2.7844445789", \
+                            "0.0784352647, 0.104527186, 0.2163640477, 0.7080306351, 2.784447898");
                 }
             }
         }

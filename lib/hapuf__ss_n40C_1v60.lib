@@ -65,26 +65,26 @@ library ("hapuf__ss_n40C_1v60") {
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 0.2761462513;
+        cell_leakage_power : 0.2743964825;
         leakage_power () {
             when : "!CLK&!D&!Q";
-            value : 0.04130466;
+            value : 0.03780235;
         }
         leakage_power () {
             when : "!CLK&!D&Q";
-            value : 0.04130437;
+            value : 0.03780241;
         }
         leakage_power () {
             when : "!CLK&D&!Q";
-            value : 0.04188838;
+            value : 0.03839152;
         }
         leakage_power () {
             when : "!CLK&D&Q";
-            value : 0.0418881;
+            value : 0.03839158;
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 0.5104043;
+            value : 0.510404;
         }
         leakage_power () {
             when : "CLK&!D&Q";
@@ -92,11 +92,11 @@ library ("hapuf__ss_n40C_1v60") {
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 0.5109879;
+            value : 0.5109878;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 0.510988;
+            value : 0.5109879;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -125,9 +125,9 @@ library ("hapuf__ss_n40C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0054868314;
-            rise_capacitance : 0.0054868314;
-            fall_capacitance : 0.0054542031;
+            capacitance : 0.0054787792;
+            rise_capacitance : 0.0054787792;
+            fall_capacitance : 0.0054476022;
             max_transition : 1.5;
             input_voltage : "clock_swing_0v79";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__ss_n40C_1v60") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0088831133, 0.0088587278, 0.0087169804, 0.0086028264, 0.0084743152");
+                    values ("0.0082615069, 0.0082312292, 0.0080947239, 0.0079562629, 0.0078154772");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0142166702, 0.0141258981, 0.0141159594, 0.0140605336, 0.0139180919");
+                    values ("0.0139565353, 0.0138682177, 0.0138669568, 0.0138104448, 0.0136718769");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("hapuf__ss_n40C_1v60") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.8165952311, 1.3874820964, 2.785859375");
+                    values ("0.7972269043, 1.3692659505, 2.76890625");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("1.2136021123, 1.6073361639, 2.5025");
+                    values ("1.1195415318, 1.5196588842, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0022771835;
-            rise_capacitance : 0.0022704425;
-            fall_capacitance : 0.0022771835;
+            capacitance : 0.002278246;
+            rise_capacitance : 0.0022699216;
+            fall_capacitance : 0.002278246;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013667675, 0.0013363431, 0.0012412877, 0.0010942914, 0.0010061538");
+                    values ("0.0013703206, 0.0013375074, 0.0012375011, 0.0010915738, 0.0010023795");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0059979669, 0.0057857008, 0.0057324332, 0.0056848073, 0.0056454709");
+                    values ("0.0060290504, 0.005815152, 0.0057629536, 0.0057094672, 0.0056584977");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1104575537, -0.0462428175, 0.4980833845", \
-                            "-0.4913720211, -0.4335595211, -0.2357170608", \
-                            "-1.2287722482, -1.1762967557, -1.1220885974");
+                    values ("-0.110889513, -0.0455438738, 0.5112819241", \
+                            "-0.4878351442, -0.4313957637, -0.2288871265", \
+                            "-1.2222226953, -1.1737851953, -1.11311709");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.1002914381, 0.1839151747, 0.7057934525", \
-                            "-0.4775659225, -0.23055427, 0.2912790633", \
-                            "-1.2094910658, -1.0381122608, -0.5228185663");
+                    values ("-0.0972849609, 0.1877801661, 0.7137649361", \
+                            "-0.4721725639, -0.2227002121, 0.2991331213", \
+                            "-1.2037314621, -1.027611854, -0.5128181529");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1425789448, 0.1425789448, 0.4909513071", \
-                            "0.5237588791, 0.4852172124, 0.7754759904", \
-                            "1.2561144467, 1.2076769467, 1.300794916");
+                    values ("0.1635416667, 0.1635416667, 0.4909429289", \
+                            "0.5273163793, 0.5273163793, 0.7842101275", \
+                            "1.2544260572, 1.2107309357, 1.2995859955");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.6209677105, 0.7855879291, 1.1800086965", \
-                            "0.5612586965, 1.121493005, 1.4726779645", \
-                            "1.2377774159, 1.8282798913, 2.1285946667");
+                    values ("0.5747862064, 0.7611679982, 1.1581137886", \
+                            "0.6928678735, 1.0970441295, 1.4498668622", \
+                            "1.2425751955, 1.8029649202, 2.0971910304");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0138030639, 0.0138093172, 0.0138626778, 0.0139864242, 0.0140381967", \
-                            "0.0137945984, 0.013803433, 0.0138558388, 0.0139814146, 0.014034456", \
-                            "0.0137798118, 0.0137852478, 0.0138414813, 0.013969708, 0.0140297329", \
-                            "0.0137658259, 0.0137683008, 0.0138088196, 0.0139396941, 0.0140223356", \
-                            "0.0137421671, 0.0137434327, 0.0137875845, 0.0139051983, 0.0140048069");
+                    values ("0.0136433462, 0.0136570976, 0.0137106861, 0.0138301946, 0.0138778514", \
+                            "0.013632588, 0.0136425578, 0.0137049224, 0.0138244144, 0.0138717824", \
+                            "0.0136304357, 0.013635979, 0.0136869677, 0.01381259, 0.0138662949", \
+                            "0.0136015681, 0.0136099086, 0.0136568254, 0.0137842159, 0.0138583093", \
+                            "0.0135916285, 0.0135914549, 0.0136374861, 0.0137509478, 0.0138433498");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104868022, 0.0105304179, 0.0105551875, 0.0103282839, 0.0100744793", \
-                            "0.0104959656, 0.0105332365, 0.010554882, 0.010327386, 0.0100747619", \
-                            "0.0104911904, 0.0105355854, 0.0105617678, 0.0103320366, 0.0100784386", \
-                            "0.0105134049, 0.0105518069, 0.0105756709, 0.0103426208, 0.0100839946", \
-                            "0.010498661, 0.0105450719, 0.0105723707, 0.0103396505, 0.0100805619");
+                    values ("0.0105217521, 0.0105638601, 0.0105856005, 0.0103530951, 0.0100988683", \
+                            "0.0105257699, 0.0105679261, 0.010586272, 0.0103528611, 0.0100990759", \
+                            "0.0105288946, 0.0105697996, 0.0105920723, 0.0103569796, 0.0101021028", \
+                            "0.0105401634, 0.0105822228, 0.0106020853, 0.0103637002, 0.0101040259", \
+                            "0.0105317519, 0.010572734, 0.0105961342, 0.0103586164, 0.0100984602");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.8592016751, 0.926843148, 1.1525049353, 2.0165965626, 5.6142878828", \
-                            "0.8763773577, 0.9441371373, 1.1698489098, 2.033980056, 5.6317094366", \
-                            "0.9369785983, 1.0047618527, 1.23059105, 2.0948841011, 5.692715685", \
-                            "1.1622947071, 1.2302481027, 1.4564296124, 2.3207785097, 5.9189620025", \
-                            "1.9420948903, 2.0102204133, 2.2365796944, 3.1008074165, 6.6995665578");
+                    values ("0.8285153658, 0.894267607, 1.1164523347, 1.9799059623, 5.5774093522", \
+                            "0.8455802353, 0.9112950494, 1.1335354406, 1.9970489373, 5.5945906701", \
+                            "0.9055136599, 0.9713130789, 1.193708902, 2.057363074, 5.6549918265", \
+                            "1.1294643562, 1.19548698, 1.4181360767, 2.2818508503, 5.8798044629", \
+                            "1.9087690916, 1.9748439841, 2.1976958626, 3.0612806376, 6.6597946878");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2419490233, 0.2970524629, 0.5069211984, 1.4158393145, 5.1227076599", \
-                            "0.2413035519, 0.2974843923, 0.5070210379, 1.4158063143, 5.1226873647", \
-                            "0.2423339384, 0.297462349, 0.5073136623, 1.4158694329, 5.1227024377", \
-                            "0.2421798287, 0.2981754904, 0.507687458, 1.415825773, 5.1226945063", \
-                            "0.2424016678, 0.298494867, 0.5081398331, 1.4159185122, 5.1227159003");
+                    values ("0.2333812813, 0.2896663103, 0.5023892022, 1.4155357915, 5.1227015809", \
+                            "0.2339641003, 0.2898267478, 0.5024310625, 1.4155691172, 5.122701798", \
+                            "0.2340721677, 0.2896908797, 0.5026786026, 1.4155877756, 5.1227036853", \
+                            "0.234115378, 0.2907653132, 0.503062485, 1.4155449488, 5.1226930978", \
+                            "0.2349783427, 0.2908258195, 0.5034669938, 1.4156398017, 5.1227171453");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("1.0508334845, 1.0716787469, 1.1453946544, 1.4267745878, 2.595231732", \
-                            "1.0687445988, 1.0896567249, 1.1634820412, 1.4448582062, 2.6132833013", \
-                            "1.131445113, 1.1523108749, 1.2260543794, 1.5074270566, 2.6757931816", \
-                            "1.3602622954, 1.3812256428, 1.4551281738, 1.7364869618, 2.9047139", \
-                            "2.142368284, 2.1632654733, 2.2370854409, 2.5184688193, 3.6869565328");
+                    values ("1.027548215, 1.0482974328, 1.121761389, 1.4029024268, 2.571059497", \
+                            "1.0454460009, 1.066175116, 1.1396683813, 1.420809912, 2.5889595857", \
+                            "1.1073749413, 1.1281649324, 1.2017118083, 1.4828475399, 2.6509269579", \
+                            "1.3348118226, 1.3555711598, 1.4291207705, 1.7102511338, 2.8782495254", \
+                            "2.1157244237, 2.1365617369, 2.2102098833, 2.491352826, 3.659533889");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0679820029, 0.0859940097, 0.1650741244, 0.5228292641, 2.0564390021", \
-                            "0.0678016279, 0.0863307848, 0.1653746386, 0.5229191857, 2.0564242288", \
-                            "0.0680991539, 0.0859331882, 0.1650760024, 0.522876562, 2.0564487415", \
-                            "0.0679220337, 0.0862342303, 0.1654850129, 0.5229842965, 2.0564151443", \
-                            "0.0680688928, 0.0860837416, 0.1652432355, 0.5228976349, 2.0564491146");
+                    values ("0.0675908948, 0.0852157255, 0.1646182122, 0.5227322149, 2.0564210454", \
+                            "0.066889802, 0.0858002262, 0.1648228916, 0.5226628576, 2.056436252", \
+                            "0.0675877103, 0.0850445282, 0.1648229862, 0.5227714481, 2.0564262999", \
+                            "0.0668947633, 0.085888977, 0.1649420881, 0.5227072863, 2.0564361414", \
+                            "0.0675305187, 0.0852600789, 0.1650313634, 0.5228244934, 2.0564260464");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0104868022, 0.0105230343, 0.0106631659, 0.0108888999, 0.0110030716", \
-                            "0.0104959656, 0.0105303032, 0.0106585457, 0.0108884923, 0.0110063213", \
-                            "0.0104911904, 0.0105267673, 0.0106625864, 0.0108917192, 0.0110153802", \
-                            "0.0105134049, 0.0105440163, 0.0106620075, 0.0108923703, 0.011028465", \
-                            "0.010498661, 0.0105280971, 0.0106513319, 0.0108680061, 0.0110178366");
+                    values ("0.0105217521, 0.0105630635, 0.0106974626, 0.0109207044, 0.0110306839", \
+                            "0.0105257699, 0.0105596659, 0.0106978899, 0.0109205481, 0.0110332954", \
+                            "0.0105288946, 0.0105675654, 0.0106954457, 0.0109237339, 0.0110419042", \
+                            "0.0105401634, 0.0105689016, 0.010697836, 0.0109221752, 0.0110519975", \
+                            "0.0105317519, 0.0105643044, 0.0106790423, 0.0108954648, 0.0110389571");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0138030639, 0.0138523629, 0.0139203387, 0.01386817, 0.013793279", \
-                            "0.0137945984, 0.0138436758, 0.0139151384, 0.0138618094, 0.0137855071", \
-                            "0.0137798118, 0.0138338753, 0.0139046349, 0.013848673, 0.0137704106", \
-                            "0.0137658259, 0.0138158616, 0.0138873039, 0.0138267738, 0.0137467706", \
-                            "0.0137421671, 0.0137990693, 0.013875492, 0.0138143685, 0.0137276341");
+                    values ("0.0136433462, 0.0136936259, 0.013762112, 0.0137068162, 0.013634125", \
+                            "0.013632588, 0.0136872876, 0.0137563286, 0.0136998782, 0.0136246363", \
+                            "0.0136304357, 0.0136790064, 0.0137453285, 0.0136861919, 0.0136091483", \
+                            "0.0136015681, 0.0136559026, 0.0137274831, 0.0136641389, 0.0135848251", \
+                            "0.0135916285, 0.0136474764, 0.0137176777, 0.0136534222, 0.0135685785");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9324862336, 1.0007178788, 1.228001215, 2.0934746447, 5.6914416704", \
-                            "0.9504911371, 1.0187088861, 1.246125591, 2.1116059315, 5.7095753563", \
-                            "1.0128819458, 1.0812554587, 1.3087357286, 2.174307798, 5.7723429609", \
-                            "1.2416097386, 1.3100872227, 1.537871445, 2.403423021, 6.0016445211", \
-                            "2.0233063088, 2.0919243822, 2.319809585, 3.1852299856, 6.7839816499");
+                    values ("0.9105328995, 0.9771310753, 1.2014140564, 2.0662544702, 5.6639364147", \
+                            "0.9284157035, 0.9949902196, 1.2193164303, 2.084240545, 5.6819163005", \
+                            "0.9901979235, 1.0569539123, 1.281430258, 2.1463771885, 5.7441275271", \
+                            "1.2173733099, 1.2841992399, 1.5088925848, 2.3738854849, 5.9718010964", \
+                            "1.998092066, 2.0651102525, 2.2899992858, 3.1547710057, 6.7531977725");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2540354558, 0.3071974039, 0.5117800557, 1.4138356048, 5.1153977613", \
-                            "0.2539612946, 0.3077375313, 0.5118348296, 1.4138452429, 5.1154057662", \
-                            "0.2544039708, 0.3076307463, 0.5120554542, 1.4138356271, 5.1153891123", \
-                            "0.2543833463, 0.3088326585, 0.5123960844, 1.4138490761, 5.115405812", \
-                            "0.2547605461, 0.308418314, 0.5127919614, 1.4138815938, 5.1153917219");
+                    values ("0.2471807099, 0.3010811338, 0.5075746906, 1.4134669843, 5.1153925173", \
+                            "0.2476800162, 0.301047943, 0.5077221954, 1.4135081337, 5.1153683697", \
+                            "0.2474770492, 0.3017289325, 0.5078542772, 1.4134914909, 5.1153823067", \
+                            "0.2483748558, 0.3019597095, 0.5083267306, 1.4135292275, 5.1153568802", \
+                            "0.2480781378, 0.3028863167, 0.5085555622, 1.4135422442, 5.1153819608");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9772121697, 0.9976957724, 1.0708891032, 1.353190861, 2.5232373915", \
-                            "0.994452401, 1.0149645744, 1.0882100912, 1.3704950768, 2.5405193789", \
-                            "1.0552771767, 1.0757384403, 1.1489107193, 1.431203312, 2.6012112431", \
-                            "1.280805994, 1.3013656333, 1.3747091041, 1.6569941025, 2.8269233921", \
-                            "2.0610476348, 2.0815544791, 2.154858265, 2.4371908938, 3.6072937395");
+                    values ("0.9449622172, 0.9653035578, 1.0382597079, 1.3203345483, 2.4902353258", \
+                            "0.9621394367, 0.982423511, 1.0552970843, 1.337375878, 2.5073057495", \
+                            "1.0221128261, 1.0424840159, 1.1154854221, 1.3975568627, 2.5674203402", \
+                            "1.246431451, 1.2668014557, 1.3398285544, 1.6219092299, 2.7917174532", \
+                            "2.0260010764, 2.046374505, 2.119409763, 2.4015380441, 3.5715184025");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0678895698, 0.08643744, 0.1659608812, 0.5256024268, 2.0598248702", \
-                            "0.0680996254, 0.0858662261, 0.1659174678, 0.5256129822, 2.0598523288", \
-                            "0.0677288063, 0.0864246097, 0.1658342693, 0.5255773941, 2.0598354603", \
-                            "0.0680222254, 0.0863018819, 0.1661389899, 0.5256887279, 2.0598448487", \
-                            "0.0682645799, 0.0862078856, 0.1659209987, 0.5256085494, 2.0598533151");
+                    values ("0.0675314931, 0.0849806925, 0.1654034004, 0.5254039502, 2.0598446894", \
+                            "0.0673534062, 0.0854969919, 0.165278956, 0.5252881805, 2.0598341668", \
+                            "0.0671948079, 0.0856604247, 0.1656085789, 0.5254493831, 2.0598306274", \
+                            "0.0676467168, 0.0852437083, 0.1654441999, 0.525447627, 2.0598475034", \
+                            "0.0669744124, 0.0859342143, 0.1655935498, 0.5254603283, 2.0598292163");
                 }
             }
         }

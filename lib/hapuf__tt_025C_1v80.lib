@@ -65,22 +65,22 @@ library ("hapuf__tt_025C_1v80") {
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 15.2137926388;
+        cell_leakage_power : 15.21111455;
         leakage_power () {
             when : "!CLK&!D&!Q";
-            value : 0.07125471;
+            value : 0.06594884;
         }
         leakage_power () {
             when : "!CLK&!D&Q";
-            value : 0.07125515;
+            value : 0.06594868;
         }
         leakage_power () {
             when : "!CLK&D&!Q";
-            value : 0.0723154;
+            value : 0.06700952;
         }
         leakage_power () {
             when : "!CLK&D&Q";
-            value : 0.07231585;
+            value : 0.06700936;
         }
         leakage_power () {
             when : "CLK&!D&!Q";
@@ -88,11 +88,11 @@ library ("hapuf__tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 30.35522;
+            value : 30.35512;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 30.35628;
+            value : 30.35618;
         }
         leakage_power () {
             when : "CLK&D&Q";
@@ -125,9 +125,9 @@ library ("hapuf__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0061627783;
-            rise_capacitance : 0.0061627783;
-            fall_capacitance : 0.0061270968;
+            capacitance : 0.0061546827;
+            rise_capacitance : 0.0061546827;
+            fall_capacitance : 0.0061191814;
             max_transition : 1.5;
             input_voltage : "clock_swing_1v01";
             related_power_pin : "VPWR";
@@ -135,11 +135,11 @@ library ("hapuf__tt_025C_1v80") {
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0126754365, 0.0127717178, 0.0123309916, 0.0114039219, 0.0116530854");
+                    values ("0.0113312665, 0.0114174829, 0.0108534696, 0.0101849846, 0.0105767117");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0200784435, 0.0197996789, 0.0196576284, 0.0195586738, 0.0202128729");
+                    values ("0.0197175869, 0.0194492069, 0.0193282703, 0.0192269182, 0.0199029036");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("hapuf__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.1367669596, 0.8341666667, 2.5025");
+                    values ("0.1309564616, 0.8341666667, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
                     index_1 ("0.01, 0.5, 1.5");
-                    values ("0.6010294027, 0.8757403056, 2.5025");
+                    values ("0.5370777827, 0.8341666667, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0024001994;
-            rise_capacitance : 0.0023951579;
-            fall_capacitance : 0.0024001994;
+            capacitance : 0.0024010914;
+            rise_capacitance : 0.0023943283;
+            fall_capacitance : 0.0024010914;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0017808134, 0.0014037595, 0.0012565909, 0.001481278, 0.0034878951");
+                    values ("0.0017764367, 0.0013853092, 0.001246198, 0.001475259, 0.0034848246");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.007816798, 0.0074222243, 0.0073959637, 0.0077301352, 0.0096124609");
+                    values ("0.007852032, 0.007452712, 0.0074216192, 0.0077614945, 0.0096308259");
                 }
             }
             timing () {
@@ -179,16 +179,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.017998665, 0.2245020284, 0.7585254153", \
-                            "-0.2211620847, -0.1650912679, 0.2345000778", \
-                            "-0.4780650264, -0.4780650264, -0.3989273491");
+                    values ("-0.0169690838, 0.2201342572, 0.7733303051", \
+                            "-0.2179057357, -0.1618310085, 0.2271236591", \
+                            "-0.4679112194, -0.4679112194, -0.3979612539");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0098964417, 0.2004233328, 0.4571463286", \
-                            "-0.2096980146, -0.0520517729, 0.1946775708", \
-                            "-0.4595867521, -0.424982059, -0.1892248602");
+                    values ("0.0155253187, 0.2066917748, 0.4704318906", \
+                            "-0.206445706, -0.0470476947, 0.2018665393", \
+                            "-0.4558999989, -0.4158077859, -0.181905407");
                 }
             }
             timing () {
@@ -197,16 +197,16 @@ library ("hapuf__tt_025C_1v80") {
                 rise_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0542895402, 0.1268643102, 0.2850062281", \
-                            "0.255029817, 0.3321131504, 0.4854521413", \
-                            "0.5047237884, 0.5370154551, 0.8117812626");
+                    values ("0.06875, 0.1252917549, 0.28005922", \
+                            "0.2574705892, 0.3252541195, 0.4788144207", \
+                            "0.4994956259, 0.5346810089, 0.8030264237");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1222936702, 0.3380429203, 0.864452607", \
-                            "0.330831446, 0.4806300374, 0.8324629679", \
-                            "0.4803302418, 0.7903038612, 1.0072059504");
+                    values ("0.1148813491, 0.3363062294, 0.8629779761", \
+                            "0.3296670241, 0.4721046021, 0.8099412895", \
+                            "0.4820709533, 0.778748494, 0.9886890883");
                 }
             }
         }
@@ -222,20 +222,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0185064149, 0.0186060993, 0.0187563994, 0.0192588649, 0.0223206018", \
-                            "0.0184711436, 0.0185675509, 0.0187216636, 0.0192309131, 0.0223050384", \
-                            "0.0183498414, 0.0184287102, 0.0185817737, 0.0191174776, 0.0222083741", \
-                            "0.0182728666, 0.0183344748, 0.0184420111, 0.0190091433, 0.0221327734", \
-                            "0.0182010069, 0.0182023516, 0.0182835309, 0.0188651028, 0.0220919759");
+                    values ("0.0183525909, 0.018399593, 0.0185762497, 0.0190348883, 0.0220728184", \
+                            "0.0183064988, 0.0183560299, 0.0185370467, 0.0190047079, 0.0220615297", \
+                            "0.0182081062, 0.0182508547, 0.0184169177, 0.0189119179, 0.0219819552", \
+                            "0.018120673, 0.0181494448, 0.0182781619, 0.0188228252, 0.0219347179", \
+                            "0.0180383384, 0.0180189028, 0.0180875136, 0.0186735104, 0.0218955277");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141000059, 0.014144167, 0.0140293156, 0.0137225338, 0.0135503348", \
-                            "0.0141049181, 0.0141475766, 0.0140369463, 0.0137290799, 0.0135654011", \
-                            "0.0141994286, 0.0142450501, 0.0141345954, 0.0138173729, 0.0136564294", \
-                            "0.0140874193, 0.0141270296, 0.0140351295, 0.0137212185, 0.0135441555", \
-                            "0.0138333193, 0.0138747683, 0.0138711784, 0.0136162602, 0.0133986912");
+                    values ("0.0141983248, 0.0142189517, 0.0140906356, 0.0137882315, 0.0136150724", \
+                            "0.0141962672, 0.0142150758, 0.0140835954, 0.0137792736, 0.01362255", \
+                            "0.0142423845, 0.0142608087, 0.0141363603, 0.0138245479, 0.013672839", \
+                            "0.0140981843, 0.0141303832, 0.0140183797, 0.0137053068, 0.013532125", \
+                            "0.0138189194, 0.0138798289, 0.0138758031, 0.0136216395, 0.0134045378");
                 }
             }
             timing () {
@@ -245,38 +245,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1874321111, 0.2130400464, 0.3111924243, 0.7091787366, 2.3397173143", \
-                            "0.1995115639, 0.2251482109, 0.32334795, 0.7213839318, 2.3519464186", \
-                            "0.2460338041, 0.2714208235, 0.3698057846, 0.768139658, 2.3988847863", \
-                            "0.3897835608, 0.4153261345, 0.5131829842, 0.9116593212, 2.542896145", \
-                            "0.8025305002, 0.8308117526, 0.9320423685, 1.3315613933, 2.9637856485");
+                    values ("0.1785112669, 0.2035674336, 0.3012534557, 0.6988401097, 2.3293521326", \
+                            "0.1905664452, 0.2156191016, 0.3134156535, 0.7110833138, 2.341567714", \
+                            "0.2367634576, 0.2618529574, 0.3595717673, 0.7574501871, 2.3880700117", \
+                            "0.3812980823, 0.406404804, 0.5040699543, 0.9023564808, 2.5334552883", \
+                            "0.7904474412, 0.8183262798, 0.9190212541, 1.3184327876, 2.9505418237");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0878129035, 0.1181374199, 0.2267163596, 0.6334393549, 2.2559105032", \
-                            "0.0880053567, 0.1181342454, 0.2267549731, 0.6334563815, 2.2559031319", \
-                            "0.0877534346, 0.1184364377, 0.2267573623, 0.6333930353, 2.2559176371", \
-                            "0.088943932, 0.1185987286, 0.2269032643, 0.6334618713, 2.2558904968", \
-                            "0.1074800954, 0.1335433327, 0.2329669786, 0.6341995219, 2.2559209092");
+                    values ("0.0865466503, 0.1170929078, 0.226054418, 0.633358427, 2.2559053413", \
+                            "0.0863129344, 0.1172081904, 0.2260609801, 0.6333279077, 2.2559173439", \
+                            "0.087289802, 0.1170896299, 0.2262513062, 0.6334254237, 2.2558917997", \
+                            "0.0877361238, 0.1180188507, 0.2263277801, 0.6332665845, 2.2559248582", \
+                            "0.1062354461, 0.132758646, 0.2324117159, 0.6341993917, 2.2559176801");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.261584529, 0.2755983951, 0.3266358331, 0.5319557463, 1.3891643754", \
-                            "0.2742739045, 0.2882840102, 0.339345078, 0.5446919807, 1.4019169722", \
-                            "0.3238677778, 0.3379279964, 0.3890622771, 0.594386437, 1.4517674729", \
-                            "0.4650477321, 0.4790433617, 0.5302579453, 0.7355183892, 1.5929279723", \
-                            "0.8829278035, 0.8968179817, 0.9490420676, 1.1545300323, 2.0119298168");
+                    values ("0.2529084054, 0.2663595961, 0.3175843233, 0.5227554879, 1.3799938699", \
+                            "0.265606976, 0.2790704777, 0.3302878194, 0.5354573101, 1.3927310168", \
+                            "0.3135836144, 0.3271088944, 0.3783961414, 0.5835593917, 1.440932834", \
+                            "0.4569230121, 0.4706565219, 0.5218011958, 0.7269371782, 1.5843619999", \
+                            "0.8727078068, 0.887025418, 0.9388569915, 1.1443785407, 2.0017515542");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0468952983, 0.0603760437, 0.1229431305, 0.3983378856, 1.569627056", \
-                            "0.0466160924, 0.0605556687, 0.1231036186, 0.3983786725, 1.5696240062", \
-                            "0.046900839, 0.060312231, 0.1231428113, 0.3983847115, 1.5695962956", \
-                            "0.0470372365, 0.0610719723, 0.1231894025, 0.3983980366, 1.5696175843", \
-                            "0.0486224273, 0.0630387845, 0.1235859577, 0.398220427, 1.5695796038");
+                    values ("0.0472099026, 0.0617579147, 0.122831275, 0.3982920481, 1.5695083365", \
+                            "0.0472541846, 0.061695332, 0.1226583429, 0.3982530108, 1.5695732926", \
+                            "0.0472303939, 0.0618513788, 0.1230222242, 0.3983380711, 1.5695688738", \
+                            "0.0472501774, 0.0614777496, 0.1224077715, 0.3981833279, 1.569614037", \
+                            "0.0482279275, 0.0615634405, 0.1234780594, 0.3981787288, 1.569618111");
                 }
             }
         }
@@ -292,20 +292,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141000059, 0.0142465035, 0.0145571962, 0.0151971226, 0.0183097029", \
-                            "0.0141049181, 0.0142570799, 0.0145669453, 0.0152139962, 0.0183320962", \
-                            "0.0141994286, 0.0143329901, 0.0146306992, 0.0153041149, 0.0184399863", \
-                            "0.0140874193, 0.0142066078, 0.0144589198, 0.0151454269, 0.0183172521", \
-                            "0.0138333193, 0.0138720671, 0.0140932284, 0.0148028023, 0.018099277");
+                    values ("0.0141983248, 0.0143168168, 0.0146454513, 0.0152480937, 0.0183326537", \
+                            "0.0141962672, 0.0143017276, 0.0146386042, 0.0152481403, 0.0183492002", \
+                            "0.0142423845, 0.0143474625, 0.0146685565, 0.0153038275, 0.0184224871", \
+                            "0.0140981843, 0.0141823046, 0.0144587366, 0.0151292645, 0.018291688", \
+                            "0.0138189194, 0.0138905431, 0.0140862008, 0.0148064424, 0.0181015921");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0185064149, 0.0185860066, 0.0186258618, 0.0185407241, 0.0184899768", \
-                            "0.0184711436, 0.0185479136, 0.0185879591, 0.0184991689, 0.0184637037", \
-                            "0.0183498414, 0.0184321318, 0.0184591786, 0.0183613713, 0.0183255388", \
-                            "0.0182728666, 0.0183524558, 0.0184140178, 0.0183311178, 0.018279149", \
-                            "0.0182010069, 0.0182817914, 0.0184024669, 0.0183765496, 0.0183119609");
+                    values ("0.0183525909, 0.0184122988, 0.0184374725, 0.0183622622, 0.0183063137", \
+                            "0.0183064988, 0.0183702225, 0.0183921287, 0.0183147626, 0.0182798414", \
+                            "0.0182081062, 0.0182669469, 0.0182952736, 0.0182101768, 0.0181786067", \
+                            "0.018120673, 0.0182011946, 0.0182479396, 0.0181690966, 0.0181191418", \
+                            "0.0180383384, 0.0181170381, 0.0182218456, 0.0181955641, 0.0181310262");
                 }
             }
             timing () {
@@ -315,38 +315,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2063586042, 0.2324467241, 0.3317333929, 0.7302237462, 2.3578612433", \
-                            "0.2190015542, 0.2451859616, 0.3445090269, 0.7430727439, 2.3707223997", \
-                            "0.2683575, 0.2944993383, 0.3939723419, 0.7928061302, 2.4207434852", \
-                            "0.409947682, 0.4358630197, 0.5347078869, 0.9335501232, 2.5619054699", \
-                            "0.8270821131, 0.8551548358, 0.9567679711, 1.3564795578, 2.985851922");
+                    values ("0.1980411913, 0.223696659, 0.3225346149, 0.7206631474, 2.348335252", \
+                            "0.2106277842, 0.2362768096, 0.3352163328, 0.733424046, 2.3610695804", \
+                            "0.2585409292, 0.2842605856, 0.3832445877, 0.7816732486, 2.4095647288", \
+                            "0.4017631899, 0.4272718389, 0.5259283537, 0.9245975123, 2.5528563503", \
+                            "0.8170655735, 0.8450186255, 0.9461828632, 1.345783387, 2.9751091267");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0934808958, 0.1226010112, 0.2281812234, 0.6325018492, 2.2532597297", \
-                            "0.0935608276, 0.1226686835, 0.2282592539, 0.6325333382, 2.2532519061", \
-                            "0.0940858258, 0.1231362687, 0.2284982609, 0.6325322781, 2.253256234", \
-                            "0.0941221082, 0.1229838638, 0.2283765991, 0.6325452178, 2.2532401786", \
-                            "0.1100031211, 0.1358376637, 0.2338611136, 0.6331466309, 2.2532622235");
+                    values ("0.0921099769, 0.1214906777, 0.2275456921, 0.6324355891, 2.2532280776", \
+                            "0.0923128775, 0.1216818518, 0.2275555968, 0.6323908638, 2.2532452105", \
+                            "0.0925305555, 0.1218756385, 0.2278201967, 0.6324647043, 2.2532291917", \
+                            "0.0929299512, 0.1223405563, 0.227769414, 0.6323317111, 2.2532557275", \
+                            "0.1095297393, 0.1349468843, 0.2336328299, 0.6332996277, 2.2532234568");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2438464439, 0.2577739378, 0.3090448714, 0.5152556687, 1.3731854796", \
-                            "0.2559337471, 0.2698453204, 0.3211775542, 0.5273586054, 1.3853362684", \
-                            "0.3026466051, 0.3165814275, 0.3678668797, 0.5740391393, 1.4321559567", \
-                            "0.4462867451, 0.4601849915, 0.5116419229, 0.7177879916, 1.57595955", \
-                            "0.8597100924, 0.8737912365, 0.9260422564, 1.1324957084, 1.9907931277");
+                    values ("0.2346050684, 0.2479659552, 0.2994067263, 0.5054455175, 1.3634257862", \
+                            "0.2467366665, 0.2602089041, 0.3115649968, 0.5176139671, 1.3756133575", \
+                            "0.2928745709, 0.3063591707, 0.3578198964, 0.5638659632, 1.4219142041", \
+                            "0.4379951235, 0.4517222788, 0.5030475311, 0.7091277683, 1.5672833441", \
+                            "0.847673429, 0.8615500987, 0.9136911668, 1.1200746585, 1.9783560177");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0468710313, 0.061087386, 0.1238604876, 0.4001837583, 1.5716134426", \
-                            "0.0472984955, 0.0614059886, 0.1239201979, 0.4001944653, 1.5716064229", \
-                            "0.0471730842, 0.0609281152, 0.1237844576, 0.4001794306, 1.5715819708", \
-                            "0.0475379911, 0.0616335323, 0.1238940956, 0.4001806848, 1.571595324", \
-                            "0.0494830942, 0.0632890383, 0.1245290618, 0.4000499489, 1.5715709438");
+                    values ("0.0473537748, 0.0618268318, 0.1232148873, 0.3999608219, 1.5716160348", \
+                            "0.0473366431, 0.0617330751, 0.1230791314, 0.399934026, 1.5716211814", \
+                            "0.0473362712, 0.0619847903, 0.1236515253, 0.4000867813, 1.5715629948", \
+                            "0.0472444929, 0.0614073188, 0.1232459316, 0.4000309136, 1.5715982916", \
+                            "0.0489567745, 0.063053641, 0.1240081891, 0.3999003164, 1.5716063772");
                 }
             }
         }

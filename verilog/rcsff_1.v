@@ -56,12 +56,12 @@ module rcsff_1 (
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3698, 0.3891);
-        (posedge CLK => (Q_N -: D)) = (0.394, 0.3679);
-        $setuphold (posedge CLK &&& powered, posedge D, -0.1651, 0.3321, notifier);
-        $setuphold (posedge CLK &&& powered, negedge D, -0.0521, 0.4806, notifier);
+        (posedge CLK => (Q +: D)) = (0.3596, 0.3784);
+        (posedge CLK => (Q_N -: D)) = (0.3832, 0.3578);
+        $setuphold (posedge CLK &&& powered, posedge D, -0.1618, 0.3253, notifier);
+        $setuphold (posedge CLK &&& powered, negedge D, -0.047, 0.4721, notifier);
         $width (posedge CLK &&& powered, 0.8342, 0, notifier);
-        $width (negedge CLK &&& powered, 0.8757, 0, notifier);
+        $width (negedge CLK &&& powered, 0.8342, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
