@@ -20,6 +20,7 @@ export DONT_USE_CELLS += rcdrv_a1_4 rcsff_1
 export PRE_FLOORPLAN_TCL = $(HAPUF)/block/floorplan.tcl
 export PRE_PDN_TCL = $(HAPUF)/block/pdn_before.tcl
 export POST_PDN_TCL = $(HAPUF)/block/pdn_after.tcl
+export POST_DETAIL_PLACE_TCL = $(HAPUF)/block/detail_place.tcl
 export PRE_CTS_TCL = $(HAPUF)/block/cts.tcl
 
 export CORE_UTILIZATION = 40

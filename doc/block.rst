@@ -86,6 +86,23 @@ any other buffer. We keep it with four hooks:
      - ``set_cts_config -skip_nets`` on the X nets, because CTS stops with ODB-0372
        when it tries to buffer a dont_touch net
 
+A fifth hook serves every hapuf cell. Each carries an lvtn band along its VGND
+edge with its corners cut 0.22 um in (doc/rcsff.rst), and where two hapuf
+cells in rows that share a VGND edge overlap by exactly one site, the cuts
+leave their bands joined by a 20 nm neck, which fails lvtn.1a. Any other
+overlap is clean: none leaves the bands 0.44 um apart, and two sites or more
+join them 0.48 um wide or more. No cut width is clean at every offset,
+because the forbidden window of lvtn.1a and lvtn.2 together is 0.76 um wide
+and the site only 0.46 um, so this is a placement rule of the library. After
+detailed placement, block/detail_place.tcl (POST_DETAIL_PLACE_TCL) runs
+block/lvtn_rows.tcl, which moves one cell of each such pair a site to a free
+place in its row, fails the flow if neither cell can move, and holds every
+hapuf cell FIRM, so that the later legalisations in CTS and global routing
+leave it where it is. tests/test_block_lvtn.py runs it on small blocks built
+in OpenROAD. The one-finger-N2 rcsff_1 moved the placement enough to put
+stages 11 and 12 one site apart in facing rows, and signoff's routed check
+failed lvtn.1a there until the step moved stage 12.
+
 rcdrv_a1_4 and rcsff_1 are also dont_use, so the resizer never picks the driver
 as a buffer for another net. block/constraint.sdc puts a 10 ns clock on the
 CLK port, and the clock reaches the flops through the driver's arc.
@@ -106,10 +123,13 @@ check``. That test fails when build/block holds no routed netlist.
 Results
 -------
 
-The figures below come from ``make block BLOCK_CORES=2`` at commit b8eb9ac,
-run on two cores (``taskset -c 2,3``) with an empty HOME, and with the cells
-of that commit. The floorplan and the placement are the same in every
-run of the same files, because only the detailed router has a seed.
+The figures below come from ``make block BLOCK_CORES=6`` on the commit that
+added block/lvtn_rows.tcl, with rcsff_1 redrawn with one N2 finger
+(doc/rcsff.rst). The floorplan and
+the placement are the same in every run of the same files, because only the
+detailed router has a seed; the router's iterations can differ with the
+number of threads. The two-core wall time of the block stage is in
+doc/ci_budget.rst.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +145,10 @@ run of the same files, because only the detailed router has a seed.
    * - after placement
      - 732 um2, 63 % of the core, with 19 port buffers (sky130_fd_sc_hd__clkdlybuf4s50_1) and 14 taps
    * - detailed route
-     - no violation left at iteration 11 (the router counts from 0), 789 um of wire
-   * - wall time on 2 cores
-     - 153 s for the flow, of which 88 s in the detailed router
+     - 140 violations at iteration 0 and none left at iteration 9 (the router counts
+       from 0), 753 um of wire
+   * - wall time on 6 cores
+     - 156 s for the flow, of which 76 s in the detailed router
 
 CTS builds no tree. The CLK port has one sink (the driver's A) and
 clock_swing is skipped, which is what we want here. The routed netlist
@@ -160,8 +181,10 @@ router left about 90 violations at those two pins in every run we tried:
 
 More room between the cells and routing on li1 did not help. The redrawn
 cell keeps the met2 column over CLK free from the pad up to the top edge, and
-takes P over D on met1 (doc/rcsff.rst). With it the router starts from 133
-violations and has none left at iteration 11.
+takes P over D on met1 (doc/rcsff.rst). With it the router started from 133
+violations and had none left at iteration 11 (commit b8eb9ac, two cores); the
+one-finger-N2 cell, which keeps those routes, starts from 140 and has none
+left at iteration 9.
 
 Timing
 ------
@@ -186,27 +209,27 @@ named under Results.
      - frequency (MHz)
      - worst flop-to-flop hold slack (ns)
    * - tt_025C_1v80
-     - 1.481
-     - 675
-     - 0.312
+     - 1.367
+     - 731
+     - 0.292
    * - ss_n40C_1v60
-     - 2.671
-     - 374
-     - 1.098
+     - 2.482
+     - 403
+     - 1.043
    * - ss_100C_1v60
-     - 2.092
-     - 478
-     - 0.558
+     - 1.917
+     - 522
+     - 0.530
 
 The low pulse width of rcsff_1's CLK sets the period at every corner. The CLK
 port is driven with an ideal edge. At tt_025C_1v80 the limiting pin's falling
-CLK slew is 0.215 ns. rcsff_1's Liberty gives 0.601 ns of low pulse at 0.01 ns
-and 0.876 ns at 0.5 ns, so 0.716 ns at 0.215 ns by linear interpolation. The
-fall reaches the pin 24 ps after the rise (0.250 against 0.226 ns of clock
-latency), so the period is 2 x (0.716 + 0.024) = 1.48 ns. block/sta.tcl prints
+CLK slew is 0.2127 ns. rcsff_1's Liberty gives 0.537 ns of low pulse at 0.01 ns
+and 0.834 ns at 0.5 ns, so 0.660 ns at 0.2127 ns by linear interpolation. The
+fall reaches the pin 23 ps after the rise (0.248 against 0.225 ns of clock
+latency), so the period is 2 x (0.660 + 0.023) = 1.367 ns. block/sta.tcl prints
 every CLK pin's slew, and tests/test_block_sta.py repeats this reckoning at
-each corner. With the rising slew (0.151 ns) in place of the falling one the
-table would give 0.680 ns, which the test also rejects.
+each corner. With the rising slew (0.1504 ns) in place of the falling one the
+table would give 0.622 ns, which the test also rejects.
 
 Simulation
 ----------
