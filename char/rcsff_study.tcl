@@ -1,22 +1,24 @@
 #!/usr/bin/env tclsh
 # Slow-corner study of rcsff_1: N2, N1 and the follower device on the extracted netlist.
 #
-# Every point rewrites N1, N2, P1 and P2 (and, for the strip variant, N3 to
-# N6) in build/extracted/rcsff_1.spice and keeps the rest of the extracted
-# cell, parasitics included. Capture runs use the capture bench's deck body
-# with 64 mismatch instances; the nominal figures use one instance.
+# Every point of stages 1 to 4 rewrites N1, N2, P1 and P2 (and, for the
+# strip variant, N3 to N6) in build/extracted/rcsff_1.spice and keeps the
+# rest of the extracted cell, parasitics included. Stage 5 runs each drawn
+# netlist as it is. Capture runs use the capture bench's deck body with 64
+# mismatch instances; the nominal figures use one instance.
 
 set study_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $study_root char vth.tcl]
 source [file join $study_root char pool.tcl]
 source [file join $study_root char capture_deck.tcl]
+source [file join $study_root char capture_margin.tcl]
 
 namespace eval study {
     variable root $::study_root
     variable instances 64
     # signoff draws its samples with seeds 1 and 2, so the study never uses them
     variable seeds {11 12 13 14}
-    variable usage "usage: tclsh char/rcsff_study.tcl \[-stage 1|2|3|4\]... \[-netlist FILE\] \[-out DIR\] \[-rst FILE\] \[-jobs N\] \[-keep N\] \[-choose POINT\]"
+    variable usage "usage: tclsh char/rcsff_study.tcl \[-stage 1|2|3|4|5\]... \[-netlist FILE\] \[-drawn NAME=PATH\]... \[-out DIR\] \[-rst FILE\] \[-jobs N\] \[-keep N\] \[-choose POINT\]"
 
     # N2 strengths, from the first layout's two fingers down to one long finger
     variable n2_options {
@@ -464,10 +466,11 @@ proc study::run_jobs {jobs limit} {
     }
     set results {}
     foreach job $jobs {
-        if {[dict get $job kind] eq "capture"} {
-            lappend results [capture_figures $job]
-        } else {
-            lappend results [nominal_figures $job]
+        switch -- [dict get $job kind] {
+            capture   { lappend results [capture_figures $job] }
+            nominal   { lappend results [nominal_figures $job] }
+            staircase { lappend results [margin::staircase_figures $job] }
+            default   { error "unknown kind of run '[dict get $job kind]'" }
         }
     }
     return $results
@@ -684,6 +687,7 @@ proc study::main {argv} {
     set jobs [pool::cores]
     set keep 4
     set choose ""
+    set drawn_values {}
     set command [list tclsh char/rcsff_study.tcl {*}$argv]
     while {[llength $argv] > 0} {
         set argv [lassign $argv option]
@@ -694,6 +698,7 @@ proc study::main {argv} {
         switch -- $option {
             -stage   { lappend stages $value }
             -netlist { set netlist_path $value }
+            -drawn   { lappend drawn_values $value }
             -out     { set out $value }
             -rst     { set rst $value }
             -jobs    { set jobs $value }
@@ -711,21 +716,48 @@ proc study::main {argv} {
         set stages {1 2 3 4}
     }
     foreach stage $stages {
-        if {$stage ni {1 2 3 4}} {
+        if {$stage ni {1 2 3 4 5}} {
             error "unknown stage '$stage'\n$usage"
         }
     }
-    if {![file readable $netlist_path]} {
-        error "cannot read $netlist_path (run make extract first)"
+    set rewritten [expr {[llength [lsearch -all -inline -not -exact $stages 5]] > 0}]
+    if {$rewritten} {
+        if {![file readable $netlist_path]} {
+            error "cannot read $netlist_path (run make extract first)"
+        }
+        set in [open $netlist_path]
+        set netlist [read $in]
+        close $in
     }
-    set in [open $netlist_path]
-    set netlist [read $in]
-    close $in
+
+    if {[llength $drawn_values] && 5 ni $stages} {
+        error "-drawn is for stage 5 only"
+    }
+    if {[llength $drawn_values] == 0} {
+        set drawn_values [list drawn=[file join $root build extracted rcsff_1.spice]]
+    }
+    set drawn {}
+    if {5 in $stages} {
+        foreach value $drawn_values {
+            lassign [margin::parse_drawn $value] name path
+            if {$name in [lmap entry $drawn {lindex $entry 0}]} {
+                error "-drawn names $name twice"
+            }
+            set drawn_text [margin::read_drawn $path]
+            set normal [file normalize $path]
+            if {[string first $root/ $normal] == 0} {
+                set path [string range $normal [string length $root/] end]
+            }
+            lappend drawn [list $name $path $drawn_text]
+        }
+    }
     set out [file normalize $out]
     file mkdir $out
 
     set started [clock seconds]
-    set levels [levels $out]
+    if {$rewritten} {
+        set levels [levels $out]
+    }
     set text ""
     set first [lindex $seeds 0]
     set lvt nfet_01v8_lvt
@@ -768,6 +800,11 @@ proc study::main {argv} {
         }
         set rows [evaluate [list $chosen] [corners::names] [lrange $seeds 0 1] $out $netlist $levels $jobs]
         append text [report "Stage 4: [label $chosen] at every corner, seeds [join [lrange $seeds 0 1] { and }]" $rows] \n
+    }
+
+    # Stage 5 takes vchar from the specification and each netlist as drawn
+    if {5 in $stages} {
+        append text [margin::stage $out $drawn $jobs] \n
     }
 
     append text "Made by ``[join $command]`` in [expr {[clock seconds] - $started}] s of wall time with $jobs processes.\n"

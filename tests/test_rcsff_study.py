@@ -210,12 +210,27 @@ def test_study_clk_to_q_agrees_with_signoff_bench(tmp_path):
 # Command line
 
 @pytest.mark.parametrize("arguments, message", [
-    (["-stage", "5"], "unknown stage '5'"),
+    (["-stage", "6"], "unknown stage '6'"),
     (["-jobs", "0"], "-jobs must be a whole number of at least 1"),
     (["-keep", "two"], "-keep must be a whole number of at least 1"),
     (["-netlist", "tests/cases/study/absent.spice"], "cannot read tests/cases/study/absent.spice"),
     (["-stage"], "-stage needs a value"),
     (["-seed", "3"], "unknown option -seed"),
+    (["-stage", "5", "-drawn", "tests/cases/study/rcsff_1_extracted.spice"], "-drawn takes NAME=PATH"),
+    (["-stage", "5", "-drawn", "=tests/cases/study/rcsff_1_extracted.spice"], "-drawn takes NAME=PATH"),
+    (["-stage", "5", "-drawn", "a="], "-drawn takes NAME=PATH"),
+    (["-stage", "5", "-drawn", "a b=tests/cases/study/rcsff_1_extracted.spice"], "-drawn takes NAME=PATH"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study/absent.spice"],
+     "cannot read drawn netlist tests/cases/study/absent.spice"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study"], "cannot read drawn netlist tests/cases/study"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study/rcsff_1_truncated.spice"], "no complete .subckt rcsff_1"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study/rcsff_1_stuck.spice"], "no complete .subckt rcsff_1"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study/rcsff_1_pins_swapped.spice"],
+     "rcsff_1 has pins 'CLK D VGND VNB VPB VPWR Q_N Q'"),
+    (["-stage", "5", "-drawn", "a=tests/cases/study/rcsff_1_extracted.spice",
+      "-drawn", "a=tests/cases/study/rcsff_1_extracted.spice"], "-drawn names a twice"),
+    (["-stage", "4", "-drawn", "a=tests/cases/study/rcsff_1_extracted.spice"], "-drawn is for stage 5 only"),
+    (["-stage", "5", "-drawn"], "-drawn needs a value"),
 ])
 def test_bad_command_line_fails(arguments, message):
     result = subprocess.run(["tclsh", str(STUDY), *arguments], cwd=ROOT, capture_output=True, text=True)
