@@ -188,11 +188,12 @@ proc study::point {n2 n1 follower p12 strip} {
 # degree ends a strip. N1 fingers taller than the row need 0.48 um to their
 # neighbours, so that the step in the diffusion keeps 0.075 um from the
 # neighbour's poly and 0.25 um of diffusion beyond N1's gate (poly.4,
-# poly.7). P1 and P2 share N1's poly and need one pitch of L + 0.28 um
-# between them; over tall fingers each may sit 0.05 um outside its N1
-# finger. A finger taller than 0.96 um comes within 0.74 um of the hvt
-# pull-ups above it (lvtn.9), so P1 and P2 then move off N1 and the
-# estimate says so.
+# poly.7). P1 and P2 share N1's poly, sit 0.1 um outside their fingers and
+# need L + 0.28 um between them; the corner of their poly then needs 0.205
+# um plus half its length to the N5 and N6 gates beside N1, whose pads
+# drop to keep 0.21 um from it. A finger taller than 0.96 um comes within
+# 0.74 um of the hvt pull-ups above it (lvtn.9), so P1 and P2 then move off
+# N1 and the estimate says so.
 proc study::floorplan {point} {
     set nf1 [dict get $point n1 nf]
     set n2 [dict get $point n2]
@@ -215,10 +216,11 @@ proc study::floorplan {point} {
     if {$finger > 0.96 + 1e-9} {
         set note "P1/P2 off N1"
     } elseif {$nf1 == 2} {
-        set pitch [expr {[dict get $point p12 l] + 0.28 - ($tall ? 0.1 : 0.0)}]
-        set length [expr {$length + max(0.0, $pitch - 0.43)}]
-    }
-    if {$tall} {
+        set p12 [dict get $point p12 l]
+        set n1_pitch [expr {max(0.43, $p12 + 0.28 - 2 * 0.1)}]
+        set side [expr {max($tall ? 0.48 : 0.43, 0.205 + 0.1 + $p12 / 2.0)}]
+        set length [expr {$length + ($n1_pitch - 0.43) + 2 * ($side - 0.43)}]
+    } elseif {$tall} {
         set length [expr {$length + 2 * 0.05}]
     }
     set sites [expr {int(ceil($length / 0.46 - 1e-6))}]

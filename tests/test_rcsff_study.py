@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
 STUDY = ROOT / "char" / "rcsff_study.tcl"
 DRAWN = "n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip"
+DRAWN_N2 = "n2_0.42x0.15x1_n1_1.9x2_flvt_p0.35_strip"
 
 
 def tcl(tmp_path, body):
@@ -89,14 +90,17 @@ def test_label_round_trip_and_garbage(tmp_path):
 
 @pytest.mark.parametrize("label, sites", [
     (DRAWN, 16),
-    ("n2_0.84x0.15x2_n1_1.9x2_flvt_p0.36_strip", 17),
+    ("n2_0.84x0.15x2_n1_1.9x2_flvt_p0.4_strip", 16),
+    ("n2_0.84x0.15x2_n1_1.9x2_flvt_p0.41_strip", 17),
+    (DRAWN_N2, 16),
+    ("n2_0.42x0.15x1_n1_1.9x2_flvt_p0.36_strip", 17),
     ("n2_0.84x0.15x2_n1_0.84x2_fsvt_p0.35", 16),
     ("n2_0.42x1x1_n1_3.36x8_flvt_p0.35_strip", 24),
 ])
 def test_floorplan_estimate(tmp_path, label, sites):
     # The first layout (0.84 um of N1 in two fingers, two N2 fingers) is drawn
-    # in 16 sites, and so is the redrawn one; 0.01 um more of P1/P2 length
-    # takes the row past 7.36 um.
+    # in 16 sites, and so are the two lvt layouts after it. With one N2
+    # finger, 0.01 um more of P1/P2 length takes the row past 7.36 um.
     result = tcl(tmp_path, f"puts [dict get [study::floorplan [study::parse_label {label}]] sites]")
     assert result.returncode == 0, result.stderr
     assert int(result.stdout) == sites
@@ -189,7 +193,7 @@ def test_study_clk_to_q_agrees_with_signoff_bench(tmp_path):
     levels = " ".join(f"{c['name']} {{vclk {c['params']['vclk']} vchar {c['params']['vchar']}}}" for c in corners)
     body = (f"set in [open {{{netlist}}}]; set text [read $in]; close $in\n"
             f"set levels [dict create nfet_01v8_lvt {{{levels}}}]\n"
-            f"set job [study::capture_job {{{tmp_path}}} $text [study::parse_label {DRAWN}] tt_025C_1v80 0 $levels 2]\n"
+            f"set job [study::capture_job {{{tmp_path}}} $text [study::parse_label {DRAWN_N2}] tt_025C_1v80 0 $levels 2]\n"
             "puts [lindex [study::run_jobs [list $job] 1] 0]")
     result = tcl(tmp_path, body)
     assert result.returncode == 0, result.stderr
