@@ -17,6 +17,10 @@ LEVEL_TOLERANCE = 0.005
 LOW_OFFSET = 0.04
 RAIL_SHARE = 0.1
 SIGMAS = 4.5
+# The deck stops where the next D change would begin, half a D edge before
+# the 50 % point that the other windows end on, so the last window may be
+# this much shorter than the others.
+LAST_WINDOW_ALLOWANCE = 0.1e-9
 
 
 class CaptureError(Exception):
@@ -96,6 +100,22 @@ def pulses(columns, vdd, vchar):
     return found
 
 
+def check_last_window(found, end):
+    """The deck gives every pulse the same window, from its edge to the next D
+    change; a record that stops short of the last one's was cut."""
+    if len(found) < 2:
+        return
+    spacings = [later["edge"] - earlier["edge"] for earlier, later in zip(found, found[1:])]
+    windows = [pulse["until"] - pulse["edge"] for pulse in found[:-1]]
+    window = min(windows)
+    if max(spacings) - min(spacings) > 1e-12 or max(windows) - window > 1e-12:
+        raise CaptureError("the CLK pulses and D changes are not evenly spaced as the deck writes them")
+    closes = found[-1]["edge"] + window - LAST_WINDOW_ALLOWANCE
+    if end < closes - 1e-15:
+        raise CaptureError(f"the record ends at {end * 1e9:.3f} ns, before the last pulse's window "
+                           f"closes at {closes * 1e9:.3f} ns")
+
+
 def judged(found):
     """Every pulse after the first, each of which must toggle D; both values at each level."""
     if len(found) < 2:
@@ -137,7 +157,9 @@ def mean_sigma(values):
 
 def judge(columns, instances, vdd, vchar):
     """Returns the figures of one run and the names of the flops that failed."""
-    rest = judged(pulses(columns, vdd, vchar))
+    found = pulses(columns, vdd, vchar)
+    rest = judged(found)
+    check_last_window(found, columns["time"][-1])
     per_pulse = [[] for _ in rest]
     failed = []
     for i in range(instances):

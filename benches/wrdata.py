@@ -38,11 +38,16 @@ def read(path, wanted, error=WrdataError):
     time column first. Every fault raises error with the file and line."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except OSError as fault:
         raise error(f"cannot read {path}: {fault.strerror}")
+    lines = text.splitlines()
     if not lines:
         raise error(f"{path} is empty")
+    # ngspice ends every line, so a last line without its end was cut off,
+    # perhaps inside a number that still reads as another one
+    if not text.endswith("\n"):
+        raise error(f"{path} line {len(lines)}: the line has no end, so the file was cut off")
 
     names, wanted = lines[0].split(), list(wanted)
     if names != wanted:

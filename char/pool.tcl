@@ -23,8 +23,9 @@ proc pool::prepare {dir} {
     close $out
 }
 
-# Each log is written as soon as its run ends, so a pool that is stopped
-# keeps the logs of the runs that finished.
+# Each log is written as soon as its run ends, and a run that exits with
+# status 0 leaves a file named done beside it, so a pool that is stopped
+# keeps the logs of the runs that finished and marks the whole ones.
 proc pool::collect {job channel dir} {
     variable output
     variable status
@@ -42,6 +43,9 @@ proc pool::collect {job channel dir} {
     set out [open [file join $dir ngspice.log] w]
     puts -nonewline $out $output($job)
     close $out
+    if {$status($job) eq "0"} {
+        close [open [file join $dir done] w]
+    }
     incr running -1
 }
 

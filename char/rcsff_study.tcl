@@ -464,7 +464,6 @@ proc study::run_jobs {jobs limit} {
         if {$status ne "0"} {
             error "ngspice exited with $status in [dict get $job dir]"
         }
-        close [open [file join [dict get $job dir] done] w]
     }
     set results {}
     foreach job $jobs {

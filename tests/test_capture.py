@@ -191,6 +191,19 @@ def test_record_cut_while_clock_is_high_fails(tmp_path):
     assert "CLK is high" in result.stderr
 
 
+@pytest.mark.parametrize("cut_ns, code", [(50.95, 0), (50.9, 2), (48.0, 2)])
+def test_record_cut_after_the_last_pulse(tmp_path, cut_ns, code):
+    # The last window closes 0.1 ns before 51.05 ns, where the next D change
+    # would cross half VDD.
+    path = write(tmp_path / "w.txt", [good(i) for i in range(3)])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:int(round(cut_ns * 1e-9 / STEP)) + 2]) + "\n")
+    result, _ = measure(path, 3)
+    assert result.returncode == code, result.stderr
+    if code:
+        assert "before the last pulse's window closes" in result.stderr
+
+
 @pytest.mark.parametrize("case, message", [
     ("garbled.txt", "not a number"),
     ("truncated.txt", "values, not"),

@@ -111,7 +111,7 @@ def test_truncated_waveforms_fail(planted, tmp_path, cut):
         message = "before the run's stop time of 51 ns"
     else:
         (copy / "capture.txt").write_text(text[:text.index("\n", len(text) // 2) - 40])
-        message = "values, not 7"
+        message = "the file was cut off"
     result = judge(copy / "capture.txt")
     assert result.returncode == 2
     assert message in result.stderr

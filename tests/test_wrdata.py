@@ -139,3 +139,11 @@ def test_empty_file(tmp_path):
     with pytest.raises(BenchError, match="is empty") as caught:
         wrdata.read(path, NAMES, BenchError)
     assert str(path) in str(caught.value)
+
+
+def test_last_line_cut_inside_a_number(tmp_path):
+    # -7.0000000000e-10 cut to -7.00000 still reads as four numbers
+    cut = write(tmp_path / "cut.txt")
+    cut.write_text(cut.read_text()[:-10])
+    assert cut.read_text().split("\n")[-1].split()[-1] == "-7.00000"
+    assert "was cut off" in fails(cut, 4)
