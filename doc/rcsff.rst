@@ -11,8 +11,8 @@ schematic from the same sizes and nothing else.
 Devices
 -------
 
-Every nfet is an nfet_01v8_lvt and every pfet a pfet_01v8_hvt. The sizes come
-from the slow-corner study below.
+Every nfet is an nfet_01v8_lvt and every pfet a pfet_01v8_hvt. N1 and P1/P2
+come from the slow-corner study below, and N2 from the N2 repair study.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,9 @@ from the slow-corner study below.
      - 0.15
      - two fingers of 0.95 um
    * - N2 (bypass, gate on VPWR)
-     - 0.84
+     - 0.42
      - 0.15
-     - two fingers of 0.42 um
+     - one finger
    * - N3 to N6, NINV, slave nfets
      - 0.42
      - 0.15
@@ -47,7 +47,7 @@ Floorplan
 
 The cell is 16 sites wide (7.36 um by 2.72 um, 20.02 um2), the footprint of
 sky130_fd_sc_hd__dfxtp_1. The p row is one strip of nine pfets at 0.55 um. The n
-row holds three strips at 0.42 um:
+row holds four strips at 0.42 um:
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +57,43 @@ row holds three strips at 0.42 um:
    * - data inverter
      - DB, NINV (D), VGND
    * - sense amplifier
-     - P, N3 (PB), X, N5 (D), S, N1a (CLK), VGND, N1b (CLK), S, N6 (DB), Y, N2a, X, N2b, Y, N4 (P), PB
+     - P, N3 (PB), X, N5 (D), S, N1a (CLK), VGND, N1b (CLK), S, N6 (DB), Y, N2 (VPWR), X
+   * - pull-down of PB
+     - Y, N4 (P), PB
    * - slave
      - Q, NA1 (P), NA2 (Q_N), VGND, NB2 (Q), NB1 (PB), Q_N
+
+With one N2 finger, X and Y each have an odd number of device ends, so the
+sense amplifier cannot be one diffusion: it ends at X after N2, and N4 gets a
+strip of its own that starts again at Y. The break costs 0.09 um over the
+three strips of the two-finger cell, and we take it back at N1. P1 and P2 sit
+0.1 um outside N1's fingers instead of 0.05 um, which lets N1a and N1b come to
+one gate pitch (0.43 um) while P1 and P2 keep the 0.63 um they need between
+them. The wider P1/P2 poly would then come within 0.21 um of the N5 and N6
+pads, so those two pads sit 25 nm lower than the other level-b pads (y = 1.445
+um); that is as low as they can go, because their contacts must keep 0.19 um
+from N1's tall diffusion. N2's pad sits on level a, 0.125 um right of its
+gate and clear of Y's raised strap, and an li strap ties it to the top rail
+over the PB diffusion. The row then ends 0.15 um from the right edge. Every
+route of the two-finger cell is kept: X on met1 at y = 0.495 um from N5's side
+to the X contact beyond N2, S and Y on met1 at y = 0.865 um, Y across the
+strip break to N4.
+
+P1 and P2 longer than 0.35 um do not fit 16 sites. With the pad corner above,
+the three N1 pitches come to 0.69 um plus twice the P1/P2 length, so 0.45 um
+needs 0.2 um more and 0.5 um 0.3 um more. In 17 sites both fit.
 
 N1's two fingers rise to 1.185 um, above the 0.655 um top of the row, so the
 diffusion steps up between N5 and N1a and between N1b and N6. Those two gate
 pitches are 0.48 um instead of 0.43 um, which keeps the step 0.075 um from the
 neighbour's poly and leaves 0.25 um of diffusion beyond N1's gate. Over the
 tall fingers the nwell steps up to 1.525 um (0.34 um from the n diffusion),
-the poly-contact cut starts 0.09 um above them, and the CLK bar that joins N1a
-and N1b lies just above them, its contact 0.19 um from the diffusion and its
-li pad lying flat. P1 and P2 share N1's poly and sit 0.05 um outside N1's
-fingers, which brings N1a and N1b to 0.53 um instead of the 0.63 um that P1
-and P2 need between them, so the row is exactly as long as the first layout's.
-The height of N1 is set by the hvt pull-ups above: an lvt gate must stay 0.74 um
-from them, and the CLK bar needs 0.41 um above N1 and 0.21 um below the P1/P2
-poly. gen/rcsff.tcl checks both against the sizes before it draws.
+the poly-contact cut starts 0.09 um above them (and 0.1 um below the contacts
+of the lowered N5 and N6 pads), and the CLK bar that joins N1a and N1b lies
+just above them, its contact 0.19 um from the diffusion and its li pad lying
+flat. The height of N1 is set by the hvt pull-ups above: an lvt gate must stay
+0.74 um from them, and the CLK bar needs 0.41 um above N1 and 0.21 um below
+the P1/P2 poly. gen/rcsff.tcl checks both against the sizes before it draws.
 
 lvtn is the reason every nfet is lvt. Grown 0.18 um around the gates, it would
 reach 0.055 um from the cell's bottom edge, and the mirrored row below would
@@ -87,9 +107,12 @@ sky130_fd_sc_hd cell is 0.395 um from that cell's side, well over the 0.18 um
 the band must keep from a gate that is not lvt. hvtp starts at 1.75 um, 0.38 um
 above the lvtn over N1 (lvtn.9).
 
-N2 stays in two fingers because the strip is one diffusion only while X and Y
-each have an even number of device ends; one N2 finger needs a fourth strip,
-which takes the cell to 17 sites.
+The cut corners make one placement of two hapuf cells illegal: in rows that
+share a VGND edge, an overlap of exactly one site leaves the two bands joined
+by a 20 nm neck (lvtn.1a). No corner cut is clean at every site offset, so
+the readout block's flow moves such pairs a site apart after detailed
+placement (doc/block.rst), and any block built from these cells must do the
+same.
 
 PB and the slave's Q_N feedback cross the cell on met2, which the LEF lists as
 an obstruction. P and DB keep the column over CLK free of met2, because the
@@ -112,10 +135,10 @@ Pins
      - where
    * - CLK
      - li1
-     - the CLK contact pad at y = 1.375 to 1.545 um and a strip above it to 1.90 um, at x = 2.52 to 2.69 um
+     - the CLK contact pad at y = 1.375 to 1.545 um and a strip above it to 1.90 um, at x = 2.47 to 2.64 um
    * - D
      - li1
-     - a bar at y = 1.305 to 1.635 um from x = 0.715 to 1.945 um
+     - a bar at y = 1.305 to 1.635 um from x = 0.715 to 1.945 um, joined to N5's lowered pad
    * - Q, Q_N
      - li1 and met1
      - the slave's output straps at the right end

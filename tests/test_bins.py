@@ -60,17 +60,18 @@ def test_every_size_passes_at_every_corner():
 
 
 def test_unknown_model_fails(tmp_path):
-    # The sizes table as it stands, with n2 of rcsff_1 on a model the kit lacks.
+    # The sizes table as it stands, with n1 of rcsff_1, drawn in two fingers,
+    # on a model the kit lacks.
     table = (ROOT / "gen" / "sizes.tcl").read_text()
-    original = "n2   {model nfet_01v8_lvt "
+    original = "n1   {model nfet_01v8_lvt "
     assert table.count(original) == 1
     nokit = tmp_path / "sizes_nokit.tcl"
-    nokit.write_text(table.replace(original, "n2   {model nokit_01v8 "))
+    nokit.write_text(table.replace(original, "n1   {model nokit_01v8 "))
     result = bins("-sizes", str(nokit), "-corner", "tt_025C_1v80",
                   "-out", str(RUNS / "test_nokit"))
     assert result.returncode == 1
     measured, failed = tables(result.stdout)
-    assert set(failed) == {("tt_025C_1v80", "rcsff_1", "n2"), ("tt_025C_1v80", "rcsff_1", "n2.finger")}
+    assert set(failed) == {("tt_025C_1v80", "rcsff_1", "n1"), ("tt_025C_1v80", "rcsff_1", "n1.finger")}
     for reason in failed.values():
         assert "sky130_fd_pr__nokit_01v8" in reason
     passing = {key for key, current in measured.items() if current != "failed"}

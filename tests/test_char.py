@@ -78,7 +78,8 @@ def built():
 
 def test_clock_to_q_beside_a_plain_measure(tmp_path):
     # slew 0.01 ns (a 16.7 ps ramp) and the smallest load, where rise and
-    # fall lie furthest apart; Q rises on the second edge and falls on the third
+    # fall lie furthest apart; Q rises on the second edge and falls on the
+    # third, whatever state it powers up in
     slews, loads, rise = table("Q", "cell_rise")
     _, _, fall = table("Q", "cell_fall")
     load = loads[0]
@@ -94,7 +95,7 @@ def test_clock_to_q_beside_a_plain_measure(tmp_path):
         "CQN qn 0 0.0005p",
         ".tran 1p 70n 0 5p",
         f".meas tran q_rise trig v(clk) val={VCHAR / 2} rise=2 targ v(q) val={VDD / 2} rise=1",
-        f".meas tran q_fall trig v(clk) val={VCHAR / 2} rise=3 targ v(q) val={VDD / 2} fall=2",
+        f".meas tran q_fall trig v(clk) val={VCHAR / 2} rise=3 targ v(q) val={VDD / 2} td=50n fall=1",
     ])
     assert figures["q_rise"] * 1e9 == pytest.approx(rise[0][0], rel=0.03)
     assert figures["q_fall"] * 1e9 == pytest.approx(fall[0][0], rel=0.03)
