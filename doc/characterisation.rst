@@ -80,22 +80,22 @@ at 0.5 ns on both pins.
      - rcsff_1
      - dfxtp_1
    * - CLK to Q, rise / fall (ns)
-     - 0.370 / 0.389
+     - 0.360 / 0.378
      - 0.370 / 0.346
    * - setup, D rise / fall (ns)
-     - -0.165 / -0.052
+     - -0.162 / -0.047
      - 0.084 / 0.200
    * - hold, D rise / fall (ns)
-     - 0.332 / 0.481
+     - 0.325 / 0.472
      - -0.060 / -0.141
    * - CLK capacitance (fF)
-     - 6.16
+     - 6.15
      - 1.79
    * - D capacitance (fF)
-     - 2.40
+     - 2.39
      - 1.68
    * - leakage, CLK low (pW)
-     - 71 to 72
+     - 66 to 67
      - 8.0 to 9.2, every state
    * - leakage, CLK high at vchar (nW)
      - 30.4
@@ -113,7 +113,10 @@ sky130_fd_sc_hd__clkbuf_4, A to X 0.33 ns rising and 0.52 ns falling at
 0.12 ns slew into 300 fF, and 5.38 uW of leakage with A high, which is the
 bleeder's 2.99 uA at 1.8 V, against 0.04 nW with A low.
 
-These figures come from ``make char`` at commit e546352, on the layout whose P
-and DB keep the met2 column over CLK free (doc/rcsff.rst). The first layout's
-run at commit 05d7348 gave the same leakage, CLK to Q within 3 ps, setup and
-hold within 8 ps, and CLK and D capacitance within 0.01 fF.
+These figures come from ``make char`` at commit f8e001f, on the layout with
+one N2 finger (doc/rcsff.rst). The two-finger layout whose P and DB keep the
+met2 column over CLK free (``make char`` at commit e546352) was 10 to 11 ps
+slower from CLK to Q, its setup 3 to 5 ps later and hold 7 to 9 ps longer,
+and it leaked 71 to 72 pW with CLK low; its CLK and D capacitance were within
+0.01 fF of these. The first layout's run at commit 05d7348 was within 3 ps of
+e546352.

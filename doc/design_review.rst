@@ -7,8 +7,10 @@ own, and their findings R1 to R10 were folded into the plan ("hapuf architecture
 second ("Cases from a second review of the plan") read the plan and its specification
 without simulating and raised five cases. The slow-corner change of the plan then had a
 review of its own (S1 to S5), runs on the first layout found M1 and M2, and the weak-N2
-change had a third review (W1 to W3). For each finding we list the fix and the test, run or
-specification row that will show it, and say plainly where that cover is not built yet.
+change had a third review (W1 to W3). Runs on the drawn lvt cell found M3 to M5, and the
+random-bit plan had a review of its own (N1 to N5). For each finding we list the fix and the
+test, run or specification row that will show it, and say plainly where that cover is not
+built yet.
 
 First review
 ------------
@@ -277,15 +279,17 @@ Found by runs on the first layout
        The drawn cell keeps two N2 fingers of 0.42 um and puts 1.90 um of lvt N1 in two
        tall fingers.
      - Spec rows capture_yield and capture_low on 64 mismatch instances at every corner,
-       signoff's seeds 1 and 2, and the study on seeds 11 to 14. Still open at
-       ss_n40C_1v60: 1 to 2 stuck flops in 64 on some seeds (signoff/pending).
+       signoff's seeds 1 and 2, and the study on seeds 11 to 14. The two-finger cell left
+       1 to 2 stuck flops in 64 on some seeds at ss_n40C_1v60; since the N2 repair (M3)
+       both rows pass at every corner.
    * - M2
      - The slave's state moves the latch's decision, so a PUF bit repeats its history and a
        balance loop locks into runs.
      - high
      - sapuf and rndbit get a slave that loads P and PB alike while the latch decides.
-     - sapuf and rndbit issues, not built yet. The flops that still fail at ss_n40C_1v60
-       keep their previous Q, which is this effect in rcsff_1.
+     - sapuf and rndbit issues, not built yet. The flops of the two-finger rcsff_1 that
+       failed at ss_n40C_1v60 kept their previous Q, which was this effect in the flop;
+       the N2 repair (M3) removed them.
 
 Review of the weak-N2 change
 ----------------------------
@@ -325,3 +329,98 @@ Review of the weak-N2 change
        10 % at the opening moment would otherwise set the figure. It passes at all three
        corners (see S1).
 
+Found by runs on the drawn lvt cell
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M3
+     - The drawn lvt rcsff_1 (two 0.42 um N2 fingers in parallel) still misses at
+       ss_n40C_1v60: 16 of 1152 flops over 18 seeds decide the wrong way, and only from
+       the opposite previous state, because X and Y stay within about 50 mV of each other
+       while the latch decides and D reaches P and PB only through N2.
+     - high
+     - N2 as one 0.42/0.15 um finger, drawn in 16 sites (doc/rcsff.rst, Floorplan). The
+       sense amplifier ends at X, N4 gets a strip of its own, and P1 and P2 move 0.1 um
+       off N1 to pay for the break.
+     - Spec rows capture_yield and capture_low at every corner on signoff's seeds 1 and 2,
+       and stage 5 of the study on the drawn cell's own extracted netlist, 18 seeds at
+       ss_n40C_1v60 and 4 at each other corner, with its capture margin
+       (doc/rcsff.rst, The N2 repair).
+   * - M4
+     - With the flop's core tied as a PUF, the slave's preset chooses 79 to 85 of 256
+       answers, because the NAND nfet gated by P (PB) sits next to the output and its
+       channel charge follows Q.
+     - high
+     - sapuf and rndbit put the P-gated (PB-gated) nfet next to VGND. The flop keeps its
+       own order, which is faster (23 to 37 ps at ss_n40C_1v60) and made no difference to
+       its misses in M3; the redrawn rcsff_1 keeps it.
+     - The PUF bench's preset-dependent count and a test that fails when a sapuf NAND stack
+       has the P-gated device on the output side. Not built yet: they come with sapuf_1,
+       which is not drawn (signoff/pending).
+   * - M5
+     - With the stack swapped, 73.6 % of PUF answers are 1 and every temperature flip goes
+       one way, because PB carries 0.404 um2 of P2 and P4 drain diffusion against 0.168
+       um2 on P; with P and PB alike the preset still moves P-PB by 100 to 150 mV.
+     - high
+     - sapuf draws P and PB mirror-symmetric down to every device's diffusion, prints the
+       nominal P-PB imbalance, and the PUF study sweeps N2 upward for the smallest preset
+       pull.
+     - The sapuf_1 issue and the PUF study. Not built yet (signoff/pending).
+
+Review of the random-bit plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The previous answer moves the trip point (-0.5 to -6.5 mV with the swapped stack,
+       against 7.0 mV of noise at 27 C), which shifts the loop's lag-one correlation by
+       about 0.8 times that shift over the noise, and nothing judges it.
+     - high
+     - Each instance is read with its previous answer forced both ways at every
+       temperature, the loop model carries the shift, and a history row bounds it.
+     - The random-bit study. Not built yet (signoff/pending).
+   * - N2
+     - A switched minimum MOS capacitor is about a thousand times coarser than the 0.36 aF
+       step on P that a bang-bang loop needs at 27 C.
+     - high
+     - The study finds the finest step and step match of each trim element before any
+       drawing; if none reaches the step, the rows stay unmet and pending.
+     - The random-bit study. Not built yet.
+   * - N3
+     - A charge trim leaks 0.009 to 0.014 steps per cycle off 1 pF at 125 C and 10 MHz,
+       about one step per cycle on an in-cell 10 fF node, and its switches inject 1.4 to
+       2.1 steps per event.
+     - high
+     - An analog trim's model carries leakage and injection per cycle; the study weighs it
+       against a counting trim, whose code neither leaks nor injects.
+     - The random-bit study. Not built yet.
+   * - N4
+     - The 420 mV offset sigma leaves out the 4 to 5 of 32 instances that +-1.6 V cannot
+       balance, which then pin at a range end and give constant bits.
+     - high
+     - Each instance's offset is measured in the trim's own units over 256 instances at
+       -40, 27 and 125 C, and the range covers all of them with margin.
+     - The random-bit study. Not built yet.
+   * - N5
+     - A .noise run at the latch's unstable DC point has no defined integration window, so
+       its noise figure moves with CLK level and temperature.
+     - medium
+     - The noise comes from a transient-noise probit of each studied instance, with a hand
+       estimate from kT/C of the sense node beside one of them.
+     - The random-bit study. Not built yet.
