@@ -53,9 +53,9 @@ Flow
 ``make block`` runs ORFS from block/config.mk with every output under
 build/block (results, logs, reports and objects). It takes the number of
 cores from ``BLOCK_CORES`` (default: all that ``nproc`` reports) and uses the
-detailed router's seed 1 (OR_SEED). It fails when ORFS fails, when the
-reduced-swing check fails, and when the detailed router leaves any violation
-in build/block/reports/5_route_drc.rpt. The flow synthesises the netlist with
+detailed router's seed 1 (OR_SEED). It fails when ORFS fails or when the
+reduced-swing check fails. The routed layout's DRC and LVS are judged by
+signoff's routed check, not by the Makefile. The flow synthesises the netlist with
 Yosys, which keeps every instance because the cells are black boxes from
 Liberty.
 

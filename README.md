@@ -14,9 +14,10 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
     make check    # builds, routes the readout block, signs off with `signoff run`, then runs the tests
 
 `make check` prints the wall time of each stage. CI runs it through `.ci/run`
-on an empty HOME. After a change that moves the characterisation, `make views`
-copies the Liberty and Verilog that `make char` wrote under build/ into lib/ and
-verilog/, which are committed. `make block`, a stage of `make check`, places
+on an empty HOME. After a change to a cell or its characterisation, `make views`
+copies the LEF and CDL that `make cells` wrote and the Liberty and Verilog that
+`make char` wrote under build/ into lef/, cdl/, lib/ and verilog/, which are
+committed. `make block`, a stage of `make check`, places
 and routes the readout block with OpenROAD-flow-scripts under build/block,
 then simulates the routed netlist and times it with OpenSTA (doc/block.rst).
 
@@ -43,7 +44,7 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 | signoff/ | signoff configuration, specification limits and the pending list |
 | lef/, cdl/, lib/, verilog/ | committed views, compared with their rebuilt copies by signoff |
 | doc/ | design notes, the specification table, the design review and CI budget |
-| tests/ | pytest; tests/cases/ holds inputs we wrote, tests/fixtures/ files from elsewhere |
+| tests/ | pytest; tests/cases/ holds inputs we wrote, and tests/fixtures/ would hold files taken from elsewhere (a kit's or a tool's output kept as a test input); it is empty until a test needs one |
 
 Built files (GDS, .mag, extracted netlists, logs) go to build/ and are never
 committed.
