@@ -10,9 +10,9 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 VENV := build/venv
 PYTEST_VERSION := 8.3.4
 
-.PHONY: all cells extract char views block block-sim block-sta signoff test check clean
+.PHONY: all cells texts extract char views block block-sim block-sta signoff test check clean
 
-all: cells extract char
+all: cells texts extract char
 
 # Layout, LEF and CDL of every cell
 cells:
@@ -20,6 +20,13 @@ cells:
 	HAPUF_CELLS="$(CELLS)" HAPUF_OUT=build/cells magic -dnull -noconsole -rcfile $(MAGICRC) \
 		gen/build.tcl > build/cells/magic.log 2>&1 || { tail -n 20 build/cells/magic.log; exit 1; }
 	tclsh gen/cdl.tcl build/cdl $(CELLS)
+
+# Committed texts that a generator writes: the capture bench's deck and the
+# specification page
+texts:
+	@mkdir -p build/benches build/doc
+	tclsh char/capture_deck.tcl > build/benches/capture.sp
+	python3 doc/spec_table.py -o build/doc/spec.rst
 
 # Netlists with parasitics that characterisation and benches simulate
 extract: cells
@@ -39,6 +46,8 @@ views:
 	cp build/verilog/*.v verilog/
 	cp build/cells/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
+	cp build/benches/capture.sp benches/
+	cp build/doc/spec.rst doc/
 
 # Routed readout block: ORFS on sky130hd, every output under build/block
 BLOCK_CORES ?= $(shell nproc)
@@ -95,7 +104,7 @@ test: $(VENV)/.pytest-$(PYTEST_VERSION)
 
 # Each stage is timed so that CI shows where its budget goes.
 check:
-	@for stage in cells extract char block signoff test; do \
+	@for stage in cells texts extract char block signoff test; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage; rc=$$?; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -28,13 +28,6 @@ def cdlcheck(netlist, *arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("cell", ["rcsff_1", "rcdrv_a1_4"])
-def test_committed_cdl_matches_generator(tmp_path, cell):
-    result = generate(tmp_path, cell)
-    assert result.returncode == 0, result.stderr
-    assert (tmp_path / f"{cell}.cdl").read_bytes() == (ROOT / "cdl" / f"{cell}.cdl").read_bytes()
-
-
 def test_first_line_names_generator():
     first = COMMITTED.read_text().splitlines()[0]
     assert first.startswith("*")

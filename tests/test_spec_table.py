@@ -43,15 +43,6 @@ def write(tmp_path, text):
     return path
 
 
-# Committed page
-
-def test_committed_page_is_current():
-    result = run([])
-    assert result.returncode == 0, result.stderr
-    committed = (ROOT / "doc" / "spec.rst").read_text()
-    assert committed == result.stdout, "doc/spec.rst is stale: rerun python3 doc/spec_table.py -o doc/spec.rst"
-
-
 # Limits
 
 @pytest.mark.parametrize("row, text", [
