@@ -29,7 +29,7 @@ extract: cells
 # Vth' of the type-A driver's series devices, which sets vclk per corner,
 # then Liberty and Verilog of every cell from its extracted netlist
 char:
-	tclsh char/vth.tcl -out build/vth
+	tclsh studies/vth.tcl -out build/vth
 	tclsh char/char.tcl -cells "$(CELLS)" -out build
 
 # Committed views from the last `make char`; signoff's rebuilt check

@@ -1,5 +1,5 @@
 * rcsff_1 capture under mismatch: 64 instances, ideal CLK edges to vchar and vchar - 40 mV
-* Written by char/capture_deck.tcl.
+* Written by benches/capture_deck.tcl.
 .option klu
 .param vlow = {vchar - 0.04}
 VDD vdd 0 {vdd}

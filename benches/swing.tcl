@@ -2,7 +2,7 @@
 # Settled high level of the extracted rcdrv_a1_4 against VDD - Vth' of its follower
 
 set swing_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $swing_root char vth.tcl]
+source [file join $swing_root studies vth.tcl]
 
 namespace eval swing {
     variable maxiter 50

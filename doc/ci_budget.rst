@@ -98,7 +98,7 @@ swing benches, the driver's logic and arcs, and the two faults, each of which
 rebuilds the cells, extracts them and runs its row. The whole run takes about
 29 minutes on two cores with the block, inside the hour.
 
-The slow-corner study (char/rcsff_study.tcl) is not part of CI. Stages 2 and 3
+The slow-corner study (studies/rcsff_study.tcl) is not part of CI. Stages 2 and 3
 took 24 minutes of wall time and 8,141 s of CPU with seven processes, stage 1
 about 23 minutes with seven processes in the earlier start that stopped at the
 ranking (its CPU time was not recorded), and stage 4 5 minutes and 658 s of CPU

@@ -51,7 +51,7 @@ First review
      - high
      - Each series device's Vth' is solved at its own source-to-body bias, and the formula
        swing is VDD minus their sum, with the single-Vth' value printed beside it.
-     - The Vth' DC run (char/vth.tcl, doc/vth.rst) and tests/test_vth.py, which compares
+     - The Vth' DC run (studies/vth.tcl, doc/vth.rst) and tests/test_vth.py, which compares
        one Vth' with the body-effect formula by hand and the two-device fixed point with
        an operating point of the stack.
        Spec row swing_a1 (benches/swing.tcl) passes: the drawn driver's settled level
@@ -143,7 +143,7 @@ and, for case 1, ran the flop at the slow corner.
        ss, 1.60 V, -40 C, each clocked at its own level, 100 ps edges, 5 fF loads), Q fell
        3.1 ns after the CLK edge at 0.80 V and 4.1 ns after it at 0.78 V, and did not
        capture within the 5 ns phase at 0.76 V or below. 90 % of vclk was 0.72 V. The
-       deck went with the redraw; char/rcsff_study.tcl took its place.
+       deck went with the redraw; char/rcsff_study.tcl, now studies/rcsff_study.tcl, took its place.
      - partly fixed, the rest listed in signoff/pending
      - N1 is now an nfet_01v8_lvt of 1.90 um and the driver's follower is lvt too, so vclk
        at ss_n40C_1v60 is 0.88 V, and the flop is characterised and signed off at vchar,
@@ -212,7 +212,7 @@ Review of the slow-corner change
      - Spec row dflip_hold and the fault no_bypass_n2. The bench flips D 200 ps after P
        and PB separate and holds CLK at vchar for 20 us. The design reads 1.43, 0.26 and
        0.47 % of VDD at tt, ss_n40C_1v60 and ss_100C_1v60, and without N2 107, 100 and
-       at least 100 % (``signoff run`` at commit 05d7348; its faults check catches it). For every point of the slow-corner study, char/rcsff_study.tcl already checks
+       at least 100 % (``signoff run`` at commit 05d7348; its faults check catches it). For every point of the slow-corner study, studies/rcsff_study.tcl already checks
        that the cell without N2 lets the low node pass 10 % of VDD within 20 us at tt or
        ss_100C_1v60 (column "no N2" of doc/rcsff.rst).
    * - S2

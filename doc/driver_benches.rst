@@ -39,7 +39,7 @@ Swing
 -----
 
 benches/swing.tcl runs as signoff's command bench on rcdrv_a1_4. It sources
-char/vth.tcl and runs its fixed point for the corner, so the follower's Vth' is
+studies/vth.tcl and runs its fixed point for the corner, so the follower's Vth' is
 taken at the current of the drawn bleeder and at its own source-to-body bias. It then runs an operating point of the extracted driver
 with A at VDD and nothing on X but its own bleeder. The bench refuses a corner
 that the fixed point does not hold and a device whose source still moved by

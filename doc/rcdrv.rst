@@ -101,8 +101,9 @@ drawn bleeder's own current (doc/vth.rst), which set vclk to 1.13 V at
 tt_025C_1v80 and 0.98 V at ss_100C_1v60. The same 3 uA costs about 270 fJ a
 cycle at 10 MHz with X high for half of it, which keeps clock_energy_10mhz
 open at the typical corner (doc/driver_benches.rst). Every
-size has a model bin at every corner (char/bins.tcl, all 105 sizes of
-gen/sizes.tcl, from ``tclsh char/bins.tcl -j 1``).
+size has a model bin at every corner (studies/bins.tcl, all 105 sizes of
+gen/sizes.tcl, from ``tclsh char/bins.tcl -j 1`` before the check moved to
+studies/).
 
 Floorplan
 ---------
@@ -165,7 +166,7 @@ Drive
 -----
 
 The figures come from ``tclsh char/rcdrv_drive.tcl -jobs 1`` at commit
-e32e372. It runs the extracted cell (``signoff extract``) with 16 x 6.1 fF
+e32e372 (the script is now studies/rcdrv_drive.tcl). It runs the extracted cell (``signoff extract``) with 16 x 6.1 fF
 plus 20 fF (117.6 fF) on X, A at 100 MHz with 100 ps edges, and reads the
 second cycle. Rise is from A at VDD/2 to X at 90 % of vclk, and fall to
 10 % of vclk. The level is X 2.5 ns after A rises, in % of vclk.

@@ -152,12 +152,12 @@ Slow-corner study
 The first layout (nfet_01v8 everywhere, N1 of 0.84 um, N2 of 0.84 um at L =
 0.15 um) did not capture at ss_n40C_1v60 with CLK at 0.80 V, and under the kit's
 mismatch about one flop in ten held its Q whatever D did (M1 in
-doc/design_review.rst). char/rcsff_study.tcl takes the extracted netlist, puts
+doc/design_review.rst). studies/rcsff_study.tcl takes the extracted netlist, puts
 other N1, N2, P1/P2 and, for the strip variant, lvt N2 to N6 in place of the
 drawn ones, keeps every wiring capacitance, and runs the capture bench's deck
 body on 64 instances under the kit's mismatch models. It draws with seeds 11 to
 14, because signoff draws the bench's two samples with seeds 1 and 2. Each
-point's CLK level comes from char/vth.tcl for its follower device: vchar is
+point's CLK level comes from studies/vth.tcl for its follower device: vchar is
 0.72 V at ss_n40C_1v60 with an nfet_01v8 follower and 0.79 V with an
 nfet_01v8_lvt one. One nominal instance gives the CLK capacitance and energy at
 tt_025C_1v80, the VPWR current with CLK low and high at tt_025C_1v80 and
@@ -492,7 +492,7 @@ n2_0.84x0.15x2_n1_2.36x2_flvt_p0.25_strip  16 P1/P2 off N1  6.40          30.7  
 n2_0.84x0.15x2_n1_2.36x2_flvt_p0.15_strip  16 P1/P2 off N1  5.76          30.8           43.0          1.33           41.16           17.0       1.69             93.99             104        0.1          4 fail at ss_n40C_1v60 seed 11; 10.26 ns at ss_n40C_1v60 seed 11; 3 fail at ss_n40C_1v60 seed 12; 9.00 ns at ss_n40C_1v60 seed 12; 5 fail at ss_n40C_1v60 seed 13; 9.00 ns at ss_n40C_1v60 seed 13; 4 fail at ss_n40C_1v60 seed 14; 9.00 ns at ss_n40C_1v60 seed 14; P1/P2 off N1, a new p row
 =========================================  ===============  ============  =============  ============  =============  ==============  =========  ===============  ================  =========  ===========  ==============================================================================================================================================================================================================================================================================================
 
-Made by ``tclsh char/rcsff_study.tcl -stage 1 -stage 2 -stage 3 -netlist build/first_layout/rcsff_1.spice -jobs 7 -rst build/study/stages123.rst`` in 1454 s of wall time with 7 processes.
+Made by ``tclsh char/rcsff_study.tcl -stage 1 -stage 2 -stage 3 -netlist build/first_layout/rcsff_1.spice -jobs 7 -rst build/study/stages123.rst`` (char/rcsff_study.tcl at commit 1593b55, now studies/rcsff_study.tcl) in 1454 s of wall time with 7 processes.
 
 Stage 4: n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip at every corner, seeds 11 and 12
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -514,4 +514,4 @@ point                                     sites  CLK cap (fF)  E supply (fJ)  E 
 n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip  16     6.01          31.0           43.8          1.56           0.45            13.8       1.87             4.71              105        0.1          1 fail at ss_n40C_1v60 seed 11; 9.00 ns at ss_n40C_1v60 seed 11
 ========================================  =====  ============  =============  ============  =============  ==============  =========  ===============  ================  =========  ===========  ===============================================================
 
-Made by ``tclsh char/rcsff_study.tcl -stage 4 -choose n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip -netlist build/extracted/rcsff_1.spice -out build/study4 -jobs 3 -rst build/study4/stage4.rst`` in 302 s of wall time with 3 processes.
+Made by ``tclsh char/rcsff_study.tcl -stage 4 -choose n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip -netlist build/extracted/rcsff_1.spice -out build/study4 -jobs 3 -rst build/study4/stage4.rst`` (char/rcsff_study.tcl at commit 5b0294a, now studies/rcsff_study.tcl) in 302 s of wall time with 3 processes.

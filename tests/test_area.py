@@ -7,14 +7,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lefsize"
-sys.path.insert(0, str(ROOT / "char"))
+sys.path.insert(0, str(ROOT / "studies"))
 import lefsize  # noqa: E402
 
 DFXTP_1_AREA = 20.02
 
 
 def run(lef, limit=DFXTP_1_AREA, cell="rcsff_1"):
-    return subprocess.run([sys.executable, str(ROOT / "char" / "lefsize.py"), str(lef), cell,
+    return subprocess.run([sys.executable, str(ROOT / "studies" / "lefsize.py"), str(lef), cell,
                            "--max-area", str(limit)], capture_output=True, text=True)
 
 

@@ -11,7 +11,7 @@ RUNS = ROOT / "build" / "bins"
 
 
 def bins(*arguments, env=None, tclsh="tclsh"):
-    return subprocess.run([tclsh, "char/bins.tcl", *arguments],
+    return subprocess.run([tclsh, "studies/bins.tcl", *arguments],
                           cwd=ROOT, capture_output=True, text=True, env=env)
 
 
@@ -102,7 +102,7 @@ def test_sizes_without_bin_fail_alone():
     ("", "not finite"),
 ])
 def test_current_judgement(value, verdict):
-    script = f"source char/bins.tcl\nputs [current_problem {{{value}}}]\n"
+    script = f"source studies/bins.tcl\nputs [current_problem {{{value}}}]\n"
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     if verdict:
@@ -115,7 +115,7 @@ def test_log_names_failing_device():
     log = ("vdut3#branch = 1.0e-05\\n"
            "Fatal: Dsub = -0.1 is negative.\\n"
            "    model xdut4:phighvt_model.46 of device instance m.xdut4.msky130_fd_pr__pfet_01v8_hvt\\n")
-    script = f"source char/bins.tcl\nlassign [read_log \"{log}\"] currents problems named\nputs $named\nputs [llength $problems]\n"
+    script = f"source studies/bins.tcl\nlassign [read_log \"{log}\"] currents problems named\nputs $named\nputs [llength $problems]\n"
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["4", "1"]

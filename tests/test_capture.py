@@ -16,7 +16,7 @@ VDD = 1.8
 VCHAR = 0.96
 STEP = 0.05e-9
 STOP = 51e-9
-# CLK level and D of each pulse, as char/capture_deck.tcl writes them
+# CLK level and D of each pulse, as benches/capture_deck.tcl writes them
 PULSES = [("vchar", 0), ("vchar", 1), ("vchar", 0), ("vlow", 1), ("vlow", 0)]
 
 
@@ -223,7 +223,7 @@ def test_module_refuses_single_instance_sigma():
 
 
 def test_committed_deck_matches_generator():
-    result = subprocess.run(["tclsh", "char/capture_deck.tcl"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["tclsh", "benches/capture_deck.tcl"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout == (ROOT / "benches" / "capture.sp").read_text()
     assert sum(line.startswith("XF") for line in result.stdout.splitlines()) == 64
@@ -231,7 +231,7 @@ def test_committed_deck_matches_generator():
 
 @pytest.mark.parametrize("count", ["1", "many"])
 def test_generator_refuses_bad_instance_count(count):
-    result = subprocess.run(["tclsh", "char/capture_deck.tcl", count], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["tclsh", "benches/capture_deck.tcl", count], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "INSTANCES" in result.stderr
 

@@ -9,8 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-STUDY = ROOT / "char" / "rcsff_study.tcl"
-JUDGE = ROOT / "char" / "staircase.py"
+STUDY = ROOT / "studies" / "rcsff_study.tcl"
+JUDGE = ROOT / "studies" / "staircase.py"
 EXTRACTED = CASES / "rcsff_1_extracted.spice"
 sys.path.insert(0, str(ROOT / "benches"))
 import capture  # noqa: E402

@@ -24,7 +24,7 @@ def generate(outdir, *cells):
 
 
 def cdlcheck(netlist, *arguments):
-    return subprocess.run([sys.executable, "char/cdlcheck.py", str(netlist), "rcsff_1", *arguments],
+    return subprocess.run([sys.executable, "studies/cdlcheck.py", str(netlist), "rcsff_1", *arguments],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -91,7 +91,7 @@ def test_unreadable_netlist_fails(case, message):
 
 
 def test_missing_subckt_fails():
-    result = subprocess.run([sys.executable, "char/cdlcheck.py", str(COMMITTED), "rcsff_4", "--transistors", "20"],
+    result = subprocess.run([sys.executable, "studies/cdlcheck.py", str(COMMITTED), "rcsff_4", "--transistors", "20"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "no subcircuit rcsff_4" in result.stderr
@@ -110,7 +110,7 @@ def test_rcdrv_a1_4_structure():
         arguments += ["--model", f"{device}={LVT}"]
     for device in ["XPA", "XPG"]:
         arguments += ["--model", f"{device}={HVT}"]
-    result = subprocess.run([sys.executable, "char/cdlcheck.py", str(DRIVER), "rcdrv_a1_4", *arguments],
+    result = subprocess.run([sys.executable, "studies/cdlcheck.py", str(DRIVER), "rcdrv_a1_4", *arguments],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0] == "gates on X: XNBT XNBB"

@@ -16,7 +16,7 @@ bleed_ua = 3.349660e+00
 
 
 def parse(text):
-    script = ("source char/rcdrv_drive.tcl\n"
+    script = ("source studies/rcdrv_drive.tcl\n"
               f"if {{[catch {{drive::parse {{{text}}}}} values]}} {{ puts stderr $values; exit 1 }}\n"
               "puts $values\n")
     return subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
@@ -44,14 +44,14 @@ def test_bad_log_fails(text, message):
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run(["tclsh", "char/rcdrv_drive.tcl", "-netlist", str(tmp_path / "none.spice"),
+    result = subprocess.run(["tclsh", "studies/rcdrv_drive.tcl", "-netlist", str(tmp_path / "none.spice"),
                              "-out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "cannot read netlist" in result.stderr
 
 
 def test_deck_loads_the_drawn_load():
-    script = "source char/rcdrv_drive.tcl\nputs [drive::deck tt_025C_1v80 /nokit/x.spice]\n"
+    script = "source studies/rcdrv_drive.tcl\nputs [drive::deck tt_025C_1v80 /nokit/x.spice]\n"
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "cload x 0 117.6f" in result.stdout

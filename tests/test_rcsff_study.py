@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-STUDY = ROOT / "char" / "rcsff_study.tcl"
+STUDY = ROOT / "studies" / "rcsff_study.tcl"
 DRAWN = "n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip"
 DRAWN_N2 = "n2_0.42x0.15x1_n1_1.9x2_flvt_p0.35_strip"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes the capture deck: tclsh char/capture_deck.tcl [INSTANCES] > benches/capture.sp
+# Writes the capture deck: tclsh benches/capture_deck.tcl [INSTANCES] > benches/capture.sp
 
 namespace eval capture {
     variable period 10.0
@@ -114,7 +114,7 @@ proc capture::body {instances} {
 
 proc capture::deck {instances} {
     set title "* rcsff_1 capture under mismatch: $instances instances, ideal CLK edges to vchar and vchar - 40 mV"
-    return "$title\n* Written by char/capture_deck.tcl.\n[body $instances]\n"
+    return "$title\n* Written by benches/capture_deck.tcl.\n[body $instances]\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -32,7 +32,7 @@ proc setup {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         if {$option ni {-sizes -corner -out -j} || ![llength $arguments]} {
-            fail "usage: tclsh char/bins.tcl \[-sizes FILE\] \[-corner NAME\]... \[-out DIR\] \[-j N\]"
+            fail "usage: tclsh studies/bins.tcl \[-sizes FILE\] \[-corner NAME\]... \[-out DIR\] \[-j N\]"
         }
         set arguments [lassign $arguments value]
         switch -- $option {

@@ -8,17 +8,17 @@
 # mismatch instances; the nominal figures use one instance.
 
 set study_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $study_root char vth.tcl]
+source [file join $study_root studies vth.tcl]
 source [file join $study_root char pool.tcl]
-source [file join $study_root char capture_deck.tcl]
-source [file join $study_root char capture_margin.tcl]
+source [file join $study_root benches capture_deck.tcl]
+source [file join $study_root studies capture_margin.tcl]
 
 namespace eval study {
     variable root $::study_root
     variable instances 64
     # signoff draws its samples with seeds 1 and 2, so the study never uses them
     variable seeds {11 12 13 14}
-    variable usage "usage: tclsh char/rcsff_study.tcl \[-stage 1|2|3|4|5\]... \[-netlist FILE\] \[-drawn NAME=PATH\]... \[-out DIR\] \[-rst FILE\] \[-jobs N\] \[-keep N\] \[-choose POINT\]"
+    variable usage "usage: tclsh studies/rcsff_study.tcl \[-stage 1|2|3|4|5\]... \[-netlist FILE\] \[-drawn NAME=PATH\]... \[-out DIR\] \[-rst FILE\] \[-jobs N\] \[-keep N\] \[-choose POINT\]"
 
     # N2 strengths, from the first layout's two fingers down to one long finger
     variable n2_options {
@@ -689,7 +689,7 @@ proc study::main {argv} {
     set keep 4
     set choose ""
     set drawn_values {}
-    set command [list tclsh char/rcsff_study.tcl {*}$argv]
+    set command [list tclsh studies/rcsff_study.tcl {*}$argv]
     while {[llength $argv] > 0} {
         set argv [lassign $argv option]
         if {[llength $argv] == 0} {

@@ -13,7 +13,7 @@ namespace eval drive {
     variable wire_ff 20.0
     variable period_ns 10.0
     variable measures {rise_ns fall_ns level_pct high_v bleed_ua}
-    variable usage "usage: tclsh char/rcdrv_drive.tcl \[-netlist FILE\] \[-out DIR\] \[-jobs N\]"
+    variable usage "usage: tclsh studies/rcdrv_drive.tcl \[-netlist FILE\] \[-out DIR\] \[-jobs N\]"
 }
 
 proc drive::load_ff {} {

@@ -37,8 +37,9 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 |---|---|
 | gen/ | Magic Tcl generator: row template, device helpers, one file per family, sizes table |
 | netlists/ | schematic (CDL) templates, written apart from the layout |
-| char/ | ngspice studies and characterisation in Tcl |
-| benches/ | testbenches of the specification rows |
+| char/ | characterisation in Tcl: ngspice runs of the extracted cells, Liberty and Verilog writers |
+| studies/ | ngspice studies beside the library (Vth' and vclk, the rcsff_1 slow-corner study, model bins, driver drive) and the CDL and LEF checks that the tests run |
+| benches/ | testbenches of the specification rows and the generator of the capture deck |
 | block/ | the readout block: structural netlist, flow configuration and hooks, reduced-swing net check |
 | signoff/ | signoff configuration, specification limits and the pending list |
 | lef/, cdl/, lib/, verilog/ | committed views, compared with their rebuilt copies by signoff |
