@@ -405,13 +405,13 @@ proc margin::report {rows search_seeds} {
         set name [dict get $row name]
         append text "Netlist ``$name`` is [dict get $row path]. Its capture runs have " \
             "[dict get $row failures] failures in all.\n\n"
-        append text [vth::rst_table {corner seed "vchar (V)" failures "worst (ns)" "capture_low (ns)"} \
+        append text [results::rst_table {corner seed "vchar (V)" failures "worst (ns)" "capture_low (ns)"} \
             [capture_rows [dict get $row captures]]] \n\n
         append text "Capture margin of ``$name`` over [seed_text $search_seeds], failures summed over the seeds " \
             "and by seed where any failed.\n\n"
         dict for {corner verdict} [dict get $row margins] {
             append text [verdict_text $corner $verdict] \n\n
-            append text [vth::rst_table {"level (V)" "below vchar (mV)" failures "by seed"} \
+            append text [results::rst_table {"level (V)" "below vchar (mV)" failures "by seed"} \
                 [level_rows $verdict]] \n\n
         }
     }
@@ -432,7 +432,7 @@ proc margin::report {rows search_seeds} {
     }
     append text "Ranking: fewest capture failures, then the widest margin at $ranking_corner, then the widest " \
         "of the narrower margins at the other corners.\n\n"
-    append text [vth::rst_table $header $table] \n\n
+    append text [results::rst_table $header $table] \n\n
     set chosen [lindex $rows 0]
     append text "Chosen: ``[dict get $chosen name]`` ([dict get $chosen path]).\n"
     return $text

@@ -8,6 +8,7 @@
 # mismatch instances; the nominal figures use one instance.
 
 set study_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $study_root studies results.tcl]
 source [file join $study_root studies vth.tcl]
 source [file join $study_root char pool.tcl]
 source [file join $study_root benches capture_deck.tcl]
@@ -397,7 +398,7 @@ proc study::nominal_job {out netlist point corner levels} {
         "let hold_bare_pct = bare_peak / $vdd * 100" \
         "let hold_design_pct = design_peak / $vdd * 100" \
         "print hold_bare_pct hold_design_pct" \
-        "echo $vth::marker" \
+        "echo $results::marker" \
         ".endc" \
         ".end"
     set done [unchanged $dir [dict create cells.spice $cells nominal.sp [join $lines \n]]]
@@ -445,7 +446,7 @@ proc study::check_log {dir} {
 proc study::nominal_figures {job} {
     set names {i_low_na i_high_na i_high_svt_na e_supply_fj q_clk_fc c_clk_ff q_set_v
                hold_bare_pct hold_design_pct}
-    set values [vth::parse_file [file join [dict get $job dir] ngspice.log] $names]
+    set values [results::parse_file [file join [dict get $job dir] ngspice.log] $names]
     if {[dict get $values q_set_v] < 0.9 * [dict get $job vdd]} {
         error "[dict get $job dir]: the nominal flop did not take D = 1 (Q at [dict get $values q_set_v] V)"
     }
@@ -646,9 +647,9 @@ proc study::nominal_rows {rows} {
 
 proc study::report {title rows} {
     set text "$title\n[string repeat ~ [string length $title]]\n\n"
-    append text [vth::rst_table {point corner seed "vchar (V)" failures "worst (ns)" "capture_low (ns)"} \
+    append text [results::rst_table {point corner seed "vchar (V)" failures "worst (ns)" "capture_low (ns)"} \
         [table_rows $rows]] \n\n
-    append text [vth::rst_table {point sites "CLK cap (fF)" "E supply (fJ)" "E clock (fJ)" \
+    append text [results::rst_table {point sites "CLK cap (fF)" "E supply (fJ)" "E clock (fJ)" \
         "I low tt (nA)" "I high tt (nA)" "svt ratio" "I low 100C (nA)" "I high 100C (nA)" \
         "no N2 (%)" "with N2 (%)" misses} [nominal_rows $rows]] \n
     return $text

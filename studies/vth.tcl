@@ -10,11 +10,12 @@
 set vth_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $vth_root gen sizes.tcl]
 source [file join $vth_root char corners.tcl]
+source [file join $vth_root studies results.tcl]
 package require json::write
 
 namespace eval vth {
     variable root $::vth_root
-    variable marker @@vth-done
+    variable marker $::results::marker
     variable tolerance 1e-4
     variable stack_limit 2e-3
     # series device model for every driver; empty takes gen/sizes.tcl's
@@ -170,59 +171,6 @@ proc vth::write_text {path text} {
     close $out
 }
 
-# Parser
-
-# Reads the values of names from one answer of ngspice. The answer must end
-# with the marker line, contain no error report and give every name exactly
-# once in ngspice's print format, so a cut or garbled log never reads as zero.
-proc vth::parse_block {text names} {
-    variable marker
-    set lines [split $text \n]
-    if {[lsearch -exact $lines $marker] < 0} {
-        error "ngspice output has no '$marker' line, so it was cut short"
-    }
-    set alarm {error|abort|fatal|singular|no such|not available|could not|cannot|can't|failed|iteration limit|timestep too small}
-    foreach line $lines {
-        if {[regexp -nocase $alarm $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-    set values {}
-    foreach name $names {
-        set found {}
-        foreach line $lines {
-            if {[regexp {^(\S+) = (.*)$} $line -> key value] && $key eq $name} {
-                lappend found [string trim $value]
-            }
-        }
-        if {[llength $found] == 0} {
-            error "ngspice output gives no value for $name"
-        }
-        if {[llength $found] > 1} {
-            error "ngspice output gives $name [llength $found] times"
-        }
-        set value [lindex $found 0]
-        if {![regexp {^-?[0-9]\.[0-9]{6,}e[-+][0-9]{2,3}$} $value]} {
-            error "ngspice output gives $name as '$value', which is not a number in its print format"
-        }
-        dict set values $name [expr {double($value)}]
-    }
-    return $values
-}
-
-proc vth::parse_file {path names} {
-    if {![file readable $path]} {
-        error "cannot read ngspice log $path"
-    }
-    set in [open $path r]
-    set text [read $in]
-    close $in
-    if {[catch {parse_block $text $names} message]} {
-        error "$path: $message"
-    }
-    return $message
-}
-
 # ngspice processes
 
 # ngspice reads .spiceinit from its working directory, so we switch to the
@@ -270,7 +218,7 @@ proc vth::receive {run names} {
         }
     }
     flush $log
-    if {[catch {parse_block $text $names} message]} {
+    if {[catch {results::parse_block $text $names} message]} {
         error "[dict get $run logfile]: $message"
     }
     return $message
@@ -638,23 +586,6 @@ proc vth::write_json {path results} {
         corners [json::write object {*}$corners]]
 }
 
-proc vth::rst_table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
-        if {[llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 proc vth::body_formula {vth0 vsb {gamma_used ""}} {
     variable gamma
     variable two_phi_f
@@ -712,8 +643,8 @@ proc vth::write_rst {path results command} {
         @COMMAND@ $command \
         @BLEED@ $bleed @MODEL@ $model \
         @W@ [dict get $follower w] @L@ [dict get $follower l] @NF@ [dict get $follower nf] \
-        @DEVICES@ [rst_table {corner device "Vsb (V)" "Vth' (V)" "Vth' at Vsb = 0 (V)" iterations} $device_rows] \
-        @LEVELS@ [rst_table {corner "VDD (V)" "A1 bleeder (uA)" "A1 level (V)" "A2 level (V)" "A2 by single Vth' (V)" "difference (mV)" "stack .op A1 (V)" "stack .op A2 (V)" "vclk (V)"} $level_rows] \
+        @DEVICES@ [results::rst_table {corner device "Vsb (V)" "Vth' (V)" "Vth' at Vsb = 0 (V)" iterations} $device_rows] \
+        @LEVELS@ [results::rst_table {corner "VDD (V)" "A1 bleeder (uA)" "A1 level (V)" "A2 level (V)" "A2 by single Vth' (V)" "difference (mV)" "stack .op A1 (V)" "stack .op A2 (V)" "vclk (V)"} $level_rows] \
         @GAMMA@ $gamma @PHI@ $two_phi_f \
         @VTH0@ [format %.4f $vth0] @VSB@ [format %.4f $vsb] \
         @FORMULA@ [format %.4f $formula] @SIMULATED@ [format %.4f $simulated] \

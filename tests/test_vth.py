@@ -9,10 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "studies" / "vth.tcl"
-CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
 TYPICAL = "tt_025C_1v80"
-STACK_NAMES = "v(a1_follower_s) v(a2_follower_s) v(a2_drop_s)"
 
 # The typical corner settles in 9 iterations (a1.follower and its bleeder
 # last) in the full run.
@@ -210,28 +208,6 @@ def test_report_refuses_missing_corner(tmp_path):
     assert run.returncode != 0
     assert "-rst needs every corner" in run.stderr
     assert not (tmp_path / "vth.rst").exists()
-
-
-# Parser of ngspice output
-def test_parser_reads_stack_log(tmp_path):
-    run = tcl(tmp_path, f"puts [vth::parse_file {{{CASES / 'vth_stack_tt.txt'}}} {{{STACK_NAMES}}}]")
-    assert run.returncode == 0, run.stderr
-    values = dict(zip(run.stdout.split()[::2], map(float, run.stdout.split()[1::2])))
-    assert values == {"v(a1_follower_s)": 1.075355, "v(a2_follower_s)": 1.075355,
-                      "v(a2_drop_s)": 0.4154978}
-
-
-@pytest.mark.parametrize("case, message", [
-    ("vth_stack_truncated.txt", "cut short"),
-    ("vth_stack_garbled.txt", "not a number"),
-    ("vth_stack_missing.txt", "not available"),
-    ("vth_stack_absent.txt", "cannot read"),
-])
-def test_parser_refuses_bad_log(tmp_path, case, message):
-    run = tcl(tmp_path, f"puts [vth::parse_file {{{CASES / case}}} {{{STACK_NAMES}}}]")
-    assert run.returncode != 0
-    assert message in run.stderr
-    assert run.stdout == ""
 
 
 # Limits
