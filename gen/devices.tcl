@@ -13,6 +13,16 @@ namespace eval dev {
     variable n_cut_y  0.42
     variable p_cut_y  2.30
 
+    # Along a row: a contact's centre sits half its cut and 0.055 um
+    # (licon.11) from a 0.15 um gate, and the strip ends half the cut and
+    # 0.04 um (licon.5a) past it. Strips keep 0.27 um apart (difftap.3), and
+    # a little over half of that from the cell edge, so that abutted cells
+    # keep it too.
+    variable contact_gate 0.215
+    variable strip_end    0.125
+    variable strip_space  0.27
+    variable edge_space   0.14
+
     # gate pads: level a just above the n row, level b above it. Pads that
     # lie under the corner of a long pfet's poly use b_low, which keeps
     # 0.21 um to that corner.

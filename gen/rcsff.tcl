@@ -8,7 +8,21 @@
 # amplifier cannot be one diffusion. The p row is one strip; P1 and P2 sit
 # over N1's fingers, each 0.1 um outside its finger.
 
-namespace eval rcsff {}
+namespace eval rcsff {
+    # two gates either side of one contact
+    variable pitch 0.43
+    # P1 and P2 each sit outside their N1 finger, and their polys keep the
+    # VPWR contact between them with 0.055 um to each (licon.11)
+    variable p12_shift 0.1
+    variable p12_gap   0.28
+    # The corner of the P1 (P2) poly needs pad_corner across to the lowered
+    # N5 (N6) pad, which reaches pad_reach past its gate's centre (half its
+    # 0.27 um poly less its 0.01 um step away from N1).
+    variable pad_corner 0.08
+    variable pad_reach  0.125
+    # N5 and N6 gates beside tall N1 fingers
+    variable tall_side 0.48
+}
 
 # Top of N1's fingers, which may rise above the n row.
 proc rcsff::n1_top {sizes} {
@@ -22,22 +36,26 @@ proc rcsff::n1_tall {sizes} {
 
 # Gate and contact x positions, left to right.
 proc rcsff::columns {sizes} {
+    variable pitch
+    variable p12_shift
+    variable p12_gap
+    variable pad_corner
+    variable pad_reach
+    variable tall_side
     set lp [dict get $sizes p1 l]
-    set pitch 0.43
     # P1 and P2 are long, so their pair needs more than one pitch. Each
     # sits p12_shift outside its N1 finger, as far as the lowered pads of
     # N5 and N6 allow.
-    set p_pitch [expr {max($pitch, $lp + 0.28)}]
-    set p12_shift 0.1
+    set p_pitch [expr {max($pitch, $lp + $p12_gap)}]
     set n1_pitch [expr {max($pitch, $p_pitch - 2 * $p12_shift)}]
-    # The corner of the P1 (P2) poly needs 0.08 um across to the lowered
-    # N5 (N6) pad, which keeps 0.21 um diagonally to it (poly.2). Tall N1
-    # fingers also step the diffusion up between N5 and N1a and between N1b
-    # and N6; the step keeps 0.075 um from the neighbour's poly and 0.25 um
-    # of diffusion beyond N1's gate (poly.4, poly.7), which takes 0.48 um.
-    set side [expr {max($pitch, 0.08 + 0.125 + $p12_shift + $lp / 2.0)}]
+    # The corner of the P1 (P2) poly then keeps 0.21 um diagonally to the
+    # lowered N5 (N6) pad (poly.2). Tall N1 fingers also step the diffusion
+    # up between N5 and N1a and between N1b and N6; the step keeps 0.075 um
+    # from the neighbour's poly and 0.25 um of diffusion beyond N1's gate
+    # (poly.4, poly.7), which takes tall_side.
+    set side [expr {max($pitch, $pad_corner + $pad_reach + $p12_shift + $lp / 2.0)}]
     if {[n1_tall $sizes]} {
-        set side [expr {max($side, 0.48)}]
+        set side [expr {max($side, $tall_side)}]
     }
     set side [expr {ceil($side * 200.0 - 1e-6) / 200.0}]
     set x(g0) 0.48
@@ -50,9 +68,9 @@ proc rcsff::columns {sizes} {
     set x(g5) [expr {$x(g4) + $side}]
     set x(g6) [expr {$x(g5) + $pitch}]
     # the sense strip ends at X; Y |N4| PB starts one diffusion space on
-    set x(c6) [expr {$x(g6) + 0.215}]
-    set x(c7) [expr {$x(c6) + 0.125 + 0.27 + 0.125}]
-    set x(g8) [expr {$x(c7) + 0.215}]
+    set x(c6) [expr {$x(g6) + $dev::contact_gate}]
+    set x(c7) [expr {$x(c6) + $dev::strip_end + $dev::strip_space + $dev::strip_end}]
+    set x(g8) [expr {$x(c7) + $dev::contact_gate}]
     set x(g9) [expr {$x(g8) + 0.95}]
     set x(g10) [expr {$x(g9) + $pitch}]
     set x(g11) [expr {$x(g10) + $pitch}]
@@ -62,15 +80,15 @@ proc rcsff::columns {sizes} {
         d1 g9 g10  d2 g10 g11  d3 g11 g12
     } {
         if {$left eq "-"} {
-            set x($name) [expr {$x($right) - 0.215}]
+            set x($name) [expr {$x($right) - $dev::contact_gate}]
         } else {
             set x($name) [expr {($x($left) + $x($right)) / 2.0}]
         }
     }
     set x(c3) [expr {($x(g3) + $x(g4)) / 2.0}]
-    set x(c8) [expr {$x(g8) + 0.215}]
-    set x(d0) [expr {$x(g9) - 0.215}]
-    set x(d4) [expr {$x(g12) + 0.215}]
+    set x(c8) [expr {$x(g8) + $dev::contact_gate}]
+    set x(d0) [expr {$x(g9) - $dev::contact_gate}]
+    set x(d4) [expr {$x(g12) + $dev::contact_gate}]
     set x(inv_db) 0.265
     set x(inv_vgnd) 0.695
     set x(p_vdd_left) [expr {($x(g0) + $x(g1)) / 2.0}]
@@ -152,11 +170,12 @@ proc rcsff::place_devices {sizes xname} {
     set n1_top [n1_top $sizes]
 
     # diffusion
-    dev::n_strip 0.14 [expr {$x(inv_vgnd) + 0.125}]
-    dev::n_strip [expr {$x(c0) - 0.125}] [expr {$x(c6) + 0.125}]
-    dev::n_strip [expr {$x(c7) - 0.125}] [expr {$x(c8) + 0.125}]
-    dev::n_strip [expr {$x(d0) - 0.125}] [expr {$x(d4) + 0.125}]
-    dev::p_strip 0.14 [expr {$x(d4) + 0.125}]
+    set end $dev::strip_end
+    dev::n_strip $dev::edge_space [expr {$x(inv_vgnd) + $end}]
+    dev::n_strip [expr {$x(c0) - $end}] [expr {$x(c6) + $end}]
+    dev::n_strip [expr {$x(c7) - $end}] [expr {$x(c8) + $end}]
+    dev::n_strip [expr {$x(d0) - $end}] [expr {$x(d4) + $end}]
+    dev::p_strip $dev::edge_space [expr {$x(d4) + $end}]
     if {[n1_tall $sizes]} {
         cell::rect ndiff [expr {$x(g2) + 0.15}] $dev::n_top [expr {$x(g5) - 0.15}] $n1_top
     }

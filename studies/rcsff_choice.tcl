@@ -10,19 +10,19 @@ namespace eval study {
 
 # Floorplan estimate
 
-# Width in sites that the n row needs for a point, by the pitches of
-# gen/rcsff.tcl: 0.43 um a gate, 0.25 um of contact at each end of a strip,
-# 0.27 um between strips and 0.14 um to each cell edge. Every node of odd
-# degree ends a strip. N1 fingers taller than the row need 0.48 um to their
-# neighbours, so that the step in the diffusion keeps 0.075 um from the
-# neighbour's poly and 0.25 um of diffusion beyond N1's gate (poly.4,
-# poly.7). P1 and P2 share N1's poly, sit 0.1 um outside their fingers and
-# need L + 0.28 um between them; the corner of their poly then needs 0.205
-# um plus half its length to the N5 and N6 gates beside N1, whose pads
-# drop to keep 0.21 um from it. A finger taller than 0.96 um comes within
+# Width in sites that the n row needs for a point, from the pitches that
+# gen/rcsff.tcl draws with. A strip of k gates is k - 1 pitches long plus a
+# contact and a strip end at each end, strips keep the strip space between
+# them and the edge space to the cell edges, and every node of odd degree
+# ends a strip. N1 fingers taller than the row need the tall side to their
+# neighbours. P1 and P2 share N1's poly, sit p12_shift outside their fingers
+# and need L + p12_gap between them, and the corner of their poly then needs
+# pad_corner + pad_reach + p12_shift + L/2 to the N5 and N6 gates beside N1,
+# as rcsff::columns draws it. A finger taller than 0.96 um comes within
 # 0.74 um of the hvt pull-ups above it (lvtn.9), so P1 and P2 then move off
 # N1 and the estimate says so.
 proc study::floorplan {point} {
+    set pitch $rcsff::pitch
     set nf1 [dict get $point n1 nf]
     set n2 [dict get $point n2]
     set nf2 [expr {$n2 eq "none" ? 0 : [dict get $n2 nf]}]
@@ -34,24 +34,27 @@ proc study::floorplan {point} {
     }
     set strips [expr {$odd / 2}]
     set gates [expr {9 + $nf1 + $nf2}]
-    set length [expr {0.43 * $gates + 0.25 * $strips + 0.27 * ($strips - 1) + 0.28}]
+    set strip_ends [expr {2 * ($dev::contact_gate + $dev::strip_end) - $pitch}]
+    set length [expr {$pitch * $gates + $strip_ends * $strips \
+        + $dev::strip_space * ($strips - 1) + 2 * $dev::edge_space}]
     if {$nf2 > 0} {
         set length [expr {$length + $nf2 * ([dict get $n2 l] - 0.15)}]
     }
     set finger [expr {[dict get $point n1 w] / $nf1}]
-    set tall [expr {$finger > 0.42 + 1e-9}]
+    set tall [expr {$dev::n_bottom + $finger > $dev::n_top + 1e-9}]
     set note ""
     if {$finger > 0.96 + 1e-9} {
         set note "P1/P2 off N1"
     } elseif {$nf1 == 2} {
         set p12 [dict get $point p12 l]
-        set n1_pitch [expr {max(0.43, $p12 + 0.28 - 2 * 0.1)}]
-        set side [expr {max($tall ? 0.48 : 0.43, 0.205 + 0.1 + $p12 / 2.0)}]
-        set length [expr {$length + ($n1_pitch - 0.43) + 2 * ($side - 0.43)}]
+        set n1_pitch [expr {max($pitch, $p12 + $rcsff::p12_gap - 2 * $rcsff::p12_shift)}]
+        set corner [expr {$rcsff::pad_corner + $rcsff::pad_reach + $rcsff::p12_shift + $p12 / 2.0}]
+        set side [expr {max($tall ? $rcsff::tall_side : $pitch, $corner)}]
+        set length [expr {$length + ($n1_pitch - $pitch) + 2 * ($side - $pitch)}]
     } elseif {$tall} {
-        set length [expr {$length + 2 * 0.05}]
+        set length [expr {$length + 2 * ($rcsff::tall_side - $pitch)}]
     }
-    set sites [expr {int(ceil($length / 0.46 - 1e-6))}]
+    set sites [expr {int(ceil($length / $cell::site_width - 1e-6))}]
     return [dict create length $length strips $strips sites $sites note $note]
 }
 

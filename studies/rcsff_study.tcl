@@ -6,6 +6,10 @@ source [file join $study_root studies results.tcl]
 source [file join $study_root studies vth.tcl]
 source [file join $study_root char pool.tcl]
 source [file join $study_root benches capture_deck.tcl]
+# pitches of the drawn cell for the floorplan estimate
+foreach generator {template devices rcsff} {
+    source [file join $study_root gen $generator.tcl]
+}
 
 namespace eval study {
     variable root $::study_root

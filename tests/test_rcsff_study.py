@@ -106,6 +106,36 @@ def test_floorplan_estimate(tmp_path, label, sites):
     assert int(result.stdout) == sites
 
 
+DRAWN_ROW = """source gen/sizes.tcl
+set sizes [sizes::cell rcsff_1]
+set point [study::point [dict filter [dict get $sizes n2] key w l nf] \\
+    [dict filter [dict get $sizes n1] key w nf] nfet_01v8_lvt [dict get $sizes p1 l] 1]
+array set x [rcsff::columns $sizes]
+puts [dict get [study::floorplan $point] length]
+puts [expr {$x(d4) + $dev::strip_end + $dev::edge_space}]
+"""
+
+
+@pytest.mark.parametrize("change", [
+    "",
+    "set rcsff::p12_gap 0.5",
+    "set rcsff::p12_shift 0.15",
+    "set rcsff::pad_corner 0.2",
+    "set rcsff::tall_side 0.6",
+])
+def test_floorplan_estimate_ends_where_the_generator_ends_the_row(tmp_path, change):
+    # The sizes of gen/sizes.tcl as a point: the estimate's length is where
+    # rcsff::columns puts the end of the last n strip, plus the edge space,
+    # also with a P1/P2 pitch of gen/rcsff.tcl changed under both.
+    result = tcl(tmp_path, change + "\n" + DRAWN_ROW)
+    assert result.returncode == 0, result.stderr
+    estimate, drawn = map(float, result.stdout.split())
+    assert estimate == pytest.approx(drawn, abs=1e-9)
+    if change:
+        unchanged = tcl(tmp_path, DRAWN_ROW)
+        assert float(unchanged.stdout.split()[0]) < estimate - 0.04
+
+
 # Choice
 
 def figures(failures=0, delay=2.0, hold=100.0, svt=6.0, energy=40.0):
