@@ -25,7 +25,7 @@ cells:
 # specification page
 texts:
 	@mkdir -p build/benches build/doc
-	tclsh char/capture_deck.tcl > build/benches/capture.sp
+	tclsh benches/capture_deck.tcl > build/benches/capture.sp
 	python3 doc/spec_table.py -o build/doc/spec.rst
 
 # Netlists with parasitics that characterisation and benches simulate
@@ -35,7 +35,7 @@ extract: cells
 # Vth' of the type-A driver's series devices, which sets vclk per corner,
 # then Liberty and Verilog of every cell from its extracted netlist
 char:
-	tclsh char/vth.tcl -out build/vth
+	tclsh studies/vth.tcl -out build/vth
 	tclsh char/char.tcl -cells "$(CELLS)" -out build
 
 # Committed views from the last `make cells char`; signoff's rebuilt check

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
-STUDY = ROOT / "char" / "rcsff_study.tcl"
+STUDY = ROOT / "studies" / "rcsff_study.tcl"
 DRAWN = "n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip"
 DRAWN_N2 = "n2_0.42x0.15x1_n1_1.9x2_flvt_p0.35_strip"
 
@@ -104,6 +104,36 @@ def test_floorplan_estimate(tmp_path, label, sites):
     result = tcl(tmp_path, f"puts [dict get [study::floorplan [study::parse_label {label}]] sites]")
     assert result.returncode == 0, result.stderr
     assert int(result.stdout) == sites
+
+
+DRAWN_ROW = """source gen/sizes.tcl
+set sizes [sizes::cell rcsff_1]
+set point [study::point [dict filter [dict get $sizes n2] key w l nf] \\
+    [dict filter [dict get $sizes n1] key w nf] nfet_01v8_lvt [dict get $sizes p1 l] 1]
+array set x [rcsff::columns $sizes]
+puts [dict get [study::floorplan $point] length]
+puts [expr {$x(d4) + $dev::strip_end + $dev::edge_space}]
+"""
+
+
+@pytest.mark.parametrize("change", [
+    "",
+    "set rcsff::p12_gap 0.5",
+    "set rcsff::p12_shift 0.15",
+    "set rcsff::pad_corner 0.2",
+    "set rcsff::tall_side 0.6",
+])
+def test_floorplan_estimate_ends_where_the_generator_ends_the_row(tmp_path, change):
+    # The sizes of gen/sizes.tcl as a point: the estimate's length is where
+    # rcsff::columns puts the end of the last n strip, plus the edge space,
+    # also with a P1/P2 pitch of gen/rcsff.tcl changed under both.
+    result = tcl(tmp_path, change + "\n" + DRAWN_ROW)
+    assert result.returncode == 0, result.stderr
+    estimate, drawn = map(float, result.stdout.split())
+    assert estimate == pytest.approx(drawn, abs=1e-9)
+    if change:
+        unchanged = tcl(tmp_path, DRAWN_ROW)
+        assert float(unchanged.stdout.split()[0]) < estimate - 0.04
 
 
 # Choice
