@@ -7,10 +7,12 @@ runs with --vdd and --vchar.
 """
 
 import argparse
+import functools
 import math
 import os
 import sys
 
+import post
 import wrdata
 
 LEVEL_TOLERANCE = 0.005
@@ -33,30 +35,9 @@ def columns_wanted(instances):
     return ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
 
 
-def crossing(time, values, level, start, stop, rising, last=False):
-    """Time at which values cross level in the given sense inside [start, stop], or None."""
-    found = None
-    for i in range(1, len(time)):
-        if time[i] < start or time[i - 1] > stop:
-            continue
-        before, after = values[i - 1] - level, values[i] - level
-        crossed = before < 0 <= after if rising else before > 0 >= after
-        if not crossed:
-            continue
-        at = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
-        if start <= at <= stop:
-            if not last:
-                return at
-            found = at
-    return found
-
-
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise CaptureError(f"no sample at {at * 1e9:.3f} ns")
+# char/staircase.py reads these two through capture
+crossing = post.crossing
+value_at = functools.partial(post.value_at, error=CaptureError)
 
 
 # Clock pulses

@@ -2,10 +2,12 @@
 """Reach, captures and A-to-Q delay against Liberty of the clock bench."""
 
 import argparse
+import functools
 import os
 import sys
 
 import liberty_lookup
+import post
 import wrdata
 
 FLOPS = 16
@@ -31,22 +33,7 @@ def columns_wanted():
             + [f"v(q{i})" for i in range(FLOPS)])
 
 
-def crossings(time, values, level, rising):
-    found = []
-    for i in range(1, len(time)):
-        before, after = values[i - 1] - level, values[i] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            found.append(time[i - 1] + (time[i] - time[i - 1]) * before / (before - after))
-    return found
-
-
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise ClockError(f"no sample at {at * 1e9:.3f} ns")
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
+value_at = functools.partial(post.value_at, error=ClockError)
 
 
 # Edges
@@ -55,9 +42,9 @@ def edges(columns, vdd):
     """Rising edges of A after the first, each with the D it samples and the
     end of its window (the next D change or the end of the record)."""
     time = columns["time"]
-    rises = crossings(time, columns["v(a)"], vdd / 2, True)
-    changes = sorted(crossings(time, columns["v(d)"], vdd / 2, True)
-                     + crossings(time, columns["v(d)"], vdd / 2, False))
+    rises = post.crossings(time, columns["v(a)"], vdd / 2, rising=True)
+    changes = sorted(post.crossings(time, columns["v(d)"], vdd / 2, rising=True)
+                     + post.crossings(time, columns["v(d)"], vdd / 2, rising=False))
     if len(rises) < 3:
         raise ClockError(f"A rises {len(rises)} times; the first sets the slave, so at least three are needed")
     found = []
@@ -90,7 +77,8 @@ def flop_edges(columns, index, found, vdd):
         rising = bool(edge["data"])
         rail = vdd if rising else 0.0
         settled = abs(value_at(time, q, edge["until"]) - rail) <= RAIL_SHARE * vdd
-        inside = [at for at in crossings(time, q, vdd / 2, rising) if edge["edge"] <= at <= edge["until"]]
+        inside = [at for at in post.crossings(time, q, vdd / 2, rising=rising)
+                  if edge["edge"] <= at <= edge["until"]]
         delay = inside[-1] - edge["edge"] if inside else None
         results.append((settled and delay is not None, delay, "rise" if rising else "fall"))
     return results

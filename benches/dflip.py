@@ -2,10 +2,12 @@
 """Disturbance of Q and of the low sense node after D flips with CLK high, from the dflip bench's waveforms."""
 
 import argparse
+import functools
 import math
 import os
 import sys
 
+import post
 import wrdata
 
 # Each instance by the value it captures on the judged edge, with its columns
@@ -30,27 +32,7 @@ class DflipError(Exception):
 
 # Waveforms
 
-def crossings(time, values, level, rising, start=-math.inf):
-    """Every time after start at which values cross level in the given sense."""
-    found = []
-    for i in range(1, len(time)):
-        if time[i] < start:
-            continue
-        before, after = values[i - 1] - level, values[i] - level
-        crossed = before < 0 <= after if rising else before > 0 >= after
-        if crossed:
-            at = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
-            if at >= start:
-                found.append(at)
-    return found
-
-
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise DflipError(f"no sample at {at * 1e9:.3f} ns")
+value_at = functools.partial(post.value_at, error=DflipError)
 
 
 def samples_from(time, values, start):
@@ -83,13 +65,13 @@ def judged_edge(columns, vchar):
     time, clock = columns["time"], columns["v(clk)"]
     if clock[0] > 0.25 * vchar:
         raise DflipError("the record starts with CLK high")
-    edges = crossings(time, clock, vchar / 2, rising=True)
+    edges = post.crossings(time, clock, vchar / 2, rising=True)
     if len(edges) != 2:
         raise DflipError(f"{len(edges)} rising CLK edges, not the capturing one and the judged one")
     edge = edges[1]
-    if crossings(time, clock, vchar / 2, rising=False, start=edge):
+    if post.crossings(time, clock, vchar / 2, rising=False, start=edge):
         raise DflipError("CLK falls after the judged edge")
-    settled = crossings(time, clock, vchar - LEVEL_TOLERANCE, rising=True, start=edge)
+    settled = post.crossings(time, clock, vchar - LEVEL_TOLERANCE, rising=True, start=edge)
     if not settled:
         raise DflipError(f"CLK never reaches vchar ({vchar} V) after the judged edge")
     held = [level for at, level in zip(time, clock) if at >= settled[0]]
@@ -119,15 +101,15 @@ def judge_instance(columns, value, first, edge, vdd):
         raise DflipError(f"{label}: P and PB are not precharged at the judged edge")
 
     split = [abs(a - b) for a, b in zip(columns[names["p"]], columns[names["pb"]])]
-    separated = crossings(time, split, SPLIT_SHARE * vdd, rising=True, start=edge)
+    separated = post.crossings(time, split, SPLIT_SHARE * vdd, rising=True, start=edge)
     if not separated:
         raise DflipError(f"{label}: P and PB never separate by {SPLIT_SHARE:.0%} of VDD after the judged edge")
     separation = separated[0]
     if value_at(time, low, separation) > value_at(time, high, separation):
         raise DflipError(f"{label}: the sense amplifier decides for {1 - value}")
 
-    flips = crossings(time, data, vdd / 2, rising=not value, start=edge)
-    if len(flips) != 1 or crossings(time, data, vdd / 2, rising=bool(value), start=edge):
+    flips = post.crossings(time, data, vdd / 2, rising=not value, start=edge)
+    if len(flips) != 1 or post.crossings(time, data, vdd / 2, rising=bool(value), start=edge):
         raise DflipError(f"{label}: D must flip exactly once after the judged edge")
     flip = flips[0]
     if abs(flip - separation - FLIP_DELAY) > FLIP_TOLERANCE:
@@ -139,8 +121,8 @@ def judge_instance(columns, value, first, edge, vdd):
 
     rail = vdd if value else 0.0
     level = SWING_SHARE * vdd if value else (1 - SWING_SHARE) * vdd
-    fallen = crossings(time, low, LOW_SHARE * vdd, rising=False, start=edge)
-    swung = crossings(time, q, level, rising=bool(value), start=edge)
+    fallen = post.crossings(time, low, LOW_SHARE * vdd, rising=False, start=edge)
+    swung = post.crossings(time, q, level, rising=bool(value), start=edge)
     figures = {"separation_ns": (separation - edge) * 1e9}
 
     # The sense amplifier began to take the value, so a flop that never

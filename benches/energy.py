@@ -2,9 +2,11 @@
 """Clock energy per cycle and CLK capacitance of the energy bench."""
 
 import argparse
+import functools
 import os
 import sys
 
+import post
 import wrdata
 
 COLUMNS = ["time", "i(vrc)", "i(vkit)", "v(a)", "i(vckr)", "v(ckr)", "i(vckk)", "v(ckk)"]
@@ -20,15 +22,7 @@ class EnergyError(Exception):
     pass
 
 
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise EnergyError(f"the record ({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns) "
-                          f"does not reach {at * 1e9:g} ns")
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    return values[-1]
+value_at = functools.partial(post.value_at, error=EnergyError)
 
 
 def integral(time, values, start, stop):

@@ -2,9 +2,11 @@
 """VPWR current of the leak bench's two flops with CLK held high, from the waveforms that its deck writes."""
 
 import argparse
+import functools
 import os
 import sys
 
+import post
 import wrdata
 
 # Each flop by the value it stores, with its Q and supply current columns
@@ -24,12 +26,7 @@ class LeakError(Exception):
 
 # Waveforms
 
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise LeakError(f"no sample at {at * 1e9:.3f} ns")
+value_at = functools.partial(post.value_at, error=LeakError)
 
 
 def average(time, values, start, stop):
