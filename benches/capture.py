@@ -6,10 +6,8 @@ vchar from signoff's environment. The slow-corner study calls it on its own
 runs with --vdd and --vchar.
 """
 
-import argparse
 import functools
 import math
-import os
 import sys
 
 import post
@@ -165,41 +163,17 @@ def judge(columns, instances, vdd, vchar):
     return figures, failed
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise CaptureError(f"{name} is '{text}', not a voltage")
+def report(args, path, vdd, vchar):
+    columns = wrdata.read(path, columns_wanted(args.instances), CaptureError)
+    figures, failed = judge(columns, args.instances, vdd, vchar)
+    post.print_figures(figures)
+    if failed:
+        print(f"failed instances: {' '.join(failed)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: capture.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vchar", type=float, help="CLK level in V (default: $SIGNOFF_VCHAR)")
-    parser.add_argument("--instances", type=int, default=64)
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vchar = args.vchar if args.vchar is not None else environment_volts("SIGNOFF_VCHAR")
-        if vdd is None or vchar is None:
-            raise CaptureError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "capture.txt")
-        columns = wrdata.read(path, columns_wanted(args.instances), CaptureError)
-        figures, failed = judge(columns, args.instances, vdd, vchar)
-    except CaptureError as error:
-        print(f"capture: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if failed:
-        print(f"failed instances: {' '.join(failed)}")
-    return 0
+    return post.run(argv, __doc__, report, tool="capture", error=CaptureError, record="capture.txt", clock="vchar",
+                    options={"--instances": {"type": int, "default": 64}})
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reach, captures and A-to-Q delay against Liberty of the clock bench."""
 
-import argparse
 import functools
 import os
 import sys
@@ -131,40 +130,14 @@ def delay_ratio(delays, sums):
     return worst
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise ClockError(f"{name} is '{text}', not a voltage")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: clock.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vclk", type=float, help="corner's vclk in V (default: $SIGNOFF_VCLK)")
-    parser.add_argument("--liberty", help="default: lib/hapuf__$SIGNOFF_CORNER.lib")
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
-        if vdd is None or vclk is None:
-            raise ClockError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
-        liberty = args.liberty
-        if liberty is None:
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
-            liberty = f"lib/hapuf__{corner}.lib"
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt")
-        figures, delays = measure(wrdata.read(path, columns_wanted(), ClockError), vdd, vclk)
-    except ClockError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
+def report(args, path, vdd, vclk):
+    liberty = args.liberty
+    if liberty is None:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
+        liberty = f"lib/hapuf__{corner}.lib"
+    figures, delays = measure(wrdata.read(path, columns_wanted(), ClockError), vdd, vclk)
 
     print(f"reach_pct = {figures['reach_pct']:.4g}")
     print(f"captured = {figures['captured']}")
@@ -179,18 +152,18 @@ def main(argv=None):
     except liberty_lookup.MissingArc as error:
         print(f"q_delay_ratio not measured: {liberty}: {error}")
         print(f"clock: q_delay_ratio not measured: {liberty}: {error}", file=sys.stderr)
-        return 0
+        return
     except liberty_lookup.LibertyError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
-    try:
-        ratio, index, sense = delay_ratio(delays, sums)
-    except ClockError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
+        raise ClockError(error)
+    ratio, index, sense = delay_ratio(delays, sums)
     print(f"q_delay_ratio = {ratio:.4g}")
     print(f"worst: q{index} {sense}, Liberty sum {sums[sense]:.4f} ns")
-    return 0
+
+
+def main(argv=None):
+    return post.run(argv, __doc__, report, tool="clock", error=ClockError, record="clock.txt", clock="vclk",
+                    clock_help="corner's vclk in V",
+                    options={"--liberty": {"help": "default: lib/hapuf__$SIGNOFF_CORNER.lib"}})
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Disturbance of Q and of the low sense node after D flips with CLK high, from the dflip bench's waveforms."""
 
-import argparse
 import functools
 import math
-import os
 import sys
 
 import post
@@ -155,37 +153,12 @@ def judge(columns, vdd, vchar):
     return figures
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise DflipError(f"{name} is '{text}', not a voltage")
+def report(args, path, vdd, vchar):
+    post.print_figures(judge(wrdata.read(path, COLUMNS, DflipError), vdd, vchar))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: dflip.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vchar", type=float, help="CLK level in V (default: $SIGNOFF_VCHAR)")
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vchar = args.vchar if args.vchar is not None else environment_volts("SIGNOFF_VCHAR")
-        if vdd is None or vchar is None:
-            raise DflipError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dflip.txt")
-        figures = judge(wrdata.read(path, COLUMNS, DflipError), vdd, vchar)
-    except DflipError as error:
-        print(f"dflip: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, __doc__, report, tool="dflip", error=DflipError, record="dflip.txt", clock="vchar")
 
 
 if __name__ == "__main__":

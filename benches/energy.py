@@ -98,21 +98,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        vdd = args.vdd
+        vdd = post.volts(args, "vdd", EnergyError)
         if vdd is None:
-            text = os.environ.get("SIGNOFF_VDD")
-            if text is None:
-                raise EnergyError("VDD is needed (--vdd or $SIGNOFF_VDD)")
-            try:
-                vdd = float(text)
-            except ValueError:
-                raise EnergyError(f"SIGNOFF_VDD is '{text}', not a voltage")
-        figures = measure(args.folder or os.environ.get("SIGNOFF_DIR", "."), vdd)
+            raise EnergyError("VDD is needed (--vdd or $SIGNOFF_VDD)")
+        figures = measure(args.folder or post.run_folder(), vdd)
     except EnergyError as error:
         print(f"energy: {error}", file=sys.stderr)
         return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """VPWR current of the leak bench's two flops with CLK held high, from the waveforms that its deck writes."""
 
-import argparse
 import functools
-import os
 import sys
 
 import post
@@ -84,37 +82,12 @@ def judge(columns, vdd, vclk):
     return figures
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise LeakError(f"{name} is '{text}', not a voltage")
+def report(args, path, vdd, vclk):
+    post.print_figures(judge(wrdata.read(path, COLUMNS, LeakError), vdd, vclk))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: leak.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vclk", type=float, help="CLK level in V (default: $SIGNOFF_VCLK)")
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
-        if vdd is None or vclk is None:
-            raise LeakError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "leak.txt")
-        figures = judge(wrdata.read(path, COLUMNS, LeakError), vdd, vclk)
-    except LeakError as error:
-        print(f"leak: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, __doc__, report, tool="leak", error=LeakError, record="leak.txt", clock="vclk")
 
 
 if __name__ == "__main__":
