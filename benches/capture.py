@@ -6,11 +6,11 @@ vchar from signoff's environment. The slow-corner study calls it on its own
 runs with --vdd and --vchar.
 """
 
-import argparse
+import functools
 import math
-import os
 import sys
 
+import post
 import wrdata
 
 LEVEL_TOLERANCE = 0.005
@@ -33,30 +33,9 @@ def columns_wanted(instances):
     return ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
 
 
-def crossing(time, values, level, start, stop, rising, last=False):
-    """Time at which values cross level in the given sense inside [start, stop], or None."""
-    found = None
-    for i in range(1, len(time)):
-        if time[i] < start or time[i - 1] > stop:
-            continue
-        before, after = values[i - 1] - level, values[i] - level
-        crossed = before < 0 <= after if rising else before > 0 >= after
-        if not crossed:
-            continue
-        at = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after)
-        if start <= at <= stop:
-            if not last:
-                return at
-            found = at
-    return found
-
-
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise CaptureError(f"no sample at {at * 1e9:.3f} ns")
+# char/staircase.py reads these two through capture
+crossing = post.crossing
+value_at = functools.partial(post.value_at, error=CaptureError)
 
 
 # Clock pulses
@@ -184,41 +163,17 @@ def judge(columns, instances, vdd, vchar):
     return figures, failed
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise CaptureError(f"{name} is '{text}', not a voltage")
+def report(args, path, vdd, vchar):
+    columns = wrdata.read(path, columns_wanted(args.instances), CaptureError)
+    figures, failed = judge(columns, args.instances, vdd, vchar)
+    post.print_figures(figures)
+    if failed:
+        print(f"failed instances: {' '.join(failed)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: capture.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vchar", type=float, help="CLK level in V (default: $SIGNOFF_VCHAR)")
-    parser.add_argument("--instances", type=int, default=64)
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vchar = args.vchar if args.vchar is not None else environment_volts("SIGNOFF_VCHAR")
-        if vdd is None or vchar is None:
-            raise CaptureError("VDD and vchar are needed (--vdd, --vchar or signoff's environment)")
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "capture.txt")
-        columns = wrdata.read(path, columns_wanted(args.instances), CaptureError)
-        figures, failed = judge(columns, args.instances, vdd, vchar)
-    except CaptureError as error:
-        print(f"capture: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if failed:
-        print(f"failed instances: {' '.join(failed)}")
-    return 0
+    return post.run(argv, __doc__, report, tool="capture", error=CaptureError, record="capture.txt", clock="vchar",
+                    options={"--instances": {"type": int, "default": 64}})
 
 
 if __name__ == "__main__":

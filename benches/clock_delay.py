@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Reach, captures and A-to-Q delay against Liberty of the clock bench."""
 
-import argparse
+import functools
 import os
 import sys
 
 import liberty_lookup
+import post
 import wrdata
 
 FLOPS = 16
@@ -31,22 +32,7 @@ def columns_wanted():
             + [f"v(q{i})" for i in range(FLOPS)])
 
 
-def crossings(time, values, level, rising):
-    found = []
-    for i in range(1, len(time)):
-        before, after = values[i - 1] - level, values[i] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            found.append(time[i - 1] + (time[i] - time[i - 1]) * before / (before - after))
-    return found
-
-
-def value_at(time, values, at):
-    if not time[0] <= at <= time[-1]:
-        raise ClockError(f"no sample at {at * 1e9:.3f} ns")
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
+value_at = functools.partial(post.value_at, error=ClockError)
 
 
 # Edges
@@ -55,9 +41,9 @@ def edges(columns, vdd):
     """Rising edges of A after the first, each with the D it samples and the
     end of its window (the next D change or the end of the record)."""
     time = columns["time"]
-    rises = crossings(time, columns["v(a)"], vdd / 2, True)
-    changes = sorted(crossings(time, columns["v(d)"], vdd / 2, True)
-                     + crossings(time, columns["v(d)"], vdd / 2, False))
+    rises = post.crossings(time, columns["v(a)"], vdd / 2, rising=True)
+    changes = sorted(post.crossings(time, columns["v(d)"], vdd / 2, rising=True)
+                     + post.crossings(time, columns["v(d)"], vdd / 2, rising=False))
     if len(rises) < 3:
         raise ClockError(f"A rises {len(rises)} times; the first sets the slave, so at least three are needed")
     found = []
@@ -90,7 +76,8 @@ def flop_edges(columns, index, found, vdd):
         rising = bool(edge["data"])
         rail = vdd if rising else 0.0
         settled = abs(value_at(time, q, edge["until"]) - rail) <= RAIL_SHARE * vdd
-        inside = [at for at in crossings(time, q, vdd / 2, rising) if edge["edge"] <= at <= edge["until"]]
+        inside = [at for at in post.crossings(time, q, vdd / 2, rising=rising)
+                  if edge["edge"] <= at <= edge["until"]]
         delay = inside[-1] - edge["edge"] if inside else None
         results.append((settled and delay is not None, delay, "rise" if rising else "fall"))
     return results
@@ -143,40 +130,14 @@ def delay_ratio(delays, sums):
     return worst
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise ClockError(f"{name} is '{text}', not a voltage")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: clock.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vclk", type=float, help="corner's vclk in V (default: $SIGNOFF_VCLK)")
-    parser.add_argument("--liberty", help="default: lib/hapuf__$SIGNOFF_CORNER.lib")
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
-        if vdd is None or vclk is None:
-            raise ClockError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
-        liberty = args.liberty
-        if liberty is None:
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
-            liberty = f"lib/hapuf__{corner}.lib"
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "clock.txt")
-        figures, delays = measure(wrdata.read(path, columns_wanted(), ClockError), vdd, vclk)
-    except ClockError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
+def report(args, path, vdd, vclk):
+    liberty = args.liberty
+    if liberty is None:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise ClockError("the Liberty is needed (--liberty or $SIGNOFF_CORNER)")
+        liberty = f"lib/hapuf__{corner}.lib"
+    figures, delays = measure(wrdata.read(path, columns_wanted(), ClockError), vdd, vclk)
 
     print(f"reach_pct = {figures['reach_pct']:.4g}")
     print(f"captured = {figures['captured']}")
@@ -191,18 +152,18 @@ def main(argv=None):
     except liberty_lookup.MissingArc as error:
         print(f"q_delay_ratio not measured: {liberty}: {error}")
         print(f"clock: q_delay_ratio not measured: {liberty}: {error}", file=sys.stderr)
-        return 0
+        return
     except liberty_lookup.LibertyError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
-    try:
-        ratio, index, sense = delay_ratio(delays, sums)
-    except ClockError as error:
-        print(f"clock: {error}", file=sys.stderr)
-        return 2
+        raise ClockError(error)
+    ratio, index, sense = delay_ratio(delays, sums)
     print(f"q_delay_ratio = {ratio:.4g}")
     print(f"worst: q{index} {sense}, Liberty sum {sums[sense]:.4f} ns")
-    return 0
+
+
+def main(argv=None):
+    return post.run(argv, __doc__, report, tool="clock", error=ClockError, record="clock.txt", clock="vclk",
+                    clock_help="corner's vclk in V",
+                    options={"--liberty": {"help": "default: lib/hapuf__$SIGNOFF_CORNER.lib"}})
 
 
 if __name__ == "__main__":

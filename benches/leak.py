@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """VPWR current of the leak bench's two flops with CLK held high, from the waveforms that its deck writes."""
 
-import argparse
-import os
+import functools
 import sys
 
+import post
 import wrdata
 
 # Each flop by the value it stores, with its Q and supply current columns
@@ -24,12 +24,7 @@ class LeakError(Exception):
 
 # Waveforms
 
-def value_at(time, values, at):
-    for i in range(1, len(time)):
-        if time[i] >= at:
-            share = (at - time[i - 1]) / (time[i] - time[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    raise LeakError(f"no sample at {at * 1e9:.3f} ns")
+value_at = functools.partial(post.value_at, error=LeakError)
 
 
 def average(time, values, start, stop):
@@ -87,37 +82,12 @@ def judge(columns, vdd, vclk):
     return figures
 
 
-def environment_volts(name):
-    text = os.environ.get(name)
-    if text is None:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise LeakError(f"{name} is '{text}', not a voltage")
+def report(args, path, vdd, vclk):
+    post.print_figures(judge(wrdata.read(path, COLUMNS, LeakError), vdd, vclk))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: leak.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--vclk", type=float, help="CLK level in V (default: $SIGNOFF_VCLK)")
-    args = parser.parse_args(argv)
-
-    try:
-        vdd = args.vdd if args.vdd is not None else environment_volts("SIGNOFF_VDD")
-        vclk = args.vclk if args.vclk is not None else environment_volts("SIGNOFF_VCLK")
-        if vdd is None or vclk is None:
-            raise LeakError("VDD and vclk are needed (--vdd, --vclk or signoff's environment)")
-        path = args.waveforms or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "leak.txt")
-        figures = judge(wrdata.read(path, COLUMNS, LeakError), vdd, vclk)
-    except LeakError as error:
-        print(f"leak: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, __doc__, report, tool="leak", error=LeakError, record="leak.txt", clock="vclk")
 
 
 if __name__ == "__main__":
