@@ -177,11 +177,16 @@ foreach cell [dict get $options -cells] {
         set script [file join $char::root char [dict get $char::families $family script]]
         foreach table [dict get $char::families $family tables] {
             set dir [file join $out char $corner $cell $table]
-            file delete -force $dir
-            file mkdir $dir
             lappend runs [list $dir {} [list tclsh $script $cell $corner $table $dir]]
         }
     }
+}
+
+# Folders are cleared only once every cell and corner is known, so that a
+# bad name late in a list keeps the results of the names before it.
+foreach run $runs {
+    file delete -force [lindex $run 0]
+    file mkdir [lindex $run 0]
 }
 
 # Longest tables first, so that the last to finish are short ones
