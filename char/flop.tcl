@@ -359,7 +359,8 @@ proc flop::leakage_table {session setup} {
         set answer [spice::ask $session "print $expression v(q$index) v(qn$index)"]
         set fault [spice::fault_in $answer]
         set figures [lmap {whole value} [regexp -all -inline -line {^\S.*\s=\s+([-+0-9.eE]+)$} $answer] {set value}]
-        if {$fault ne "" || [llength $figures] != 3 || ![string is double -strict [lindex $figures 0]]} {
+        set numbers [lmap figure $figures {string is double -strict $figure}]
+        if {$fault ne "" || [llength $figures] != 3 || 0 in $numbers} {
             error "no leakage figure for state $state: [string trim $answer]"
         }
         lassign $figures power q qn
