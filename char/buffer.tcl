@@ -238,7 +238,8 @@ proc buffer::leakage_table {session setup} {
         set level [expr {$index ? $vdd : 0}]
         set answer [spice::ask $session "print -($vdd * i(vpwr$index) + $vdd * i(vpb$index) + $level * i(va$index)) v(x$index)"]
         set figures [lmap {whole value} [regexp -all -inline -line {^\S.*\s=\s+([-+0-9.eE]+)$} $answer] {set value}]
-        if {[spice::fault_in $answer] ne "" || [llength $figures] != 2} {
+        set numbers [lmap figure $figures {string is double -strict $figure}]
+        if {[spice::fault_in $answer] ne "" || [llength $figures] != 2 || 0 in $numbers} {
             error "no leakage figure for A = $index: [string trim $answer]"
         }
         lassign $figures power x
