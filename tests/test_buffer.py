@@ -155,6 +155,8 @@ def test_x_must_follow_a_at_the_operating_point(tmp_path, index, x, held):
         assert f"X at {x} V with A = {index} at the operating point" in result.stderr
 
 
+# A transient that ngspice voids
+
 def test_a_voided_transient_stops_the_table(tmp_path):
     body = ("set buffer::slews {0.01}\nset buffer::loads {0.0005}\n"
             "proc spice::ask {session command} {\n"
