@@ -1,7 +1,5 @@
 # Stands in for char/flop.tcl and char/buffer.tcl under char/char.tcl
 #   tclsh table_run.tcl TABLES SCRIPT CELL CORNER TABLE OUTDIR
-# TABLES/CELL/TABLE.dict is copied to OUTDIR; TABLE.status sets the exit
-# status and TABLE.seconds the run time that is left.
 
 lassign $argv tables script cell corner table outdir
 
@@ -15,6 +13,8 @@ proc setting {path default} {
     return $value
 }
 
+# TABLE.dict is copied when there is one, and TABLE.status and
+# TABLE.seconds beside it set the exit status and the run time
 set source [file join $tables $cell $table.dict]
 if {[file exists $source]} {
     file copy -force $source [file join $outdir $table.dict]
