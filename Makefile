@@ -35,7 +35,8 @@ extract: cells
 # Vth' of the type-A driver's series devices, which sets vclk per corner,
 # then Liberty and Verilog of every cell from its extracted netlist
 char:
-	tclsh studies/vth.tcl -out build/vth
+	@mkdir -p build/doc
+	tclsh studies/vth.tcl -out build/vth -rst build/doc/vth.rst
 	tclsh char/char.tcl -cells "$(CELLS)" -out build
 
 # Committed views from the last `make cells char`; signoff's rebuilt check
@@ -47,7 +48,7 @@ views:
 	cp build/cells/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/benches/capture.sp benches/
-	cp build/doc/spec.rst doc/
+	cp build/doc/spec.rst build/doc/vth.rst doc/
 
 # Routed readout block: ORFS on sky130hd, every output under build/block
 BLOCK_CORES ?= $(shell nproc)
