@@ -12,7 +12,7 @@ Devices
 -------
 
 Every nfet is an nfet_01v8_lvt and every pfet a pfet_01v8_hvt. N1 and P1/P2
-come from the slow-corner study below, and N2 from the N2 repair study.
+come from the slow-corner study below, and N2 from the N2 repair.
 
 .. list-table::
    :header-rows: 1
@@ -190,73 +190,119 @@ clock energy. No point that the present floorplan can take met it. The one
 point that met it at ss_n40C_1v60 on all four seeds, 2.36 um of N1 in two 1.18
 um fingers, comes so close to the hvt pull-ups that P1 and P2 must leave N1's
 poly for a new p row, whose width the estimate cannot vouch for. One N2 finger
-of 0.42 um with 1.92 um of N1 had no failure on seed 11 but needs 17 sites. We
-drew the stage-3 point with the fewest failures in 16 sites: N2 of two 0.42 um
-fingers, 1.90 um of N1 in two tall fingers (the study's 1.92 um, less the 10 nm
-that the CLK bar needed) and P1/P2 at 0.35 um, every nfet lvt. The tables at
-the end hold every point.
+of 0.42 um with 1.92 um of N1 had no failure on seed 11 but, by the estimate
+of the time, needed 17 sites. We drew the stage-3 point with the fewest
+failures in 16 sites: N2 of two 0.42 um fingers, 1.90 um of N1 in two tall
+fingers (the study's 1.92 um, less the 10 nm that the CLK bar needed) and P1/P2
+at 0.35 um, every nfet lvt. The N2 repair below later found room for one N2
+finger in 16 sites. The tables at the end hold every point.
 
-The drawn cell
---------------
+The two-finger cell
+-------------------
 
-The study's stage 4 ran the drawn point on the redrawn cell's own extracted
-netlist at every corner, and ``signoff run`` ran the capture bench on it with
-seeds 1 and 2 (build/signoff/hapuf/spec, at commit 5b0294a).
+The stage-3 point was first drawn with two N2 fingers in parallel, which kept
+the sense amplifier one diffusion. It passed every check of signoff but
+capture at the cold corner: one flop of 64 on signoff's seed 1 and on the
+study's seed 11 never took a 0 at ss_n40C_1v60, at vchar and 40 mV below it
+(stage 4 at commit 5b0294a, and every signoff run up to commit e9e832b). Runs
+on its extracted netlist with devices rewritten, 64 instances on each of 18
+seeds at vchar, then found 16 of 1152 flops deciding the wrong way, and only
+from the opposite previous state (finding M3 in doc/design_review.rst). While
+the latch decides, X and Y stay within about 50 mV of each other, so D
+reaches P and PB only through N2, and two fingers leave D too little say.
+
+The N2 repair
+-------------
+
+Of the variants that M3 ran, one 0.42/0.15 um N2 finger removed every miss
+and is the only one that keeps 20 transistors (a series pair would make 21),
+so the cell draws N2 that way (Floorplan above). P1 and P2 stay at 0.35 um,
+because longer ones do not fit 16 sites. Only this one drawing fits, so the
+choice rule of the repair (fewest failures, then the widest capture margin,
+among the drawings that fit) had a single candidate.
+
+Stage 5 of char/rcsff_study.tcl runs the cell's own extracted netlist, with no
+device rewritten, under the kit's mismatch models. It runs the capture bench's
+deck on seeds 11 to 28 at ss_n40C_1v60 and on seeds 11 to 14 at the other two
+corners. It then finds a capture margin at every corner over seeds 11 to 28:
+the highest CLK level, in 10 mV steps down from vchar, at which any of the 18 x
+64 flops misses D. Each level takes both values from the opposite previous
+state with the capture bench's own criterion. signoff draws with seeds 1 and
+2, which the study never uses. The run at commit 8233ad3 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - vclk (V)
      - vchar (V)
-     - failures, seeds 1, 2, 11, 12
+     - seeds
+     - failures
      - worst CLK-to-Q (ns)
      - capture_low (ns)
+     - first failing level (V)
+     - margin (mV)
    * - tt_025C_1v80
-     - 1.18
-     - 1.06
-     - 0, 0, 0, 0
-     - 0.44
-     - 0.45 to 0.46
+     - 1.01
+     - 11 to 14
+     - 0 of 256
+     - 0.42
+     - 0.43 to 0.44
+     - 0.69
+     - 320
    * - ss_n40C_1v60
-     - 0.88
      - 0.79
-     - 1, 0, 1, 0
-     - 1.67 and 1.84 on the seeds with no failure
-     - 1.95 and 1.97 on those seeds, 9.0 on the others
+     - 11 to 28
+     - 0 of 1152
+     - 1.60 to 2.11
+     - 1.82 to 2.17
+     - 0.73
+     - 60
    * - ss_100C_1v60
-     - 0.99
-     - 0.89
-     - 0, 0, 0, 0
-     - 0.78
-     - 0.80 to 0.81
+     - 0.88
+     - 11 to 14
+     - 0 of 256
+     - 0.74 to 0.76
+     - 0.77 to 0.79
+     - 0.68
+     - 200
 
-The flops that fail keep their last Q at vchar as well as 40 mV below it,
-which is the slave's pull on the decision (M2) outweighing D through the two
-N2 fingers. capture_yield and capture_low therefore stay open at ss_n40C_1v60.
+No flop missed at vchar or 40 mV below it on any seed. 0 of 1152 at the cold
+corner bounds one flop's failure rate there to 0.26 % (95 %), where the
+two-finger cell failed 1.4 %. The cold corner has the narrowest margin: the
+first two flops miss 60 mV below vchar, 20 mV past the level at which
+capture_yield judges, and the count then rises fast (22 at 70 mV and 153 at 80
+mV), as N1's overdrive runs out. At tt_025C_1v80 and ss_100C_1v60 the first
+misses come 320 and 200 mV below vchar. Every failing level and seed is in the
+stage 5 tables at the end.
 
-The nominal cell at tt_025C_1v80 (stage 4):
+``signoff run`` at commit e80cb73 passed capture_yield with no failure in any
+sample and capture_low with 0.44, 1.98 to 2.03 and 0.78 to 0.79 ns at
+tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 (seeds 1 and 2). Its dflip_hold
+read 1.72, 0.47 and 0.54 % of VDD at the three corners, and leak_high_tt 1.46
+nA against its 2.9 nA limit.
+
+The one-finger cell is also a little faster. From ``make char`` at commit
+f8e001f, at tt_025C_1v80 with CLK to vchar, beside the two-finger cell's
+``make char`` at commit e546352:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-   * - CLK capacitance, charge over its 1.18 V swing
-     - 6.01 fF (sky130_fd_sc_hd__dfxtp_1: 1.79 fF)
-   * - VPWR energy a cycle at 100 MHz, D held
-     - 31.0 fJ
-   * - clock energy a cycle, VPWR energy plus CLK charge times VDD
-     - 43.8 fJ
-   * - VPWR current, CLK low / CLK high at vclk
-     - 1.56 nA / 0.45 nA
-   * - CLK-high current with pfet_01v8 P1 and P2, over the design's
-     - 13.8
-   * - low sense node after 20 us at CLK high, without N2 / with N2
-     - 105 % / 0.1 % of VDD
-
-At ss_100C_1v60 the VPWR current is 1.87 nA with CLK low and 4.71 nA with CLK
-high.
+     - one N2 finger
+     - two N2 fingers
+   * - CLK to Q, rise / fall (ns), at 0.12 ns and 8.9 fF
+     - 0.360 / 0.378
+     - 0.370 / 0.389
+   * - setup, D rise / fall (ns), at 0.5 ns
+     - -0.162 / -0.047
+     - -0.165 / -0.052
+   * - hold, D rise / fall (ns), at 0.5 ns
+     - 0.325 / 0.472
+     - 0.332 / 0.481
+   * - CLK capacitance (fF)
+     - 6.15
+     - 6.16
 
 Study tables
 ------------
@@ -267,7 +313,9 @@ build/first_layout/rcsff_1.spice) with the study at commit 1593b55. Stage 1's
 runs come from an earlier start of the same command, at commit d1a7cb3, which
 stopped at the ranking that 1593b55 mends; the study reran nothing whose deck
 was unchanged. Stage 4 ran on the redrawn cell's extracted netlist at commit
-5b0294a. Each "Made by" line gives the command. Column "sites" is the floorplan
+5b0294a, and stage 5 on the one-finger-N2 cell's (the layout of commit 68d53e1,
+extracted by ``signoff extract``) at commit 8233ad3. Each "Made by" line gives
+the command. Column "sites" is the floorplan
 estimate, "E clock" the clock energy a cycle at tt_025C_1v80, "svt ratio" the
 CLK-high current with pfet_01v8 P1 and P2 over the design's, and "no N2" and
 "with N2" the rise of the low sense node over 20 us at CLK high, in % of VDD,
@@ -515,3 +563,138 @@ n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip  16     6.01          31.0           43
 ========================================  =====  ============  =============  ============  =============  ==============  =========  ===============  ================  =========  ===========  ===============================================================
 
 Made by ``tclsh char/rcsff_study.tcl -stage 4 -choose n2_0.84x0.15x2_n1_1.9x2_flvt_p0.35_strip -netlist build/extracted/rcsff_1.spice -out build/study4 -jobs 3 -rst build/study4/stage4.rst`` in 302 s of wall time with 3 processes.
+
+Stage 5: drawn netlists, capture and capture margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Netlist ``drawn`` is build/extracted/rcsff_1.spice. Its capture runs have 0 failures in all.
+
+============  ====  =========  ========  ==========  ================
+corner        seed  vchar (V)  failures  worst (ns)  capture_low (ns)
+============  ====  =========  ========  ==========  ================
+tt_025C_1v80  11    1.01       0         0.42        0.44
+tt_025C_1v80  12    1.01       0         0.42        0.43
+tt_025C_1v80  13    1.01       0         0.42        0.44
+tt_025C_1v80  14    1.01       0         0.42        0.44
+ss_n40C_1v60  11    0.79       0         2.11        2.17
+ss_n40C_1v60  12    0.79       0         1.60        1.85
+ss_n40C_1v60  13    0.79       0         1.77        2.09
+ss_n40C_1v60  14    0.79       0         1.76        2.01
+ss_n40C_1v60  15    0.79       0         1.66        1.85
+ss_n40C_1v60  16    0.79       0         1.64        1.90
+ss_n40C_1v60  17    0.79       0         1.72        1.91
+ss_n40C_1v60  18    0.79       0         1.81        2.06
+ss_n40C_1v60  19    0.79       0         1.85        1.94
+ss_n40C_1v60  20    0.79       0         1.64        1.90
+ss_n40C_1v60  21    0.79       0         1.68        1.96
+ss_n40C_1v60  22    0.79       0         1.96        2.04
+ss_n40C_1v60  23    0.79       0         1.84        1.96
+ss_n40C_1v60  24    0.79       0         1.62        1.82
+ss_n40C_1v60  25    0.79       0         1.87        2.00
+ss_n40C_1v60  26    0.79       0         1.78        1.89
+ss_n40C_1v60  27    0.79       0         1.89        1.94
+ss_n40C_1v60  28    0.79       0         1.78        1.95
+ss_100C_1v60  11    0.88       0         0.76        0.79
+ss_100C_1v60  12    0.88       0         0.74        0.77
+ss_100C_1v60  13    0.88       0         0.76        0.79
+ss_100C_1v60  14    0.88       0         0.74        0.79
+============  ====  =========  ========  ==========  ================
+
+Capture margin of ``drawn`` over seeds 11 to 28, failures summed over the seeds and by seed where any failed.
+
+At tt_025C_1v80 (vchar 1.01 V) the first failure is at 0.69 V, 320 mV below vchar.
+
+=========  ================  ========  ============
+level (V)  below vchar (mV)  failures  by seed
+=========  ================  ========  ============
+1.00       10                0         none
+0.99       20                0         none
+0.98       30                0         none
+0.97       40                0         none
+0.96       50                0         none
+0.95       60                0         none
+0.94       70                0         none
+0.93       80                0         none
+0.92       90                0         none
+0.91       100               0         none
+0.90       110               0         none
+0.89       120               0         none
+0.88       130               0         none
+0.87       140               0         none
+0.86       150               0         none
+0.85       160               0         none
+0.84       170               0         none
+0.83       180               0         none
+0.82       190               0         none
+0.81       200               0         none
+0.80       210               0         none
+0.79       220               0         none
+0.78       230               0         none
+0.77       240               0         none
+0.76       250               0         none
+0.75       260               0         none
+0.74       270               0         none
+0.73       280               0         none
+0.72       290               0         none
+0.71       300               0         none
+0.70       310               0         none
+0.69       320               2         21: 1, 28: 1
+=========  ================  ========  ============
+
+At ss_n40C_1v60 (vchar 0.79 V) the first failure is at 0.73 V, 60 mV below vchar.
+
+=========  ================  ========  ===================================================================================================================================
+level (V)  below vchar (mV)  failures  by seed
+=========  ================  ========  ===================================================================================================================================
+0.78       10                0         none
+0.77       20                0         none
+0.76       30                0         none
+0.75       40                0         none
+0.74       50                0         none
+0.73       60                2         11: 1, 22: 1
+0.72       70                22        11: 5, 13: 2, 14: 1, 17: 1, 18: 2, 19: 1, 21: 1, 22: 3, 23: 2, 25: 1, 26: 1, 27: 1, 28: 1
+0.71       80                153       11: 11, 12: 6, 13: 9, 14: 10, 15: 9, 16: 9, 17: 10, 18: 11, 19: 6, 20: 8, 21: 8, 22: 12, 23: 7, 24: 4, 25: 10, 26: 6, 27: 6, 28: 11
+=========  ================  ========  ===================================================================================================================================
+
+At ss_100C_1v60 (vchar 0.88 V) the first failure is at 0.68 V, 200 mV below vchar.
+
+=========  ================  ========  =======================================================================================================
+level (V)  below vchar (mV)  failures  by seed
+=========  ================  ========  =======================================================================================================
+0.87       10                0         none
+0.86       20                0         none
+0.85       30                0         none
+0.84       40                0         none
+0.83       50                0         none
+0.82       60                0         none
+0.81       70                0         none
+0.80       80                0         none
+0.79       90                0         none
+0.78       100               0         none
+0.77       110               0         none
+0.76       120               0         none
+0.75       130               0         none
+0.74       140               0         none
+0.73       150               0         none
+0.72       160               0         none
+0.71       170               0         none
+0.70       180               0         none
+0.69       190               0         none
+0.68       200               2         21: 1, 28: 1
+0.67       210               5         14: 1, 16: 1, 20: 1, 21: 1, 28: 1
+0.66       220               8         14: 1, 15: 1, 16: 1, 20: 1, 21: 1, 22: 1, 24: 1, 28: 1
+0.65       230               14        14: 1, 15: 1, 16: 1, 17: 1, 18: 1, 19: 1, 20: 1, 21: 2, 22: 1, 24: 2, 27: 1, 28: 1
+0.64       240               22        11: 1, 12: 1, 13: 1, 14: 1, 15: 1, 16: 1, 17: 1, 18: 1, 19: 2, 20: 2, 21: 3, 22: 2, 24: 2, 27: 1, 28: 2
+=========  ================  ========  =======================================================================================================
+
+Ranking: fewest capture failures, then the widest margin at ss_n40C_1v60, then the widest of the narrower margins at the other corners.
+
+====  =======  ========  ========================  ========================  ========================
+rank  netlist  failures  margin tt_025C_1v80 (mV)  margin ss_n40C_1v60 (mV)  margin ss_100C_1v60 (mV)
+====  =======  ========  ========================  ========================  ========================
+1     drawn    0         320                       60                        200
+====  =======  ========  ========================  ========================  ========================
+
+Chosen: ``drawn`` (build/extracted/rcsff_1.spice).
+
+Made at commit 8233ad3 by ``tclsh char/rcsff_study.tcl -stage 5 -drawn drawn=build/extracted/rcsff_1.spice -out build/study -rst build/study/stage5.rst -jobs 7`` in 4769 s of wall time with 7 processes.
