@@ -2,7 +2,11 @@
 
 SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := rcsff_1 rcdrv_a1_4
+# Every cell of gen/cells.tcl
+CELLS := $(shell tclsh gen/cells.tcl names)
+ifeq ($(strip $(CELLS)),)
+$(error gen/cells.tcl gave no cell names)
+endif
 # Kit cells that the energy bench sets beside ours
 KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 # The tests run in a virtual environment of their own, so that `make check`

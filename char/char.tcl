@@ -8,13 +8,15 @@ source [file join $here pool.tcl]
 source [file join $here flop.tcl]
 source [file join $here buffer.tcl]
 source [file join $here celldict.tcl]
+source [file join [file dirname $here] gen cells.tcl]
 
 namespace eval char {
     variable root [file dirname $here]
-    # family: script and tables, longest first
-    variable families {
-        rcsff {script flop.tcl tables {setup hold width Q Q_N pins leakage}}
-        rcdrv {script buffer.tcl tables {X pins leakage}}
+    # characterisation of gen/cells.tcl: script, tables longest first, and
+    # the builder of the cell's dict
+    variable kinds {
+        flop   {script flop.tcl tables {setup hold width Q Q_N pins leakage} builder char::flop_dict}
+        buffer {script buffer.tcl tables {X pins leakage} builder char::buffer_dict}
     }
 }
 
@@ -23,14 +25,16 @@ proc char::fail {message} {
     exit 1
 }
 
-proc char::family {cell} {
-    variable families
-    foreach family [dict keys $families] {
-        if {[regexp "^${family}_\[a-z0-9_\]+\$" $cell]} {
-            return $family
-        }
+proc char::kind {cell} {
+    variable kinds
+    if {$cell ni [cells::names]} {
+        error "no characterisation for cell '$cell' (cells of gen/cells.tcl: [join [cells::names] {, }])"
     }
-    error "no characterisation for cell '$cell'"
+    set kind [cells::get $cell char]
+    if {![dict exists $kinds $kind]} {
+        error "cell '$cell' has characterisation '$kind', which char.tcl does not know"
+    }
+    return [dict get $kinds $kind]
 }
 
 # Area from the LEF abstract that the generator wrote
@@ -148,7 +152,7 @@ proc char::write_dict {path value} {
 }
 
 # Main
-set options [dict create -cells {rcsff_1} -corners [corners::names] -jobs [pool::cores] -out [file join $char::root build]]
+set options [dict create -cells [cells::names] -corners [corners::names] -jobs [pool::cores] -out [file join $char::root build]]
 if {[llength $argv] % 2} {
     char::fail "usage: tclsh char/char.tcl [join [lmap key [dict keys $options] {string cat "\[$key ...\]"}]]"
 }
@@ -167,15 +171,15 @@ set out [file normalize [dict get $options -out]]
 set runs {}
 set started [clock seconds]
 foreach cell [dict get $options -cells] {
-    if {[catch {char::family $cell} family]} {
-        char::fail $family
+    if {[catch {char::kind $cell} kind]} {
+        char::fail $kind
     }
     foreach corner [dict get $options -corners] {
         if {[catch {corners::params $corner}]} {
             char::fail "unknown corner '$corner' (known: [join [corners::names] {, }])"
         }
-        set script [file join $char::root char [dict get $char::families $family script]]
-        foreach table [dict get $char::families $family tables] {
+        set script [file join $char::root char [dict get $kind script]]
+        foreach table [dict get $kind tables] {
             set dir [file join $out char $corner $cell $table]
             lappend runs [list $dir {} [list tclsh $script $cell $corner $table $dir]]
         }
@@ -213,7 +217,7 @@ foreach cell [dict get $options -cells] {
     foreach corner [dict get $options -corners] {
         set total 0.0
         set parts {}
-        foreach table [dict get $char::families [char::family $cell] tables] {
+        foreach table [dict get [char::kind $cell] tables] {
             set path [file join $out char $corner $cell $table seconds]
             if {[catch {char::read_seconds $path} seconds]} {
                 char::fail $seconds
@@ -229,7 +233,7 @@ foreach corner [dict get $options -corners] {
     set dicts {}
     foreach cell [dict get $options -cells] {
         set path [file join $out char $corner $cell.dict]
-        set builder [expr {[char::family $cell] eq "rcsff" ? "char::flop_dict" : "char::buffer_dict"}]
+        set builder [dict get [char::kind $cell] builder]
         if {[catch {char::write_dict $path [$builder $cell $corner [file join $out char $corner $cell]]} message]} {
             char::fail "$cell $corner: $message"
         }

@@ -3,31 +3,22 @@
 # with HAPUF_CELLS and HAPUF_OUT in the environment.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here cells.tcl]
 source [file join $here sizes.tcl]
 source [file join $here template.tcl]
 source [file join $here devices.tcl]
 source [file join $here rcsff.tcl]
 source [file join $here rcdrv.tcl]
 
-# Width in sites of each cell, and its family's drawing procedure.
-set catalogue {
-    rcsff_1 {family rcsff sites 16}
-    rcdrv_a1_4 {family rcdrv sites 19}
-}
-
 proc build_cell {name out} {
-    global catalogue
-    if {![dict exists $catalogue $name]} {
-        error "build: no cell '$name' in the generator's catalogue"
-    }
-    set entry [dict get $catalogue $name]
-    [dict get $entry family]::draw $name [dict get $entry sites]
+    set family [cells::get $name family]
+    ${family}::draw $name [cells::get $name sites]
     select top cell
     file mkdir [file join $out gds] [file join $out mag] [file join $out lef]
     gds write [file join $out gds $name.gds]
     set lef [file join $out lef $name.lef]
     lef write $lef
-    stamp_lef $lef $name [dict get $entry family]
+    stamp_lef $lef $name $family
     # Saving under a path renames the cell, so it comes last.
     save [file join $out mag $name.mag]
     puts "build: $name"

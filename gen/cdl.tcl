@@ -1,37 +1,24 @@
 # Writes the committed CDL of each named cell: tclsh gen/cdl.tcl OUTDIR CELL...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root gen cells.tcl]
 source [file join $root gen sizes.tcl]
-
-# family, template, cell name pattern
-set families {
-    rcsff netlists/rcsff.cdl.tcl {^rcsff_[0-9]+$}
-    rcdrv netlists/rcdrv.cdl.tcl {^rcdrv_a1_[0-9]+$}
-}
 
 proc fail {message} {
     puts stderr "cdl: $message"
     exit 1
 }
 
+# A cell needs a row in gen/cells.tcl and sizes in gen/sizes.tcl
 proc template_of {cell} {
-    global families
-    foreach {family template pattern} $families {
-        if {[regexp $pattern $cell] && [dict exists $sizes::cells $cell]} {
-            return [list $family $template]
-        }
+    if {$cell ni [cells::names] || ![dict exists $sizes::cells $cell]} {
+        return {}
     }
-    return {}
+    return [list [cells::get $cell family] [cells::get $cell schematic]]
 }
 
 proc known_cells {} {
-    set known {}
-    foreach cell [dict keys $sizes::cells] {
-        if {[template_of $cell] ne {}} {
-            lappend known $cell
-        }
-    }
-    return $known
+    return [lmap cell [cells::names] {expr {[template_of $cell] ne {} ? $cell : [continue]}}]
 }
 
 if {[llength $argv] < 2} {
