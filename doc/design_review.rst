@@ -54,8 +54,9 @@ First review
      - The Vth' DC run (studies/vth.tcl, doc/vth.rst) and tests/test_vth.py, which compares
        one Vth' with the body-effect formula by hand and the two-device fixed point with
        an operating point of the stack.
-       Spec row swing_a1 (benches/swing.tcl) passes: the drawn driver's settled level
-       is -0.02, -9.1 and -9.0 mV from VDD - Vth' at tt, ss_n40C_1v60 and ss_100C_1v60.
+       Spec row swing_a1 (benches/swing.tcl) passes: in ``signoff run`` in CI at commit
+       72e5377 the drawn driver's settled level is -0.02, -9.08 and -9.01 mV from VDD -
+       Vth' at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60.
        swing_a2 waits for rcdrv_a2_4 and stands in signoff/pending.
    * - R4
      - At ss, 1.60 V, -40 C the swing and N1's overdrive are lowest, so the latch resolves
@@ -235,10 +236,11 @@ Review of the slow-corner change
      - Each corner has a vchar parameter and signoff/hapuf.toml drives CLK to it
        (``levels``). The Liberty is made with ideal edges to vchar, and signoff's logic
        and arcs pass on it at all three corners. Spec row capture_low runs at vchar. Row
-       clock_drive_delay runs (benches/clock.sp) and fails: the flop on its driver is
-       1.009, 1.066 and 1.117 times the Liberty sum on a Q rise at tt, ss_n40C_1v60 and
-       ss_100C_1v60, and 1.14 to 1.24 times on a Q fall, where the bench's 5 fF on Q_N
-       adds to it. It stands in signoff/pending with these figures.
+       clock_drive_delay runs (benches/clock.sp) and fails: in ``signoff run`` in CI at
+       commit 72e5377 the worst flop on its driver is 1.141, 1.177 and 1.237 times the
+       Liberty sum at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60, each on a Q fall,
+       where the bench's 5 fF on Q_N adds to it. It stands in signoff/pending with these
+       figures.
    * - S4
      - A smaller bleeder raises the DC level but not the level at capture, and 60 fF is
        less than 16 CLK pins.
@@ -272,7 +274,8 @@ Found by runs on the first layout
    * - M1
      - Under the kit's mismatch 5 to 8 of 64 extracted rcsff_1 at tt and 15 at
        ss_n40C_1v60 hold one value whatever D does, because N2 lets the latch's offset
-       outweigh D.
+       outweigh D (the finding's runs on the first layout, tt_mm and ss_mm with seeds 3
+       and 7).
      - high
      - The slow-corner study (doc/rcsff.rst). The lvt strip is what removes most of the
        failures; a weak N2 helps too but does not fit 16 sites with a wide enough N1.

@@ -112,8 +112,9 @@ double in the integration fails.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/hapuf.toml swing``, ``clock``
-and ``energy`` at commit 6b1cbe4, on the extracted cells.
+The figures below come from the swing, clock and energy benches of ``signoff
+run`` in CI at commit 72e5377, on the extracted cells with the one-finger-N2
+rcsff_1 (build/signoff/hapuf/spec).
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +124,17 @@ and ``energy`` at commit 6b1cbe4, on the extracted cells.
      - ss_n40C_1v60
      - ss_100C_1v60
    * - vclk (V)
-     - 1.18
+     - 1.13
      - 0.88
-     - 0.99
+     - 0.98
    * - follower Vth' at the fixed point (V)
-     - 0.6185
-     - 0.7160
-     - 0.6031
+     - 0.6611
+     - 0.7162
+     - 0.6140
    * - VDD - Vth' (V)
-     - 1.1815
-     - 0.8840
-     - 0.9969
+     - 1.1389
+     - 0.8838
+     - 0.9861
    * - settled X (V)
      - 1.1389
      - 0.8747
@@ -143,57 +144,57 @@ and ``energy`` at commit 6b1cbe4, on the extracted cells.
      - 0.96
      - 1.23
    * - swing error, swing_a1 (mV)
-     - -42.6
-     - -9.3
-     - -19.9
+     - -0.02
+     - -9.08
+     - -9.01
    * - settled X less vclk (mV)
-     - -41.1
+     - 8.9
      - -5.3
-     - -13.0
+     - -3.0
    * - lowest CLK 2.5 ns after A, clock_drive_reach (% of vclk)
-     - 95.48
-     - 94.81
-     - 93.29
+     - 99.71
+     - 94.87
+     - 94.25
    * - flops that captured, clock_drive_capture
      - 16
      - 16
      - 16
    * - worst A to Q, Q rising / falling (ns)
-     - 0.585 / 0.708
-     - 1.716 / 1.973
-     - 1.105 / 1.339
+     - 0.573 / 0.698
+     - 1.688 / 1.950
+     - 1.082 / 1.321
    * - rcsff_1 group, 100 / 10 MHz (fJ per cycle)
-     - 936.1 / 1193.7
-     - 646.4 / 727.0
-     - 713.7 / 826.9
+     - 906.2 / 1162.3
+     - 629.2 / 709.0
+     - 693.0 / 805.1
    * - dfxtp_1 group, 100 / 10 MHz (fJ per cycle)
-     - 1110.7 / 1112.7
-     - 863.7 / 865.8
-     - 876.8 / 876.6
+     - 1111.2 / 1112.9
+     - 863.2 / 865.8
+     - 877.5 / 876.7
    * - energy ratio, clock_energy_100mhz
-     - 0.843
-     - 0.748
-     - 0.814
+     - 0.815
+     - 0.729
+     - 0.790
    * - energy ratio, clock_energy_10mhz
-     - 1.073
-     - 0.840
-     - 0.943
+     - 1.044
+     - 0.819
+     - 0.918
    * - CLK capacitance, rcsff_1 / dfxtp_1 (fF)
      - 6.00 / 2.03
      - 5.37 / 1.91
      - 5.84 / 1.99
    * - CLK capacitance ratio, clock_cap
-     - 2.95
+     - 2.96
      - 2.81
      - 2.93
 
-The driver settles 41 mV below vclk at the typical corner and 13 mV below it at
-ss_100C_1v60. The Vth' study takes the follower at 1 uA, while the drawn bleeder
-draws about 3 uA at the typical corner, so the follower needs a larger Vgs. The
-corner's vclk stays as it is until that is settled.
+vclk is the A1 level that the Vth' study finds at the drawn bleeder's own
+current, rounded down to 10 mV (doc/vth.rst), so X settles within 10 mV of it
+at every corner: 8.9 mV above it at the typical corner and 5.3 and 3.0 mV below
+it at the slow ones, where the settled level sits 9 mV under the study's.
 
 The same bleeder current costs the 10 MHz ratio. In the 50 ns that X is high in
-each cycle, 2.99 uA from 1.8 V is about 270 fJ, which is the step from 936 to
-1194 fJ, and the ratio ends over 1.0 at the typical corner. At 100 MHz the
-rcsff_1 group saves 16 to 25 %. Its clock net moves less, but each rcsff_1 CLK
-pin carries about three times the capacitance of a dfxtp_1 one.
+each cycle, 2.99 uA from 1.8 V is about 270 fJ, which is most of the step from
+906 to 1162 fJ, and the ratio ends over 1.0 at the typical corner. At 100 MHz
+the rcsff_1 group saves 18 to 27 %. Its clock net moves less, but each rcsff_1
+CLK pin carries about three times the capacitance of a dfxtp_1 one.

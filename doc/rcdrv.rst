@@ -101,9 +101,8 @@ drawn bleeder's own current (doc/vth.rst), which set vclk to 1.13 V at
 tt_025C_1v80 and 0.98 V at ss_100C_1v60. The same 3 uA costs about 270 fJ a
 cycle at 10 MHz with X high for half of it, which keeps clock_energy_10mhz
 open at the typical corner (doc/driver_benches.rst). Every
-size has a model bin at every corner (studies/bins.tcl, all 105 sizes of
-gen/sizes.tcl, from ``tclsh char/bins.tcl -j 1`` before the check moved to
-studies/).
+size has a model bin at every corner: tests/test_bins.py runs studies/bins.tcl
+on every device size of gen/sizes.tcl at each corner.
 
 Floorplan
 ---------

@@ -36,7 +36,7 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 
 | folder | contents |
 |---|---|
-| gen/ | Magic Tcl generator: row template, device helpers, one file per family, sizes table |
+| gen/ | Magic Tcl generator: cell table, row template, device helpers, one file per family, sizes table |
 | netlists/ | schematic (CDL) templates, written apart from the layout |
 | char/ | characterisation in Tcl: ngspice runs of the extracted cells, Liberty and Verilog writers |
 | studies/ | ngspice studies beside the library (Vth' and vclk, the rcsff_1 slow-corner study, model bins, driver drive) and the CDL and LEF checks that the tests run |
