@@ -11,9 +11,9 @@ proc pool::cores {} {
     return $count
 }
 
-# Each run folder gets its own .spiceinit, which ngspice reads from its
-# working directory. HSPICE mode bins a device of nf fingers by its finger
-# width, as the kit's own spinit does.
+# The .spiceinit of every ngspice run, batch or pipe, which ngspice reads
+# from its working directory. HSPICE mode bins a device of nf fingers by its
+# finger width, as the kit's own spinit does.
 proc pool::prepare {dir} {
     file mkdir $dir
     set out [open [file join $dir .spiceinit] w]

@@ -2,6 +2,7 @@
 # model load serves a whole table or search.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] pool.tcl]
 
 namespace eval spice {
     variable count 0
@@ -18,8 +19,10 @@ proc spice::fault_in {text} {
     return ""
 }
 
-# Starts ngspice on a deck in dir, whose .spiceinit sets one thread.
+# Starts ngspice on a deck in dir. ngspice reads .spiceinit from its
+# working directory, so we write it there and switch to dir just for the open.
 proc spice::open_session {dir deck} {
+    pool::prepare $dir
     set here [pwd]
     cd $dir
     try {
@@ -29,25 +32,39 @@ proc spice::open_session {dir deck} {
     }
     fconfigure $channel -buffering line
     set session [dict create channel $channel dir $dir log [open [file join $dir session.log] w]]
-    set answer [ask $session "echo loaded"]
-    set fault [fault_in $answer]
+    if {[catch {fault_in [ask $session "echo loaded"]} fault]} {
+        if {[catch {close_session $session} ending]} {
+            set fault $ending
+        }
+        error "$fault (loading $deck)"
+    }
     if {$fault ne ""} {
-        close_session $session
+        catch {close_session $session}
         error "spice: $deck did not load: $fault"
     }
     return $session
 }
 
-# Sends one command and returns what ngspice printed until it was done.
-# A marker echoed after the command tells where the answer ends.
-proc spice::ask {session command} {
+# Sends commands and returns the marker that closes their answer. Several
+# sessions can be sent to before any answer is read, so that their ngspice
+# processes work at the same time.
+proc spice::send {session commands} {
     variable count
     set channel [dict get $session channel]
     set log [dict get $session log]
     set marker "@@done [incr count]"
-    puts $log "> $command"
-    puts $channel $command
+    foreach command $commands {
+        puts $log "> $command"
+        puts $channel $command
+    }
     puts $channel "echo $marker"
+    return $marker
+}
+
+# Returns what ngspice printed until the marker
+proc spice::answer {session marker} {
+    set channel [dict get $session channel]
+    set log [dict get $session log]
     set answer ""
     while {[gets $channel line] >= 0} {
         if {$line eq $marker} {
@@ -58,15 +75,35 @@ proc spice::ask {session command} {
         append answer $line \n
     }
     puts -nonewline $log $answer
-    close $log
-    error "spice: ngspice ended during '$command'"
+    flush $log
+    error "spice: ngspice in [dict get $session dir] ended before it answered"
 }
 
+# Sends one command and returns what ngspice printed until it was done.
+# A marker echoed after the command tells where the answer ends.
+proc spice::ask {session command} {
+    return [answer $session [send $session [list $command]]]
+}
+
+# Ends ngspice and fails on a non-zero exit. ngspice prints a last line
+# after quit, so the rest of its output is read before the pipe is closed.
+# A caller that is already failing closes with catch, so that its own error
+# is the one reported.
 proc spice::close_session {session} {
     set channel [dict get $session channel]
+    set log [dict get $session log]
     catch {puts $channel quit}
-    catch {close $channel}
-    catch {close [dict get $session log]}
+    catch {puts -nonewline $log [read $channel]}
+    set failed [catch {close $channel} message options]
+    close $log
+    if {$failed} {
+        lassign [dict get $options -errorcode] kind -> code
+        switch -- $kind {
+            CHILDSTATUS { set message "exit status $code" }
+            CHILDKILLED { set message "signal $code" }
+        }
+        error "spice: ngspice in [dict get $session dir] ended with $message"
+    }
 }
 
 # Transient to stop with at most step between points, then the named
@@ -118,26 +155,23 @@ proc spice::alter {session device value} {
     }
 }
 
-# One table in its own folder: writes the deck and a .spiceinit with one
-# thread, runs command (with the session appended) in one ngspice, and
-# leaves TABLE.dict and the run time. Returns the seconds taken; any
-# error leaves no dict behind.
+# One table in its own folder: writes the deck, runs command (with the
+# session appended) in one ngspice, and leaves TABLE.dict and the run time.
+# Returns the seconds taken; any error, a non-zero exit of ngspice
+# included, leaves no dict behind.
 proc spice::run_table {outdir deck_name deck table command} {
     file mkdir $outdir
     set out [open [file join $outdir $deck_name] w]
     puts $out $deck
     close $out
-    set init [open [file join $outdir .spiceinit] w]
-    puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
     file delete [file join $outdir $table.dict]
     set started [clock milliseconds]
     set session [open_session $outdir $deck_name]
-    set failed [catch {{*}$command $session} result options]
-    close_session $session
-    if {$failed} {
+    if {[catch {{*}$command $session} result options]} {
+        catch {close_session $session}
         return -options $options $result
     }
+    close_session $session
     set out [open [file join $outdir $table.dict] w]
     puts $out $result
     close $out
