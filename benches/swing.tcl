@@ -71,20 +71,17 @@ proc swing::settle_deck {path header netlist cell} {
         "VDD vdd 0 {vdd}" \
         "VA a 0 {vdd}" \
         "XDRV a 0 0 vdd vdd x $cell" \
-        ".control" op "let supply = -i(vdd)" "print v(x) supply" "echo $vth::marker" ".endc" .end] \n]
+        ".control" $vth::digits op "let supply = -i(vdd)" "print v(x) supply" "echo $vth::marker" ".endc" .end] \n]
 }
 
 proc swing::settled {dir header netlist cell} {
-    vth::prepare_run $dir
+    pool::prepare $dir
     settle_deck [file join $dir settle.cir] $header $netlist $cell
-    set run [vth::spawn $dir settle.cir batch]
-    try {
-        set values [vth::receive $run {v(x) supply}]
-    } on error {message options} {
-        vth::finish $run 1
-        return -options $options $message
+    set status [pool::run [list [list $dir settle.cir]] 1]
+    set values [vth::parse_file [file join $dir ngspice.log] {v(x) supply}]
+    if {$status ne "0"} {
+        error "ngspice exited with $status in $dir"
     }
-    vth::finish $run
     return $values
 }
 

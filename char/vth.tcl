@@ -10,12 +10,15 @@
 set vth_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $vth_root gen sizes.tcl]
 source [file join $vth_root char corners.tcl]
+source [file join $vth_root char spice.tcl]
 package require json::write
 
 namespace eval vth {
     variable root $::vth_root
     variable marker @@vth-done
     variable tolerance 1e-4
+    # currents print with fewer digits than voltages unless told
+    variable digits "set numdgt=8"
     variable stack_limit 2e-3
     # series device model for every driver; empty takes gen/sizes.tcl's
     variable model ""
@@ -104,19 +107,6 @@ proc vth::deck_header {title corner} {
         ".temp [dict get $setup temp]"] \n]
 }
 
-# Every run folder carries its own .spiceinit, which ngspice reads from the
-# working directory. The kit's HSPICE mode bins a device of nf fingers by its
-# finger width; without it ngspice bins by total width and picks another bin.
-proc vth::prepare_run {dir} {
-    file mkdir $dir
-    set out [open [file join $dir .spiceinit] w]
-    puts $out "set num_threads=1"
-    puts $out "set ngbehavior=hsa"
-    # currents print with fewer digits than voltages unless told
-    puts $out "set numdgt=8"
-    close $out
-}
-
 proc vth::write_diode_deck {corner path} {
     set lines [list [deck_header "rcdrv series nfets as diodes at the bleeder current" $corner]]
     foreach device [devices] {
@@ -160,7 +150,7 @@ proc vth::write_stack_deck {corner path} {
             lappend lines "ib_$driver ${prefix}_s 0 dc ${bleed}u"
         }
     }
-    lappend lines .control op "print [join $prints]" "echo $marker" .endc .end
+    lappend lines .control $vth::digits op "print [join $prints]" "echo $marker" .endc .end
     write_text $path [join $lines \n]
 }
 
@@ -172,15 +162,20 @@ proc vth::write_text {path text} {
 
 # Parser
 
-# Reads the values of names from one answer of ngspice. The answer must end
+# Reads the values of names from a batch log of ngspice. The log must end
 # with the marker line, contain no error report and give every name exactly
 # once in ngspice's print format, so a cut or garbled log never reads as zero.
 proc vth::parse_block {text names} {
     variable marker
-    set lines [split $text \n]
-    if {[lsearch -exact $lines $marker] < 0} {
+    if {[lsearch -exact [split $text \n] $marker] < 0} {
         error "ngspice output has no '$marker' line, so it was cut short"
     }
+    return [parse_answer $text $names]
+}
+
+# The same for one answer of a pipe session, which ends where its marker was
+proc vth::parse_answer {text names} {
+    set lines [split $text \n]
     set alarm {error|abort|fatal|singular|no such|not available|could not|cannot|can't|failed|iteration limit|timestep too small}
     foreach line $lines {
         if {[regexp -nocase $alarm $line]} {
@@ -225,81 +220,12 @@ proc vth::parse_file {path names} {
 
 # ngspice processes
 
-# ngspice reads .spiceinit from its working directory, so we switch to the
-# run folder just for the open and come straight back.
-proc vth::spawn {dir deck mode} {
-    set here [pwd]
-    cd $dir
-    try {
-        if {$mode eq "pipe"} {
-            set chan [open |[list ngspice -p $deck 2>@1] r+]
-        } else {
-            set chan [open |[list ngspice -b $deck 2>@1] r]
-        }
-    } finally {
-        cd $here
-    }
-    fconfigure $chan -buffering line
-    set logfile [file join $dir ngspice.log]
-    return [dict create chan $chan mode $mode dir $dir logfile $logfile log [open $logfile w]]
-}
-
-proc vth::send {run commands} {
-    variable marker
-    set chan [dict get $run chan]
-    foreach command $commands {
-        puts $chan $command
-    }
-    puts $chan "echo $marker"
-    flush $chan
-}
-
-proc vth::receive {run names} {
-    variable marker
-    set chan [dict get $run chan]
-    set log [dict get $run log]
-    set text ""
-    while {1} {
-        if {[gets $chan line] < 0} {
-            error "ngspice stopped before answering (see [dict get $run logfile])"
-        }
-        puts $log $line
-        append text $line \n
-        if {$line eq $marker} {
-            break
-        }
-    }
-    flush $log
-    if {[catch {parse_block $text $names} message]} {
-        error "[dict get $run logfile]: $message"
+proc vth::receive {session marker names} {
+    set text [spice::answer $session $marker]
+    if {[catch {parse_answer $text $names} message]} {
+        error "[file join [dict get $session dir] session.log]: $message"
     }
     return $message
-}
-
-# Reads what is left, then closes. A non-zero exit of ngspice is an error
-# unless the run is being dropped after another error.
-proc vth::finish {run {quiet 0}} {
-    set chan [dict get $run chan]
-    set log [dict get $run log]
-    if {[dict get $run mode] eq "pipe"} {
-        catch {puts $chan quit; flush $chan}
-    }
-    catch {
-        while {[gets $chan line] >= 0} {
-            puts $log $line
-        }
-    }
-    set failed [catch {close $chan} message]
-    close $log
-    if {$failed && !$quiet} {
-        error "ngspice ended badly in [dict get $run dir]: $message"
-    }
-}
-
-proc vth::close_all {runs} {
-    foreach run $runs {
-        catch {finish $run 1}
-    }
 }
 
 proc vth::source_commands {device volts} {
@@ -344,13 +270,14 @@ proc vth::fixed_points {names maxiter out} {
         }
     }
 
-    set runs {}
+    set sessions {}
     try {
         foreach corner $names {
             set dir [file join $out $corner fixed]
-            prepare_run $dir
+            file mkdir $dir
             write_diode_deck $corner [file join $dir diodes.cir]
-            dict set runs $corner [spawn $dir diodes.cir pipe]
+            dict set sessions $corner [spice::open_session $dir diodes.cir]
+            spice::ask [dict get $sessions $corner] $vth::digits
             foreach device $devices {
                 dict set state $corner [dict get $device key] [dict create vs 0.0 bleed_ua [dict get $device bleed_ua]]
             }
@@ -392,12 +319,12 @@ proc vth::fixed_points {names maxiter out} {
                     }
                 }
                 lappend commands op "print [join $names_wanted]"
-                send [dict get $runs $corner] $commands
+                dict set markers $corner [spice::send [dict get $sessions $corner] $commands]
             }
 
             set unsettled {}
             foreach corner $active {
-                set values [receive [dict get $runs $corner] $names_wanted]
+                set values [receive [dict get $sessions $corner] [dict get $markers $corner] $names_wanted]
                 set vdd [dict get [corners::get $corner] vdd]
                 set settled 1
                 foreach device $devices {
@@ -461,8 +388,8 @@ proc vth::fixed_points {names maxiter out} {
                 lappend commands {*}[source_commands $device 0.0]
             }
             lappend commands op "print [join $names_wanted]"
-            send [dict get $runs $corner] $commands
-            set values [receive [dict get $runs $corner] $names_wanted]
+            set session [dict get $sessions $corner]
+            set values [receive $session [spice::send $session $commands] $names_wanted]
             foreach device $devices {
                 if {[dict get $device driver] in $bleeding} {
                     dict set state $corner [dict get $device key] vth0 [vgs $values $device 0.0]
@@ -470,12 +397,14 @@ proc vth::fixed_points {names maxiter out} {
             }
         }
 
-        dict for {corner run} $runs {
-            dict unset runs $corner
-            finish $run
+        dict for {corner session} $sessions {
+            dict unset sessions $corner
+            spice::close_session $session
         }
     } on error {message options} {
-        close_all [dict values $runs]
+        foreach session [dict values $sessions] {
+            catch {spice::close_session $session}
+        }
         return -options $options $message
     }
     return $state
@@ -490,27 +419,24 @@ proc vth::stack_ops {names out} {
         lappend wanted "v([dict get $device prefix]_s)"
     }
 
-    set runs {}
-    try {
-        foreach corner $names {
-            set dir [file join $out $corner stack]
-            prepare_run $dir
-            write_stack_deck $corner [file join $dir stack.cir]
-            dict set runs $corner [spawn $dir stack.cir batch]
+    set jobs {}
+    foreach corner $names {
+        set dir [file join $out $corner stack]
+        pool::prepare $dir
+        write_stack_deck $corner [file join $dir stack.cir]
+        lappend jobs [list $dir stack.cir]
+    }
+    set result {}
+    foreach corner $names job $jobs status [pool::run $jobs [llength $jobs]] {
+        set dir [lindex $job 0]
+        set values [parse_file [file join $dir ngspice.log] $wanted]
+        if {$status ne "0"} {
+            error "ngspice exited with $status in $dir"
         }
-        set result {}
-        dict for {corner run} $runs {
-            set values [receive $run $wanted]
-            dict unset runs $corner
-            finish $run
-            foreach device $devices {
-                dict set result $corner [dict get $device key] \
-                    [dict get $values "v([dict get $device prefix]_s)"]
-            }
+        foreach device $devices {
+            dict set result $corner [dict get $device key] \
+                [dict get $values "v([dict get $device prefix]_s)"]
         }
-    } on error {message options} {
-        close_all [dict values $runs]
-        return -options $options $message
     }
     return $result
 }

@@ -248,3 +248,10 @@ def test_stack_limit_both_ways(tmp_path):
     run = tcl(tmp_path, body)
     assert run.returncode == 0, run.stderr
     assert run.stdout.split() == ["0", "0", "1", "1"]
+
+
+def test_every_run_folder_has_the_shared_spiceinit(runs):
+    found = sorted(runs["all"]["out"].glob("*/*/.spiceinit"))
+    assert [path.parent.name for path in found] == ["fixed", "stack"] * len(CORNERS)
+    for path in found:
+        assert path.read_text() == "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
