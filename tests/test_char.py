@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import spiceinit
+
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = "tt_025C_1v80"
@@ -52,7 +54,7 @@ def attribute(pin, name):
 
 
 def run_deck(tmp_path, body):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    spiceinit.write(tmp_path)
     deck = tmp_path / "check.sp"
     deck.write_text("\n".join([
         "* rcsff_1 second run",

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "energy.py"
 CASES = ROOT / "tests" / "cases" / "energy"
@@ -159,7 +161,7 @@ def test_ideal_loads_against_c_vdd_vclk(tmp_path):
     # 100 fF charged to vclk from VRC draws C VDD vclk = 212.4 fJ a cycle, and
     # to VDD from VKIT C VDD^2 = 324 fJ. 5 % catches a half or a double.
     shutil.copy(CASES / "charge.sp", tmp_path)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    spiceinit.write(tmp_path)
     spice = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert spice.returncode == 0, spice.stdout[-2000:]
     result, figures = run(tmp_path)

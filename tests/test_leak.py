@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "leak.py"
 DECK = ROOT / "benches" / "leak.sp"
@@ -209,7 +211,7 @@ print one_na zero_na q1_v q0_v
 .endc
 .end
 """
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    spiceinit.write(tmp_path)
     (tmp_path / "op.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
