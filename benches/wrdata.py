@@ -68,7 +68,9 @@ def read(path, wanted, error=WrdataError):
         for name, value in zip(names, values):
             columns[name].append(value)
 
-    # Time, once every value is read
+    # Time, once every value is read. It must rise on every line, as in
+    # char/measure.tcl. ngspice writes no repeated point, so a repeat means
+    # a damaged or joined file.
     time = columns[names[0]]
     if len(time) < 2:
         raise error(f"{path} line {len(lines)}: the file ends with fewer than two time points")

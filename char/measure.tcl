@@ -33,9 +33,15 @@ proc measure::read_wrdata {path names} {
                 error "measure: $path line $row holds '$field', not a number"
             }
         }
+        # Time must rise on every line, as in benches/wrdata.py. A whole
+        # `make char` run wrote no repeated point, so a repeat means a
+        # damaged or joined file.
         set t [lindex $fields 0]
         if {[llength $time] > 0 && $t < [lindex $time end]} {
             error "measure: $path line $row goes back in time"
+        }
+        if {[llength $time] > 0 && $t == [lindex $time end]} {
+            error "measure: $path line $row repeats the time of the line before"
         }
         lappend time $t
         set index 1
