@@ -14,6 +14,13 @@ writes build/verilog/CELL.v from the typical corner. ``make views`` copies both
 into lib/ and verilog/, which are committed, and signoff's rebuilt check
 compares them with the ones CI builds.
 
+Every ngspice run, in a pipe session of char/spice.tcl or in the batch pool of
+char/pool.tcl, starts in a folder whose .spiceinit comes from pool::prepare: one
+thread, HSPICE mode and no BSIM4 parameter check. A table fails when its ngspice
+exits with a non-zero status, also at the end of a session. The characteriser
+and the bench posts both refuse a waveform whose time does not rise on every
+line, and a whole ``make char`` run wrote no repeated time point.
+
 How the tables are made
 -----------------------
 
