@@ -6,15 +6,20 @@ namespace eval results {
     variable marker @@vth-done
 }
 
-# Reads the values of names from one answer of ngspice. The answer must end
+# Reads the values of names from a batch log of ngspice. The log must end
 # with the marker line, contain no error report and give every name exactly
 # once in ngspice's print format, so a cut or garbled log never reads as zero.
 proc results::parse_block {text names} {
     variable marker
-    set lines [split $text \n]
-    if {[lsearch -exact $lines $marker] < 0} {
+    if {[lsearch -exact [split $text \n] $marker] < 0} {
         error "ngspice output has no '$marker' line, so it was cut short"
     }
+    return [parse_answer $text $names]
+}
+
+# The same for one answer of a pipe session, which ends where its marker was
+proc results::parse_answer {text names} {
+    set lines [split $text \n]
     set alarm {error|abort|fatal|singular|no such|not available|could not|cannot|can't|failed|iteration limit|timestep too small}
     foreach line $lines {
         if {[regexp -nocase $alarm $line]} {
