@@ -13,6 +13,11 @@ proc measure::read_wrdata {path names} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    # ngspice ends every line, as benches/wrdata.py expects too, so a last
+    # line without its end was cut off, perhaps inside a number
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "measure: $path ends inside a line, so the file was cut off"
+    }
     set columns [expr {2 * [llength $names]}]
     set time {}
     foreach name $names {

@@ -106,7 +106,7 @@ def test_flop_energy_of_a_reversed_pulse_is_negative(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("wrdata_garbled.txt", "not a number"),
-    ("wrdata_truncated.txt", "fields, expected 4"),
+    ("wrdata_truncated.txt", "the file was cut off"),
     ("wrdata_nan.txt", "not a number"),
     ("wrdata_backwards.txt", "back in time"),
     ("wrdata_one_point.txt", "fewer than two points"),

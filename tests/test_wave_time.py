@@ -69,3 +69,20 @@ def test_bench_reader(tmp_path, case):
     else:
         with pytest.raises(wrdata.WrdataError, match="line 4: time does not increase"):
             wrdata.read(path, ["time"] + NAMES)
+
+
+def test_both_readers_refuse_a_last_line_cut_inside_a_number(tmp_path):
+    # The last current, -1.00000000e-09, cut to -1.000 still reads as a number.
+    measured = measure_file(tmp_path / "plain.txt", "rises")
+    measured.write_text(measured.read_text()[:-10])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"source {{{ROOT / 'char' / 'measure.tcl'}}}\n"
+                      f"measure::read_wrdata {{{measured}}} {{{' '.join(NAMES)}}}\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "the file was cut off" in result.stderr
+
+    bench = bench_file(tmp_path / "bench.txt", "rises")
+    bench.write_text(bench.read_text()[:-10])
+    with pytest.raises(wrdata.WrdataError, match="the file was cut off"):
+        wrdata.read(bench, ["time"] + NAMES)
