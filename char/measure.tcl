@@ -6,13 +6,18 @@ namespace eval measure {}
 
 # wrdata writes, for every vector, a time column and a value column. All
 # vectors of one analysis share the time axis, so the first column serves.
-proc measure::read_wrdata {path names} {
+proc measure::read_file {path missing} {
     if {![file readable $path]} {
-        error "measure: no waveform file $path"
+        error $missing
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc measure::read_wrdata {path names} {
+    set text [read_file $path "measure: no waveform file $path"]
     # ngspice ends every line, as benches/wrdata.py expects too, so a last
     # line without its end was cut off, perhaps inside a number
     if {$text ne "" && [string index $text end] ne "\n"} {

@@ -50,38 +50,17 @@ proc study::main {argv} {
     variable followers
     variable p12_lengths
     variable drawn_p12
-    set stages {}
-    set out [file join $root build study]
-    set netlist_path [file join $root build extracted rcsff_1.spice]
-    set rst ""
-    set jobs [pool::cores]
-    set keep 4
-    set choose ""
-    set drawn_values {}
     set command [list tclsh studies/rcsff_study.tcl {*}$argv]
-    while {[llength $argv] > 0} {
-        set argv [lassign $argv option]
-        if {[llength $argv] == 0} {
-            error "$option needs a value\n$usage"
-        }
-        set argv [lassign $argv value]
-        switch -- $option {
-            -stage   { lappend stages $value }
-            -netlist { set netlist_path $value }
-            -drawn   { lappend drawn_values $value }
-            -out     { set out $value }
-            -rst     { set rst $value }
-            -jobs    { set jobs $value }
-            -keep    { set keep $value }
-            -choose  { set choose $value }
-            default  { error "unknown option $option\n$usage" }
-        }
-    }
-    foreach {label value} [list -jobs $jobs -keep $keep] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$label must be a whole number of at least 1, not '$value'"
-        }
-    }
+    set given [results::options $argv {-stage -netlist -drawn -out -rst -jobs -keep -choose} {-stage -drawn} $usage]
+    set stages [results::option $given -stage {}]
+    set out [results::option $given -out [file join $root build study]]
+    set netlist_path [results::option $given -netlist [file join $root build extracted rcsff_1.spice]]
+    set rst [results::option $given -rst ""]
+    set jobs [results::option $given -jobs [pool::cores]]
+    set keep [results::option $given -keep 4]
+    set choose [results::option $given -choose ""]
+    set drawn_values [results::option $given -drawn {}]
+    results::whole_numbers [list -jobs $jobs -keep $keep]
     if {[llength $stages] == 0} {
         set stages {1 2 3 4}
     }
@@ -185,8 +164,5 @@ proc study::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {study::main $argv} message]} {
-        puts stderr "rcsff_study: $message"
-        exit 1
-    }
+    results::run rcsff_study study::main $argv
 }

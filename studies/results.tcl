@@ -1,4 +1,6 @@
-# Values read from ngspice's answers, and RST tables of the study reports.
+# Values read from ngspice's answers, RST tables of the study reports, and the studies' command lines.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] char measure.tcl]
 
 namespace eval results {
     # Every deck and pipe command echoes it last. The name is the Vth'
@@ -50,12 +52,7 @@ proc results::parse_answer {text names} {
 }
 
 proc results::parse_file {path names} {
-    if {![file readable $path]} {
-        error "cannot read ngspice log $path"
-    }
-    set in [open $path r]
-    set text [read $in]
-    close $in
+    set text [measure::read_file $path "cannot read ngspice log $path"]
     if {[catch {parse_block $text $names} message]} {
         error "$path: $message"
     }
@@ -81,4 +78,48 @@ proc results::rst_table {header rows} {
     }
     lappend lines $rule
     return [join $lines \n]
+}
+
+# Command lines
+
+# Every option takes one value. Those in repeated gather each value given,
+# the others keep the last.
+proc results::options {argv known repeated usage} {
+    set given {}
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv option]
+        if {[llength $argv] == 0} {
+            error "$option needs a value\n$usage"
+        }
+        set argv [lassign $argv value]
+        if {$option ni $known} {
+            error "unknown option $option\n$usage"
+        }
+        if {$option in $repeated} {
+            dict lappend given $option $value
+        } else {
+            dict set given $option $value
+        }
+    }
+    return $given
+}
+
+proc results::option {given option default} {
+    return [expr {[dict exists $given $option] ? [dict get $given $option] : $default}]
+}
+
+proc results::whole_numbers {pairs} {
+    foreach {label value} $pairs {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$label must be a whole number of at least 1, not '$value'"
+        }
+    }
+}
+
+# A study run from the command line: its error on stderr, exit status 1
+proc results::run {tool main argv} {
+    if {[catch {$main $argv} message]} {
+        puts stderr "$tool: $message"
+        exit 1
+    }
 }

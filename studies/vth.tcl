@@ -616,43 +616,17 @@ The formula describes the threshold and not Vgs at a fixed current. At 1 to 3 uA
 
 # Command line
 
-proc vth::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
-}
-
 proc vth::main {argv} {
     variable root
     variable usage
-    set names {}
-    set out [file join $root build vth]
-    set rst ""
-    set maxiter 50
-    set jobs [cores]
-
-    while {[llength $argv] > 0} {
-        set argv [lassign $argv option]
-        if {[llength $argv] == 0} {
-            error "$option needs a value\n$usage"
-        }
-        set argv [lassign $argv value]
-        switch -- $option {
-            -corner  { lappend names $value }
-            -model   { set vth::model $value }
-            -out     { set out $value }
-            -rst     { set rst $value }
-            -maxiter { set maxiter $value }
-            -jobs    { set jobs $value }
-            default  { error "unknown option $option\n$usage" }
-        }
-    }
-    foreach {label value} [list -maxiter $maxiter -jobs $jobs] {
-        if {![string is integer -strict $value] || $value < 1} {
-            error "$label must be a whole number of at least 1, not '$value'"
-        }
-    }
+    set given [results::options $argv {-corner -model -out -rst -maxiter -jobs} {-corner} $usage]
+    set names [results::option $given -corner {}]
+    set vth::model [results::option $given -model $vth::model]
+    set out [results::option $given -out [file join $root build vth]]
+    set rst [results::option $given -rst ""]
+    set maxiter [results::option $given -maxiter 50]
+    set jobs [results::option $given -jobs [pool::cores]]
+    results::whole_numbers [list -maxiter $maxiter -jobs $jobs]
     if {[llength $names] == 0} {
         set names [corners::names]
     }
@@ -693,8 +667,5 @@ proc vth::main {argv} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {vth::main $argv} message]} {
-        puts stderr "vth: $message"
-        exit 1
-    }
+    results::run vth vth::main $argv
 }

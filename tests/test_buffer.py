@@ -1,9 +1,11 @@
 """char/buffer.tcl: the instance line, the table code on an ideal driver, and ngspice answers."""
 
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import charstub
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -13,12 +15,8 @@ NODES = "{A a X x VGND 0 VNB 0 VPB vpb VPWR vpwr}"
 
 
 def tcl(tmp_path, body, fake=False):
-    lines = [f"source {{{ROOT / 'char' / 'buffer.tcl'}}}"]
-    if fake:
-        lines.append(f"source {{{CASES / 'fake_spice.tcl'}}}")
-    driver = tmp_path / "driver.tcl"
-    driver.write_text("\n".join([*lines, SETUP, body]) + "\n")
-    return subprocess.run(["tclsh", str(driver)], cwd=tmp_path, capture_output=True, text=True)
+    sources = [ROOT / "char" / "buffer.tcl"] + ([CASES / "fake_spice.tcl"] if fake else [])
+    return tcldriver.run(tmp_path, sources, f"{SETUP}\n{body}", cwd=tmp_path)
 
 
 # Instance line from the extracted port order
@@ -56,23 +54,12 @@ def test_a_missing_extracted_netlist_is_refused(tmp_path):
 # its 1.1 V DC level, falls to the floor and rises to the settle level.
 
 def output_table(tmp_path, settings=""):
-    body = ("set buffer::slews {0.01}\nset buffer::loads {0.0005}\n" + settings + "\n"
-            "set table [buffer::output_table session $setup]\n"
-            "foreach key {cell_rise cell_fall rise_transition fall_transition} {\n"
-            "    puts \"$key [dict get $table $key]\"\n"
-            "}")
+    body = charstub.output_table_body("buffer", "buffer::output_table session $setup", settings)
     return tcl(tmp_path, body, fake=True)
 
 
 def test_output_table_reads_the_delay_of_the_ideal_driver(tmp_path):
-    result = output_table(tmp_path, "set fake::delay 0.15")
-    assert result.returncode == 0, result.stderr
-    figures = {key: float(value) for key, value in (line.split() for line in result.stdout.splitlines())}
-    assert figures["cell_rise"] == pytest.approx(0.15, abs=1e-6)
-    assert figures["cell_fall"] == pytest.approx(0.15, abs=1e-6)
-    # 20 % to 80 % of the fake's 50 ps ramp
-    assert figures["rise_transition"] == pytest.approx(0.03, abs=1e-6)
-    assert figures["fall_transition"] == pytest.approx(0.03, abs=1e-6)
+    charstub.check_ideal_timing(output_table(tmp_path, "set fake::delay 0.15"), 0.15)
 
 
 @pytest.mark.parametrize("floor, fallen", [(0.021, False), (0.019, True)])
@@ -94,25 +81,13 @@ def test_x_must_rise_within_two_percent_of_its_level(tmp_path, settle, settled):
 # Leakage from stubbed answers to print
 
 def leakage_answer(index, power, x):
-    command = f"print -(1.80 * i(vpwr{index}) + 1.80 * i(vpb{index})) v(x{index})"
-    return (f"ngspice 12 -> {command}\n"
-            f"-(1.80*i(vpwr{index}) + 1.80 * i(vpb{index})) = {power}\n"
-            f"v(x{index}) = {x}\n")
+    return charstub.leakage_answer(index, power, {"x": x})
 
 
 def leakage(tmp_path, changes=None, op=""):
     answers = {0: leakage_answer(0, "4.4e-11", "1.2e-05"), 1: leakage_answer(1, "5.4e-06", "1.1")}
     answers.update(changes or {})
-    body = "\n".join(
-        [f"set op {{{op}}}", "set answers {}"]
-        + [f"dict set answers {index} {{{text}}}" for index, text in answers.items()]
-        + ["proc spice::ask {session command} {",
-           "    if {$command eq \"op\"} { return $::op }",
-           "    regexp {i\\(vpwr(\\d+)\\)} $command -> index",
-           "    return [dict get $::answers $index]",
-           "}",
-           "puts [dict get [buffer::leakage_table session $setup] leakage]"])
-    return tcl(tmp_path, body)
+    return tcl(tmp_path, charstub.stubbed_leakage_body(answers, op, "buffer::leakage_table session $setup"))
 
 
 def test_leakage_of_both_states_in_nw(tmp_path):

@@ -16,19 +16,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import capture  # noqa: E402
 import wrdata  # noqa: E402
 
+import tcldriver
+
 
 def tcl(tmp_path, body):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source {{{STUDY}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=ROOT, capture_output=True, text=True)
-
-
-def tcl_dict(value):
-    if isinstance(value, dict):
-        return "{" + " ".join(f"{key} {tcl_dict(item)}" for key, item in value.items()) + "}"
-    if isinstance(value, (list, tuple)):
-        return "{" + " ".join(tcl_dict(item) for item in value) + "}"
-    return str(value)
+    return tcldriver.run(tmp_path, [STUDY], body)
 
 
 def tcl_value(result):
@@ -117,7 +109,7 @@ def test_truncated_waveforms_fail(planted, tmp_path, cut):
     assert message in result.stderr
 
     job = {"dir": copy, "vdd": 1.8, "vchar": 1.01, "stop": 51, "instances": 4, "levels": LEVELS}
-    staged = tcl(tmp_path, f"margin::staircase_figures {tcl_dict(job)}")
+    staged = tcl(tmp_path, f"margin::staircase_figures {tcldriver.dict_text(job)}")
     assert staged.returncode != 0
     assert "staircase:" in staged.stderr
 
@@ -129,7 +121,7 @@ def test_ngspice_error_in_the_log_fails(planted, tmp_path):
     with open(copy / "ngspice.log", "a") as log:
         log.write("Error: no such vector v(q3)\n")
     job = {"dir": copy, "vdd": 1.8, "vchar": 1.01, "stop": 51, "instances": 4, "levels": LEVELS}
-    result = tcl(tmp_path, f"margin::staircase_figures {tcl_dict(job)}")
+    result = tcl(tmp_path, f"margin::staircase_figures {tcldriver.dict_text(job)}")
     assert result.returncode != 0
     assert "ngspice reported: Error: no such vector" in result.stderr
 
@@ -146,7 +138,7 @@ def test_judge_output_that_does_not_fit_fails(planted, tmp_path, output, message
     fake = tmp_path / "judge.py"
     fake.write_text(f"print({output!r})\n")
     job = {"dir": directory, "vdd": 1.8, "vchar": 1.01, "stop": 51, "instances": 4, "levels": LEVELS}
-    result = tcl(tmp_path, f"set margin::judge {{{fake}}}\nmargin::staircase_figures {tcl_dict(job)}")
+    result = tcl(tmp_path, f"set margin::judge {{{fake}}}\nmargin::staircase_figures {tcldriver.dict_text(job)}")
     assert result.returncode != 0
     assert message in result.stderr
 
@@ -159,7 +151,7 @@ def capture_result(failures):
 def test_capture_failures_by_seed_and_summed(tmp_path, seeds):
     failures = {11: 3, 12: 1}
     captures = {"ss_n40C_1v60": {seed: capture_result(failures[seed]) for seed in seeds}}
-    body = (f"set captures {tcl_dict(captures)}\n"
+    body = (f"set captures {tcldriver.dict_text(captures)}\n"
             "puts [margin::capture_failures $captures]\n"
             "foreach row [margin::capture_rows $captures] { puts [join $row |] }")
     lines = tcl_value(tcl(tmp_path, body)).splitlines()
@@ -180,7 +172,7 @@ def staircase(levels, failures=None):
 
 
 def verdict(tmp_path, vchar, tables):
-    return tcl(tmp_path, f"puts [margin::verdict {vchar} {tcl_dict(tables)}]")
+    return tcl(tmp_path, f"puts [margin::verdict {vchar} {tcldriver.dict_text(tables)}]")
 
 
 def verdict_call(tmp_path, command, vchar, tables):
@@ -281,7 +273,7 @@ def margins(ss_cold, tt=300, ss_hot=200, below=()):
 def ranking(tmp_path, rows):
     body = "set rows {}\n"
     for name, failures, verdicts in rows:
-        body += f"lappend rows [dict create name {name} failures {failures} margins {tcl_dict(verdicts)}]\n"
+        body += f"lappend rows [dict create name {name} failures {failures} margins {tcldriver.dict_text(verdicts)}]\n"
     body += "puts [lmap row [margin::ranked $rows] {dict get $row name}]"
     return tcl_value(tcl(tmp_path, body)).split()
 
@@ -304,7 +296,7 @@ def test_ranking_in_both_orders(tmp_path, rows, first):
 def test_an_open_search_cannot_be_ranked(tmp_path):
     verdicts = margins(100)
     verdicts["ss_n40C_1v60"]["result"] = "open"
-    body = (f"margin::ranked [list [dict create name a failures 0 margins {tcl_dict(verdicts)}]]")
+    body = (f"margin::ranked [list [dict create name a failures 0 margins {tcldriver.dict_text(verdicts)}]]")
     result = tcl(tmp_path, body)
     assert result.returncode != 0
     assert "still open" in result.stderr
@@ -354,7 +346,7 @@ def test_report_names_the_choice_and_a_margin_below_the_last_step(tmp_path):
             "set rows {}\n"
             "foreach {name verdict} [list a $first b $below] {\n"
             "    lappend rows [dict create name $name path $name.spice failures 0 \\\n"
-            f"        captures {tcl_dict(captures)} margins [dict create ss_n40C_1v60 $verdict]]\n"
+            f"        captures {tcldriver.dict_text(captures)} margins [dict create ss_n40C_1v60 $verdict]]\n"
             "}\n"
             "puts [margin::report [margin::ranked $rows] {11}]")
     text = tcl_value(tcl(tmp_path, body))

@@ -3,13 +3,13 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import tcldriver
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def tcl(body, tmp_path):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source gen/cells.tcl\nsource gen/sizes.tcl\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=ROOT, capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [ROOT / "gen" / "cells.tcl", ROOT / "gen" / "sizes.tcl"], body)
 
 
 def names():

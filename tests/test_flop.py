@@ -1,9 +1,11 @@
 """char/flop.tcl: the CLK and D waveforms, the table code on an ideal flop, and ngspice answers."""
 
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import charstub
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -13,12 +15,8 @@ SETUP = f"set setup {{name tt_025C_1v80 process tt vdd {VDD} temp 25 vchar {VCHA
 
 
 def tcl(tmp_path, body, fake=False):
-    lines = [f"source {{{ROOT / 'char' / 'flop.tcl'}}}"]
-    if fake:
-        lines.append(f"source {{{CASES / 'fake_spice.tcl'}}}")
-    driver = tmp_path / "driver.tcl"
-    driver.write_text("\n".join([*lines, SETUP, body]) + "\n")
-    return subprocess.run(["tclsh", str(driver)], cwd=tmp_path, capture_output=True, text=True)
+    sources = [ROOT / "char" / "flop.tcl"] + ([CASES / "fake_spice.tcl"] if fake else [])
+    return tcldriver.run(tmp_path, sources, f"{SETUP}\n{body}", cwd=tmp_path)
 
 
 def words(line):
@@ -138,27 +136,13 @@ def test_pulse_widths_stop_at_the_shortest_phase_that_holds_the_ramp(tmp_path):
 
 # Output table on the ideal flop at one slew and one load
 
-ONE_POINT = "set flop::slews {0.01}\nset flop::loads {0.0005}\n"
-
-
 def output_table(tmp_path, settings=""):
-    body = (ONE_POINT + settings + "\n"
-            "set table [flop::output_table session $setup Q]\n"
-            "foreach key {cell_rise cell_fall rise_transition fall_transition} {\n"
-            "    puts \"$key [dict get $table $key]\"\n"
-            "}")
+    body = charstub.output_table_body("flop", "flop::output_table session $setup Q", settings)
     return tcl(tmp_path, body, fake=True)
 
 
 def test_output_table_reads_the_delay_of_the_ideal_flop(tmp_path):
-    result = output_table(tmp_path, "set fake::delay 0.3")
-    assert result.returncode == 0, result.stderr
-    figures = {key: float(value) for key, value in map(words, result.stdout.splitlines())}
-    assert figures["cell_rise"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["cell_fall"] == pytest.approx(0.3, abs=1e-6)
-    # 20 % to 80 % of the fake's 50 ps ramp
-    assert figures["rise_transition"] == pytest.approx(0.03, abs=1e-6)
-    assert figures["fall_transition"] == pytest.approx(0.03, abs=1e-6)
+    charstub.check_ideal_timing(output_table(tmp_path, "set fake::delay 0.3"), 0.3)
 
 
 @pytest.mark.parametrize("level, settled", [(0.979, False), (0.981, True)])
@@ -212,11 +196,7 @@ def test_push_out_limits(tmp_path, value, level, captured):
 # Leakage from stubbed answers to print
 
 def leakage_answer(index, power, q, qn):
-    command = f"print -(1.80 * i(vpwr{index}) + 1.80 * i(vpb{index})) v(q{index}) v(qn{index})"
-    return (f"ngspice 12 -> {command}\n"
-            f"-(1.80*i(vpwr{index}) + 1.80 * i(vpb{index})) = {power}\n"
-            f"v(q{index}) = {q}\n"
-            f"v(qn{index}) = {qn}\n")
+    return charstub.leakage_answer(index, power, {"q": q, "qn": qn})
 
 
 def leakage(tmp_path, changes=None, op=""):
@@ -226,18 +206,7 @@ def leakage(tmp_path, changes=None, op=""):
         q, qn = ("1.800000e+00", "2.677980e-08") if stored else ("2.677980e-08", "1.800000e+00")
         answers[index] = leakage_answer(index, f"{6.5 + index:.1f}e-11", q, qn)
     answers.update(changes or {})
-    body = "\n".join(
-        [f"set op {{{op}}}", "set answers {}"]
-        + [f"dict set answers {index} {{{text}}}" for index, text in answers.items()]
-        + ["proc spice::ask {session command} {",
-           "    if {$command eq \"op\"} { return $::op }",
-           "    regexp {i\\(vpwr(\\d+)\\)} $command -> index",
-           "    return [dict get $::answers $index]",
-           "}",
-           "dict for {state power} [dict get [flop::leakage_table session $setup] leakage] {",
-           "    puts \"$state $power\"",
-           "}"])
-    return tcl(tmp_path, body)
+    return tcl(tmp_path, charstub.stubbed_leakage_body(answers, op, "flop::leakage_table session $setup"))
 
 
 def test_leakage_of_every_state_in_nw(tmp_path):
@@ -288,7 +257,7 @@ def test_a_voided_transient_stops_the_table(tmp_path):
             "    return \"\"\n"
             "}\n"
             f"puts [flop::output_table [dict create dir {{{tmp_path}}}] $setup Q]")
-    result = tcl(tmp_path, ONE_POINT + body)
+    result = tcl(tmp_path, "set flop::slews {0.01}\nset flop::loads {0.0005}\n" + body)
     assert result.returncode != 0
     assert "iteration limit reached" in result.stderr
     assert result.stdout == ""

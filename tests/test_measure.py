@@ -1,18 +1,17 @@
 """Tests of the waveform measurements and the constraint search of the characteriser."""
 
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 
 
 def tcl(tmp_path, body, script="measure.tcl"):
-    driver = tmp_path / "driver.tcl"
-    driver.write_text(f"source {{{ROOT / 'char' / script}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(driver)], cwd=ROOT, capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [ROOT / "char" / script], body)
 
 
 def value(tmp_path, expression, script="measure.tcl"):

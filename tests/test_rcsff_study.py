@@ -1,12 +1,13 @@
 """The slow-corner study's netlist variants, floorplan estimate and choice, and one of its
 CLK-to-Q figures against signoff's own run of the capture bench."""
-import json
 import re
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -16,9 +17,7 @@ DRAWN_N2 = "n2_0.42x0.15x1_n1_1.9x2_flvt_p0.35_strip"
 
 
 def tcl(tmp_path, body):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source {{{STUDY}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=ROOT, capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [STUDY], body)
 
 
 def devices(text):
@@ -146,14 +145,8 @@ def figures(failures=0, delay=2.0, hold=100.0, svt=6.0, energy=40.0):
     return {"capture": capture, "nominal": nominal}
 
 
-def tcl_dict(value):
-    if isinstance(value, dict):
-        return "{" + " ".join(f"{key} {tcl_dict(item)}" for key, item in value.items()) + "}"
-    return str(value)
-
-
 def misses(tmp_path, label=DRAWN, **changes):
-    result = tcl(tmp_path, f"puts [join [study::misses [study::parse_label {label}] {tcl_dict(figures(**changes))}] |]")
+    result = tcl(tmp_path, f"puts [join [study::misses [study::parse_label {label}] {tcldriver.dict_text(figures(**changes))}] |]")
     assert result.returncode == 0, result.stderr
     return [item for item in result.stdout.strip().split("|") if item]
 
@@ -179,7 +172,7 @@ def test_too_wide_point_misses(tmp_path):
 def ranking(tmp_path, rows):
     body = "set rows {}\n"
     for label, data in rows:
-        body += f"lappend rows [list [study::parse_label {label}] {tcl_dict(data)}]\n"
+        body += f"lappend rows [list [study::parse_label {label}] {tcldriver.dict_text(data)}]\n"
     body += "puts [join [lmap row [study::ranked $rows] {study::label [lindex $row 0]}] \\n]"
     result = tcl(tmp_path, body)
     assert result.returncode == 0, result.stderr

@@ -1,8 +1,9 @@
 """The studies' reader of ngspice answers and their RST table writer."""
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 RESULTS = ROOT / "studies" / "results.tcl"
@@ -11,9 +12,7 @@ STACK_NAMES = "v(a1_follower_s) v(a2_follower_s) v(a2_drop_s)"
 
 
 def tcl(tmp_path, body):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source {{{RESULTS}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=ROOT, capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [RESULTS], body)
 
 
 # Parser of ngspice output

@@ -1,10 +1,11 @@
 """The ngspice drivers of char/: .spiceinit, pipe sessions and the batch pool."""
-import subprocess
 from pathlib import Path
 
 import pytest
 
 import spiceinit
+
+import tcldriver
 
 ROOT = Path(__file__).resolve().parents[1]
 SETTINGS = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -15,9 +16,7 @@ MISSING_INCLUDE = DIVIDER + ".include nosuch.inc\n.end\n"
 
 
 def tcl(tmp_path, body):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source {{{ROOT / 'char' / 'spice.tcl'}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=tmp_path, capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [ROOT / "char" / "spice.tcl"], body, cwd=tmp_path)
 
 
 def run_table(tmp_path, deck, command):

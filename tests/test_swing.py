@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import tcldriver
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "swing.tcl"
 CASES = ROOT / "tests" / "cases" / "swing"
@@ -20,11 +22,8 @@ def limits():
 
 
 def tcl(body):
-    # tclsh exits 0 after an error in a script read from stdin, so it gets a file
     with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "driver.tcl"
-        script.write_text(f"source {{{SCRIPT}}}\n{body}\n")
-        return subprocess.run(["tclsh", str(script)], cwd=ROOT, capture_output=True, text=True)
+        return tcldriver.run(Path(folder), [SCRIPT], body)
 
 
 def formula(state_file, corner=TYPICAL, vdd=1.8):

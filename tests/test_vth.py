@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import tcldriver
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "studies" / "vth.tcl"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
@@ -24,10 +26,7 @@ def start(out, *args):
 
 
 def tcl(tmp_path, body):
-    script = tmp_path / "driver.tcl"
-    script.write_text(f"source {{{SCRIPT}}}\n{body}\n")
-    return subprocess.run(["tclsh", str(script)], cwd=ROOT,
-                          capture_output=True, text=True)
+    return tcldriver.run(tmp_path, [SCRIPT], body)
 
 
 # Simulation runs, started together so that their ngspice processes overlap
