@@ -10,7 +10,7 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
 
 ## Commands
 
-    make          # builds the library: layouts, LEF, CDL, extraction, Vth' study, Liberty and Verilog
+    make          # builds the library: layouts, LEF, CDL, generated texts, extraction, Vth' study, Liberty and Verilog
     make check    # builds, routes the readout block, signs off with `signoff run`, then runs the tests
 
 `make check` prints the wall time of each stage. CI runs it through `.ci/run`
