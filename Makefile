@@ -62,11 +62,13 @@ BLOCK_DIRS := WORK_HOME=$(CURDIR)/build/block RESULTS_DIR=$(CURDIR)/build/block/
 	LOG_DIR=$(CURDIR)/build/block/logs REPORTS_DIR=$(CURDIR)/build/block/reports \
 	OBJECTS_DIR=$(CURDIR)/build/block/objects
 
+# The flow's own makefile stops under an inherited -j ("No rule to make target
+# .../2_1_floorplan.sdc"); NUM_CORES sets its parallelism, so it runs -j1.
 block: cells
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: FLOW_HOME ('$(FLOW_HOME)') is not OpenROAD-flow-scripts' flow folder"; exit 1; }
 	@rm -rf build/block && mkdir -p build/block
 	start=$$(date +%s); \
-	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	$(MAKE) -j1 --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		$(BLOCK_DIRS) NUM_CORES=$(BLOCK_CORES) $(BLOCK_FLOW_ARGS) finish > build/block/flow.log 2>&1; rc=$$?; \
 	echo "block: flow took $$(( $$(date +%s) - start )) s on $(BLOCK_CORES) cores, exit $$rc"; \
 	if [ $$rc -ne 0 ]; then tail -n 30 build/block/flow.log; echo "block: ORFS failed, see build/block/flow.log"; exit 1; fi
