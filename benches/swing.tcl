@@ -78,7 +78,7 @@ proc swing::settled {dir header netlist cell} {
     pool::prepare $dir
     settle_deck [file join $dir settle.cir] $header $netlist $cell
     set status [pool::run [list [list $dir settle.cir]] 1]
-    set values [vth::parse_file [file join $dir ngspice.log] {v(x) supply}]
+    set values [results::parse_file [file join $dir ngspice.log] {v(x) supply}]
     if {$status ne "0"} {
         error "ngspice exited with $status in $dir"
     }

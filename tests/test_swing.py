@@ -103,3 +103,33 @@ def test_command_refuses_an_unknown_corner(tmp_path):
     assert result.returncode != 0
     assert "unknown corner 'nokit_hot'" in result.stderr
     assert "a1_error_mv" not in result.stdout
+
+
+SETTLED_LOG = """v(x) = 1.138900e+00
+supply = 2.988609e-06
+@@vth-done
+"""
+
+
+def settled(tmp_path, log):
+    # ngspice replaced by a pool::run that writes the log a run would leave
+    (tmp_path / "planted.log").write_text(log)
+    return tcl(f"""proc pool::run {{jobs count}} {{
+    file copy -force {{{tmp_path / 'planted.log'}}} [file join [lindex $jobs 0 0] ngspice.log]
+    return 0
+}}
+puts [swing::settled {{{tmp_path / 'settle'}}} header.spice cells.spice rcdrv_a1_4]""")
+
+
+def test_settled_level_and_supply_are_read_from_the_log(tmp_path):
+    result = settled(tmp_path, SETTLED_LOG)
+    assert result.returncode == 0, result.stderr
+    values = dict(zip(*[iter(result.stdout.split())] * 2))
+    assert float(values["v(x)"]) == pytest.approx(1.1389)
+    assert float(values["supply"]) == pytest.approx(2.988609e-6)
+
+
+def test_settled_log_cut_short_is_refused(tmp_path):
+    result = settled(tmp_path, SETTLED_LOG.replace("@@vth-done\n", ""))
+    assert result.returncode != 0
+    assert "cut short" in result.stderr
