@@ -33,31 +33,56 @@ def columns_wanted(instances):
     return ["time", "v(clk)", "v(d)"] + [f"v(q{i})" for i in range(instances)]
 
 
-# char/staircase.py reads these two through capture
 crossing = post.crossing
 value_at = functools.partial(post.value_at, error=CaptureError)
 
 
-# Clock pulses
+# Clock pulses. studies/staircase.py builds its pulses from spans, edge and
+# close_windows too.
+
+def spans(clock, threshold):
+    """(first, last) sample index of each stretch with CLK above threshold."""
+    found = []
+    high = False
+    for i, value in enumerate(clock):
+        if not high and value > threshold:
+            high, begin = True, i
+        elif high and value < threshold:
+            high = False
+            found.append((begin, i))
+    if high:
+        raise CaptureError("the record ends while CLK is high")
+    return found
+
+
+def edge(columns, span, peak, vdd):
+    """The 50 % time of the pulse over span that peaks at peak, and the value D holds there."""
+    time, clock, data = columns["time"], columns["v(clk)"], columns["v(d)"]
+    begin, end = span
+    at = crossing(time, clock, peak / 2, time[max(begin - 1, 0)], time[end], rising=True)
+    if at is None:
+        raise CaptureError(f"the CLK pulse that peaks at {peak:.4f} V has no rising edge in the record")
+    return at, 1 if value_at(time, data, at) > vdd / 2 else 0
+
+
+def close_windows(found, columns, vdd):
+    """Ends each pulse's window at the next D change, or at the end of the record."""
+    time, data = columns["time"], columns["v(d)"]
+    for pulse in found:
+        changes = [at for at in (crossing(time, data, vdd / 2, pulse["edge"], time[-1], rising)
+                                 for rising in (True, False)) if at is not None]
+        pulse["until"] = min(changes) if changes else time[-1]
+    return found
+
 
 def pulses(columns, vdd, vchar):
     """Each CLK pulse as {level, edge, data, until}: its level's name, its 50 % time,
     the value D holds there, and the end of its window (the next D change or the
     end of the record)."""
-    time, clock, data = columns["time"], columns["v(clk)"], columns["v(d)"]
+    clock = columns["v(clk)"]
     low = vchar - LOW_OFFSET
-    starts, found = [], []
-    high = False
-    for i, value in enumerate(clock):
-        if not high and value > 0.25 * low:
-            high, begin = True, i
-        elif high and value < 0.25 * low:
-            high = False
-            starts.append((begin, i))
-    if high:
-        raise CaptureError("the record ends while CLK is high")
-
-    for begin, end in starts:
+    found = []
+    for begin, end in spans(clock, 0.25 * low):
         peak = max(clock[begin:end])
         if abs(peak - vchar) <= LEVEL_TOLERANCE:
             level = "vchar"
@@ -66,17 +91,9 @@ def pulses(columns, vdd, vchar):
         else:
             raise CaptureError(f"a CLK pulse peaks at {peak:.4f} V, neither vchar ({vchar} V) "
                                f"nor vchar - {LOW_OFFSET} V")
-        edge = crossing(time, clock, peak / 2, time[max(begin - 1, 0)], time[end], rising=True)
-        if edge is None:
-            raise CaptureError(f"the CLK pulse that peaks at {peak:.4f} V has no rising edge in the record")
-        bit = 1 if value_at(time, data, edge) > vdd / 2 else 0
-        found.append({"level": level, "edge": edge, "data": bit})
-
-    for pulse in found:
-        changes = [at for at in (crossing(time, data, vdd / 2, pulse["edge"], time[-1], rising)
-                                 for rising in (True, False)) if at is not None]
-        pulse["until"] = min(changes) if changes else time[-1]
-    return found
+        at, bit = edge(columns, (begin, end), peak, vdd)
+        found.append({"level": level, "edge": at, "data": bit})
+    return close_windows(found, columns, vdd)
 
 
 def check_last_window(found, end):

@@ -17,47 +17,25 @@ def expected_pulses(start, levels):
     return [(start, 0)] + [(level, bit) for level in levels for bit in (1, 0)]
 
 
-def spans(clock, threshold):
-    found = []
-    high = False
-    for i, value in enumerate(clock):
-        if not high and value > threshold:
-            high, begin = True, i
-        elif high and value < threshold:
-            high = False
-            found.append((begin, i))
-    if high:
-        raise CaptureError("the record ends while CLK is high")
-    return found
-
-
 def pulses(columns, vdd, expected):
     """Each CLK pulse as capture.instance_delays takes it, after checking its level
     and the value of D at its edge against the deck's."""
-    time, clock, data = columns["time"], columns["v(clk)"], columns["v(d)"]
+    clock = columns["v(clk)"]
     lowest = min(level for level, _ in expected)
-    found = spans(clock, 0.25 * lowest)
+    found = capture.spans(clock, 0.25 * lowest)
     if len(found) != len(expected):
         raise CaptureError(f"{len(found)} CLK pulses in the record, not {len(expected)}")
 
     result = []
-    for (begin, end), (level, bit) in zip(found, expected):
-        peak = max(clock[begin:end])
+    for span, (level, bit) in zip(found, expected):
+        peak = max(clock[span[0]:span[1]])
         if abs(peak - level) > capture.LEVEL_TOLERANCE:
             raise CaptureError(f"a CLK pulse peaks at {peak:.4f} V where the deck puts {level:.4f} V")
-        edge = capture.crossing(time, clock, peak / 2, time[max(begin - 1, 0)], time[end], rising=True)
-        if edge is None:
-            raise CaptureError(f"the CLK pulse at {level:.4f} V has no rising edge in the record")
-        seen = 1 if capture.value_at(time, data, edge) > vdd / 2 else 0
+        at, seen = capture.edge(columns, span, peak, vdd)
         if seen != bit:
-            raise CaptureError(f"D is {seen} at the CLK edge at {edge * 1e9:.2f} ns, not {bit}")
-        result.append({"level": level, "edge": edge, "data": bit})
-
-    for pulse in result:
-        changes = [at for at in (capture.crossing(time, data, vdd / 2, pulse["edge"], time[-1], rising)
-                                 for rising in (True, False)) if at is not None]
-        pulse["until"] = min(changes) if changes else time[-1]
-    return result
+            raise CaptureError(f"D is {seen} at the CLK edge at {at * 1e9:.2f} ns, not {bit}")
+        result.append({"level": level, "edge": at, "data": bit})
+    return capture.close_windows(result, columns, vdd)
 
 
 def failures(columns, instances, vdd, start, levels):
