@@ -24,12 +24,11 @@ proc capture::ns {value} {
     return [format %gn $value]
 }
 
-proc capture::clock_source {} {
+proc capture::clock_source {pulses} {
     variable period
     variable first_edge
     variable edge
     variable high
-    variable pulses
     set points [list 0 0]
     set index 0
     foreach pulse $pulses {
@@ -42,12 +41,11 @@ proc capture::clock_source {} {
     return "VCLK clk 0 pwl([join $points])"
 }
 
-proc capture::data_source {} {
+proc capture::data_source {pulses} {
     variable period
     variable first_edge
     variable edge
     variable setup
-    variable pulses
     set points [list 0 [value_of [lindex $pulses 0 1]]]
     set previous [lindex $pulses 0 1]
     set index 0
@@ -68,16 +66,19 @@ proc capture::value_of {bit} {
     return [expr {$bit ? "{vdd}" : 0}]
 }
 
-proc capture::stop_time {} {
+proc capture::stop_time {pulses} {
     variable period
     variable first_edge
-    variable pulses
     return [expr {$first_edge + [llength $pulses] * $period - 1.0}]
 }
 
-# Deck text below the title line. The caller's netlist must define rcsff_1.
-proc capture::body {instances} {
+# Deck text below the title line, for the bench's pulses or others of the
+# same form. The caller's netlist must define rcsff_1.
+proc capture::body {instances {pulses ""}} {
     variable step_ps
+    if {$pulses eq ""} {
+        set pulses $::capture::pulses
+    }
     set lines {}
     # KLU solves this deck in two thirds of the time of the default solver,
     # with the same delays to six digits.
@@ -85,8 +86,8 @@ proc capture::body {instances} {
         ".option klu" \
         ".param vlow = {vchar - 0.04}" \
         "VDD vdd 0 {vdd}" \
-        [clock_source] \
-        [data_source] \
+        [clock_source $pulses] \
+        [data_source $pulses] \
         "" \
         ".subckt capture_flop clk d vdd q" \
         "X1 clk d 0 0 vdd vdd q qn rcsff_1" \
@@ -103,7 +104,7 @@ proc capture::body {instances} {
         "" \
         ".control" \
         "save [join $vectors]" \
-        "tran ${step_ps}p [ns [stop_time]]" \
+        "tran ${step_ps}p [ns [stop_time $pulses]]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata capture.txt [join $vectors]" \

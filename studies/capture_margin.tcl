@@ -103,21 +103,14 @@ proc margin::chunk_levels {vchar index} {
 
 proc margin::capture_deck {title corner seed vchar count pulses} {
     set setup [corners::get $corner]
-    set saved $capture::pulses
-    set capture::pulses $pulses
-    try {
-        set body [capture::body $count]
-        set stop [capture::stop_time]
-    } finally {
-        set capture::pulses $saved
-    }
+    set body [capture::body $count $pulses]
     set text [join [list \
         [study::header $title $corner [expr {$seed != 0}]] \
         [expr {$seed != 0 ? ".option seed=$seed" : "* nominal models"}] \
         ".param vdd=[dict get $setup vdd] vchar=$vchar" \
         ".include rcsff_1.spice" \
         $body] \n]
-    return [list $text $stop]
+    return [list $text [capture::stop_time $pulses]]
 }
 
 # A seed of 0 runs the nominal models
