@@ -101,25 +101,13 @@ proc margin::chunk_levels {vchar index} {
 
 # Decks
 
-proc margin::capture_deck {title corner seed vchar count pulses} {
-    set setup [corners::get $corner]
-    set body [capture::body $count $pulses]
-    set text [join [list \
-        [study::header $title $corner [expr {$seed != 0}]] \
-        [expr {$seed != 0 ? ".option seed=$seed" : "* nominal models"}] \
-        ".param vdd=[dict get $setup vdd] vchar=$vchar" \
-        ".include rcsff_1.spice" \
-        $body] \n]
-    return [list $text [capture::stop_time $pulses]]
-}
-
 # A seed of 0 runs the nominal models
 proc margin::capture_job {out target seed count} {
     dict with target {
         set dir [file join $out drawn $name capture $corner.seed$seed]
         pool::prepare $dir
-        lassign [capture_deck "rcsff_1 capture, drawn $name, $corner, seed $seed" \
-            $corner $seed $vchar $count $capture::pulses] deck
+        lassign [study::capture_deck "rcsff_1 capture, drawn $name, $corner, seed $seed" \
+            $corner $seed $vchar $count] deck
         set done [study::unchanged $dir [dict create rcsff_1.spice $netlist capture.sp $deck]]
         return [dict create dir $dir deck capture.sp kind capture name $name corner $corner \
             seed $seed vdd [dict get [corners::get $corner] vdd] vchar $vchar instances $count done $done]
@@ -136,7 +124,7 @@ proc margin::staircase_job {out target seed index levels count} {
     dict with target {
         set dir [file join $out drawn $name staircase $corner.seed$seed.chunk$index]
         pool::prepare $dir
-        lassign [capture_deck "rcsff_1 capture staircase, drawn $name, $corner, seed $seed, [lindex $levels 0] to [lindex $levels end] V" \
+        lassign [study::capture_deck "rcsff_1 capture staircase, drawn $name, $corner, seed $seed, [lindex $levels 0] to [lindex $levels end] V" \
             $corner $seed $vchar $count $pulses] deck stop
         set done [study::unchanged $dir [dict create rcsff_1.spice $netlist capture.sp $deck]]
         return [dict create dir $dir deck capture.sp kind staircase name $name corner $corner \

@@ -73,8 +73,23 @@ proc study::unchanged {dir files} {
     return $done
 }
 
-# A seed of 0 runs the nominal models, for comparison with signoff's own
-# run of the capture bench.
+# The capture deck of rcsff_1.spice in the run folder and its stop time. A
+# seed of 0 runs the nominal models; pulses default to the capture bench's.
+proc study::capture_deck {title corner seed vchar count {pulses ""}} {
+    set setup [corners::get $corner]
+    set text [join [list \
+        [header $title $corner [expr {$seed != 0}]] \
+        [expr {$seed != 0 ? ".option seed=$seed" : "* nominal models"}] \
+        ".param vdd=[dict get $setup vdd] vchar=$vchar" \
+        ".include rcsff_1.spice" \
+        [capture::body $count $pulses]] \n]
+    if {$pulses eq ""} {
+        set pulses $::capture::pulses
+    }
+    return [list $text [capture::stop_time $pulses]]
+}
+
+# Seed 0 compares with signoff's own run of the capture bench.
 proc study::capture_job {out netlist point corner seed levels {count ""}} {
     variable instances
     if {$count eq ""} {
@@ -85,14 +100,8 @@ proc study::capture_job {out netlist point corner seed levels {count ""}} {
     pool::prepare $dir
     set setup [corners::get $corner]
     set vchar [dict get $levels [dict get $point follower] $corner vchar]
-    set done [unchanged $dir [dict create \
-        rcsff_1.spice [variant $netlist $point rcsff_1] \
-        capture.sp [join [list \
-            [header "rcsff_1 capture, $label, $corner, seed $seed" $corner [expr {$seed != 0}]] \
-            [expr {$seed != 0 ? ".option seed=$seed" : "* nominal models"}] \
-            ".param vdd=[dict get $setup vdd] vchar=$vchar" \
-            ".include rcsff_1.spice" \
-            [capture::body $count]] \n]]]
+    lassign [capture_deck "rcsff_1 capture, $label, $corner, seed $seed" $corner $seed $vchar $count] deck
+    set done [unchanged $dir [dict create rcsff_1.spice [variant $netlist $point rcsff_1] capture.sp $deck]]
     return [dict create dir $dir deck capture.sp kind capture point $point corner $corner \
         seed $seed vdd [dict get $setup vdd] vchar $vchar instances $count done $done]
 }
