@@ -27,10 +27,9 @@ proc char::fail {message} {
 
 proc char::kind {cell} {
     variable kinds
-    if {$cell ni [cells::names]} {
-        error "no characterisation for cell '$cell' (cells of gen/cells.tcl: [join [cells::names] {, }])"
+    if {[catch {cells::get $cell char} kind]} {
+        error "no characterisation for cell '$cell': $kind"
     }
-    set kind [cells::get $cell char]
     if {![dict exists $kinds $kind]} {
         error "cell '$cell' has characterisation '$kind', which char.tcl does not know"
     }
