@@ -14,7 +14,7 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
 VENV := build/venv
 PYTEST_VERSION := 8.3.4
 
-.PHONY: all cells texts extract char views block block-sim block-sta signoff test check clean
+.PHONY: all cells texts extract char views block block-sim block-sta signoff puf-misses puf-stack test check clean
 
 all: cells texts extract char
 
@@ -25,11 +25,12 @@ cells:
 		gen/build.tcl > build/cells/magic.log 2>&1 || { tail -n 20 build/cells/magic.log; exit 1; }
 	tclsh gen/cdl.tcl build/cdl $(CELLS)
 
-# Committed texts that a generator writes: the capture bench's deck and the
-# specification page
+# Committed texts that a generator writes: the capture and PUF benches' decks
+# and the specification page
 texts:
 	@mkdir -p build/benches build/doc
 	tclsh benches/capture_deck.tcl > build/benches/capture.sp
+	tclsh benches/puf_deck.tcl > build/benches/puf.sp
 	python3 doc/spec_table.py -o build/doc/spec.rst
 
 # Netlists with parasitics that characterisation and benches simulate
@@ -51,7 +52,7 @@ views:
 	cp build/verilog/*.v verilog/
 	cp build/cells/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
-	cp build/benches/capture.sp benches/
+	cp build/benches/capture.sp build/benches/puf.sp benches/
 	cp build/doc/spec.rst build/doc/vth.rst doc/
 
 # Routed readout block: ORFS on sky130hd, every output under build/block
@@ -99,6 +100,21 @@ block-sta:
 
 signoff:
 	signoff run signoff/hapuf.toml
+
+# The PUF bench's miss lists from the last signoff run, each instance whose
+# DC prediction disagrees with its transient answer
+puf-misses:
+	@mkdir -p build/doc
+	@lists=$$(find build/signoff/hapuf/spec -name puf_misses.txt 2>/dev/null | sort); \
+	[ -n "$$lists" ] || { echo "puf-misses: no puf_misses.txt under build/signoff/hapuf/spec (run make signoff)"; exit 1; }; \
+	{ echo "PUF bench miss lists of signoff run signoff/hapuf.toml at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), written by make puf-misses"; \
+	  for list in $$lists; do echo "$${list#build/signoff/hapuf/spec/}:"; cat $$list; done; } > build/doc/puf_misses.txt
+	@cat build/doc/puf_misses.txt
+
+# The PUF bench on sapuf_1 as drawn and with the flop's NAND stacks, seeds
+# 11 to 14 (doc/puf.rst); not part of make check
+puf-stack: extract
+	tclsh studies/puf_stack.tcl -out build/puf_stack
 
 $(VENV)/.pytest-$(PYTEST_VERSION):
 	rm -rf $(VENV)

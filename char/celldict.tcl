@@ -136,9 +136,9 @@ proc celldict::swing {value vdd where} {
     return $swing
 }
 
-proc celldict::check_input {pin vdd sizes sequential where} {
+proc celldict::check_input {pin vdd sizes clocked where} {
     set optional {swing}
-    if {$sequential} {
+    if {$clocked} {
         lappend optional clock min_pulse_width setup_rising hold_rising
     }
     keys $pin {direction rise_capacitance fall_capacitance power} $optional $where
@@ -191,11 +191,18 @@ proc celldict::check_input {pin vdd sizes sequential where} {
 }
 
 # An output's swing is the level its delays and transitions are measured on.
-proc celldict::check_output {pin vdd sizes where} {
+# An output that takes the instance's own answer has no function.
+proc celldict::check_output {pin vdd sizes answered where} {
     variable output_tables
-    keys $pin [list direction function related max_capacitance {*}$output_tables power] {swing} $where
+    set required [list direction function related max_capacitance {*}$output_tables power]
+    if {$answered} {
+        set required [lsearch -all -inline -not -exact $required function]
+    }
+    keys $pin $required {swing} $where
     set result [dict create direction output]
-    dict set result function [dict get $pin function]
+    if {!$answered} {
+        dict set result function [dict get $pin function]
+    }
     dict set result related [dict get $pin related]
     dict set result max_capacitance [number [dict get $pin max_capacitance] \
         [list {*}$where "key max_capacitance"] positive]
@@ -350,6 +357,24 @@ proc celldict::sense {tree pin} {
 
 # Cell
 
+proc celldict::clocked_on {clock pins where} {
+    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"
+        || [dict get $pins $clock clock] ne "true"} {
+        fail $where "clocked_on '$clock' is not an input pin with clock true"
+    }
+    return $clock
+}
+
+proc celldict::pulse_width {pin spec clock where} {
+    set is_clock [expr {$pin eq $clock}]
+    if {$is_clock && ![dict exists $spec min_pulse_width]} {
+        fail [list {*}$where "table min_pulse_width"] "missing on the clock"
+    }
+    if {!$is_clock && [dict exists $spec min_pulse_width]} {
+        fail [list {*}$where "table min_pulse_width"] "given on a pin that is not the clock"
+    }
+}
+
 proc celldict::check_flop {ff pins where} {
     set here [list {*}$where "key ff"]
     keys $ff {state state_n clocked_on next_state} {} $here
@@ -362,11 +387,7 @@ proc celldict::check_flop {ff pins where} {
     if {[dict get $ff state] eq [dict get $ff state_n]} {
         fail $here "state and state_n are both [dict get $ff state]"
     }
-    set clock [dict get $ff clocked_on]
-    if {![dict exists $pins $clock] || [dict get $pins $clock direction] ne "input"
-        || [dict get $pins $clock clock] ne "true"} {
-        fail $here "clocked_on '$clock' is not an input pin with clock true"
-    }
+    set clock [clocked_on [dict get $ff clocked_on] $pins $here]
     set data [dict get $ff next_state]
     if {![dict exists $pins $data] || [dict get $pins $data direction] ne "input" || $data eq $clock} {
         fail $here "next_state '$data' is not an input pin other than the clock"
@@ -385,13 +406,7 @@ proc celldict::check_flop {ff pins where} {
             }
             continue
         }
-        set is_clock [expr {$pin eq $clock}]
-        if {$is_clock && ![dict exists $spec min_pulse_width]} {
-            fail [list {*}$here "table min_pulse_width"] "missing on the clock"
-        }
-        if {!$is_clock && [dict exists $spec min_pulse_width]} {
-            fail [list {*}$here "table min_pulse_width"] "given on a pin that is not the clock"
-        }
+        pulse_width $pin $spec $clock $here
         foreach check {setup_rising hold_rising} {
             if {$pin eq $data && ![dict exists $spec $check]} {
                 fail [list {*}$here "table $check"] "missing on the data pin"
@@ -402,6 +417,45 @@ proc celldict::check_flop {ff pins where} {
         }
     }
     return [dict filter $ff key state state_n clocked_on next_state]
+}
+
+# A cell whose outputs take the instance's own answer at each rising edge
+# of the clock (a PUF bit): output carries the answer and output_n its
+# complement. There is no data pin, so there is no setup or hold.
+proc celldict::check_answer {answer pins where} {
+    set here [list {*}$where "key answer"]
+    keys $answer {clocked_on output output_n} {} $here
+    set clock [clocked_on [dict get $answer clocked_on] $pins $here]
+    set outputs {}
+    foreach key {output output_n} {
+        set name [dict get $answer $key]
+        if {![dict exists $pins $name] || [dict get $pins $name direction] ne "output"} {
+            fail $here "$key '$name' is not an output pin"
+        }
+        if {$name in $outputs} {
+            fail $here "output and output_n are both $name"
+        }
+        lappend outputs $name
+    }
+    dict for {pin spec} $pins {
+        set here [list {*}$where "pin $pin"]
+        if {[dict get $spec direction] eq "output"} {
+            if {$pin ni $outputs} {
+                fail $here "an output that the answer does not name"
+            }
+            if {[dict get $spec related] ne $clock} {
+                fail [list {*}$here "key related"] "'[dict get $spec related]' is not the clock $clock"
+            }
+            continue
+        }
+        pulse_width $pin $spec $clock $here
+        foreach check {setup_rising hold_rising} {
+            if {[dict exists $spec $check]} {
+                fail [list {*}$here "table $check"] "given, while an answer has no data pin"
+            }
+        }
+    }
+    return [dict filter $answer key clocked_on output output_n]
 }
 
 # The dict carries one set of tables for each output, so an output may
@@ -450,9 +504,14 @@ proc celldict::check {value} {
     }
     set name [expr {[dict exists $value cell] ? [dict get $value cell] : "?"}]
     set where [list "cell $name"]
-    keys $value {cell corner area index pins leakage} {note ff} $where
+    keys $value {cell corner area index pins leakage} {note ff answer} $where
     set result [dict create cell [name $name $where]]
     set sequential [dict exists $value ff]
+    set answered [dict exists $value answer]
+    if {$sequential && $answered} {
+        fail $where "ff and answer are both given"
+    }
+    set clocked [expr {$sequential || $answered}]
 
     # Corner
     set corner [dict get $value corner]
@@ -480,7 +539,7 @@ proc celldict::check {value} {
     # Index
     set index [dict get $value index]
     set sizes $index_sizes
-    if {!$sequential} {
+    if {!$clocked} {
         dict unset sizes constraint
     }
     keys $index [dict keys $sizes] {} [list {*}$where "key index"]
@@ -508,10 +567,10 @@ proc celldict::check {value} {
         }
         switch -- [dict get $spec direction] {
             input {
-                dict set result pins $pin [check_input $spec $vdd $sizes $sequential $here]
+                dict set result pins $pin [check_input $spec $vdd $sizes $clocked $here]
             }
             output {
-                dict set result pins $pin [check_output $spec $vdd $sizes $here]
+                dict set result pins $pin [check_output $spec $vdd $sizes $answered $here]
             }
             default {
                 fail $here "direction '[dict get $spec direction]' is neither input nor output"
@@ -520,7 +579,7 @@ proc celldict::check {value} {
     }
     set pins [dict get $result pins]
 
-    # Flip-flop or logic
+    # Flip-flop, answer or logic
     set outputs 0
     dict for {pin spec} $pins {
         if {[dict get $spec direction] eq "output"} {
@@ -533,6 +592,8 @@ proc celldict::check {value} {
 
     if {$sequential} {
         dict set result ff [check_flop [dict get $value ff] $pins $where]
+    } elseif {$answered} {
+        dict set result answer [check_answer [dict get $value answer] $pins $where]
     } else {
         set pins [check_logic $pins $where]
         dict set result pins $pins

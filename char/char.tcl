@@ -12,11 +12,15 @@ source [file join [file dirname $here] gen cells.tcl]
 
 namespace eval char {
     variable root [file dirname $here]
-    # characterisation of gen/cells.tcl: script, tables longest first, and
-    # the builder of the cell's dict
+    # characterisation of gen/cells.tcl: script, tables longest first, the
+    # builder of the cell's dict, and the folder that holds the extracted
+    # netlist and the LEF. flop.tcl and buffer.tcl read the repository's
+    # build folder whatever -out says; puf.tcl is handed the netlist under
+    # the output folder, which under make is the same folder.
     variable kinds {
-        flop   {script flop.tcl tables {setup hold width Q Q_N pins leakage} builder char::flop_dict}
-        buffer {script buffer.tcl tables {X pins leakage} builder char::buffer_dict}
+        flop   {script flop.tcl tables {setup hold width Q Q_N pins leakage} builder char::flop_dict inputs repository}
+        buffer {script buffer.tcl tables {X pins leakage} builder char::buffer_dict inputs repository}
+        puf    {script puf.tcl tables {width Q Q_N pins leakage} builder char::puf_dict inputs out}
     }
 }
 
@@ -36,10 +40,17 @@ proc char::kind {cell} {
     return [dict get $kinds $kind]
 }
 
-# Area from the LEF abstract that the generator wrote
-proc char::area {cell} {
+proc char::inputs {kind out} {
     variable root
-    set lef [file join $root build cells lef $cell.lef]
+    if {[dict get $kind inputs] eq "out"} {
+        return $out
+    }
+    return [file join $root build]
+}
+
+# Area from the LEF abstract that the generator wrote
+proc char::area {cell inputs} {
+    set lef [file join $inputs cells lef $cell.lef]
     if {![file readable $lef]} {
         error "no LEF for $cell at $lef (run make cells)"
     }
@@ -65,67 +76,95 @@ proc char::read_table {path} {
     return $value
 }
 
-# One cell at one corner, in the form that char/celldict.tcl reads
-proc char::flop_dict {cell corner dir} {
-    set setup [corners::get $corner]
-    set params [corners::params $corner]
-    foreach table {Q Q_N setup hold width pins leakage} {
-        set result($table) [read_table [file join $dir $table $table.dict]]
+proc char::read_tables {dir tables} {
+    set result {}
+    foreach table $tables {
+        dict set result $table [read_table [file join $dir $table $table.dict]]
     }
-    set output_keys {cell_rise cell_fall rise_transition fall_transition power}
-    set clk [dict create direction input clock true swing [dict get $params vchar] \
-        rise_capacitance [dict get $result(pins) CLK rise_capacitance] \
-        fall_capacitance [dict get $result(pins) CLK fall_capacitance] \
-        power [dict get $result(Q) clock_power] \
-        min_pulse_width $result(width)]
+    return $result
+}
+
+proc char::corner_entry {corner} {
+    set setup [corners::get $corner]
+    return [dict create name $corner process [dict get $setup process] \
+        vdd [dict get $setup vdd] temp [dict get $setup temp]]
+}
+
+# CLK and the outputs of a cell timed by flop.tcl's tables. puf.tcl's
+# width table also keeps the force of each slew, which Liberty leaves out.
+proc char::clock_pin {corner tables} {
+    set params [corners::params $corner]
+    return [dict create direction input clock true swing [dict get $params vchar] \
+        rise_capacitance [dict get $tables pins CLK rise_capacitance] \
+        fall_capacitance [dict get $tables pins CLK fall_capacitance] \
+        power [dict get $tables Q clock_power] \
+        min_pulse_width [dict filter [dict get $tables width] key high low]]
+}
+
+proc char::clocked_output {table} {
+    set pin [dict create direction output related CLK max_capacitance [lindex $flop::loads end]]
+    foreach key {cell_rise cell_fall rise_transition fall_transition power} {
+        dict set pin $key [dict get $table $key]
+    }
+    return $pin
+}
+
+# One cell at one corner, in the form that char/celldict.tcl reads
+proc char::flop_dict {cell corner dir inputs} {
+    set tables [read_tables $dir {Q Q_N setup hold width pins leakage}]
     set d [dict create direction input \
-        rise_capacitance [dict get $result(pins) D rise_capacitance] \
-        fall_capacitance [dict get $result(pins) D fall_capacitance] \
-        power [dict get $result(pins) D power] \
-        setup_rising $result(setup) hold_rising $result(hold)]
-    set pins [dict create CLK $clk D $d]
+        rise_capacitance [dict get $tables pins D rise_capacitance] \
+        fall_capacitance [dict get $tables pins D fall_capacitance] \
+        power [dict get $tables pins D power] \
+        setup_rising [dict get $tables setup] hold_rising [dict get $tables hold]]
+    set pins [dict create CLK [clock_pin $corner $tables] D $d]
     foreach output {Q Q_N} function {IQ IQ_N} {
-        set pin [dict create direction output function $function related CLK \
-            max_capacitance [lindex $flop::loads end]]
-        foreach key $output_keys {
-            dict set pin $key [dict get $result($output) $key]
-        }
-        dict set pins $output $pin
+        dict set pins $output [dict replace [clocked_output [dict get $tables $output]] function $function]
     }
     return [dict create cell $cell \
-        corner [dict create name $corner process [dict get $setup process] \
-            vdd [dict get $setup vdd] temp [dict get $setup temp]] \
-        area [area $cell] \
+        corner [corner_entry $corner] \
+        area [area $cell $inputs] \
         index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews] \
         ff {state IQ state_n IQ_N clocked_on CLK next_state D} \
         pins $pins \
-        leakage [dict get $result(leakage) leakage]]
+        leakage [dict get $tables leakage leakage]]
 }
 
-proc char::buffer_dict {cell corner dir} {
-    set setup [corners::get $corner]
+# Q and Q_N take the instance's own answer, so they have no function
+proc char::puf_dict {cell corner dir inputs} {
+    set tables [read_tables $dir {Q Q_N width pins leakage}]
+    set pins [dict create CLK [clock_pin $corner $tables] \
+        Q [clocked_output [dict get $tables Q]] \
+        Q_N [clocked_output [dict get $tables Q_N]]]
+    return [dict create cell $cell \
+        corner [corner_entry $corner] \
+        area [area $cell $inputs] \
+        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews] \
+        answer {clocked_on CLK output Q output_n Q_N} \
+        pins $pins \
+        leakage [dict get $tables leakage leakage]]
+}
+
+proc char::buffer_dict {cell corner dir inputs} {
     set params [corners::params $corner]
-    foreach table {X pins leakage} {
-        set result($table) [read_table [file join $dir $table $table.dict]]
-    }
+    set tables [read_tables $dir {X pins leakage}]
     set slews $buffer::slews
     set zeros [lrepeat [llength $slews] 0.0]
     set a [dict create direction input \
-        rise_capacitance [dict get $result(pins) A rise_capacitance] \
-        fall_capacitance [dict get $result(pins) A fall_capacitance] \
+        rise_capacitance [dict get $tables pins A rise_capacitance] \
+        fall_capacitance [dict get $tables pins A fall_capacitance] \
         power [dict create rise $zeros fall $zeros]]
     set x [dict create direction output function A related A swing [dict get $params vclk] \
         max_capacitance [lindex $buffer::loads end]]
     foreach key {cell_rise cell_fall rise_transition fall_transition power} {
-        dict set x $key [dict get $result(X) $key]
+        dict set x $key [dict get $tables X $key]
     }
     return [dict create cell $cell \
-        corner [dict create name $corner process [dict get $setup process] \
-            vdd [dict get $setup vdd] temp [dict get $setup temp]] \
-        area [area $cell] \
+        corner [corner_entry $corner] \
+        area [area $cell $inputs] \
         index [dict create slew $slews load $buffer::loads] \
         pins [dict create A $a X $x] \
-        leakage [dict get $result(leakage) leakage]]
+        leakage [dict get $tables leakage leakage]]
 }
 
 proc char::read_seconds {path} {
@@ -178,9 +217,13 @@ foreach cell [dict get $options -cells] {
             char::fail "unknown corner '$corner' (known: [join [corners::names] {, }])"
         }
         set script [file join $char::root char [dict get $kind script]]
+        set netlist {}
+        if {[dict get $kind inputs] eq "out"} {
+            set netlist [list [file join $out extracted $cell.spice]]
+        }
         foreach table [dict get $kind tables] {
             set dir [file join $out char $corner $cell $table]
-            lappend runs [list $dir {} [list tclsh $script $cell $corner $table $dir]]
+            lappend runs [list $dir {} [list tclsh $script $cell $corner $table $dir {*}$netlist]]
         }
     }
 }
@@ -232,8 +275,9 @@ foreach corner [dict get $options -corners] {
     set dicts {}
     foreach cell [dict get $options -cells] {
         set path [file join $out char $corner $cell.dict]
-        set builder [dict get [char::kind $cell] builder]
-        if {[catch {char::write_dict $path [$builder $cell $corner [file join $out char $corner $cell]]} message]} {
+        set kind [char::kind $cell]
+        set builder [list [dict get $kind builder] $cell $corner [file join $out char $corner $cell] [char::inputs $kind $out]]
+        if {[catch {char::write_dict $path [{*}$builder]} message]} {
             char::fail "$cell $corner: $message"
         }
         lappend dicts $path

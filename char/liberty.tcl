@@ -249,14 +249,18 @@ proc liberty::input_pin {name pin index clock} {
     close_group
 }
 
-# A flop's outputs switch on the clock's rising edge, whatever the state.
-# A combinational output takes its sense from the function.
+# The outputs of a flop and of an answer switch on the clock's rising edge,
+# either way, so the arc is non_unate. A combinational output takes its
+# sense from the function. An answer's output has no function, because its
+# value is the instance's own.
 proc liberty::output_pin {name pin index sequential} {
     set slew [dict get $index slew]
     set load [dict get $index load]
     open_group "pin (\"$name\")"
     quoted direction output
-    quoted function [dict get $pin function]
+    if {[dict exists $pin function]} {
+        quoted function [dict get $pin function]
+    }
     attribute max_capacitance [number [dict get $pin max_capacitance]]
     if {[dict exists $pin swing]} {
         quoted output_voltage output_swing_[volts_name [dict get $pin swing]]
@@ -291,7 +295,7 @@ proc liberty::output_pin {name pin index sequential} {
 proc liberty::cell {cell} {
     set name [dict get $cell cell]
     set index [dict get $cell index]
-    set sequential [dict exists $cell ff]
+    set sequential [expr {[dict exists $cell ff] || [dict exists $cell answer]}]
     set clock ""
     open_group "cell (\"$name\")"
     attribute area [number [dict get $cell area]]
@@ -309,7 +313,7 @@ proc liberty::cell {cell} {
         close_group
     }
 
-    if {$sequential} {
+    if {[dict exists $cell ff]} {
         set ff [dict get $cell ff]
         set clock [dict get $ff clocked_on]
         open_group "ff (\"[dict get $ff state]\", \"[dict get $ff state_n]\")"

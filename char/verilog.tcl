@@ -88,11 +88,48 @@ proc verilog::model {cell} {
 
     if {[dict exists $cell ff]} {
         lappend lines {*}[flop $cell $outputs]
+    } elseif {[dict exists $cell answer]} {
+        lappend lines {*}[answer $cell]
     } else {
         lappend lines {*}[logic $cell $outputs]
     }
     lappend lines "endmodule" "`endcelldefine" "" "`default_nettype wire"
     return [join $lines \n]\n
+}
+
+# State of a clocked cell, which takes next at each rising edge of the clock
+proc verilog::state_lines {clock state next} {
+    return [list \
+        "" \
+        "    reg $state;" \
+        "    reg notifier;" \
+        "    wire powered;" \
+        "" \
+        "    assign powered = (VPWR === 1'b1) && (VGND === 1'b0);" \
+        "" \
+        "    initial $state = 1'bx;" \
+        "" \
+        "    always @(posedge $clock)" \
+        "        $state <= powered ? $next : 1'bx;" \
+        "" \
+        "    // A timing violation or a lost supply leaves the state unknown." \
+        "    always @(notifier)" \
+        "        $state <= 1'bx;" \
+        "" \
+        "    always @(powered)" \
+        "        if (!powered)" \
+        "            $state <= 1'bx;" \
+        ""]
+}
+
+proc verilog::width_lines {clock pulse} {
+    variable middle_constraint
+    set lines {}
+    foreach {edge level} {posedge high negedge low} {
+        set width [lindex [dict get $pulse $level] $middle_constraint]
+        lappend lines "        \$width ($edge $clock &&& powered, [number $width], 0, notifier);"
+    }
+    return $lines
 }
 
 # Timing checks use the plain $setuphold, with no delayed CLK and D. Tools
@@ -108,27 +145,7 @@ proc verilog::flop {cell outputs} {
     set data [dict get $ff next_state]
     set state [dict get $ff state]
 
-    set lines [list \
-        "" \
-        "    reg $state;" \
-        "    reg notifier;" \
-        "    wire powered;" \
-        "" \
-        "    assign powered = (VPWR === 1'b1) && (VGND === 1'b0);" \
-        "" \
-        "    initial $state = 1'bx;" \
-        "" \
-        "    always @(posedge $clock)" \
-        "        $state <= powered ? $data : 1'bx;" \
-        "" \
-        "    // A timing violation or a lost supply leaves the state unknown." \
-        "    always @(notifier)" \
-        "        $state <= 1'bx;" \
-        "" \
-        "    always @(powered)" \
-        "        if (!powered)" \
-        "            $state <= 1'bx;" \
-        ""]
+    set lines [state_lines $clock $state $data]
     foreach pin $outputs {
         if {[dict get $pins $pin function] eq $state} {
             lappend lines "    buf ($pin, $state);"
@@ -152,11 +169,35 @@ proc verilog::flop {cell outputs} {
         set hold [lindex [dict get $data_spec hold_rising $table] $middle_constraint $middle_constraint]
         lappend lines "        \$setuphold (posedge $clock &&& powered, $edge $data, [number $setup], [number $hold], notifier);"
     }
-    set pulse [dict get $pins $clock min_pulse_width]
-    foreach {edge level} {posedge high negedge low} {
-        set width [lindex [dict get $pulse $level] $middle_constraint]
-        lappend lines "        \$width ($edge $clock &&& powered, [number $width], 0, notifier);"
+    lappend lines {*}[width_lines $clock [dict get $pins $clock min_pulse_width]]
+    lappend lines "    endspecify"
+    return $lines
+}
+
+# A PUF bit: its answer is the instance's own, so the model takes it from
+# the parameter ANSWER, set on each instance (#(.ANSWER(1'b1)) or a
+# defparam). Left at x, every rising CLK gives Q and Q_N x.
+proc verilog::answer {cell} {
+    variable middle
+    set pins [dict get $cell pins]
+    set answer [dict get $cell answer]
+    set clock [dict get $answer clocked_on]
+    set output [dict get $answer output]
+    set output_n [dict get $answer output_n]
+
+    set lines [list "" "    parameter ANSWER = 1'bx;"]
+    lappend lines {*}[state_lines $clock IQ ANSWER]
+    lappend lines "    buf ($output, IQ);" "    not ($output_n, IQ);"
+
+    # Timing at the middle slew and load of the tables
+    lappend lines "" "    specify"
+    foreach pin [list $output $output_n] polarity {+ -} {
+        set spec [dict get $pins $pin]
+        set rise [lindex [dict get $spec cell_rise] $middle $middle]
+        set fall [lindex [dict get $spec cell_fall] $middle $middle]
+        lappend lines "        (posedge $clock => ($pin ${polarity}: ANSWER)) = ([number $rise], [number $fall]);"
     }
+    lappend lines {*}[width_lines $clock [dict get $pins $clock min_pulse_width]]
     lappend lines "    endspecify"
     return $lines
 }

@@ -9,6 +9,7 @@ source [file join $here template.tcl]
 source [file join $here devices.tcl]
 source [file join $here rcsff.tcl]
 source [file join $here rcdrv.tcl]
+source [file join $here sapuf.tcl]
 
 proc build_cell {name out} {
     set family [cells::get $name family]

@@ -4,6 +4,7 @@ namespace eval cells {
     # name: family, width in sites, characterisation, schematic template
     variable table {
         rcsff_1    {family rcsff sites 16 char flop   schematic netlists/rcsff.cdl.tcl}
+        sapuf_1    {family sapuf sites 17 char puf    schematic netlists/sapuf.cdl.tcl}
         rcdrv_a1_4 {family rcdrv sites 19 char buffer schematic netlists/rcdrv.cdl.tcl}
     }
 }

@@ -41,6 +41,33 @@ dict set sizes::cells rcsff_1 {
     pb2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
 }
 
+# sapuf_1: the rcsff_1 sense amplifier with both inputs on VPWR, no data
+# inverter and the slave's stacks swapped, so that the nfet gated by P (PB)
+# sits next to VGND and its channel does not follow Q. N2 equalises X and Y
+# between decisions and may be strong, because a PUF bit has no D to steer.
+# It is one finger of 0.84 um, two short fingers' width, on the cell's centre
+# line: two fingers cannot be mirrored without X and Y changing sides.
+dict set sizes::cells sapuf_1 {
+    p1   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
+    p2   {model pfet_01v8_hvt w 0.55 l 0.35 nf 1}
+    p3   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    p4   {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    n1   {model nfet_01v8_lvt w 1.90 l 0.15 nf 2}
+    n2   {model nfet_01v8_lvt w 0.84 l 0.15 nf 1}
+    n3   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n4   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n5   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    n6   {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    na1  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    na2  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    nb1  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    nb2  {model nfet_01v8_lvt w 0.42 l 0.15 nf 1}
+    pa1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pa2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pb1  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+    pb2  {model pfet_01v8_hvt w 0.55 l 0.15 nf 1}
+}
+
 # Type-A clock driver. In the Vth' study the follower's gate is at VPWR, so
 # with its drain on VPWR it works as a diode at the bleeder current; for n = 2
 # the diode-connected drop device sits between the follower's source and X.

@@ -9,11 +9,33 @@ namespace eval cell {
     # band of the poly-contact cut, covering both pad levels
     variable npc_bottom 0.745
     variable npc_top 1.655
+    # while set, every rectangle is painted again mirrored about the
+    # cell's centre line
+    variable mirror 0
 }
 
 proc cell::rect {layer x1 y1 x2 y2} {
+    variable mirror
+    variable width
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+    if {$mirror} {
+        set left [expr {$width - $x2}]
+        set right [expr {$width - $x1}]
+        box values ${left}um ${y1}um ${right}um ${y2}um
+        paint $layer
+    }
+}
+
+# Draws a script's shapes and their mirror images. A shape that straddles
+# the centre line is drawn symmetric about it, so that painting it twice
+# changes nothing.
+proc cell::mirrored {script} {
+    variable mirror
+    set mirror 1
+    set code [catch {uplevel 1 $script} result options]
+    set mirror 0
+    return -options $options $result
 }
 
 # A contact cut drawn as Magic's contact type, centred on (x, y).

@@ -352,6 +352,218 @@ library ("hapuf__ss_100C_1v60") {
         }
     }
 
+    cell ("sapuf_1") {
+        area : 21.2704;
+        cell_leakage_power : 25.183098425;
+        leakage_power () {
+            when : "!CLK&!Q";
+            value : 0.1177468;
+        }
+        leakage_power () {
+            when : "!CLK&Q";
+            value : 0.1177469;
+        }
+        leakage_power () {
+            when : "CLK&!Q";
+            value : 50.24845;
+        }
+        leakage_power () {
+            when : "CLK&Q";
+            value : 50.24845;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0073215734;
+            rise_capacitance : 0.0073215734;
+            fall_capacitance : 0.0072457511;
+            max_transition : 1.5;
+            input_voltage : "clock_swing_0v88";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0171795245, 0.0166751045, 0.0155960389, 0.0144762077, 0.014434266");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0188564827, 0.0187249857, 0.0186152727, 0.0184078178, 0.0183870707");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("0.6171014648, 0.9502945964, 2.5025");
+                }
+                fall_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("1.6126334635, 1.7051261393, 2.5025");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0097832991, 0.0115998761, 0.0115399013, 0.0116198334, 0.0129022684", \
+                            "0.0100831255, 0.0096600107, 0.0116294329, 0.0117218159, 0.0130069311", \
+                            "0.0105953749, 0.0104400944, 0.0096969175, 0.0119968612, 0.0133098053", \
+                            "0.0110904266, 0.0110536252, 0.0109215491, 0.0106689179, 0.0114885477", \
+                            "0.0104247541, 0.010358479, 0.0116095427, 0.0117481186, 0.0130541445");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0114199202, 0.0129995907, 0.0130709994, 0.012729612, 0.0122651653", \
+                            "0.0116339122, 0.011422515, 0.0131073742, 0.0127702426, 0.0123168319", \
+                            "0.0120139827, 0.0120056731, 0.0115657653, 0.0128572678, 0.0124455265", \
+                            "0.012428511, 0.0124912971, 0.0125039799, 0.0119359114, 0.0110665561", \
+                            "0.0120011979, 0.012039048, 0.013100231, 0.0128004718, 0.0123311569");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.6308925662, 0.6265323573, 0.772394972, 1.3689605649, 3.8512250597", \
+                            "0.6394937704, 0.6752295557, 0.7808855191, 1.3774147522, 3.8596815232", \
+                            "0.6846933462, 0.7213660828, 0.865837433, 1.4226909304, 3.9049598497", \
+                            "0.8747939863, 0.9122144415, 1.0587927459, 1.6540429269, 4.1356200443", \
+                            "1.4891626559, 1.526649061, 1.6461040089, 2.2432012023, 4.7276296111");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.1901332398, 0.2308140699, 0.4170656752, 1.0857915258, 3.6599619825", \
+                            "0.1899567557, 0.2328667773, 0.4169462717, 1.0857844294, 3.6599626685", \
+                            "0.1895586251, 0.2327410569, 0.4177508911, 1.0858393242, 3.6599819462", \
+                            "0.1893476801, 0.2329368272, 0.4178948304, 1.0858929164, 3.659977487", \
+                            "0.1865845185, 0.2309679792, 0.4165495507, 1.0857749013, 3.6599781417");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.8846587696, 0.819016982, 0.9312687207, 1.311985937, 2.8303524141", \
+                            "0.8798024582, 0.926552315, 0.9320722158, 1.3122157766, 2.8304427407", \
+                            "0.9056076133, 0.943918827, 1.0780563588, 1.3362027541, 2.8537312223", \
+                            "1.0846095387, 1.1169846067, 1.2312436754, 1.6259215878, 3.1571841195", \
+                            "1.7202030502, 1.7507970272, 1.7819624573, 2.1573360465, 3.6816947377");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.1057441615, 0.1299172865, 0.2391096348, 0.7267256732, 2.8027445798", \
+                            "0.1055189956, 0.1305080914, 0.2389466011, 0.7268001965, 2.8027990141", \
+                            "0.10553979, 0.1303552167, 0.2389463484, 0.7267885372, 2.802730156", \
+                            "0.105498889, 0.1302419053, 0.2391650472, 0.726782288, 2.8028242643", \
+                            "0.1053008996, 0.1299934301, 0.2390183381, 0.7267487982, 2.802816172");
+                }
+            }
+        }
+        pin ("Q_N") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0114199202, 0.0121522187, 0.0122398146, 0.0127343402, 0.0146563433", \
+                            "0.0116339122, 0.0122316937, 0.0123504778, 0.0128780388, 0.0147475201", \
+                            "0.0120139827, 0.0123870251, 0.0124077015, 0.0129060177, 0.0147719368", \
+                            "0.012428511, 0.0110683953, 0.0124351002, 0.0126489438, 0.0146512571", \
+                            "0.0120011979, 0.0121995711, 0.0126887512, 0.0134706369, 0.0144946552");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0097832991, 0.0107014753, 0.0109005777, 0.0112931007, 0.0115131807", \
+                            "0.0100831255, 0.0108528557, 0.0111031488, 0.0115982951, 0.0117847415", \
+                            "0.0105953749, 0.0110924653, 0.0111859112, 0.0115954647, 0.0117773923", \
+                            "0.0110904266, 0.009579601, 0.0111185405, 0.0109432145, 0.0111995953", \
+                            "0.0104247541, 0.0107012557, 0.0112512509, 0.0114833722, 0.0104505166");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.7430942131, 0.771020898, 0.9631353567, 1.5902696438, 4.0551947572", \
+                            "0.7383205993, 0.7682578651, 0.9578084967, 1.5824683335, 4.0501362941", \
+                            "0.7642632688, 0.7979174515, 0.9906922309, 1.6176617299, 4.0863552821", \
+                            "0.9433373701, 1.0499388933, 1.1827400285, 1.8270068485, 4.2933252191", \
+                            "1.5790604271, 1.6156520165, 1.7581479058, 2.3453121494, 4.8977580484");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.2020805312, 0.2420417259, 0.4233873647, 1.0875307167, 3.6604159442", \
+                            "0.1999313378, 0.241000144, 0.4230518608, 1.0875229777, 3.6604238181", \
+                            "0.1982748766, 0.2397693774, 0.4227187019, 1.0875360181, 3.6604221234", \
+                            "0.1971438889, 0.2433896529, 0.4227465848, 1.0874676779, 3.6604067304", \
+                            "0.1953775866, 0.2378688384, 0.4214374613, 1.0873994512, 3.6604172909");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.7716353777, 0.805653282, 0.9590914379, 1.4303963724, 2.9750310755", \
+                            "0.7801936059, 0.814008078, 0.9684433833, 1.446834296, 2.9950711533", \
+                            "0.8253218215, 0.8569677106, 1.0073600032, 1.4819448379, 3.0291590325", \
+                            "1.0154368654, 1.0761224116, 1.1863834958, 1.6380218839, 3.176349364", \
+                            "1.629420967, 1.6561801835, 1.7547348535, 2.1283189469, 3.7017388987");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.1050338355, 0.1305313106, 0.2393037855, 0.7274982396, 2.8035263933", \
+                            "0.1052901612, 0.1304236831, 0.2391974685, 0.7275803301, 2.8035717367", \
+                            "0.1054425841, 0.1303498918, 0.2395862108, 0.7274984463, 2.803527049", \
+                            "0.1048741518, 0.1304096449, 0.239579416, 0.7275624189, 2.8035917305", \
+                            "0.1047915057, 0.1302975888, 0.2393665611, 0.7275421203, 2.8035830098");
+                }
+            }
+        }
+    }
+
     cell ("rcdrv_a1_4") {
         area : 23.7728;
         cell_leakage_power : 981.4362387;

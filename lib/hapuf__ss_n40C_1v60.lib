@@ -352,6 +352,218 @@ library ("hapuf__ss_n40C_1v60") {
         }
     }
 
+    cell ("sapuf_1") {
+        area : 21.2704;
+        cell_leakage_power : 0.26976008;
+        leakage_power () {
+            when : "!CLK&!Q";
+            value : 0.03167648;
+        }
+        leakage_power () {
+            when : "!CLK&Q";
+            value : 0.03167644;
+        }
+        leakage_power () {
+            when : "CLK&!Q";
+            value : 0.5078438;
+        }
+        leakage_power () {
+            when : "CLK&Q";
+            value : 0.5078436;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0069251263;
+            rise_capacitance : 0.0069251263;
+            fall_capacitance : 0.0068612132;
+            max_transition : 1.5;
+            input_voltage : "clock_swing_0v79";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0125144755, 0.01463603, 0.0128366562, 0.0111516698, 0.0117611695");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0168795682, 0.0168224534, 0.0168104267, 0.0167271974, 0.0165508404");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("1.1206779622, 1.6015218099, 3.0020703125");
+                }
+                fall_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("2.0619786458, 2.2191630046, 3.0365234375");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0114016898, 0.0113821883, 0.011320681, 0.0111601126, 0.0110836687", \
+                            "0.0091280638, 0.0117513465, 0.0117554883, 0.0117417862, 0.0117542444", \
+                            "0.0105498048, 0.0104703015, 0.0115595554, 0.0114949034, 0.0114423794", \
+                            "0.0116837484, 0.0116866923, 0.0117155223, 0.0117348469, 0.0117116151", \
+                            "0.0109427546, 0.0119057649, 0.0119476919, 0.0120141156, 0.0120614349");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0127894495, 0.0129017511, 0.0130230074, 0.0126051715, 0.0119998741", \
+                            "0.0106010212, 0.0131257166, 0.0132529468, 0.0129170042, 0.0124108839", \
+                            "0.0119125242, 0.0119618032, 0.0130554167, 0.0127015127, 0.0121454768", \
+                            "0.012907648, 0.0130019881, 0.0131134398, 0.0128028548, 0.0122714079", \
+                            "0.0123005634, 0.0131750386, 0.0132727277, 0.0129642229, 0.0124669402");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("1.2097132252, 1.2699471526, 1.4878953289, 2.3496047213, 5.9479570054", \
+                            "1.2292643612, 1.2707285793, 1.4890113414, 2.3510514327, 5.9496634292", \
+                            "1.2767221838, 1.3370035297, 1.5437897634, 2.4054934802, 6.0042400721", \
+                            "1.4810163789, 1.5415039445, 1.7601046005, 2.6223877216, 6.2211864503", \
+                            "2.278262622, 2.3141635363, 2.5329342623, 3.3956995733, 6.995460526");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.3036108069, 0.3625437283, 0.5904040647, 1.5018234632, 5.2112878015", \
+                            "0.302259161, 0.363837165, 0.5905077852, 1.5018304944, 5.2112602057", \
+                            "0.302937935, 0.3625402157, 0.5906445238, 1.5018130504, 5.2112553592", \
+                            "0.3037975604, 0.3630141786, 0.59042252, 1.5018079718, 5.2112687136", \
+                            "0.3001702998, 0.3625166365, 0.5904294798, 1.501815599, 5.2112495695");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("1.4173929187, 1.4461602997, 1.5411042456, 1.8413338552, 3.0115284845", \
+                            "1.4506901829, 1.4298454911, 1.5179901081, 1.8102421965, 2.9792101394", \
+                            "1.48538676, 1.5141455828, 1.5754403375, 1.8726314759, 3.0454227521", \
+                            "1.6733529605, 1.6978558302, 1.7824278628, 2.076155339, 3.2502399069", \
+                            "2.4914598478, 2.4659060028, 2.5473770615, 2.8358538905, 4.0081322758");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0957898836, 0.1140452072, 0.1909445457, 0.5421542558, 2.0750122205", \
+                            "0.0955680689, 0.1146574882, 0.1910415104, 0.5421269743, 2.0750425547", \
+                            "0.0958967113, 0.1137849011, 0.1909981537, 0.5422504026, 2.075068415", \
+                            "0.0964764092, 0.1145501056, 0.1910265639, 0.5421661679, 2.0750365658", \
+                            "0.0954825419, 0.1141458943, 0.1911042184, 0.5422442579, 2.0750468361");
+                }
+            }
+        }
+        pin ("Q_N") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0127894495, 0.0129118819, 0.0123695152, 0.0126460644, 0.0131019942", \
+                            "0.0106010212, 0.0121715887, 0.0128951042, 0.0130600424, 0.0133460458", \
+                            "0.0119125242, 0.0123360074, 0.0128944183, 0.0128776167, 0.0132409123", \
+                            "0.012907648, 0.0129607728, 0.0124675762, 0.0131256781, 0.0131803731", \
+                            "0.0123005634, 0.0124573103, 0.0127956058, 0.0127743516, 0.0132701408");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0114016898, 0.0116373653, 0.0110414975, 0.0109886773, 0.0107861", \
+                            "0.0091280638, 0.0108271567, 0.0117322653, 0.0115547403, 0.0111793249", \
+                            "0.0105498048, 0.0110849538, 0.011787865, 0.0114183921, 0.0111419416", \
+                            "0.0116837484, 0.011825468, 0.0112940301, 0.0116204835, 0.0109908591", \
+                            "0.0109427546, 0.0111967963, 0.0116320018, 0.0111449144, 0.0109573243");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("1.2620828471, 1.3215837272, 1.5923301868, 2.4718631726, 6.0634519225", \
+                            "1.2954103032, 1.3540838181, 1.5681279688, 2.4474300886, 6.043736338", \
+                            "1.3300291995, 1.3896073849, 1.6057152922, 2.5002975676, 6.0959808983", \
+                            "1.5179860405, 1.5782459576, 1.8407255279, 2.6975826552, 6.3233308588", \
+                            "2.3362094926, 2.3956511303, 2.6127434118, 3.5095300464, 7.105698066");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.306124533, 0.3665797561, 0.5938649762, 1.5058461608, 5.2142493673", \
+                            "0.3032252771, 0.3645309795, 0.5947851583, 1.5058687928, 5.214202108", \
+                            "0.3053194255, 0.3661753082, 0.5950035334, 1.5058663215, 5.2142021633", \
+                            "0.3083211177, 0.3683284377, 0.5945884185, 1.5058525417, 5.2142179963", \
+                            "0.3016253469, 0.3632648214, 0.5944869106, 1.5058800991, 5.2141962657");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("1.3631150526, 1.3882945887, 1.4961230408, 1.8067497588, 2.9787267755", \
+                            "1.3827480087, 1.4087157327, 1.4963008463, 1.8068696938, 2.9785790792", \
+                            "1.4302256511, 1.4552139459, 1.5412777039, 1.864963196, 3.0399935785", \
+                            "1.6344431549, 1.6578669166, 1.7645922846, 2.0594096235, 3.2577981477", \
+                            "2.4317470229, 2.4553544786, 2.5370565672, 2.8486451107, 4.0245929992");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0954283127, 0.1136469373, 0.1906590538, 0.5425302826, 2.0756072029", \
+                            "0.0960010341, 0.1139643693, 0.1906748311, 0.5424364414, 2.0756236239", \
+                            "0.0960506828, 0.1134686911, 0.1907383855, 0.5425046752, 2.0756332088", \
+                            "0.095862453, 0.1140491594, 0.1906500155, 0.5424354062, 2.0756162767", \
+                            "0.0951553309, 0.113740292, 0.1906255494, 0.5424088624, 2.0756127501");
+                }
+            }
+        }
+    }
+
     cell ("rcdrv_a1_4") {
         area : 23.7728;
         cell_leakage_power : 764.11547579;

@@ -352,6 +352,218 @@ library ("hapuf__tt_025C_1v80") {
         }
     }
 
+    cell ("sapuf_1") {
+        area : 21.2704;
+        cell_leakage_power : 15.20344701;
+        leakage_power () {
+            when : "!CLK&!Q";
+            value : 0.05622397;
+        }
+        leakage_power () {
+            when : "!CLK&Q";
+            value : 0.05622407;
+        }
+        leakage_power () {
+            when : "CLK&!Q";
+            value : 30.35067;
+        }
+        leakage_power () {
+            when : "CLK&Q";
+            value : 30.35067;
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0075296732;
+            rise_capacitance : 0.0075296732;
+            fall_capacitance : 0.0074768517;
+            max_transition : 1.5;
+            input_voltage : "clock_swing_1v01";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0227945501, 0.0227265452, 0.0213182317, 0.0190447714, 0.0179702352");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    values ("0.0237664295, 0.0235839522, 0.023277417, 0.0230872029, 0.0236756989");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("0.262661084, 0.8341666667, 2.5025");
+                }
+                fall_constraint ("pulse_width_template") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    values ("1.0354573242, 1.2371988932, 2.5025");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0123750268, 0.0119613764, 0.0146040901, 0.0151087161, 0.0185050161", \
+                            "0.0125083007, 0.0121750988, 0.0106585605, 0.0151784757, 0.0185870789", \
+                            "0.0129283682, 0.0127844451, 0.0122298082, 0.0154713308, 0.0188985034", \
+                            "0.0137447809, 0.013705023, 0.0136039271, 0.0137609428, 0.0167361794", \
+                            "0.0133929698, 0.0133480269, 0.0131983411, 0.0154239802, 0.0189148811");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0142252882, 0.0140342726, 0.0161950515, 0.0156868951, 0.0151791927", \
+                            "0.0142751567, 0.0141653974, 0.0129888112, 0.0157040356, 0.0152192587", \
+                            "0.0145930255, 0.014606988, 0.0142503889, 0.0158270577, 0.0153765124", \
+                            "0.0154222945, 0.0155023744, 0.0154801679, 0.0147714521, 0.0139073737", \
+                            "0.015337742, 0.0154210941, 0.0153884656, 0.0162368642, 0.0157719688");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.3196498572, 0.3430377067, 0.4225203005, 0.8222353857, 2.4707405822", \
+                            "0.3300942578, 0.3536220053, 0.4497384355, 0.8327039518, 2.4812284106", \
+                            "0.3727204961, 0.3966863949, 0.4933537523, 0.8757986471, 2.5242863809", \
+                            "0.5127739534, 0.5366922918, 0.6334030533, 1.0327966379, 2.6814786191", \
+                            "0.9270503303, 0.9515083745, 1.0487277282, 1.4395358104, 3.0896604733");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.1249821992, 0.1546837483, 0.2681117253, 0.683933497, 2.3228117769", \
+                            "0.1249480044, 0.1546018141, 0.268364416, 0.6839312894, 2.3228154468", \
+                            "0.1249462487, 0.1544078099, 0.2683188781, 0.6838767822, 2.3228431754", \
+                            "0.1229665508, 0.1528872924, 0.2679589662, 0.683832601, 2.3228431812", \
+                            "0.1263463136, 0.1564539272, 0.2700747265, 0.6843341407, 2.3228358056");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.429268255, 0.4513898143, 0.4748696648, 0.6864122502, 1.5452619246", \
+                            "0.4367174021, 0.4582866428, 0.5294479142, 0.695188966, 1.554089258", \
+                            "0.4758198289, 0.4952112771, 0.5616854864, 0.7327128447, 1.5915963924", \
+                            "0.6132603965, 0.6306618907, 0.6916960521, 0.9077230179, 1.7711693044", \
+                            "1.0309340913, 1.0476208066, 1.1070468531, 1.2929337821, 2.1539955395");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0646316166, 0.0782097494, 0.138000321, 0.4110773364, 1.5818347917", \
+                            "0.0647590026, 0.0773874169, 0.1384557302, 0.4110328688, 1.5818972633", \
+                            "0.0638157391, 0.0784977669, 0.1385509757, 0.4110967648, 1.5819025841", \
+                            "0.0638504921, 0.0778383108, 0.1380433543, 0.4110861279, 1.5819426834", \
+                            "0.0640758301, 0.0789222118, 0.1381749483, 0.4108659411, 1.5819787376");
+                }
+            }
+        }
+        pin ("Q_N") {
+            direction : "output";
+            max_capacitance : 0.16;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0142252882, 0.0150363924, 0.015145185, 0.0159649067, 0.0201300095", \
+                            "0.0142751567, 0.0150517944, 0.0151827983, 0.0160473125, 0.0201975011", \
+                            "0.0145930255, 0.0151408999, 0.0150969475, 0.015912479, 0.0201371804", \
+                            "0.0154222945, 0.0156924257, 0.01529346, 0.0157020758, 0.0202411129", \
+                            "0.015337742, 0.0155544221, 0.0161226727, 0.0173765829, 0.0205739332");
+                }
+                fall_power ("energy_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0123750268, 0.0133961077, 0.0135898627, 0.0139141389, 0.0142327101", \
+                            "0.0125083007, 0.0134658321, 0.0136951677, 0.0141193323, 0.0144477691", \
+                            "0.0129283682, 0.0136079461, 0.0135371244, 0.0137711428, 0.0141588153", \
+                            "0.0137447809, 0.0141061173, 0.0135230773, 0.012973485, 0.013598929", \
+                            "0.0133929698, 0.0136844892, 0.014239956, 0.0144739136, 0.0133049335");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.3520855102, 0.3741058823, 0.487723764, 0.9009027416, 2.5454556488", \
+                            "0.3596002566, 0.3820619479, 0.4953767547, 0.9077645465, 2.5527055047", \
+                            "0.3987900133, 0.4220892361, 0.5369020665, 0.950532584, 2.5954285039", \
+                            "0.5363785074, 0.5600513814, 0.6774573268, 1.0968140361, 2.7416115352", \
+                            "0.954393045, 0.9785381709, 1.0752905471, 1.4733653515, 3.1474226887");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.129752032, 0.1583224905, 0.2702494844, 0.6845792499, 2.3228985238", \
+                            "0.1289978479, 0.1581299183, 0.2702045075, 0.6845562899, 2.3229012915", \
+                            "0.1286138239, 0.1572421224, 0.2700286555, 0.6844472693, 2.3228634055", \
+                            "0.1261784937, 0.1557254635, 0.2697271615, 0.6845454748, 2.3229014194", \
+                            "0.1275588241, 0.1583917471, 0.2713698538, 0.6849629047, 2.3228805858");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.3965268701, 0.4153697386, 0.4944709026, 0.7431363755, 1.6119838634", \
+                            "0.4069746081, 0.4256917675, 0.5050263605, 0.755210476, 1.6248627849", \
+                            "0.4497195239, 0.4674233851, 0.5446091419, 0.7914458616, 1.6600316849", \
+                            "0.589553455, 0.6058660124, 0.6783855831, 0.9161583414, 1.7824454674", \
+                            "1.0033799385, 1.0187440255, 1.0744522846, 1.2839245549, 2.1617598538");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
+                    index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
+                    values ("0.0635770183, 0.0787694876, 0.1381911178, 0.4114046927, 1.5822298766", \
+                            "0.0634590481, 0.0787203262, 0.1381322735, 0.4114339334, 1.5823072996", \
+                            "0.0646815521, 0.0775218913, 0.1388887001, 0.4114979611, 1.5823523394", \
+                            "0.0644473559, 0.0774341486, 0.1386463447, 0.4114340545, 1.5824105341", \
+                            "0.0646885453, 0.0777573912, 0.139056198, 0.4113994133, 1.5823818582");
+                }
+            }
+        }
+    }
+
     cell ("rcdrv_a1_4") {
         area : 23.7728;
         cell_leakage_power : 2689.77016592;

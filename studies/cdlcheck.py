@@ -2,9 +2,10 @@
 """Structural check of one subcircuit of a CDL or SPICE netlist.
 
 We count the kit transistors of the subcircuit, the gates on a net and the
-model of each device, and compare them with the expected values given on the
-command line. Every line of the file must parse, so a garbled or truncated
-netlist fails instead of giving a short count.
+model of each device, find which nfet of a series stack sits next to a net,
+and compare them with the expected values given on the command line. Every
+line of the file must parse, so a garbled or truncated netlist fails instead
+of giving a short count.
 """
 
 import argparse
@@ -12,6 +13,7 @@ import re
 import sys
 
 TRANSISTOR_MODEL = re.compile(r"^(sky130_fd_pr__)?(special_)?[np]fet_", re.IGNORECASE)
+NFET_MODEL = re.compile(r"^(sky130_fd_pr__)?(special_)?nfet_", re.IGNORECASE)
 PARAMETER = re.compile(r"^([a-z_][a-z0-9_]*)=(\S+)$", re.IGNORECASE)
 DOT_CARDS = {
     ".subckt", ".ends", ".end", ".global", ".param", ".include", ".lib",
@@ -38,8 +40,24 @@ class Device:
         return self.name[0] in "xm" and TRANSISTOR_MODEL.match(self.model) is not None
 
     @property
+    def is_nfet(self):
+        return self.is_transistor and NFET_MODEL.match(self.model) is not None
+
+    @property
     def gate(self):
         return self.nodes[1]
+
+    @property
+    def ends(self):
+        return self.nodes[0], self.nodes[2]
+
+
+class Subcircuit(list):
+    """The devices of one subcircuit, with its port list."""
+
+    def __init__(self, ports):
+        super().__init__()
+        self.ports = ports
 
 
 def logical_lines(text):
@@ -97,7 +115,7 @@ def parse_device(number, line):
 
 
 def parse(text):
-    """Return {subckt name: [Device]} for every subcircuit in the text."""
+    """Return {subckt name: Subcircuit} for every subcircuit in the text."""
     subckts = {}
     current = None
     for number, line in logical_lines(text):
@@ -114,7 +132,7 @@ def parse(text):
                 current = tokens[1].lower()
                 if current in subckts:
                     raise NetlistError(f"line {number}: subcircuit {tokens[1]} is defined twice")
-                subckts[current] = []
+                subckts[current] = Subcircuit(tokens[2:])
             elif card == ".ends":
                 if current is None:
                     raise NetlistError(f"line {number}: .ends outside a subcircuit")
@@ -160,6 +178,70 @@ def gates_on(devices, net):
     return [device for device in transistors(devices) if device.gate.lower() == net.lower()]
 
 
+def series_nodes(devices):
+    """Nets that join exactly two nfet ends and nothing else: the inner nodes of a stack.
+
+    Capacitors are left out, so that the wiring capacitance of an extracted
+    netlist does not split its stacks.
+    """
+    ends = {}
+    others = {port.lower() for port in getattr(devices, "ports", [])}
+    for device in devices:
+        nodes = [node.lower() for node in device.nodes]
+        if device.name[0] == "c":
+            continue
+        if device.is_nfet:
+            for node in (nodes[0], nodes[2]):
+                ends.setdefault(node, []).append(device)
+            others.update((nodes[1], nodes[3]))
+        else:
+            others.update(nodes)
+    return {node: members for node, members in ends.items() if len(members) == 2 and node not in others}
+
+
+def far_end(device, node):
+    drain, source = device.ends
+    return source if drain.lower() == node.lower() else drain
+
+
+def stack_of(device, inner):
+    """The series stack through device, in order, and the nets at its two outer ends."""
+    sides = []
+    for start in device.ends:
+        node, current, chain = start, device, []
+        while node.lower() in inner:
+            following = [other for other in inner[node.lower()] if other is not current]
+            if len(following) != 1 or following[0] is device or following[0] in chain:
+                break
+            current = following[0]
+            chain.append(current)
+            node = far_end(current, node)
+        sides.append((chain, node))
+    (first, first_end), (second, second_end) = sides
+    return first[::-1] + [device] + second, [first_end, second_end]
+
+
+def stack_misplaced(devices, net, neighbour):
+    """Nfets gated by net in a series stack that ends on neighbour, but not next to it.
+
+    Returns None when no such stack holds an nfet gated by net, so that a
+    misspelt net fails instead of passing with nothing judged.
+    """
+    inner = series_nodes(devices)
+    judged = []
+    misplaced = []
+    for device in gates_on(devices, net):
+        if not device.is_nfet:
+            continue
+        stack, outer = stack_of(device, inner)
+        if len(stack) < 2 or neighbour.lower() not in (end.lower() for end in outer):
+            continue
+        judged.append(device)
+        if neighbour.lower() not in (end.lower() for end in device.ends):
+            misplaced.append((device, stack, outer))
+    return misplaced if judged else None
+
+
 def pair(text, option):
     name, separator, value = text.partition("=")
     if not separator or not name or not value:
@@ -178,6 +260,10 @@ def model_pair(text):
     return pair(text, "--model")
 
 
+def neighbour_pair(text):
+    return pair(text, "--next-to")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Structural check of a CDL subcircuit.")
     parser.add_argument("netlist")
@@ -188,6 +274,10 @@ def main(argv):
                         metavar="NET=N", help="expected number of transistor gates on NET")
     parser.add_argument("--model", type=model_pair, action="append", default=[],
                         metavar="DEVICE=MODEL", help="expected model of DEVICE")
+    parser.add_argument("--next-to", type=neighbour_pair, action="append", default=[],
+                        metavar="GATE=NET",
+                        help="in every series stack of nfets that ends on NET, the nfet gated "
+                             "by GATE has NET on its drain or source")
     parser.add_argument("--gates", action="append", default=[], metavar="NET",
                         help="list the transistors whose gate is on NET")
     parser.add_argument("--devices", action="store_true",
@@ -230,11 +320,22 @@ def main(argv):
         elif device.model.lower() != expected.lower():
             mismatches.append(f"{name} is {device.model}, expected {expected}")
 
+    for net, neighbour in args.next_to:
+        misplaced = stack_misplaced(devices, net, neighbour)
+        if misplaced is None:
+            mismatches.append(f"no series stack of nfets from {neighbour} holds an nfet gated by {net}")
+            continue
+        for device, stack, outer in misplaced:
+            chain = "-".join(member.display_name for member in stack)
+            drain, source = device.ends
+            mismatches.append(f"{device.display_name} (gate {net}) lies between {drain} and {source} "
+                              f"in stack {chain} ({outer[0]} to {outer[1]}), not next to {neighbour}")
+
     for mismatch in mismatches:
         print(f"cdlcheck: {args.subckt}: {mismatch}", file=sys.stderr)
     if mismatches:
         return 1
-    checks = (args.transistors is not None) + len(args.clocked) + len(args.model)
+    checks = (args.transistors is not None) + len(args.clocked) + len(args.model) + len(args.next_to)
     print(f"cdlcheck: {args.subckt}: {found} transistors, checks met: {checks}")
     return 0
 

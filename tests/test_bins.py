@@ -63,10 +63,12 @@ def test_unknown_model_fails(tmp_path):
     # The sizes table as it stands, with n1 of rcsff_1, drawn in two fingers,
     # on a model the kit lacks.
     table = (ROOT / "gen" / "sizes.tcl").read_text()
+    start = table.index("dict set sizes::cells rcsff_1 {")
+    end = table.index("}\n}\n", start)
     original = "n1   {model nfet_01v8_lvt "
-    assert table.count(original) == 1
+    assert table[start:end].count(original) == 1
     nokit = tmp_path / "sizes_nokit.tcl"
-    nokit.write_text(table.replace(original, "n1   {model nokit_01v8 "))
+    nokit.write_text(table[:start] + table[start:end].replace(original, "n1   {model nokit_01v8 ") + table[end:])
     result = bins("-sizes", str(nokit), "-corner", "tt_025C_1v80",
                   "-out", str(RUNS / "test_nokit"))
     assert result.returncode == 1

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "cdl" / "rcsff_1.cdl"
 DRIVER = ROOT / "cdl" / "rcdrv_a1_4.cdl"
+SAPUF = ROOT / "cdl" / "sapuf_1.cdl"
 LVT = "sky130_fd_pr__nfet_01v8_lvt"
 HVT = "sky130_fd_pr__pfet_01v8_hvt"
 RCSFF_CHECKS = [
@@ -16,6 +17,8 @@ RCSFF_CHECKS = [
     "--model", f"XP1={HVT}",
     "--model", f"XP2={HVT}",
 ]
+STACK_ORDER = ["--next-to", "P=VGND", "--next-to", "PB=VGND"]
+SAPUF_CHECKS = ["--transistors", "18", "--clocked", "CLK=3", "--clocked", "VPWR=3", *STACK_ORDER]
 
 
 def generate(outdir, *cells):
@@ -25,6 +28,11 @@ def generate(outdir, *cells):
 
 def cdlcheck(netlist, *arguments):
     return subprocess.run([sys.executable, "studies/cdlcheck.py", str(netlist), "rcsff_1", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def sapuf_check(netlist, *arguments):
+    return subprocess.run([sys.executable, "studies/cdlcheck.py", str(netlist), "sapuf_1", *arguments],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -120,3 +128,50 @@ def test_rcdrv_template_refuses_missing_device():
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "cell 'rcdrv_a1_4' has no device 'pulldown'" in result.stdout
+
+
+# sapuf NAND stacks
+def test_sapuf_1_structure():
+    result = sapuf_check(SAPUF, *SAPUF_CHECKS)
+    assert result.returncode == 0, result.stderr
+    assert "18 transistors, checks met: 5" in result.stdout
+
+
+def test_sapuf_template_structure(tmp_path):
+    assert generate(tmp_path, "sapuf_1").returncode == 0
+    result = sapuf_check(tmp_path / "sapuf_1.cdl", *SAPUF_CHECKS, "--gates", "VPWR")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "gates on VPWR: XN5 XN6 XN2"
+
+
+@pytest.mark.parametrize("case, message, right", [
+    ("cdl_sapuf_stack_output.cdl",
+     "XNA1 (gate P) lies between Q and QA in stack XNA1-XNA2 (Q to VGND), not next to VGND", "XNB"),
+    ("cdl_sapuf_stack_output_nb.cdl",
+     "XNB1 (gate PB) lies between Q_N and QB in stack XNB1-XNB2 (Q_N to VGND), not next to VGND", "XNA"),
+])
+def test_sapuf_stack_on_output_side_fails(case, message, right):
+    result = sapuf_check(CASES / case, *SAPUF_CHECKS)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert right not in result.stderr
+
+
+def test_rcsff_1_keeps_flop_stack_order():
+    result = cdlcheck(COMMITTED, *STACK_ORDER)
+    assert result.returncode == 1
+    assert result.stderr.count("not next to VGND") == 2
+    assert "XNA1 (gate P)" in result.stderr and "XNB1 (gate PB)" in result.stderr
+
+
+def test_next_to_without_a_stack_fails():
+    # N5 and the inverter's nfet are gated by D, but neither is in a series stack
+    result = cdlcheck(COMMITTED, "--next-to", "D=VGND")
+    assert result.returncode == 1
+    assert "no series stack of nfets from VGND holds an nfet gated by D" in result.stderr
+
+
+def test_next_to_needs_gate_and_net():
+    result = cdlcheck(COMMITTED, "--next-to", "P")
+    assert result.returncode == 2
+    assert "--next-to takes NAME=VALUE, not 'P'" in result.stderr

@@ -20,6 +20,10 @@ copies the LEF and CDL that `make cells` wrote and the Liberty and Verilog that
 committed. `make block`, a stage of `make check`, places
 and routes the readout block with OpenROAD-flow-scripts under build/block,
 then simulates the routed netlist and times it with OpenSTA (doc/block.rst).
+`make puf-misses` prints the PUF bench's miss lists from the last signoff run
+(CI prints them after `make check`), and `make puf-stack` runs the PUF bench on
+sapuf_1 with both NAND stack orders on seeds that signoff does not use
+(doc/puf.rst); it is not part of `make check`.
 
 ## Tools
 
@@ -39,8 +43,8 @@ off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
 | gen/ | Magic Tcl generator: cell table, row template, device helpers, one file per family, sizes table |
 | netlists/ | schematic (CDL) templates, written apart from the layout |
 | char/ | characterisation in Tcl: ngspice runs of the extracted cells, Liberty and Verilog writers |
-| studies/ | ngspice studies beside the library (Vth' and vclk, the rcsff_1 slow-corner study, model bins, driver drive) and the CDL and LEF checks that the tests run |
-| benches/ | testbenches of the specification rows and the generator of the capture deck |
+| studies/ | ngspice studies beside the library (Vth' and vclk, the rcsff_1 slow-corner study, model bins, driver drive, sapuf_1's stack orders) and the CDL, mirror and LEF checks that the tests run |
+| benches/ | testbenches of the specification rows and the generators of the capture and PUF decks |
 | block/ | the readout block: structural netlist, flow configuration and hooks, reduced-swing net check |
 | signoff/ | signoff configuration, specification limits and the pending list |
 | lef/, cdl/, lib/, verilog/ | committed views, compared with their rebuilt copies by signoff |
