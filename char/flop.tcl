@@ -344,11 +344,7 @@ proc flop::leakage_deck {cell setup} {
 proc flop::leakage_table {session setup} {
     set vdd [dict get $setup vdd]
     set vchar [dict get $setup vchar]
-    set answer [spice::ask $session op]
-    set fault [spice::fault_in $answer]
-    if {$fault ne ""} {
-        error "operating point failed: $fault"
-    }
+    operating_point $session
     set result {}
     set index 0
     foreach state [leakage_states] {
@@ -356,22 +352,37 @@ proc flop::leakage_table {session setup} {
         set clock_level [expr {$clock ? $vchar : 0}]
         set data_level [expr {$data ? $vdd : 0}]
         set expression "-($vdd * i(vpwr$index) + $vdd * i(vpb$index) + $clock_level * i(vclk$index) + $data_level * i(vd$index))"
-        set answer [spice::ask $session "print $expression v(q$index) v(qn$index)"]
-        set fault [spice::fault_in $answer]
-        set figures [lmap {whole value} [regexp -all -inline -line {^\S.*\s=\s+([-+0-9.eE]+)$} $answer] {set value}]
-        set numbers [lmap figure $figures {string is double -strict $figure}]
-        if {$fault ne "" || [llength $figures] != 3 || 0 in $numbers} {
-            error "no leakage figure for state $state: [string trim $answer]"
-        }
-        lassign $figures power q qn
-        if {($q > 0.5 * $vdd) != $stored || ($qn > 0.5 * $vdd) == $stored} {
-            error "state $state did not hold at the operating point (Q $q, Q_N $qn)"
-        }
+        set power [held_power $session $index $expression $vdd $stored $state]
         set when [join [list [expr {$clock ? "CLK" : "!CLK"}] [expr {$data ? "D" : "!D"}] [expr {$stored ? "Q" : "!Q"}]] &]
         lappend result $when [expr {$power * 1e9}]
         incr index
     }
     return [dict create leakage $result]
+}
+
+proc flop::operating_point {session} {
+    set answer [spice::ask $session op]
+    set fault [spice::fault_in $answer]
+    if {$fault ne ""} {
+        error "operating point failed: $fault"
+    }
+}
+
+# The power that expression gives for copy index of a leakage deck, once its
+# Q and Q_N are seen to hold the stored value
+proc flop::held_power {session index expression vdd stored state} {
+    set answer [spice::ask $session "print $expression v(q$index) v(qn$index)"]
+    set fault [spice::fault_in $answer]
+    set figures [lmap {whole value} [regexp -all -inline -line {^\S.*\s=\s+([-+0-9.eE]+)$} $answer] {set value}]
+    set numbers [lmap figure $figures {string is double -strict $figure}]
+    if {$fault ne "" || [llength $figures] != 3 || 0 in $numbers} {
+        error "no leakage figure for state $state: [string trim $answer]"
+    }
+    lassign $figures power q qn
+    if {($q > 0.5 * $vdd) != $stored || ($qn > 0.5 * $vdd) == $stored} {
+        error "state $state did not hold at the operating point (Q $q, Q_N $qn)"
+    }
+    return $power
 }
 
 # CLK to Q of a capture whose D change is placed by the edge dicts, less

@@ -286,27 +286,14 @@ proc puf::leakage_deck {cell setup netlist} {
 proc puf::leakage_table {session setup} {
     set vdd [dict get $setup vdd]
     set vchar [dict get $setup vchar]
-    set answer [spice::ask $session op]
-    set fault [spice::fault_in $answer]
-    if {$fault ne ""} {
-        error "operating point failed: $fault"
-    }
+    flop::operating_point $session
     set result {}
     set index 0
     foreach state [leakage_states] {
         lassign $state clock stored
         set level [expr {$clock ? $vchar : 0}]
-        set answer [spice::ask $session \
-            "print -($vdd * i(vpwr$index) + $vdd * i(vpb$index) + $level * i(vclk$index)) v(q$index) v(qn$index)"]
-        set figures [lmap {line value} [regexp -all -inline -line {^\S.*\s=\s+(\S+)$} $answer] {set value}]
-        if {[spice::fault_in $answer] ne "" || [llength $figures] != 3
-                || 0 in [lmap figure $figures {string is double -strict $figure}]} {
-            error "no leakage figure for state $state: [string trim $answer]"
-        }
-        lassign $figures power q qn
-        if {($q > 0.5 * $vdd) != $stored || ($qn > 0.5 * $vdd) == $stored} {
-            error "state $state did not hold at the operating point (Q $q, Q_N $qn)"
-        }
+        set expression "-($vdd * i(vpwr$index) + $vdd * i(vpb$index) + $level * i(vclk$index))"
+        set power [flop::held_power $session $index $expression $vdd $stored $state]
         lappend result [join [list [expr {$clock ? "CLK" : "!CLK"}] [expr {$stored ? "Q" : "!Q"}]] &] \
             [expr {$power * 1e9}]
         incr index

@@ -96,15 +96,19 @@ First review
      - medium
      - The binding rows judge the 192 pooled draws per temperature at 5 %, with the 95 %
        upper bound printed. Per-drive rates are printed.
-     - Spec rows puf_flip_m40 and puf_flip_125. sapuf issue: bench puf not built yet.
+     - Spec rows puf_flip_m40 and puf_flip_125 on benches/puf.py, which prints each
+       share with its 95 % upper bound. Only sapuf_1 is drawn, so the rows judge its 64
+       instances a seed, and the pooled 192 stand in signoff/pending
+       (release:row:puf_pooled) until sapuf_2 and sapuf_4 are drawn.
    * - R8
      - ngspice ``reset`` puts the temperature back to 27 C while keeping the mismatch, so
        a one-run PUF deck reads no flips.
      - high
      - The deck changes temperature with ``option temp`` only, and prints a
        temperature-sensitive figure at each temperature, which the study checks.
-     - A test that plants a reset in a copy of the PUF deck and expects the study to
-       fail. sapuf issue: not built yet.
+     - tests/test_puf.py plants a ``reset`` before the -40 C run in a copy of the
+       2-instance deck and runs it with ngspice, and benches/puf.py refuses the run,
+       because the latch current did not move from 27 C (doc/puf.rst, The PUF bench).
    * - R9
      - 7 x 7 tables and bisection put characterisation over its budget line, and the
        first random-bit bench needed hours.
@@ -177,11 +181,11 @@ and, for case 1, ran the flop at the slow corner.
      - The slave NAND gives Miller load to whichever of P and PB must switch its output,
        so an instance with a small offset tends to repeat the slave's previous state, and
        a study that reads from one start state can count it as stable.
-     - not built yet
+     - built
      - At each temperature every instance is read twice, with the slave preset to 0 and
-       to 1, and counts as flipped if any of its answers differs. Spec rows
-       puf_flip_m40, puf_flip_125 and puf_ones carry the rule for the PUF study. sapuf
-       issue: bench puf not built yet.
+       to 1, and counts as flipped if any of its answers differs (benches/puf.py, tested
+       in tests/test_puf.py with an instance that differs only between presets). Spec
+       rows puf_flip_m40, puf_flip_125 and puf_ones carry the rule.
    * - 5
      - With the diode-connected nfet between VPWR and the follower's drain, the
        follower's gate is still at VPWR, so the two devices act as one longer nfet and X
@@ -365,9 +369,11 @@ Found by runs on the drawn lvt cell
      - sapuf and rndbit put the P-gated (PB-gated) nfet next to VGND. The flop keeps its
        own order, which is faster (23 to 37 ps at ss_n40C_1v60) and made no difference to
        its misses in M3; the redrawn rcsff_1 keeps it.
-     - The PUF bench's preset-dependent count and a test that fails when a sapuf NAND stack
-       has the P-gated device on the output side. Not built yet: they come with sapuf_1,
-       which is not drawn (signoff/pending).
+     - The PUF bench's preset-dependent count, and ``studies/cdlcheck.py --next-to P=VGND
+       --next-to PB=VGND`` in tests/test_cdl.py on cdl/sapuf_1.cdl and on two cases with
+       a stack turned over. ``make puf-stack`` (seeds 11 to 14) found 9 of 256 answers
+       preset-dependent at 27 C as drawn against 76 with the flop's order on the same
+       extracted netlist (doc/puf.rst, The two stack orders).
    * - M5
      - With the stack swapped, 73.6 % of PUF answers are 1 and every temperature flip goes
        one way, because PB carries 0.404 um2 of P2 and P4 drain diffusion against 0.168
@@ -376,7 +382,11 @@ Found by runs on the drawn lvt cell
      - sapuf draws P and PB mirror-symmetric down to every device's diffusion, prints the
        nominal P-PB imbalance, and the PUF study sweeps N2 upward for the smallest preset
        pull.
-     - The sapuf_1 issue and the PUF study. Not built yet (signoff/pending).
+     - sapuf_1 is drawn mirror-symmetric, and tests/test_mirror.py holds P and PB of its
+       extracted netlist to equal diffusion and gate area with studies/mirror.py. The
+       bench prints the split of P and PB as CLK rises: -1.6 to -2.2 mV on the nominal
+       cell, from the crossing tracks, with 0.58 ones over seeds 11 to 14 (doc/puf.rst).
+       The N2 sweep for the smallest preset pull is the PUF study's, not built yet.
 
 Review of the random-bit plan
 -----------------------------
