@@ -22,3 +22,13 @@ proc cdl::um {cell key field value} {
     }
     return [format %g $value]
 }
+
+# A subcircuit of devices {name size-key {drain gate source body} ...}
+proc cdl::subckt {cell ports devices} {
+    set text ".subckt $cell [join $ports]\n"
+    foreach {name key terminals} $devices {
+        append text [cdl::device $cell $name $key $terminals] "\n"
+    }
+    append text ".ends $cell\n"
+    return $text
+}

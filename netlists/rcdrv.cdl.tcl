@@ -17,10 +17,5 @@ proc cdl::rcdrv {cell} {
         NBB   bleeder_bottom  {M    X    VGND VNB}
     }
 
-    set text ".subckt $cell [join $ports]\n"
-    foreach {name key terminals} $devices {
-        append text [cdl::device $cell $name $key $terminals] "\n"
-    }
-    append text ".ends $cell\n"
-    return $text
+    return [cdl::subckt $cell $ports $devices]
 }

@@ -30,10 +30,5 @@ proc cdl::sapuf {cell} {
         PB2   pb2   {Q_N  Q    VPWR VPB}
     }
 
-    set text ".subckt $cell [join $ports]\n"
-    foreach {name key terminals} $devices {
-        append text [cdl::device $cell $name $key $terminals] "\n"
-    }
-    append text ".ends $cell\n"
-    return $text
+    return [cdl::subckt $cell $ports $devices]
 }
