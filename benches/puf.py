@@ -29,10 +29,12 @@ LEVEL_TOLERANCE = 0.005
 RAIL_SHARE = 0.1
 # P and PB of one held instance may differ by their currents through 1 ohm
 HOLD_TOLERANCE = 1e-3
-# The latch current at the held level moved by 11 % from 27 to -40 C and by
-# 14 % to 125 C at tt on the schematic. A run that stayed at one temperature
-# repeats it to the last digit.
-LATCH_MOVE = 0.02
+# The current of the deck's reference nfet, in weak inversion, must rise at
+# least this much from -40 to 27 C and from 27 to 125 C. It rises by an order
+# of magnitude or more, while the latch current can stand still between 27
+# and 125 C (at ss_100C_1v60 it moved by 0.7 %). A run that stayed at one
+# temperature repeats the current to the last digit.
+REFERENCE_RISE = 1.5
 CONFIDENCE = 0.95
 MISS_COLUMNS = "seed instance temp_c predicted answer_preset0 answer_preset1"
 
@@ -123,8 +125,9 @@ def count(answers):
 # Operating points
 
 def parse_ops(path, instances):
-    """Returns the marked instances and {temperature name: [(p, pb, tie nA, sink uA)]}
-    from the deck's lines: instances N, marked I, op TEMP I P PB TIE SINK."""
+    """Returns the marked instances, {temperature name: [(p, pb, tie nA, sink uA)]}
+    and {temperature name: reference current nA} from the deck's lines:
+    instances N, marked I, op TEMP I P PB TIE SINK, reference TEMP NA."""
     names = {celsius: name for name, celsius in TEMPERATURES.items()}
     try:
         with open(path) as handle:
@@ -134,6 +137,7 @@ def parse_ops(path, instances):
     declared = None
     marked = []
     ops = {name: {} for name in TEMPERATURES}
+    references = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         where = f"{path} line {number}"
@@ -142,6 +146,11 @@ def parse_ops(path, instances):
                 declared = int(fields[1])
             elif fields[:1] == ["marked"] and len(fields) == 2:
                 marked.append(int(fields[1]))
+            elif fields[:1] == ["reference"] and len(fields) == 3:
+                celsius, value = int(fields[1]), float(fields[2])
+                if celsius not in names or names[celsius] in references or not math.isfinite(value):
+                    raise ValueError
+                references[names[celsius]] = value
             elif fields[:1] == ["op"] and len(fields) == 7:
                 celsius, instance = int(fields[1]), int(fields[2])
                 values = tuple(float(field) for field in fields[3:])
@@ -168,12 +177,16 @@ def parse_ops(path, instances):
     for instance in marked:
         if not 0 <= instance < instances:
             raise PufError(f"{path}: the marked instance {instance} is not in the deck")
-    return marked, {name: [found[i] for i in range(instances)] for name, found in ops.items()}
+    missing = [str(TEMPERATURES[name]) for name in TEMPERATURES if name not in references]
+    if missing:
+        raise PufError(f"{path}: no reference current at {', '.join(missing)} C")
+    return marked, {name: [found[i] for i in range(instances)] for name, found in ops.items()}, references
 
 
-def check_ops(ops):
-    """P and PB must be held together, and the latch current must move with
-    temperature. Returns the mean latch current in uA at each temperature."""
+def check_ops(ops, references):
+    """P and PB must be held together, and the reference current must rise
+    from -40 to 27 C and on to 125 C. Returns the mean latch current in uA at
+    each temperature."""
     latch = {}
     for name, rows in ops.items():
         for instance, (p, pb, _, _) in enumerate(rows):
@@ -181,10 +194,11 @@ def check_ops(ops):
                 raise PufError(f"P and PB of xi{instance} are {p:.4f} V and {pb:.4f} V at "
                                f"{TEMPERATURES[name]} C, so they were not held at the operating point")
         latch[name] = sum(row[3] for row in rows) / len(rows)
-    for name, current in latch.items():
-        if name != BASE and abs(current - latch[BASE]) < LATCH_MOVE * abs(latch[BASE]):
-            raise PufError(f"the mean latch current at {TEMPERATURES[name]} C is {current:.6g} uA, within "
-                           f"{LATCH_MOVE:.0%} of {latch[BASE]:.6g} uA at 27 C, so the temperature did not change")
+    for colder, warmer in (("m40", "27"), ("27", "125")):
+        if not references[warmer] >= REFERENCE_RISE * references[colder] > 0:
+            raise PufError(f"the reference current is {references[colder]:.6g} nA at {TEMPERATURES[colder]} C "
+                           f"and {references[warmer]:.6g} nA at {TEMPERATURES[warmer]} C, less than a rise of "
+                           f"{REFERENCE_RISE:g} times, so the temperature did not change")
     return latch
 
 
@@ -295,8 +309,8 @@ def imbalance(ops, marked):
 
 def report(args, path, vdd, vchar):
     folder = os.path.dirname(path) or "."
-    marked, ops = parse_ops(path, args.instances)
-    check_ops(ops)
+    marked, ops, references = parse_ops(path, args.instances)
+    check_ops(ops, references)
     answers = {}
     splits = {}
     unsettled = 0

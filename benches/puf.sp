@@ -593,8 +593,12 @@ VP63 hp63 level 0
 SPB63 xi63.pb hpb63 hold 0 holdsw
 VPB63 hpb63 level 0
 
+VREF vdd refd 0
+VREFG refg 0 0.25
+XREF refd refg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+
 .control
-save v(clk) v(force) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14) v(qn15) v(qn16) v(qn17) v(qn18) v(qn19) v(qn20) v(qn21) v(qn22) v(qn23) v(qn24) v(qn25) v(qn26) v(qn27) v(qn28) v(qn29) v(qn30) v(qn31) v(qn32) v(qn33) v(qn34) v(qn35) v(qn36) v(qn37) v(qn38) v(qn39) v(qn40) v(qn41) v(qn42) v(qn43) v(qn44) v(qn45) v(qn46) v(qn47) v(qn48) v(qn49) v(qn50) v(qn51) v(qn52) v(qn53) v(qn54) v(qn55) v(qn56) v(qn57) v(qn58) v(qn59) v(qn60) v(qn61) v(qn62) v(qn63) v(xi0.p) v(xi0.pb) v(xi1.p) v(xi1.pb) v(xi2.p) v(xi2.pb) v(xi3.p) v(xi3.pb) v(xi4.p) v(xi4.pb) v(xi5.p) v(xi5.pb) v(xi6.p) v(xi6.pb) v(xi7.p) v(xi7.pb) v(xi8.p) v(xi8.pb) v(xi9.p) v(xi9.pb) v(xi10.p) v(xi10.pb) v(xi11.p) v(xi11.pb) v(xi12.p) v(xi12.pb) v(xi13.p) v(xi13.pb) v(xi14.p) v(xi14.pb) v(xi15.p) v(xi15.pb) v(xi16.p) v(xi16.pb) v(xi17.p) v(xi17.pb) v(xi18.p) v(xi18.pb) v(xi19.p) v(xi19.pb) v(xi20.p) v(xi20.pb) v(xi21.p) v(xi21.pb) v(xi22.p) v(xi22.pb) v(xi23.p) v(xi23.pb) v(xi24.p) v(xi24.pb) v(xi25.p) v(xi25.pb) v(xi26.p) v(xi26.pb) v(xi27.p) v(xi27.pb) v(xi28.p) v(xi28.pb) v(xi29.p) v(xi29.pb) v(xi30.p) v(xi30.pb) v(xi31.p) v(xi31.pb) v(xi32.p) v(xi32.pb) v(xi33.p) v(xi33.pb) v(xi34.p) v(xi34.pb) v(xi35.p) v(xi35.pb) v(xi36.p) v(xi36.pb) v(xi37.p) v(xi37.pb) v(xi38.p) v(xi38.pb) v(xi39.p) v(xi39.pb) v(xi40.p) v(xi40.pb) v(xi41.p) v(xi41.pb) v(xi42.p) v(xi42.pb) v(xi43.p) v(xi43.pb) v(xi44.p) v(xi44.pb) v(xi45.p) v(xi45.pb) v(xi46.p) v(xi46.pb) v(xi47.p) v(xi47.pb) v(xi48.p) v(xi48.pb) v(xi49.p) v(xi49.pb) v(xi50.p) v(xi50.pb) v(xi51.p) v(xi51.pb) v(xi52.p) v(xi52.pb) v(xi53.p) v(xi53.pb) v(xi54.p) v(xi54.pb) v(xi55.p) v(xi55.pb) v(xi56.p) v(xi56.pb) v(xi57.p) v(xi57.pb) v(xi58.p) v(xi58.pb) v(xi59.p) v(xi59.pb) v(xi60.p) v(xi60.pb) v(xi61.p) v(xi61.pb) v(xi62.p) v(xi62.pb) v(xi63.p) v(xi63.pb) v(xi0.p) v(xi0.pb) i(vp0) i(vpb0) v(xi1.p) v(xi1.pb) i(vp1) i(vpb1) v(xi2.p) v(xi2.pb) i(vp2) i(vpb2) v(xi3.p) v(xi3.pb) i(vp3) i(vpb3) v(xi4.p) v(xi4.pb) i(vp4) i(vpb4) v(xi5.p) v(xi5.pb) i(vp5) i(vpb5) v(xi6.p) v(xi6.pb) i(vp6) i(vpb6) v(xi7.p) v(xi7.pb) i(vp7) i(vpb7) v(xi8.p) v(xi8.pb) i(vp8) i(vpb8) v(xi9.p) v(xi9.pb) i(vp9) i(vpb9) v(xi10.p) v(xi10.pb) i(vp10) i(vpb10) v(xi11.p) v(xi11.pb) i(vp11) i(vpb11) v(xi12.p) v(xi12.pb) i(vp12) i(vpb12) v(xi13.p) v(xi13.pb) i(vp13) i(vpb13) v(xi14.p) v(xi14.pb) i(vp14) i(vpb14) v(xi15.p) v(xi15.pb) i(vp15) i(vpb15) v(xi16.p) v(xi16.pb) i(vp16) i(vpb16) v(xi17.p) v(xi17.pb) i(vp17) i(vpb17) v(xi18.p) v(xi18.pb) i(vp18) i(vpb18) v(xi19.p) v(xi19.pb) i(vp19) i(vpb19) v(xi20.p) v(xi20.pb) i(vp20) i(vpb20) v(xi21.p) v(xi21.pb) i(vp21) i(vpb21) v(xi22.p) v(xi22.pb) i(vp22) i(vpb22) v(xi23.p) v(xi23.pb) i(vp23) i(vpb23) v(xi24.p) v(xi24.pb) i(vp24) i(vpb24) v(xi25.p) v(xi25.pb) i(vp25) i(vpb25) v(xi26.p) v(xi26.pb) i(vp26) i(vpb26) v(xi27.p) v(xi27.pb) i(vp27) i(vpb27) v(xi28.p) v(xi28.pb) i(vp28) i(vpb28) v(xi29.p) v(xi29.pb) i(vp29) i(vpb29) v(xi30.p) v(xi30.pb) i(vp30) i(vpb30) v(xi31.p) v(xi31.pb) i(vp31) i(vpb31) v(xi32.p) v(xi32.pb) i(vp32) i(vpb32) v(xi33.p) v(xi33.pb) i(vp33) i(vpb33) v(xi34.p) v(xi34.pb) i(vp34) i(vpb34) v(xi35.p) v(xi35.pb) i(vp35) i(vpb35) v(xi36.p) v(xi36.pb) i(vp36) i(vpb36) v(xi37.p) v(xi37.pb) i(vp37) i(vpb37) v(xi38.p) v(xi38.pb) i(vp38) i(vpb38) v(xi39.p) v(xi39.pb) i(vp39) i(vpb39) v(xi40.p) v(xi40.pb) i(vp40) i(vpb40) v(xi41.p) v(xi41.pb) i(vp41) i(vpb41) v(xi42.p) v(xi42.pb) i(vp42) i(vpb42) v(xi43.p) v(xi43.pb) i(vp43) i(vpb43) v(xi44.p) v(xi44.pb) i(vp44) i(vpb44) v(xi45.p) v(xi45.pb) i(vp45) i(vpb45) v(xi46.p) v(xi46.pb) i(vp46) i(vpb46) v(xi47.p) v(xi47.pb) i(vp47) i(vpb47) v(xi48.p) v(xi48.pb) i(vp48) i(vpb48) v(xi49.p) v(xi49.pb) i(vp49) i(vpb49) v(xi50.p) v(xi50.pb) i(vp50) i(vpb50) v(xi51.p) v(xi51.pb) i(vp51) i(vpb51) v(xi52.p) v(xi52.pb) i(vp52) i(vpb52) v(xi53.p) v(xi53.pb) i(vp53) i(vpb53) v(xi54.p) v(xi54.pb) i(vp54) i(vpb54) v(xi55.p) v(xi55.pb) i(vp55) i(vpb55) v(xi56.p) v(xi56.pb) i(vp56) i(vpb56) v(xi57.p) v(xi57.pb) i(vp57) i(vpb57) v(xi58.p) v(xi58.pb) i(vp58) i(vpb58) v(xi59.p) v(xi59.pb) i(vp59) i(vpb59) v(xi60.p) v(xi60.pb) i(vp60) i(vpb60) v(xi61.p) v(xi61.pb) i(vp61) i(vpb61) v(xi62.p) v(xi62.pb) i(vp62) i(vpb62) v(xi63.p) v(xi63.pb) i(vp63) i(vpb63)
+save v(clk) v(force) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14) v(qn15) v(qn16) v(qn17) v(qn18) v(qn19) v(qn20) v(qn21) v(qn22) v(qn23) v(qn24) v(qn25) v(qn26) v(qn27) v(qn28) v(qn29) v(qn30) v(qn31) v(qn32) v(qn33) v(qn34) v(qn35) v(qn36) v(qn37) v(qn38) v(qn39) v(qn40) v(qn41) v(qn42) v(qn43) v(qn44) v(qn45) v(qn46) v(qn47) v(qn48) v(qn49) v(qn50) v(qn51) v(qn52) v(qn53) v(qn54) v(qn55) v(qn56) v(qn57) v(qn58) v(qn59) v(qn60) v(qn61) v(qn62) v(qn63) v(xi0.p) v(xi0.pb) v(xi1.p) v(xi1.pb) v(xi2.p) v(xi2.pb) v(xi3.p) v(xi3.pb) v(xi4.p) v(xi4.pb) v(xi5.p) v(xi5.pb) v(xi6.p) v(xi6.pb) v(xi7.p) v(xi7.pb) v(xi8.p) v(xi8.pb) v(xi9.p) v(xi9.pb) v(xi10.p) v(xi10.pb) v(xi11.p) v(xi11.pb) v(xi12.p) v(xi12.pb) v(xi13.p) v(xi13.pb) v(xi14.p) v(xi14.pb) v(xi15.p) v(xi15.pb) v(xi16.p) v(xi16.pb) v(xi17.p) v(xi17.pb) v(xi18.p) v(xi18.pb) v(xi19.p) v(xi19.pb) v(xi20.p) v(xi20.pb) v(xi21.p) v(xi21.pb) v(xi22.p) v(xi22.pb) v(xi23.p) v(xi23.pb) v(xi24.p) v(xi24.pb) v(xi25.p) v(xi25.pb) v(xi26.p) v(xi26.pb) v(xi27.p) v(xi27.pb) v(xi28.p) v(xi28.pb) v(xi29.p) v(xi29.pb) v(xi30.p) v(xi30.pb) v(xi31.p) v(xi31.pb) v(xi32.p) v(xi32.pb) v(xi33.p) v(xi33.pb) v(xi34.p) v(xi34.pb) v(xi35.p) v(xi35.pb) v(xi36.p) v(xi36.pb) v(xi37.p) v(xi37.pb) v(xi38.p) v(xi38.pb) v(xi39.p) v(xi39.pb) v(xi40.p) v(xi40.pb) v(xi41.p) v(xi41.pb) v(xi42.p) v(xi42.pb) v(xi43.p) v(xi43.pb) v(xi44.p) v(xi44.pb) v(xi45.p) v(xi45.pb) v(xi46.p) v(xi46.pb) v(xi47.p) v(xi47.pb) v(xi48.p) v(xi48.pb) v(xi49.p) v(xi49.pb) v(xi50.p) v(xi50.pb) v(xi51.p) v(xi51.pb) v(xi52.p) v(xi52.pb) v(xi53.p) v(xi53.pb) v(xi54.p) v(xi54.pb) v(xi55.p) v(xi55.pb) v(xi56.p) v(xi56.pb) v(xi57.p) v(xi57.pb) v(xi58.p) v(xi58.pb) v(xi59.p) v(xi59.pb) v(xi60.p) v(xi60.pb) v(xi61.p) v(xi61.pb) v(xi62.p) v(xi62.pb) v(xi63.p) v(xi63.pb) i(vref) v(xi0.p) v(xi0.pb) i(vp0) i(vpb0) v(xi1.p) v(xi1.pb) i(vp1) i(vpb1) v(xi2.p) v(xi2.pb) i(vp2) i(vpb2) v(xi3.p) v(xi3.pb) i(vp3) i(vpb3) v(xi4.p) v(xi4.pb) i(vp4) i(vpb4) v(xi5.p) v(xi5.pb) i(vp5) i(vpb5) v(xi6.p) v(xi6.pb) i(vp6) i(vpb6) v(xi7.p) v(xi7.pb) i(vp7) i(vpb7) v(xi8.p) v(xi8.pb) i(vp8) i(vpb8) v(xi9.p) v(xi9.pb) i(vp9) i(vpb9) v(xi10.p) v(xi10.pb) i(vp10) i(vpb10) v(xi11.p) v(xi11.pb) i(vp11) i(vpb11) v(xi12.p) v(xi12.pb) i(vp12) i(vpb12) v(xi13.p) v(xi13.pb) i(vp13) i(vpb13) v(xi14.p) v(xi14.pb) i(vp14) i(vpb14) v(xi15.p) v(xi15.pb) i(vp15) i(vpb15) v(xi16.p) v(xi16.pb) i(vp16) i(vpb16) v(xi17.p) v(xi17.pb) i(vp17) i(vpb17) v(xi18.p) v(xi18.pb) i(vp18) i(vpb18) v(xi19.p) v(xi19.pb) i(vp19) i(vpb19) v(xi20.p) v(xi20.pb) i(vp20) i(vpb20) v(xi21.p) v(xi21.pb) i(vp21) i(vpb21) v(xi22.p) v(xi22.pb) i(vp22) i(vpb22) v(xi23.p) v(xi23.pb) i(vp23) i(vpb23) v(xi24.p) v(xi24.pb) i(vp24) i(vpb24) v(xi25.p) v(xi25.pb) i(vp25) i(vpb25) v(xi26.p) v(xi26.pb) i(vp26) i(vpb26) v(xi27.p) v(xi27.pb) i(vp27) i(vpb27) v(xi28.p) v(xi28.pb) i(vp28) i(vpb28) v(xi29.p) v(xi29.pb) i(vp29) i(vpb29) v(xi30.p) v(xi30.pb) i(vp30) i(vpb30) v(xi31.p) v(xi31.pb) i(vp31) i(vpb31) v(xi32.p) v(xi32.pb) i(vp32) i(vpb32) v(xi33.p) v(xi33.pb) i(vp33) i(vpb33) v(xi34.p) v(xi34.pb) i(vp34) i(vpb34) v(xi35.p) v(xi35.pb) i(vp35) i(vpb35) v(xi36.p) v(xi36.pb) i(vp36) i(vpb36) v(xi37.p) v(xi37.pb) i(vp37) i(vpb37) v(xi38.p) v(xi38.pb) i(vp38) i(vpb38) v(xi39.p) v(xi39.pb) i(vp39) i(vpb39) v(xi40.p) v(xi40.pb) i(vp40) i(vpb40) v(xi41.p) v(xi41.pb) i(vp41) i(vpb41) v(xi42.p) v(xi42.pb) i(vp42) i(vpb42) v(xi43.p) v(xi43.pb) i(vp43) i(vpb43) v(xi44.p) v(xi44.pb) i(vp44) i(vpb44) v(xi45.p) v(xi45.pb) i(vp45) i(vpb45) v(xi46.p) v(xi46.pb) i(vp46) i(vpb46) v(xi47.p) v(xi47.pb) i(vp47) i(vpb47) v(xi48.p) v(xi48.pb) i(vp48) i(vpb48) v(xi49.p) v(xi49.pb) i(vp49) i(vpb49) v(xi50.p) v(xi50.pb) i(vp50) i(vpb50) v(xi51.p) v(xi51.pb) i(vp51) i(vpb51) v(xi52.p) v(xi52.pb) i(vp52) i(vpb52) v(xi53.p) v(xi53.pb) i(vp53) i(vpb53) v(xi54.p) v(xi54.pb) i(vp54) i(vpb54) v(xi55.p) v(xi55.pb) i(vp55) i(vpb55) v(xi56.p) v(xi56.pb) i(vp56) i(vpb56) v(xi57.p) v(xi57.pb) i(vp57) i(vpb57) v(xi58.p) v(xi58.pb) i(vp58) i(vpb58) v(xi59.p) v(xi59.pb) i(vp59) i(vpb59) v(xi60.p) v(xi60.pb) i(vp60) i(vpb60) v(xi61.p) v(xi61.pb) i(vp61) i(vpb61) v(xi62.p) v(xi62.pb) i(vp62) i(vpb62) v(xi63.p) v(xi63.pb) i(vp63) i(vpb63)
 set wr_singlescale
 set wr_vecnames
 echo "instances 64" > puf.txt
@@ -613,6 +617,9 @@ let latch_ua = latch_ua + sink_ua / 64
 echo "op 27 $i $&p $&pb $&tie_na $&sink_ua" >> puf.txt
 end
 echo "latch_27_ua = $&latch_ua"
+let reference_na = i(vref) * 1e9
+echo "reference 27 $&reference_na" >> puf.txt
+echo "reference_27_na = $&reference_na"
 alter vhold dc = 0
 tran 50p 19.5n
 wrdata puf_27.txt v(clk) v(force) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14) v(qn15) v(qn16) v(qn17) v(qn18) v(qn19) v(qn20) v(qn21) v(qn22) v(qn23) v(qn24) v(qn25) v(qn26) v(qn27) v(qn28) v(qn29) v(qn30) v(qn31) v(qn32) v(qn33) v(qn34) v(qn35) v(qn36) v(qn37) v(qn38) v(qn39) v(qn40) v(qn41) v(qn42) v(qn43) v(qn44) v(qn45) v(qn46) v(qn47) v(qn48) v(qn49) v(qn50) v(qn51) v(qn52) v(qn53) v(qn54) v(qn55) v(qn56) v(qn57) v(qn58) v(qn59) v(qn60) v(qn61) v(qn62) v(qn63) v(xi0.p) v(xi0.pb) v(xi1.p) v(xi1.pb) v(xi2.p) v(xi2.pb) v(xi3.p) v(xi3.pb) v(xi4.p) v(xi4.pb) v(xi5.p) v(xi5.pb) v(xi6.p) v(xi6.pb) v(xi7.p) v(xi7.pb) v(xi8.p) v(xi8.pb) v(xi9.p) v(xi9.pb) v(xi10.p) v(xi10.pb) v(xi11.p) v(xi11.pb) v(xi12.p) v(xi12.pb) v(xi13.p) v(xi13.pb) v(xi14.p) v(xi14.pb) v(xi15.p) v(xi15.pb) v(xi16.p) v(xi16.pb) v(xi17.p) v(xi17.pb) v(xi18.p) v(xi18.pb) v(xi19.p) v(xi19.pb) v(xi20.p) v(xi20.pb) v(xi21.p) v(xi21.pb) v(xi22.p) v(xi22.pb) v(xi23.p) v(xi23.pb) v(xi24.p) v(xi24.pb) v(xi25.p) v(xi25.pb) v(xi26.p) v(xi26.pb) v(xi27.p) v(xi27.pb) v(xi28.p) v(xi28.pb) v(xi29.p) v(xi29.pb) v(xi30.p) v(xi30.pb) v(xi31.p) v(xi31.pb) v(xi32.p) v(xi32.pb) v(xi33.p) v(xi33.pb) v(xi34.p) v(xi34.pb) v(xi35.p) v(xi35.pb) v(xi36.p) v(xi36.pb) v(xi37.p) v(xi37.pb) v(xi38.p) v(xi38.pb) v(xi39.p) v(xi39.pb) v(xi40.p) v(xi40.pb) v(xi41.p) v(xi41.pb) v(xi42.p) v(xi42.pb) v(xi43.p) v(xi43.pb) v(xi44.p) v(xi44.pb) v(xi45.p) v(xi45.pb) v(xi46.p) v(xi46.pb) v(xi47.p) v(xi47.pb) v(xi48.p) v(xi48.pb) v(xi49.p) v(xi49.pb) v(xi50.p) v(xi50.pb) v(xi51.p) v(xi51.pb) v(xi52.p) v(xi52.pb) v(xi53.p) v(xi53.pb) v(xi54.p) v(xi54.pb) v(xi55.p) v(xi55.pb) v(xi56.p) v(xi56.pb) v(xi57.p) v(xi57.pb) v(xi58.p) v(xi58.pb) v(xi59.p) v(xi59.pb) v(xi60.p) v(xi60.pb) v(xi61.p) v(xi61.pb) v(xi62.p) v(xi62.pb) v(xi63.p) v(xi63.pb)
@@ -630,6 +637,9 @@ let latch_ua = latch_ua + sink_ua / 64
 echo "op -40 $i $&p $&pb $&tie_na $&sink_ua" >> puf.txt
 end
 echo "latch_m40_ua = $&latch_ua"
+let reference_na = i(vref) * 1e9
+echo "reference -40 $&reference_na" >> puf.txt
+echo "reference_m40_na = $&reference_na"
 alter vhold dc = 0
 tran 50p 19.5n
 wrdata puf_m40.txt v(clk) v(force) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14) v(qn15) v(qn16) v(qn17) v(qn18) v(qn19) v(qn20) v(qn21) v(qn22) v(qn23) v(qn24) v(qn25) v(qn26) v(qn27) v(qn28) v(qn29) v(qn30) v(qn31) v(qn32) v(qn33) v(qn34) v(qn35) v(qn36) v(qn37) v(qn38) v(qn39) v(qn40) v(qn41) v(qn42) v(qn43) v(qn44) v(qn45) v(qn46) v(qn47) v(qn48) v(qn49) v(qn50) v(qn51) v(qn52) v(qn53) v(qn54) v(qn55) v(qn56) v(qn57) v(qn58) v(qn59) v(qn60) v(qn61) v(qn62) v(qn63) v(xi0.p) v(xi0.pb) v(xi1.p) v(xi1.pb) v(xi2.p) v(xi2.pb) v(xi3.p) v(xi3.pb) v(xi4.p) v(xi4.pb) v(xi5.p) v(xi5.pb) v(xi6.p) v(xi6.pb) v(xi7.p) v(xi7.pb) v(xi8.p) v(xi8.pb) v(xi9.p) v(xi9.pb) v(xi10.p) v(xi10.pb) v(xi11.p) v(xi11.pb) v(xi12.p) v(xi12.pb) v(xi13.p) v(xi13.pb) v(xi14.p) v(xi14.pb) v(xi15.p) v(xi15.pb) v(xi16.p) v(xi16.pb) v(xi17.p) v(xi17.pb) v(xi18.p) v(xi18.pb) v(xi19.p) v(xi19.pb) v(xi20.p) v(xi20.pb) v(xi21.p) v(xi21.pb) v(xi22.p) v(xi22.pb) v(xi23.p) v(xi23.pb) v(xi24.p) v(xi24.pb) v(xi25.p) v(xi25.pb) v(xi26.p) v(xi26.pb) v(xi27.p) v(xi27.pb) v(xi28.p) v(xi28.pb) v(xi29.p) v(xi29.pb) v(xi30.p) v(xi30.pb) v(xi31.p) v(xi31.pb) v(xi32.p) v(xi32.pb) v(xi33.p) v(xi33.pb) v(xi34.p) v(xi34.pb) v(xi35.p) v(xi35.pb) v(xi36.p) v(xi36.pb) v(xi37.p) v(xi37.pb) v(xi38.p) v(xi38.pb) v(xi39.p) v(xi39.pb) v(xi40.p) v(xi40.pb) v(xi41.p) v(xi41.pb) v(xi42.p) v(xi42.pb) v(xi43.p) v(xi43.pb) v(xi44.p) v(xi44.pb) v(xi45.p) v(xi45.pb) v(xi46.p) v(xi46.pb) v(xi47.p) v(xi47.pb) v(xi48.p) v(xi48.pb) v(xi49.p) v(xi49.pb) v(xi50.p) v(xi50.pb) v(xi51.p) v(xi51.pb) v(xi52.p) v(xi52.pb) v(xi53.p) v(xi53.pb) v(xi54.p) v(xi54.pb) v(xi55.p) v(xi55.pb) v(xi56.p) v(xi56.pb) v(xi57.p) v(xi57.pb) v(xi58.p) v(xi58.pb) v(xi59.p) v(xi59.pb) v(xi60.p) v(xi60.pb) v(xi61.p) v(xi61.pb) v(xi62.p) v(xi62.pb) v(xi63.p) v(xi63.pb)
@@ -647,6 +657,9 @@ let latch_ua = latch_ua + sink_ua / 64
 echo "op 125 $i $&p $&pb $&tie_na $&sink_ua" >> puf.txt
 end
 echo "latch_125_ua = $&latch_ua"
+let reference_na = i(vref) * 1e9
+echo "reference 125 $&reference_na" >> puf.txt
+echo "reference_125_na = $&reference_na"
 alter vhold dc = 0
 tran 50p 19.5n
 wrdata puf_125.txt v(clk) v(force) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14) v(qn15) v(qn16) v(qn17) v(qn18) v(qn19) v(qn20) v(qn21) v(qn22) v(qn23) v(qn24) v(qn25) v(qn26) v(qn27) v(qn28) v(qn29) v(qn30) v(qn31) v(qn32) v(qn33) v(qn34) v(qn35) v(qn36) v(qn37) v(qn38) v(qn39) v(qn40) v(qn41) v(qn42) v(qn43) v(qn44) v(qn45) v(qn46) v(qn47) v(qn48) v(qn49) v(qn50) v(qn51) v(qn52) v(qn53) v(qn54) v(qn55) v(qn56) v(qn57) v(qn58) v(qn59) v(qn60) v(qn61) v(qn62) v(qn63) v(xi0.p) v(xi0.pb) v(xi1.p) v(xi1.pb) v(xi2.p) v(xi2.pb) v(xi3.p) v(xi3.pb) v(xi4.p) v(xi4.pb) v(xi5.p) v(xi5.pb) v(xi6.p) v(xi6.pb) v(xi7.p) v(xi7.pb) v(xi8.p) v(xi8.pb) v(xi9.p) v(xi9.pb) v(xi10.p) v(xi10.pb) v(xi11.p) v(xi11.pb) v(xi12.p) v(xi12.pb) v(xi13.p) v(xi13.pb) v(xi14.p) v(xi14.pb) v(xi15.p) v(xi15.pb) v(xi16.p) v(xi16.pb) v(xi17.p) v(xi17.pb) v(xi18.p) v(xi18.pb) v(xi19.p) v(xi19.pb) v(xi20.p) v(xi20.pb) v(xi21.p) v(xi21.pb) v(xi22.p) v(xi22.pb) v(xi23.p) v(xi23.pb) v(xi24.p) v(xi24.pb) v(xi25.p) v(xi25.pb) v(xi26.p) v(xi26.pb) v(xi27.p) v(xi27.pb) v(xi28.p) v(xi28.pb) v(xi29.p) v(xi29.pb) v(xi30.p) v(xi30.pb) v(xi31.p) v(xi31.pb) v(xi32.p) v(xi32.pb) v(xi33.p) v(xi33.pb) v(xi34.p) v(xi34.pb) v(xi35.p) v(xi35.pb) v(xi36.p) v(xi36.pb) v(xi37.p) v(xi37.pb) v(xi38.p) v(xi38.pb) v(xi39.p) v(xi39.pb) v(xi40.p) v(xi40.pb) v(xi41.p) v(xi41.pb) v(xi42.p) v(xi42.pb) v(xi43.p) v(xi43.pb) v(xi44.p) v(xi44.pb) v(xi45.p) v(xi45.pb) v(xi46.p) v(xi46.pb) v(xi47.p) v(xi47.pb) v(xi48.p) v(xi48.pb) v(xi49.p) v(xi49.pb) v(xi50.p) v(xi50.pb) v(xi51.p) v(xi51.pb) v(xi52.p) v(xi52.pb) v(xi53.p) v(xi53.pb) v(xi54.p) v(xi54.pb) v(xi55.p) v(xi55.pb) v(xi56.p) v(xi56.pb) v(xi57.p) v(xi57.pb) v(xi58.p) v(xi58.pb) v(xi59.p) v(xi59.pb) v(xi60.p) v(xi60.pb) v(xi61.p) v(xi61.pb) v(xi62.p) v(xi62.pb) v(xi63.p) v(xi63.pb)

@@ -118,7 +118,7 @@ proc pufbench::body {instances} {
     set tran {v(clk) v(force)}
     set complement {}
     set split {}
-    set op {}
+    set op {i(vref)}
     set numbers {}
     for {set i 0} {$i < $instances} {incr i} {
         lappend lines \
@@ -138,7 +138,15 @@ proc pufbench::body {instances} {
         lappend numbers $i
     }
 
+    # An nfet in weak inversion, whose current shows that each temperature
+    # took effect. Its gate sits well under threshold, and its width keeps the
+    # current above what gmin passes at -40 C. It comes after the instances,
+    # because the kit draws mismatch in netlist order.
     lappend lines \
+        "" \
+        "VREF vdd refd 0" \
+        "VREFG refg 0 0.25" \
+        "XREF refd refg 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15" \
         "" \
         ".control" \
         "save [join [concat $tran $complement $split $op]]" \
@@ -169,6 +177,9 @@ proc pufbench::body {instances} {
             "echo \"op $celsius \$i \$&p \$&pb \$&tie_na \$&sink_ua\" >> puf.txt" \
             "end" \
             "echo \"latch_${name}_ua = \$&latch_ua\"" \
+            "let reference_na = i(vref) * 1e9" \
+            "echo \"reference $celsius \$&reference_na\" >> puf.txt" \
+            "echo \"reference_${name}_na = \$&reference_na\"" \
             "alter vhold dc = 0" \
             "tran ${step_ps}p [ns [stop_time]]" \
             "wrdata puf_$name.txt [join [concat $tran $complement $split]]"

@@ -28,6 +28,8 @@ WINDOWS = [(0.5e-9, 2.6e-9), (10.5e-9, 12.6e-9)]
 FORCE_CHANGE = 10.25e-9
 # mean latch current in uA at each temperature, as the schematic gives at tt
 LATCH = {27: 139.5, -40: 155.3, 125: 120.4}
+# current of the deck's reference nfet in nA, of the order the kit gives at tt
+REFERENCE = {27: 0.05, -40: 0.002, 125: 3.0}
 
 
 def ramp(t, start, width, low, high):
@@ -99,7 +101,8 @@ def write_waves(path, instances, peak=VCHAR, pulses=2, presets=(0, 1), splits=No
     return path
 
 
-def write_ops(path, ties, latch=LATCH, declared=None, marked=(0,), p=1.49993, pb=None, skip=()):
+def write_ops(path, ties, latch=LATCH, declared=None, marked=(0,), p=1.49993, pb=None, skip=(),
+              reference=REFERENCE):
     """ties: {celsius: [tie nA of each instance]}."""
     instances = len(next(iter(ties.values())))
     lines = [f"instances {instances if declared is None else declared}"]
@@ -109,6 +112,8 @@ def write_ops(path, ties, latch=LATCH, declared=None, marked=(0,), p=1.49993, pb
             continue
         for i, tie in enumerate(currents):
             lines.append(f"op {celsius} {i} {p} {p if pb is None else pb} {tie} {latch[celsius]}")
+        if celsius in reference:
+            lines.append(f"reference {celsius} {reference[celsius]}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -272,18 +277,36 @@ def test_prediction_sense(tie, predicted):
     assert puf.predicted(tie) == predicted
 
 
-@pytest.mark.parametrize("celsius, move, passes", [
-    (-40, 0.021, True), (-40, 0.019, False), (125, -0.021, True), (125, -0.019, False),
+@pytest.mark.parametrize("celsius, value, passes", [
+    # -40 C must be at most 27 C's 0.05 nA over 1.5, 125 C at least 1.5 times it
+    (-40, 0.0333, True), (-40, 0.0334, False), (125, 0.0751, True), (125, 0.0749, False),
 ])
-def test_latch_current_just_past_and_inside_its_move(tmp_path, celsius, move, passes):
-    latch = {27: 100.0, -40: 110.0, 125: 90.0}
-    latch[celsius] = 100.0 * (1 + move)
-    folder = write_run(tmp_path / "run", steady([(1, 1), (0, 0)]), latch=latch)
+def test_reference_current_just_inside_and_past_its_rise(tmp_path, celsius, value, passes):
+    reference = dict(REFERENCE)
+    reference[celsius] = value
+    folder = write_run(tmp_path / "run", steady([(1, 1), (0, 0)]), reference=reference)
     result, figures = measure(folder)
     assert (result.returncode == 0) == passes, result.stderr
     if not passes:
         assert f"{celsius} C" in result.stderr and "temperature did not change" in result.stderr
         assert figures == {}
+
+
+def test_reference_that_falls_with_temperature_fails(tmp_path):
+    # the cold and hot values exchanged
+    reference = {27: REFERENCE[27], -40: REFERENCE[125], 125: REFERENCE[-40]}
+    folder = write_run(tmp_path / "run", steady([(1, 1), (0, 0)]), reference=reference)
+    result, figures = measure(folder)
+    assert result.returncode == 2
+    assert "temperature did not change" in result.stderr and figures == {}
+
+
+def test_missing_reference_current_fails(tmp_path):
+    reference = {27: REFERENCE[27], -40: REFERENCE[-40]}
+    folder = write_run(tmp_path / "run", steady([(1, 1), (0, 0)]), reference=reference)
+    result, figures = measure(folder)
+    assert result.returncode == 2
+    assert "no reference current at 125 C" in result.stderr and figures == {}
 
 
 @pytest.mark.parametrize("pb, passes", [(1.49993 + 0.0009, True), (1.49993 + 0.0011, False)])
