@@ -448,5 +448,8 @@ Open items
 * The readout block does not use sapuf_1 yet. A trial of the plan's bank (16
   sapuf_1 on a second rcdrv_a1_4 behind a kit clock gate) left 82 violations
   in detailed routing, most of them the bank's reduced-swing clock net against
-  the VDD rails and sapuf_1's own met1, so sapuf_1's CLK pin needs a way in
-  that the router finds, as rcsff_1's did (doc/rcsff.rst, Floorplan).
+  the VDD rails and sapuf_1's own met1. A second trial with a via2 landing on
+  CLK's met2 track at the centre line left 72, now mostly that net against
+  Q_N's met1 inside the cell. sapuf_1's CLK and Q pins need a way in that the
+  router finds, as rcsff_1's did (doc/rcsff.rst, Floorplan); the crossing
+  tracks close most of the cell to it.
