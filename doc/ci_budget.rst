@@ -16,7 +16,11 @@ clone ran ``make && make check`` on the other six cores at the same time. The
 other columns repeat the two-core runs of the first layout (commit 700005a), of
 the capture rows (commit af6effa), of both cells before the block joined
 ``make check`` (commit 26a4fb8) and of the first run with the block (commit
-8bb44fc).
+8bb44fc). The last column is the same kind of run at commit f3fe37d, with
+sapuf_1 and its PUF bench, and a ``make && make check`` clone and block trials
+on the other six cores at the same time. It stopped in signoff, whose faults
+check found that the precharge_svt patch no longer applied, so it has no test
+stage.
 
 .. list-table::
    :header-rows: 1
@@ -28,11 +32,13 @@ the capture rows (commit af6effa), of both cells before the block joined
      - both cells (s)
      - with the block (s)
      - one N2 finger (s)
+     - sapuf_1 (s)
    * - cells
      - Magic generator for rcsff_1 and rcdrv_a1_4 (GDS, .mag, LEF) and their CDL
      - 1
      - 2
      - 2
+     - 1
      - 1
      - 1
    * - texts
@@ -42,6 +48,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      -
      -
      - 0
+     - 0
    * - extract
      - ``signoff extract`` of both cells and of the kit's dfxtp_1 and clkbuf_4
      - 3
@@ -49,6 +56,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      - 7
      - 4
      - 3
+     - 5
    * - char
      - Vth' study, then 30 characterisation tables (7 per corner for rcsff_1,
        3 for rcdrv_a1_4), Liberty at three corners and Verilog
@@ -57,6 +65,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      - 631
      - 637
      - 590
+     - 1220
    * - block
      - ORFS on the readout block (153 s for the flow alone in the block
        run of doc/block.rst), the reduced-swing check, the shift simulation
@@ -66,6 +75,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      -
      - 169
      - 195
+     - 232
    * - signoff
      - ``signoff run signoff/hapuf.toml``, both planted faults and the routed
        check included
@@ -74,6 +84,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      - 620
      - 603
      - 672
+     - 1279
    * - test
      - pytest, in the virtual environment that ``make check`` builds
      - 99 (79 tests)
@@ -81,6 +92,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      - 254
      - 298 (543 tests)
      - 293 (748 tests)
+     - not run
    * - all of .ci/run
      - including ``apt-get update``, the package installs and the pytest install
      - 153
@@ -88,6 +100,7 @@ the capture rows (commit af6effa), of both cells before the block joined
      - 1522
      - 1716
      - 1759
+     - not reached
 
 Characterisation prints the time of every table (one ngspice process each, one
 thread). In the run at 96d60c0 the tables of one corner took, in seconds of

@@ -294,7 +294,8 @@ seed, and signoff/pending says so. puf_settled (no unsettled answer) runs at all
 three corners, because the bench stands in for sapuf_1's logic and signoff
 needs a typical and a slow corner for that.
 
-From ``signoff run`` in the CI of commit c8c5e22, 64 instances a seed:
+From ``signoff run`` in the CI of commit f3fe37d (the same figures as in that of
+commit c8c5e22, before the reference nfet joined the deck), 64 instances a seed:
 
 .. list-table::
    :header-rows: 1
@@ -358,8 +359,8 @@ transient answer differs from the prediction is written by the bench to
 puf_misses.txt in its run folder (seed, instance, temperature, prediction and
 the answers after preset 0 and 1). ``make puf-misses`` collects the lists of
 the last signoff run, CI prints them, and doc/puf_misses.txt holds the lists of
-the run above: 17 and 20 pairs at tt_025C_1v80 on seeds 1 and 2, and the
-lists of the two slow corners.
+the run above: 17 and 20 pairs at tt_025C_1v80 on seeds 1 and 2, and 32 and 23
+at ss_n40C_1v60 and 20 and 19 at ss_100C_1v60.
 
 The two stack orders
 --------------------
