@@ -7,8 +7,10 @@ CELLS := $(shell tclsh gen/cells.tcl names)
 ifeq ($(strip $(CELLS)),)
 $(error gen/cells.tcl gave no cell names)
 endif
-# Kit cells that the energy bench sets beside ours
-KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4
+# Kit cells that the energy bench sets beside ours, and the clock buffer and
+# data path of the setup and hold bench
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__clkbuf_4 \
+	sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__mux2_1
 # The tests run in a virtual environment of their own, so that `make check`
 # needs no pytest on the machine.
 VENV := build/venv

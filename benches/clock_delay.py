@@ -99,20 +99,22 @@ def measure(columns, vdd, vclk):
 
 # Liberty
 
+def row_clock(library, a_slew, wire=WIRE_PF):
+    """Liberty delay and transition of the driver's X, in ns, into the wire and
+    every flop's CLK pin, as OpenSTA takes them without parasitics."""
+    load = wire + FLOPS * liberty_lookup.capacitance(library, FLOP, "CLK", "rise")
+    delay = liberty_lookup.arc(library, DRIVER, "X", "A", "cell_rise").lookup(a_slew, load)
+    transition = liberty_lookup.arc(library, DRIVER, "X", "A", "rise_transition").lookup(a_slew, load)
+    return delay, transition
+
+
 def liberty_delays(path, a_slew, q_load, wire):
     """Liberty A-to-Q of the driver and the flop, per Q sense, in ns, as OpenSTA
-    chains them: the flop's CLK slew is the driver's X transition, and the
-    driver's load is the wire and every flop's CLK pin."""
+    chains them: the flop's CLK slew is the driver's X transition."""
     library = liberty_lookup.read(path)
-    sums = {}
-    for sense in ("rise", "fall"):
-        flop_cap = liberty_lookup.capacitance(library, FLOP, "CLK", "rise")
-        load = wire + FLOPS * flop_cap
-        driver = liberty_lookup.arc(library, DRIVER, "X", "A", "cell_rise").lookup(a_slew, load)
-        clock_slew = liberty_lookup.arc(library, DRIVER, "X", "A", "rise_transition").lookup(a_slew, load)
-        flop = liberty_lookup.arc(library, FLOP, "Q", "CLK", f"cell_{sense}").lookup(clock_slew, q_load)
-        sums[sense] = driver + flop
-    return sums
+    driver, clock_slew = row_clock(library, a_slew, wire)
+    return {sense: driver + liberty_lookup.arc(library, FLOP, "Q", "CLK", f"cell_{sense}").lookup(clock_slew, q_load)
+            for sense in ("rise", "fall")}
 
 
 def delay_ratio(delays, sums):

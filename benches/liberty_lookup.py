@@ -1,4 +1,4 @@
-"""Liberty delay and transition lookups, interpolated as OpenSTA does."""
+"""Liberty delay, transition and constraint lookups, interpolated as OpenSTA does."""
 
 import bisect
 import re
@@ -139,7 +139,8 @@ def numbers(text, what):
 
 
 class Table:
-    """A two-dimensional table by input slew (ns) and output load (pF)."""
+    """A two-dimensional table: by input slew (ns) and output load (pF) for a
+    delay, by the related and the constrained pin's slew for a constraint."""
 
     def __init__(self, slews, loads, values):
         if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
@@ -171,13 +172,17 @@ def axis_share(axis, x):
     return i, (x - axis[i]) / (axis[i + 1] - axis[i])
 
 
-def table(library, group, what):
+# The two axes of each kind of table, in the order that lookup takes them
+DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def table(library, group, what, axes=DELAY_AXES):
     template = library.child("lu_table_template", group.names[0]) if group.names else None
     if template is None:
         raise LibertyError(f"{what}: no lu_table_template '{group.names[0] if group.names else ''}'")
     variables = [template.attributes.get("variable_1"), template.attributes.get("variable_2")]
-    order = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
-    if sorted(order.get(variable, "") for variable in variables) != ["load", "slew"]:
+    if sorted(variables, key=str) != sorted(axes):
         raise LibertyError(f"{what}: template {group.names[0]} indexes {variables}")
     indexes = [group.attributes.get("index_1"), group.attributes.get("index_2")]
     indexes = [index if index is not None else template.attributes.get(f"index_{k + 1}")
@@ -187,21 +192,25 @@ def table(library, group, what):
     first = numbers(" ".join(indexes[0]), what)
     second = numbers(" ".join(indexes[1]), what)
     rows = [numbers(row, what) for row in group.attributes["values"]]
-    if order[variables[0]] == "load":
+    if variables[0] == axes[1]:
         rows = [list(column) for column in zip(*rows)] if rows else rows
         first, second = second, first
     return Table(first, second, rows)
 
 
-def arc(library, cell, pin, related, kind):
-    """The table kind (cell_rise, rise_transition, ...) of the arc from related to pin."""
+def timing_groups(library, cell, pin):
     cell_group = library.child("cell", cell)
     if cell_group is None:
         raise MissingArc(f"no cell {cell}")
     pin_group = cell_group.child("pin", pin)
     if pin_group is None:
         raise MissingArc(f"cell {cell} has no pin {pin}")
-    for timing in pin_group.children("timing"):
+    return pin_group.children("timing")
+
+
+def arc(library, cell, pin, related, kind):
+    """The table kind (cell_rise, rise_transition, ...) of the arc from related to pin."""
+    for timing in timing_groups(library, cell, pin):
         if timing.attributes.get("related_pin") != related:
             continue
         if timing.attributes.get("timing_type", "combinational") not in ("combinational", "rising_edge"):
@@ -210,6 +219,18 @@ def arc(library, cell, pin, related, kind):
         if found:
             return table(library, found[0], f"{cell} {related} to {pin} {kind}")
     raise MissingArc(f"cell {cell} has no {kind} arc from {related} to {pin}")
+
+
+def constraint(library, cell, pin, related, timing_type, kind):
+    """The rise_constraint or fall_constraint table of pin's setup or hold
+    (timing_type setup_rising, hold_rising, ...) against related."""
+    for timing in timing_groups(library, cell, pin):
+        if timing.attributes.get("related_pin") != related or timing.attributes.get("timing_type") != timing_type:
+            continue
+        found = timing.children(kind)
+        if found:
+            return table(library, found[0], f"{cell} {pin} {timing_type} {kind}", CONSTRAINT_AXES)
+    raise MissingArc(f"cell {cell} has no {timing_type} {kind} of {pin} against {related}")
 
 
 def capacitance(library, cell, pin, sense):

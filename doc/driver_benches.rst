@@ -1,17 +1,18 @@
 Driver benches
 ==============
 
-rcdrv_a1_4 makes the reduced-swing clock of a row of rcsff_1. Three benches
+rcdrv_a1_4 makes the reduced-swing clock of a row of rcsff_1. Four benches
 judge it in signoff, each on the extracted netlists at every corner. The swing
 bench holds the driver's settled high level against the Vth' study, the clock
-bench drives 16 rcsff_1 over the row's clock wire, and the energy bench sets
+bench drives 16 rcsff_1 over the row's clock wire, the setup and hold bench
+times the same row's data window against Liberty, and the energy bench sets
 that group beside 16 sky130_fd_sc_hd__dfxtp_1 on a sky130_fd_sc_hd__clkbuf_4.
 
 Row clock net
 -------------
 
-The clock and energy decks load the driver with the same wire, a ladder of one
-segment per flop. It stands for the clock net of a 16-stage shift register row
+The clock, setup and hold, and energy benches load the driver with the same
+wire (benches/row_net.sp), a ladder of one segment per flop. It stands for the clock net of a 16-stage shift register row
 (16 x 7.36 um of flops) until the routed block gives the real one.
 
 .. list-table::
@@ -82,10 +83,87 @@ points. On lib/hapuf__tt_025C_1v80.lib it gives OpenSTA's ``report_dcalc``
 values to 1e-6 ns, inside and outside the grid. The wire's RC delay is not in
 the sum, because OpenSTA adds none without parasitics.
 
-rcdrv_a1_4 has no Liberty yet. The post then prints the other figures and a line
-``q_delay_ratio not measured`` with the reason, and signoff fails
+Where the Liberty has no driver arc, the post prints the other figures and a
+line ``q_delay_ratio not measured`` with the reason, and signoff fails
 clock_drive_delay as not measured. A post that exits with an error would void
 the other two rows as well.
+
+Setup and hold
+--------------
+
+benches/setup_hold.tcl runs as signoff's command bench and checks rcsff_1's
+setup and hold tables on the clock the flop really gets. A
+sky130_fd_sc_hd__clkbuf_2 drives rcdrv_a1_4's A, the driver feeds 16 rcsff_1
+over the row net, and each flop's D comes from its own source through a
+sky130_fd_sc_hd__buf_1 and a sky130_fd_sc_hd__mux2_1 with S low. Q of each
+flop loads the other input of the next flop's mux, as in the shift path of
+the readout block, and Q_N is open.
+
+Every offset is taken from OpenSTA's clock arrival at the flop: A's 50 %
+point plus rcdrv_a1_4's Liberty A to X at A's measured slew and a load of the
+wire and 16 CLK pins. This is the same arrival for all 16 flops, because
+OpenSTA adds no wire delay without parasitics. The Liberty setup and hold are
+read at the driver's Liberty X transition and at D's slew measured at the
+flops (benches/setup_hold_liberty.py; a test holds it to OpenSTA's
+``report_checks`` inside and outside the grid).
+
+Hold and setup have the characterisation's meaning. A hold is the offset
+after the arrival at which D may move away from the captured value and
+clock-to-Q, also counted from the arrival, is 10 % longer than with D
+settled at least 4 ns away. A setup is the least lead of D before the
+arrival with the same push-out. D's offset is where it crosses half VDD at
+the flop's pin. Every run is a train of probes: each flop takes its four
+probes (hold and setup, D rising and falling) one after another, each a
+set edge that captures the other value with D settled and then a tested
+100 MHz edge. The first run has every D settled and gives A's delay and
+slew, each flop's D path delay and slew, and each flop's clock-to-Q in the
+place of each probe, because the sense amplifier's inner nodes carry some
+history and the edges of a train are not alike.
+
+The push-out need not fall steadily as D moves away from the edge. At
+ss_n40C_1v60 a falling D pushes Q out by 12 to 14 % for several hundred ps
+and by under 10 % only after that, so the hold is the end of that stretch.
+The second run therefore scans: flop i takes the i-th of 16 offsets from
+half the Liberty value below it to three quarters above (at least 50 and
+75 ps), and the searches of every flop start where the scan's last limit
+lies, with its own probe of the scan. Each then closes on its own limit
+to 2 ps, about as close as runs repeat, since the flops share their clock
+and its edge moves a little with what they all do. The next probe is the
+secant of the two probes nearest the limit, or of the bracket's ends with
+the Illinois weight, or halves the bracket where its bad end is a failure.
+The limit is read on the line between the bracket's ends. D is placed by
+its path delay from the first run, corrected by where it landed in the
+runs before: while the flop decides, its D pin loads the mux differently
+and D crosses earlier than the path delay says. setup_hold_probes.txt in
+the run folder lists every probe.
+
+A hold search also decides whether the flop keeps its value with D at the
+Liberty hold: kept once a probe at or before it (within 0.5 ps) kept the
+value, lost once one at or after it lost it. A search that closes without
+deciding asks for the Liberty hold until it has.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - hold_error_pct, setup_error_pct
+     - the worst needed value over flops and both D senses, less the Liberty
+       value, in percent of the larger of the Liberty value and 40 ps (5 % of
+       40 ps is 2 ps); judged by clock_drive_hold and clock_drive_setup
+   * - lost
+     - flops that lose the held value in either sense with D at the Liberty
+       hold; judged by clock_drive_hold_lost
+   * - hold_rise_ps, hold_fall_ps, setup_rise_ps, setup_fall_ps
+     - the worst needed value of each probe, with liberty_*_ps beside it
+   * - a_slew_ps, clock_slew_ps, driver_delay_ps, d_rise_slew_ps, d_fall_slew_ps
+     - the slews and the driver delay that the lookups took
+
+A test runs the bench's measurement on a made-up row
+(tests/cases/setup_hold/fake_row.tcl) in place of ngspice, whose flops have
+known limits, a 1 ps skew per flop, and a D that lands 15 ps late while
+the flop decides, and holds every flop's result to its limit within 1.5 ps.
+Each run of the 60 ns probe train takes about 70 s of one core.
 
 Energy
 ------
