@@ -118,15 +118,15 @@ proc buffer::energy {wave vdd start end} {
 # for several ns. A rise is therefore measured on the level that X holds a
 # settling time after A's 50 % point, taken as reach times the delay plus
 # the transition, which the loop finds together. A fall starts from the DC
-# level.
-proc buffer::rise_on_own_level {wave input_mid} {
+# level. The loop starts from the record's last level.
+proc buffer::rise_on_own_level {wave input_mid {name v(x)}} {
     variable reach
-    set level [lindex [dict get $wave v(x)] end]
+    set level [lindex [dict get $wave $name] end]
     for {set pass 0} {$pass < 4} {incr pass} {
-        set output_mid [measure::crossing $wave v(x) [expr {$level / 2.0}] rise $input_mid]
+        set output_mid [measure::crossing $wave $name [expr {$level / 2.0}] rise $input_mid]
         set delay [expr {$output_mid - $input_mid}]
-        set transition [measure::slew $wave v(x) 0 $level rise $input_mid]
-        set level [measure::value_at $wave v(x) [expr {$input_mid + $reach * ($delay + $transition)}]]
+        set transition [measure::slew $wave $name 0 $level rise $input_mid]
+        set level [measure::value_at $wave $name [expr {$input_mid + $reach * ($delay + $transition)}]]
     }
     return [list $delay $transition $level]
 }

@@ -4,7 +4,9 @@ source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 namespace eval celldict {
     variable typical tt_025C_1v80
-    variable index_sizes {slew 5 load 5 constraint 3}
+    # least and most points of each index; constraint_data, the D slews of
+    # setup and hold, is optional and otherwise the constraint index
+    variable index_sizes {slew {5 5} load {5 5} constraint {3 5} constraint_data {3 5}}
     variable supplies {VPWR VGND VPB VNB}
     variable output_tables {cell_rise cell_fall rise_transition fall_transition}
 }
@@ -136,10 +138,37 @@ proc celldict::swing {value vdd where} {
     return $swing
 }
 
+# The shape of a rising edge that drives a pin: its name, the slew it was
+# measured at, and the times (ns) at which it reaches each share of its
+# swing, from 0 to 1
+proc celldict::waveform {value where} {
+    keys $value {name slew shares times} {} $where
+    set result [dict create name [name [dict get $value name] [list {*}$where "key name"]] \
+        slew [number [dict get $value slew] [list {*}$where "key slew"] positive]]
+    set count [expr {[string is list [dict get $value shares]] ? [llength [dict get $value shares]] : 0}]
+    if {$count < 3} {
+        fail [list {*}$where "key shares"] "fewer than three shares"
+    }
+    set shares [vector [dict get $value shares] $count [list {*}$where "key shares"] nonnegative]
+    increasing $shares [list {*}$where "key shares"]
+    if {[lindex $shares 0] != 0 || [lindex $shares end] != 1} {
+        fail [list {*}$where "key shares"] "the shares run from [lindex $shares 0] to [lindex $shares end], not from 0 to 1"
+    }
+    set times [vector [dict get $value times] $count [list {*}$where "key times"]]
+    foreach previous [lrange $times 0 end-1] next [lrange $times 1 end] {
+        if {$next < $previous} {
+            fail [list {*}$where "key times"] "time goes back ($previous, then $next)"
+        }
+    }
+    dict set result shares $shares
+    dict set result times $times
+    return $result
+}
+
 proc celldict::check_input {pin vdd sizes clocked where} {
     set optional {swing}
     if {$clocked} {
-        lappend optional clock min_pulse_width setup_rising hold_rising
+        lappend optional clock min_pulse_width setup_rising hold_rising waveform
     }
     keys $pin {direction rise_capacitance fall_capacitance power} $optional $where
     set result [dict create direction input clock false]
@@ -157,6 +186,10 @@ proc celldict::check_input {pin vdd sizes clocked where} {
 
     if {[dict exists $pin swing]} {
         dict set result swing [swing [dict get $pin swing] $vdd [list {*}$where "key swing"]]
+    }
+
+    if {[dict exists $pin waveform]} {
+        dict set result waveform [waveform [dict get $pin waveform] [list {*}$where "key waveform"]]
     }
 
     set power [dict get $pin power]
@@ -179,12 +212,11 @@ proc celldict::check_input {pin vdd sizes clocked where} {
         if {![dict exists $pin $check]} {
             continue
         }
-        set count [dict get $sizes constraint]
         set tables [dict get $pin $check]
         keys $tables {rise fall} {} [list {*}$where "table $check"]
         foreach edge {rise fall} {
-            dict set result $check $edge [table [dict get $tables $edge] $count $count \
-                [list {*}$where "table $check $edge"]]
+            dict set result $check $edge [table [dict get $tables $edge] [dict get $sizes constraint] \
+                [dict get $sizes constraint_data] [list {*}$where "table $check $edge"]]
         }
     }
     return $result
@@ -542,12 +574,25 @@ proc celldict::check {value} {
     if {!$clocked} {
         dict unset sizes constraint
     }
+    if {!$clocked || ![dict exists $index constraint_data]} {
+        dict unset sizes constraint_data
+    }
     keys $index [dict keys $sizes] {} [list {*}$where "key index"]
-    dict for {key count} $sizes {
+    dict for {key range} $sizes {
         set here [list {*}$where "index $key"]
-        set values [vector [dict get $index $key] $count $here nonnegative]
+        lassign $range least most
+        set given [dict get $index $key]
+        set count [expr {[string is list $given] ? [llength $given] : 0}]
+        if {$count < $least || $count > $most} {
+            fail $here [expr {$least == $most ? "$count values instead of $least" : "$count values, not $least to $most"}]
+        }
+        set values [vector $given $count $here nonnegative]
         increasing $values $here
         dict set result index $key $values
+        dict set sizes $key $count
+    }
+    if {$clocked && ![dict exists $sizes constraint_data]} {
+        dict set sizes constraint_data [dict get $sizes constraint]
     }
 
     # Pins

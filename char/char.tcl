@@ -7,6 +7,7 @@ source [file join $here corners.tcl]
 source [file join $here pool.tcl]
 source [file join $here flop.tcl]
 source [file join $here buffer.tcl]
+source [file join $here puf.tcl]
 source [file join $here celldict.tcl]
 source [file join [file dirname $here] gen cells.tcl]
 
@@ -18,7 +19,7 @@ namespace eval char {
     # build folder whatever -out says; puf.tcl is handed the netlist under
     # the output folder, which under make is the same folder.
     variable kinds {
-        flop   {script flop.tcl tables {setup hold width Q Q_N pins leakage} builder char::flop_dict inputs repository}
+        flop   {script flop.tcl tables {edge setup hold width Q Q_N pins leakage} builder char::flop_dict inputs repository}
         buffer {script buffer.tcl tables {X pins leakage} builder char::buffer_dict inputs repository}
         puf    {script puf.tcl tables {width Q Q_N pins leakage} builder char::puf_dict inputs out}
     }
@@ -90,11 +91,12 @@ proc char::corner_entry {corner} {
         vdd [dict get $setup vdd] temp [dict get $setup temp]]
 }
 
-# CLK and the outputs of a cell timed by flop.tcl's tables. puf.tcl's
-# width table also keeps the force of each slew, which Liberty leaves out.
-proc char::clock_pin {corner tables} {
+# CLK and the outputs of a cell timed by flop.tcl's tables, on the swing
+# of the corner's parameter level. puf.tcl's width table also keeps the
+# force of each slew, which Liberty leaves out.
+proc char::clock_pin {corner tables level} {
     set params [corners::params $corner]
-    return [dict create direction input clock true swing [dict get $params vchar] \
+    return [dict create direction input clock true swing [dict get $params $level] \
         rise_capacitance [dict get $tables pins CLK rise_capacitance] \
         fall_capacitance [dict get $tables pins CLK fall_capacitance] \
         power [dict get $tables Q clock_power] \
@@ -111,20 +113,25 @@ proc char::clocked_output {table} {
 
 # One cell at one corner, in the form that char/celldict.tcl reads
 proc char::flop_dict {cell corner dir inputs} {
-    set tables [read_tables $dir {Q Q_N setup hold width pins leakage}]
+    set tables [read_tables $dir {edge Q Q_N setup hold width pins leakage}]
     set d [dict create direction input \
         rise_capacitance [dict get $tables pins D rise_capacitance] \
         fall_capacitance [dict get $tables pins D fall_capacitance] \
         power [dict get $tables pins D power] \
         setup_rising [dict get $tables setup] hold_rising [dict get $tables hold]]
-    set pins [dict create CLK [clock_pin $corner $tables] D $d]
+    # The rising CLK edge is rcdrv_a1_4's on the row, which the edge table measured
+    set edge [dict get $tables edge]
+    set clock [dict merge [clock_pin $corner $tables vedge] [dict create waveform [dict create name rcdrv_a1_4_row \
+        slew [dict get $edge slew] shares [dict get $edge shares] times [dict get $edge times]]]]
+    set pins [dict create CLK $clock D $d]
     foreach output {Q Q_N} function {IQ IQ_N} {
         dict set pins $output [dict replace [clocked_output [dict get $tables $output]] function $function]
     }
     return [dict create cell $cell \
         corner [corner_entry $corner] \
         area [area $cell $inputs] \
-        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews] \
+        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews \
+            constraint_data $flop::constraint_data_slews] \
         ff {state IQ state_n IQ_N clocked_on CLK next_state D} \
         pins $pins \
         leakage [dict get $tables leakage leakage]]
@@ -133,13 +140,13 @@ proc char::flop_dict {cell corner dir inputs} {
 # Q and Q_N take the instance's own answer, so they have no function
 proc char::puf_dict {cell corner dir inputs} {
     set tables [read_tables $dir {Q Q_N width pins leakage}]
-    set pins [dict create CLK [clock_pin $corner $tables] \
+    set pins [dict create CLK [clock_pin $corner $tables vchar] \
         Q [clocked_output [dict get $tables Q]] \
         Q_N [clocked_output [dict get $tables Q_N]]]
     return [dict create cell $cell \
         corner [corner_entry $corner] \
         area [area $cell $inputs] \
-        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews] \
+        index [dict create slew $flop::slews load $flop::loads constraint $puf::constraint_slews] \
         answer {clocked_on CLK output Q output_n Q_N} \
         pins $pins \
         leakage [dict get $tables leakage leakage]]
@@ -235,22 +242,34 @@ foreach run $runs {
     file mkdir [lindex $run 0]
 }
 
-# Longest tables first, so that the last to finish are short ones
-set runs [lsort -command {apply {{a b} {
-    set order {setup 0 hold 1 width 2 X 3 Q 4 Q_N 5 pins 6 leakage 7}
-    expr {[dict get $order [file tail [lindex $a 0]]] - [dict get $order [file tail [lindex $b 0]]]}
-}}} $runs]
-set failed 0
-foreach run $runs status [pool::run $runs $jobs] {
-    set dir [lindex $run 0]
-    if {$status != 0} {
-        puts stderr "char: [file join {*}[lrange [file split $dir] end-2 end]] failed ($status):"
-        puts stderr [exec tail -n 5 [file join $dir ngspice.log]]
-        incr failed
-    }
+# A cell with an edge table takes its CLK edge from it, so its other
+# tables wait for the first wave, which holds the edges and every table of
+# the other cells. Longest tables first in each wave, so that the last to
+# finish are short ones.
+set waves {{} {}}
+foreach run $runs {
+    set table [file tail [lindex $run 0]]
+    set cell [file tail [file dirname [lindex $run 0]]]
+    set later [expr {$table ne "edge" && "edge" in [dict get [char::kind $cell] tables]}]
+    lset waves $later [linsert [lindex $waves $later] end $run]
 }
-if {$failed} {
-    char::fail "$failed of [llength $runs] tables failed"
+set failed 0
+foreach wave $waves {
+    set wave [lsort -command {apply {{a b} {
+        set order {edge 0 setup 1 hold 2 width 3 X 4 Q 5 Q_N 6 pins 7 leakage 8}
+        expr {[dict get $order [file tail [lindex $a 0]]] - [dict get $order [file tail [lindex $b 0]]]}
+    }}} $wave]
+    foreach run $wave status [pool::run $wave $jobs] {
+        set dir [lindex $run 0]
+        if {$status != 0} {
+            puts stderr "char: [file join {*}[lrange [file split $dir] end-2 end]] failed ($status):"
+            puts stderr [exec tail -n 5 [file join $dir ngspice.log]]
+            incr failed
+        }
+    }
+    if {$failed} {
+        char::fail "$failed of [llength $runs] tables failed"
+    }
 }
 puts "char: [llength $runs] tables in [expr {[clock seconds] - $started}] s on $jobs processes"
 

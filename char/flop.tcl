@@ -1,18 +1,23 @@
 #!/usr/bin/env tclsh
 # One table of a reduced-swing flop at one corner:
 #   tclsh char/flop.tcl CELL CORNER TABLE OUTDIR
-# TABLE is Q, Q_N, pins, setup, hold or width. The result is a dict in
-# OUTDIR/TABLE.dict, which char/char.tcl merges for the Liberty writer.
+# TABLE is edge, Q, Q_N, pins, setup, hold, width or leakage. The result is
+# a dict in OUTDIR/TABLE.dict, which char/char.tcl merges for the Liberty
+# writer. Every table but edge takes CLK's rising edge from the edge table
+# of the same cell and corner, which must be there.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here corners.tcl]
 source [file join $here spice.tcl]
+source [file join $here buffer.tcl]
 
 namespace eval flop {
     variable root [file dirname $here]
     variable slews {0.01 0.035 0.12 0.43 1.5}
     variable loads {0.0005 0.0021 0.0089 0.038 0.16}
-    variable constraint_slews {0.01 0.5 1.5}
+    # setup, hold and pulse width by CLK slew, and setup and hold by D slew
+    variable constraint_slews {0.01 0.15 0.3 1.5}
+    variable constraint_data_slews {0.01 0.1 1.5}
     # Q and Q_N are timed one at a time; the other output carries the
     # smallest load of the index.
     variable other_load 0.0005
@@ -26,6 +31,25 @@ namespace eval flop {
     variable short_output_phase 10.0
     variable max_step 0.02
     variable push_out 0.10
+    # a setup or hold is checked these far after the limit found, and moved
+    # on in steps of last_step, at most last_steps
+    variable last_checks {setup {0.05} hold {0.05 0.15}}
+    variable last_step 0.05
+    variable last_steps 40
+    # The rising CLK edge: "" for a straight ramp, or the shape that the
+    # edge table measured (a dict of slew, shares and times)
+    variable clock_edge ""
+    # The edge table: rcdrv_a1_4 on 16 of the cell over the row clock net,
+    # at 100 MHz with D alternating, read at the far flop on the third
+    # rising edge, from A's 50 % point until A falls
+    variable edge_driver rcdrv_a1_4
+    variable edge_flops 16
+    variable edge_step 0.005
+    variable edge_shares {0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9}
+    variable edge_creep 0.005
+    # The corner's vedge, the top of the edge, must be this close to the
+    # level measured here
+    variable edge_level_tolerance 0.001
 }
 
 proc flop::fail {message} {
@@ -69,6 +93,7 @@ proc flop::deck {cell setup} {
 # it, 50 % to 50 %). Returns both pwl lists, the CLK 50 % times and the stop.
 proc flop::stimulus {edges clock_slew data_slew vdd} {
     variable phase
+    variable clock_edge
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
     set level_of [list 0 $vdd]
@@ -102,21 +127,134 @@ proc flop::stimulus {edges clock_slew data_slew vdd} {
         set level [dict get $edge clk]
         set rise [expr {$middle - $clock_ramp / 2.0}]
         set fall [expr {$middle + $high - $clock_ramp / 2.0}]
-        if {$rise <= [lindex $clock end-1] || $fall < $rise + $clock_ramp} {
+        if {$fall < $rise + $clock_ramp} {
             error "CLK phases shorter than its ramp at $middle ns"
         }
-        lappend clock $rise 0 [expr {$rise + $clock_ramp}] $level $fall $level [expr {$fall + $clock_ramp}] 0
+        set pulse [pulse $middle $high $clock_slew $level]
+        if {[lindex $pulse 0] > [lindex $clock end-1]} {
+            lappend clock {*}$pulse
+        } elseif {$clock_edge ne "" && $rise > [lindex $clock end-1]} {
+            # only the measured edge's slow start reaches back into the fall
+            set clock [overlap $clock $pulse $level]
+        } else {
+            error "CLK phases shorter than its ramp at $middle ns"
+        }
         set time [expr {$middle + $high}]
     }
     set stop [expr {$time + $phase}]
     lappend data [expr {2.0 * $stop + 10.0}] [lindex $data end]
-    return [list [ns $clock] [ns $data] $middles $stop]
+    # a measured edge has points closer than a picosecond
+    if {$clock_edge ne ""} {
+        set clock [distinct $clock]
+    }
+    return [list [ns $clock [expr {$clock_edge eq "" ? 6 : 10}]] [ns $data] $middles $stop]
 }
 
-proc flop::ns {points} {
+# pwl points without any that lie within a femtosecond of the one before,
+# which ngspice would step between and write as one time
+proc flop::distinct {points} {
+    set result [lrange $points 0 1]
+    foreach {t v} [lrange $points 2 end] {
+        if {$t - [lindex $result end-1] >= 1e-6} {
+            lappend result $t $v
+        }
+    }
+    return $result
+}
+
+# CLK points with a pulse that starts before the last one has ended (a
+# short low phase at a long slew): the two add up, as signoff adds its
+# edges, no higher than the level
+proc flop::overlap {clock pulse level} {
+    set start [lindex $pulse 0]
+    set kept {}
+    set last {}
+    foreach {t v} $clock {
+        if {$t < $start} {
+            lappend kept $t $v
+        } else {
+            lappend last $t $v
+        }
+    }
+    # the last point before the pulse carries the earlier pulse into it
+    set earlier [concat [lrange $kept end-1 end] $last]
+    set times [lsort -real -unique [concat [dict keys $last] [lmap {t v} $pulse {set t}]]]
+    foreach t $times {
+        set sum [expr {[interpolate_points $earlier $t] + [interpolate_points $pulse $t]}]
+        lappend kept $t [expr {min($sum, $level)}]
+    }
+    return $kept
+}
+
+# A pwl list's value at t, zero outside it
+proc flop::interpolate_points {points t} {
+    if {$t < [lindex $points 0] || $t > [lindex $points end-1]} {
+        return 0.0
+    }
+    return [interpolate [lmap {x y} $points {set x}] [lmap {x y} $points {set y}] $t]
+}
+
+# The pwl points of one CLK pulse whose rising 50 % point is at middle and
+# falling one high later. The fall is a straight ramp. The rise is one too,
+# or the measured edge, stretched so that its 20 % to 80 % takes the slew
+# and moved so that its 50 % point is at middle. Where the fall starts
+# before that edge has reached the top, CLK is the rise less the fall, as
+# signoff builds it from a Liberty driver waveform.
+proc flop::pulse {middle high slew level} {
+    variable clock_edge
+    set ramp [ramp $slew]
+    set fall [expr {$middle + $high - $ramp / 2.0}]
+    if {$clock_edge eq ""} {
+        set rise [expr {$middle - $ramp / 2.0}]
+        return [list $rise 0 [expr {$rise + $ramp}] $level $fall $level [expr {$fall + $ramp}] 0]
+    }
+    set scale [expr {$slew / [dict get $clock_edge slew]}]
+    set times [lmap t [dict get $clock_edge times] {expr {$middle + $t * $scale}}]
+    set shares [dict get $clock_edge shares]
+    set points {}
+    foreach t [lsort -real -unique [concat $times [list $fall [expr {$fall + $ramp}]]]] {
+        set up [interpolate $times $shares $t]
+        set down [expr {$t <= $fall ? 0.0 : min(1.0, ($t - $fall) / $ramp)}]
+        lappend points $t [expr {max(0.0, $up - $down) * $level}]
+        if {$t >= $fall + $ramp} {
+            break
+        }
+    }
+    return $points
+}
+
+# Start and end of a rising CLK edge whose 50 % point is at middle
+proc flop::rise_span {middle slew} {
+    variable clock_edge
+    if {$clock_edge eq ""} {
+        set ramp [ramp $slew]
+        return [list [expr {$middle - $ramp / 2.0}] [expr {$middle + $ramp / 2.0}]]
+    }
+    set scale [expr {$slew / [dict get $clock_edge slew]}]
+    set times [dict get $clock_edge times]
+    return [list [expr {$middle + [lindex $times 0] * $scale}] [expr {$middle + [lindex $times end] * $scale}]]
+}
+
+# Linear between points, held at the ends
+proc flop::interpolate {xs ys x} {
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set x0 [lindex $xs $i-1]
+            set y0 [lindex $ys $i-1]
+            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+proc flop::ns {points {digits 6}} {
     set result {}
     foreach {time value} $points {
-        lappend result [format %.6gn $time] [format %.6g $value]
+        lappend result [format %.${digits}gn $time] [format %.6g $value]
     }
     return $result
 }
@@ -143,7 +281,10 @@ proc flop::run_edges {session edges clock_slew data_slew setup} {
     lassign [stimulus $edges $clock_slew $data_slew $vdd] clock data middles stop
     spice::pwl $session vclk $clock
     spice::pwl $session vd $data
-    set wave [spice::transient $session [expr {$stop * 1e-9}] [expr {$max_step * 1e-9}] {v(clk) v(d) v(q) v(qn) i(vpwr) i(vpb) i(vclk) i(vd)}]
+    # A stop that is no whole number of picoseconds has been seen to end
+    # the record with its last time written twice.
+    set stop [expr {ceil($stop * 1e3) * 1e-12}]
+    set wave [spice::transient $session $stop [expr {$max_step * 1e-9}] {v(clk) v(d) v(q) v(qn) i(vpwr) i(vpb) i(vclk) i(vd)}]
     # times in ns from here on
     dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
     dict set wave supply [supply_current $wave]
@@ -161,9 +302,8 @@ proc flop::output_table {session setup output} {
     variable long_phase
     variable short_output_phase
     set vdd [dict get $setup vdd]
-    set vchar [dict get $setup vchar]
-    set edges [list {clk vchar d 0} {clk vchar d 1} {clk vchar d 0} {clk vchar d 0}]
-    set edges [lmap edge $edges {dict replace $edge clk $vchar}]
+    set level [dict get $setup clock]
+    set edges [lmap value {0 1 0 0} {dict create clk $level d $value}]
     set mine [expr {$output eq "Q" ? "cq" : "cqn"}]
     set theirs [expr {$output eq "Q" ? "cqn" : "cq"}]
     set node [expr {$output eq "Q" ? "v(q)" : "v(qn)"}]
@@ -183,7 +323,7 @@ proc flop::output_table {session setup output} {
             # Q rises on edge 1 and falls on edge 2; Q_N the other way
             foreach edge {1 2} {
                 set middle [lindex $middles $edge]
-                set clock_mid [measure::crossing $wave v(clk) [expr {$vchar / 2.0}] rise [expr {$middle - $ramp}]]
+                set clock_mid [measure::crossing $wave v(clk) [expr {$level / 2.0}] rise [expr {$middle - $ramp}]]
                 set direction [expr {($edge == 1) == ($output eq "Q") ? "rise" : "fall"}]
                 set out_mid [measure::crossing $wave $node [expr {$vdd / 2.0}] $direction $clock_mid]
                 if {$out_mid > $middle + $phase} {
@@ -242,29 +382,31 @@ proc flop::pins_table {session setup} {
     variable slews
     variable phase
     set vdd [dict get $setup vdd]
-    set vchar [dict get $setup vchar]
+    set swing [dict get $setup clock]
     set slew [lindex $slews 2]
     set ramp [ramp $slew]
     spice::alter $session cq 0.0005p
     spice::alter $session cqn 0.0005p
 
     # CLK: capture 0 twice, so the second edge moves nothing but CLK
-    set edges [list [dict create clk $vchar d 0] [dict create clk $vchar d 0]]
+    set edges [list [dict create clk $swing d 0] [dict create clk $swing d 0]]
     lassign [run_edges $session $edges $slew $slew $setup] wave middles
-    set start [expr {[lindex $middles 1] - $ramp / 2.0}]
-    set rise_charge [expr {-[measure::integral $wave i(vclk) $start [expr {$start + 2.0}]]}]
-    set fall_start [expr {$start + $phase}]
+    set middle [lindex $middles 1]
+    lassign [rise_span $middle $slew] start end
+    set fall_start [expr {$middle + $phase - $ramp / 2.0}]
+    set end [expr {min(max($start + 2.0, $end), $fall_start)}]
+    set rise_charge [expr {-[measure::integral $wave i(vclk) $start $end]}]
     set fall_charge [measure::integral $wave i(vclk) $fall_start [expr {$fall_start + 2.0}]]
     set result [dict create]
-    dict set result CLK rise_capacitance [expr {$rise_charge / $vchar * 1e3}]
-    dict set result CLK fall_capacitance [expr {$fall_charge / $vchar * 1e3}]
+    dict set result CLK rise_capacitance [expr {$rise_charge / $swing * 1e3}]
+    dict set result CLK fall_capacitance [expr {$fall_charge / $swing * 1e3}]
 
     # D: rises and falls with CLK low, after a capture of 0
     set rise {}
     set fall {}
     foreach data_slew $slews {
         set data_ramp [ramp $data_slew]
-        set edges [list [dict create clk $vchar d 0] [dict create clk $vchar d 1] [dict create clk $vchar d 0]]
+        set edges [list [dict create clk $swing d 0] [dict create clk $swing d 1] [dict create clk $swing d 0]]
         # the low phase before each edge holds the D change at its middle
         lassign [run_edges $session $edges $slew $data_slew $setup] wave middles
         foreach edge {1 2} name {rise fall} {
@@ -306,7 +448,7 @@ proc flop::leakage_deck {cell setup} {
         error "no extracted netlist $netlist (run make extract)"
     }
     set vdd [dict get $setup vdd]
-    set vchar [dict get $setup vchar]
+    set swing [dict get $setup clock]
     set lines [list \
         "* $cell leakage at [dict get $setup name]" \
         ".lib [corners::model_lib] [dict get $setup process]" \
@@ -329,7 +471,7 @@ proc flop::leakage_deck {cell setup} {
         lappend lines \
             "VPWR$index vpwr$index 0 $vdd" \
             "VPB$index vpb$index 0 $vdd" \
-            "VCLK$index clk$index 0 [expr {$clock ? $vchar : 0}]" \
+            "VCLK$index clk$index 0 [expr {$clock ? $swing : 0}]" \
             "VD$index d$index 0 [expr {$data ? $vdd : 0}]" \
             "X$index clk$index d$index 0 0 vpb$index vpwr$index q$index qn$index $cell" \
             ".nodeset v(q$index)=$q v(qn$index)=$qn v(x$index.p)=$p v(x$index.pb)=$pb v(x$index.db)=$db" \
@@ -343,13 +485,13 @@ proc flop::leakage_deck {cell setup} {
 # Power from every source of each copy, in nW
 proc flop::leakage_table {session setup} {
     set vdd [dict get $setup vdd]
-    set vchar [dict get $setup vchar]
+    set swing [dict get $setup clock]
     operating_point $session
     set result {}
     set index 0
     foreach state [leakage_states] {
         lassign $state clock data stored
-        set clock_level [expr {$clock ? $vchar : 0}]
+        set clock_level [expr {$clock ? $swing : 0}]
         set data_level [expr {$data ? $vdd : 0}]
         set expression "-($vdd * i(vpwr$index) + $vdd * i(vpb$index) + $clock_level * i(vclk$index) + $data_level * i(vd$index))"
         set power [held_power $session $index $expression $vdd $stored $state]
@@ -392,7 +534,7 @@ proc flop::push_out {session setup edges clock_slew data_slew reference} {
     variable push_out
     variable phase
     set vdd [dict get $setup vdd]
-    set vchar [dict get $setup vchar]
+    set swing [dict get $setup clock]
     lassign [run_edges $session $edges $clock_slew $data_slew $setup] wave middles
     set middle [lindex $middles end]
     set value [dict get [lindex $edges end] d]
@@ -402,7 +544,7 @@ proc flop::push_out {session setup edges clock_slew data_slew reference} {
     if {($q_end > 0.9 * $vdd) != $value || ($q_end < 0.1 * $vdd) == $value} {
         return fail
     }
-    set clock_mid [measure::crossing $wave v(clk) [expr {$vchar / 2.0}] rise [expr {$middle - [ramp $clock_slew]}]]
+    set clock_mid [measure::crossing $wave v(clk) [expr {$swing / 2.0}] rise [expr {$middle - [ramp $clock_slew]}]]
     if {[catch {measure::crossing $wave v(q) [expr {$vdd / 2.0}] $direction $clock_mid} q_mid]} {
         return fail
     }
@@ -418,19 +560,47 @@ proc flop::push_out {session setup edges clock_slew data_slew reference} {
 proc flop::constraint_edges {kind sense x} {
     set value [expr {$sense eq "rise"}]
     if {$kind eq "setup"} {
-        return [list [dict create clk vchar d [expr {!$value}]] [dict create clk vchar d $value at $x]]
+        return [list [dict create clk swing d [expr {!$value}]] [dict create clk swing d $value at $x]]
     }
     # hold: capture the old value, then D takes the new one x after the edge
-    return [list [dict create clk vchar d $value] [dict create clk vchar d [expr {!$value}] then $x]]
+    return [list [dict create clk swing d $value] [dict create clk swing d [expr {!$value}] then $x]]
 }
 
 proc flop::constraint_point {session setup kind sense clock_slew data_slew x {reference ""}} {
-    set edges [lmap edge [constraint_edges $kind $sense $x] {dict replace $edge clk [dict get $setup vchar]}]
+    set edges [lmap edge [constraint_edges $kind $sense $x] {dict replace $edge clk [dict get $setup clock]}]
     return [push_out $session $setup $edges $clock_slew $data_slew $reference]
+}
+
+# The CLK slew at which a setup or hold of the index's slew is simulated.
+# OpenSTA reads rcdrv_a1_4's edge on the row at the slew of one capacitor,
+# which can be faster or slower than the row's own. Each value is taken on
+# the more demanding of the edge at the index's slew and the row's edge that
+# OpenSTA gives that slew: hold on the slower edge, setup on the faster.
+proc flop::constraint_slew {kind slew} {
+    variable clock_edge
+    if {$clock_edge eq ""} {
+        return $slew
+    }
+    set stretch [dict get $clock_edge stretch $kind]
+    set stretch [expr {$kind eq "hold" ? max($stretch, 1.0) : min($stretch, 1.0)}]
+    return [expr {$slew * $stretch}]
+}
+
+# What a setup or hold adds for where the row's edge arrives (arrival_shift)
+proc flop::arrival {kind} {
+    variable clock_edge
+    if {$clock_edge eq ""} {
+        return 0.0
+    }
+    return [dict get $clock_edge shift $kind]
 }
 
 proc flop::constraint_table {session setup kind} {
     variable constraint_slews
+    variable constraint_data_slews
+    variable last_checks
+    variable last_step
+    variable last_steps
     spice::alter $session cq 0.0005p
     spice::alter $session cqn 0.0005p
     set result [dict create]
@@ -439,14 +609,15 @@ proc flop::constraint_table {session setup kind} {
         set previous ""
         foreach clock_slew $constraint_slews {
             set row {}
-            foreach data_slew $constraint_slews {
+            foreach data_slew $constraint_data_slews {
                 set ramps [expr {([ramp $clock_slew] + [ramp $data_slew]) / 2.0}]
-                set reference [constraint_point $session $setup $kind $sense $clock_slew $data_slew [expr {4.0 + $ramps}]]
+                set simulated [constraint_slew $kind $clock_slew]
+                set reference [constraint_point $session $setup $kind $sense $simulated $data_slew [expr {4.0 + $ramps}]]
                 if {$reference eq "fail"} {
                     error "$kind $sense: no capture with D settled [expr {4.0 + $ramps}] ns from the edge"
                 }
                 set evaluate [list apply {{evaluate reference x} {{*}$evaluate $x $reference}} \
-                    [list flop::constraint_point $session $setup $kind $sense $clock_slew $data_slew] $reference]
+                    [list flop::constraint_point $session $setup $kind $sense $simulated $data_slew] $reference]
                 # start about the neighbouring point's result, or from D
                 # well clear of the edge against D just after it
                 if {$previous eq ""} {
@@ -458,8 +629,33 @@ proc flop::constraint_table {session setup kind} {
                     error "$kind $sense at CLK slew $clock_slew, D slew $data_slew: $found"
                 }
                 lassign $found good f_good bad f_bad
-                set found [measure::search $evaluate $good $bad 0.001 30 [expr {0.01 * $reference}] $f_good $f_bad]
-                lappend row $found
+                set close [expr {0.01 * $reference}]
+                set found [measure::search $evaluate $good $bad 0.001 30 $close $f_good $f_bad]
+                # The push-out need not fall steadily as D moves away from the
+                # edge: at ss_n40C_1v60 a falling D pushes Q out by 12 to 14 %
+                # for several hundred ps, with short stretches under 10 %. Good
+                # probes at each check after the limit found keep it; from a
+                # bad one the search steps on to the last limit.
+                foreach check [dict get $last_checks $kind] {
+                    set below ""
+                    set above [expr {$found + $check}]
+                    for {set step 1} {1} {incr step} {
+                        set f_above [{*}$evaluate $above]
+                        if {$f_above ne "fail" && $f_above <= 0} {
+                            break
+                        }
+                        if {$step >= $last_steps} {
+                            error "$kind $sense at CLK slew $clock_slew, D slew $data_slew: pushed out $last_steps steps after $found ns"
+                        }
+                        set below $above
+                        set f_below $f_above
+                        set above [expr {$above + $last_step}]
+                    }
+                    if {$below ne ""} {
+                        set found [measure::search $evaluate $above $below 0.001 30 $close $f_above $f_below]
+                    }
+                }
+                lappend row [expr {$found + [arrival $kind]}]
                 set previous $found
             }
             lappend rows $row
@@ -473,12 +669,12 @@ proc flop::constraint_table {session setup kind} {
 # Shortest CLK high and low pulses, 50 % to 50 %, after which Q has taken
 # D, the larger of the two values
 proc flop::width_point {session setup level value x} {
-    set vchar [dict get $setup vchar]
+    set swing [dict get $setup clock]
     if {$level eq "high"} {
-        set edges [list [dict create clk $vchar d [expr {!$value}]] [dict create clk $vchar d $value high $x]]
+        set edges [list [dict create clk $swing d [expr {!$value}]] [dict create clk $swing d $value high $x]]
     } else {
         # D takes the new value in the high phase before the short low one
-        set edges [list [dict create clk $vchar d [expr {!$value}] then 3.0] [dict create clk $vchar d $value low $x]]
+        set edges [list [dict create clk $swing d [expr {!$value}] then 3.0] [dict create clk $swing d $value low $x]]
     }
     return [push_out $session $setup $edges $::flop::width_slew 0.01 ""]
 }
@@ -517,21 +713,221 @@ proc flop::width_table {session setup} {
     return $result
 }
 
+# The CLK edge of the row
+
+# rcdrv_a1_4 on 16 of the cell over the row clock net, as benches/clock.sp
+# has them: A at 100 MHz with 100 ps ramps, D alternating 6 ns after each
+# rising edge, 5 fF on every Q and Q_N
+proc flop::edge_deck {cell setup} {
+    variable root
+    variable edge_driver
+    variable edge_flops
+    set netlists {}
+    foreach name [list $cell $edge_driver] {
+        set netlist [file join $root build extracted $name.spice]
+        if {![file readable $netlist]} {
+            error "no extracted netlist $netlist (run make extract)"
+        }
+        lappend netlists $netlist
+    }
+    set vdd [dict get $setup vdd]
+    set lines [list \
+        "* CLK edge of $edge_driver on $edge_flops $cell at [dict get $setup name]" \
+        ".lib [corners::model_lib] [dict get $setup process]" \
+        ".include [lindex $netlists 0]" \
+        ".include [lindex $netlists 1]" \
+        ".include [file join $root benches row_net.sp]" \
+        ".temp [dict get $setup temp]" \
+        ".option klu" \
+        "VDD vdd 0 $vdd" \
+        "VA a 0 pulse(0 $vdd 2n 100p 100p 4.9n 10n)" \
+        "VD d 0 pulse(0 $vdd 8n 100p 100p 9.9n 20n)" \
+        "XDRV a 0 0 vdd vdd x $edge_driver" \
+        "VROW x row 0" \
+        "XNET row [join [lmap i [edge_range] {string cat ck $i}]] clock_net"]
+    foreach i [edge_range] {
+        lappend lines "XF$i ck$i d 0 0 vdd vdd q$i qn$i $cell" "CQ$i q$i 0 5f" "CQN$i qn$i 0 5f"
+    }
+    lappend lines ".save v(a) v(ck0) v(ck[expr {$edge_flops - 1}]) i(vrow)" .end
+    return [join $lines \n]
+}
+
+proc flop::edge_range {} {
+    variable edge_flops
+    set result {}
+    for {set i 0} {$i < $edge_flops} {incr i} {
+        lappend result $i
+    }
+    return $result
+}
+
+# The shape of the far flop's CLK on the third rising edge. Its top is the
+# level that rcdrv_a1_4's Liberty times X against: the level CLK holds
+# reach times its delay plus transition after A's 50 % point, found with
+# the two as char/buffer.tcl does, so that the 50 % point and the slew of
+# the shape are the ones OpenSTA carries from the driver. The shape is the
+# first time CLK reaches each share of a fixed grid, then each creep step
+# above 0.9, then the top; times are in ns from the 50 % point, and share 0
+# lies before 0.02 on the line from 0.05.
+proc flop::edge_shape {wave name vdd start} {
+    variable edge_shares
+    variable edge_creep
+    set at [measure::crossing $wave v(a) [expr {$vdd / 2.0}] rise $start]
+    lassign [buffer::rise_on_own_level $wave $at $name] delay transition level
+    set shares $edge_shares
+    for {set k 1} {0.9 + $k * $edge_creep < 1.0 - 1e-9} {incr k} {
+        lappend shares [format %.3f [expr {0.9 + $k * $edge_creep}]]
+    }
+    lappend shares 1.0
+    set times [lmap share $shares {measure::crossing $wave $name [expr {$share * $level}] rise $at}]
+    set first [expr {[lindex $times 0] - ([lindex $times 1] - [lindex $times 0]) * [lindex $shares 0] / ([lindex $shares 1] - [lindex $shares 0])}]
+    set shares [linsert $shares 0 0.0]
+    set times [linsert $times 0 $first]
+    set middle [interpolate $shares $times 0.5]
+    return [dict create level $level slew $transition shares $shares \
+        times [lmap t $times {format %.6f [expr {$t - $middle}]}]]
+}
+
+# The edge of the row, with A's slew and the row's charge over the swing,
+# which is the load that OpenSTA gives the driver without parasitics
+proc flop::edge_table {session setup} {
+    variable edge_step
+    variable edge_flops
+    variable edge_level_tolerance
+    set vdd [dict get $setup vdd]
+    set far v(ck[expr {$edge_flops - 1}])
+    set wave [spice::transient $session 27e-9 [expr {$edge_step * 1e-9}] [list v(a) v(ck0) $far i(vrow)]]
+    dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
+    set edge [edge_shape $wave $far $vdd 21.5]
+    set level [dict get $edge level]
+    if {abs($level - [dict get $setup vedge]) > $edge_level_tolerance} {
+        error [format "CLK tops out at %.4f V on the row, but the corner's vedge is %s V" $level [dict get $setup vedge]]
+    }
+
+    # the charge from the start of the edge to its top, in pF (the current
+    # is in A and the time in ns)
+    set at [measure::crossing $wave v(a) [expr {$vdd / 2.0}] rise 21.5]
+    set start [expr {$at + [lindex [dict get $edge times] 0] - 0.1}]
+    set top [measure::crossing $wave $far [expr {0.999 * $level}] rise $at]
+    set load [expr {1e3 * abs([measure::integral $wave i(vrow) $start $top]) / $level}]
+    # A's 50 % point to each end flop's CLK at 50 % of the level
+    set near_delay [expr {[measure::crossing $wave v(ck0) [expr {$level / 2.0}] rise $at] - $at}]
+    set far_delay [expr {[measure::crossing $wave $far [expr {$level / 2.0}] rise $at] - $at}]
+    return [dict merge $edge [dict create a_slew [measure::slew $wave v(a) 0 $vdd rise 21.5] load $load \
+        near_slew [measure::slew $wave v(ck0) 0 $level rise $at] near_delay $near_delay far_delay $far_delay]]
+}
+
+# How much slower the row's edge is than the one OpenSTA gives it: the
+# driver's Liberty X transition at A's slew and the row's load, taken from
+# the driver's own X table of this corner, as OpenSTA takes it. The flops'
+# CLK pins draw more of their charge late in the edge than one capacitor
+# of the same charge over the swing. The far flop's edge, the slowest,
+# stretches the holds, and the near flop's, the fastest, the setups.
+proc flop::stretch {edge table} {
+    set transition [driver_x $edge $table rise_transition]
+    return [dict create hold [expr {[dict get $edge slew] / $transition}] \
+        setup [expr {[dict get $edge near_slew] / $transition}]]
+}
+
+# How far the row's CLK edge is from where OpenSTA puts it, in ns: A's 50 %
+# point plus the driver's Liberty X delay at A's slew and the row's load,
+# which is the arrival that each setup and hold is measured from. The
+# driver's table is taken into one capacitor, and the CLK pins draw more of
+# their charge late in the edge, so the row's 50 % point can come earlier
+# than that: 19 ps at the near flop at ss_n40C_1v60. A setup grows by the
+# time that the near flop's edge comes earlier, and a hold by the time that
+# the far flop's comes later; neither is made shorter.
+proc flop::arrival_shift {edge table} {
+    set delay [driver_x $edge $table cell_rise]
+    return [dict create setup [expr {max($delay - [dict get $edge near_delay], 0.0)}] \
+        hold [expr {max([dict get $edge far_delay] - $delay, 0.0)}]]
+}
+
+# One of the driver's X tables of this corner at A's slew and the row's load
+proc flop::driver_x {edge table name} {
+    if {![file readable $table]} {
+        error "no X table of the driver at $table (the driver's tables run first)"
+    }
+    set channel [open $table r]
+    set x [string trim [read $channel]]
+    close $channel
+    if {![string is list $x] || [llength $x] % 2 || ![dict exists $x $name]} {
+        error "garbled X table in $table"
+    }
+    return [lookup $buffer::slews $buffer::loads [dict get $x $name] [dict get $edge a_slew] [dict get $edge load]]
+}
+
+# A table by slew and load, bilinear inside the grid and linear beyond its
+# edges from the two outer points, as OpenSTA reads Liberty
+proc flop::lookup {slews loads rows slew load} {
+    lassign [axis_share $slews $slew] i a
+    lassign [axis_share $loads $load] j b
+    set value 0.0
+    foreach di {0 1} wi [list [expr {1 - $a}] $a] {
+        foreach dj {0 1} wj [list [expr {1 - $b}] $b] {
+            set value [expr {$value + $wi * $wj * [lindex $rows $i+$di $j+$dj]}]
+        }
+    }
+    return $value
+}
+
+proc flop::axis_share {axis x} {
+    set i 0
+    while {$i < [llength $axis] - 2 && $x >= [lindex $axis $i+1]} {
+        incr i
+    }
+    set x0 [lindex $axis $i]
+    return [list $i [expr {($x - $x0) / ([lindex $axis $i+1] - $x0)}]]
+}
+
+# The edge that the edge table left beside this table's folder
+proc flop::read_edge {outdir} {
+    set path [file join [file dirname $outdir] edge edge.dict]
+    if {![file readable $path]} {
+        error "no CLK edge at $path (the edge table runs first)"
+    }
+    set channel [open $path r]
+    set edge [string trim [read $channel]]
+    close $channel
+    if {![string is list $edge] || [llength $edge] % 2 || ![dict exists $edge slew] || ![dict exists $edge shares]
+            || ![dict exists $edge times] || ![dict exists $edge a_slew] || ![dict exists $edge load]
+            || ![dict exists $edge near_slew] || ![dict exists $edge near_delay] || ![dict exists $edge far_delay]
+            || [llength [dict get $edge shares]] != [llength [dict get $edge times]]} {
+        error "garbled CLK edge in $path"
+    }
+    return $edge
+}
+
 # Main
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 4} {
         flop::fail "usage: tclsh char/flop.tcl CELL CORNER TABLE OUTDIR"
     }
     lassign $argv cell corner table outdir
-    if {$table ni {Q Q_N pins setup hold width leakage}} {
-        flop::fail "unknown table '$table' (Q, Q_N, pins, setup, hold, width, leakage)"
+    if {$table ni {edge Q Q_N pins setup hold width leakage}} {
+        flop::fail "unknown table '$table' (edge, Q, Q_N, pins, setup, hold, width, leakage)"
     }
     if {[catch {
         set setup [dict merge [dict create name $corner] [corners::get $corner] [corners::params $corner]]
+        dict set setup clock [dict get $setup vedge]
+        if {$table ne "edge"} {
+            set flop::clock_edge [flop::read_edge $outdir]
+        }
+        if {$table in {setup hold}} {
+            set driver [file join [file dirname [file dirname $outdir]] $flop::edge_driver X X.dict]
+            dict set flop::clock_edge stretch [flop::stretch $flop::clock_edge $driver]
+            dict set flop::clock_edge shift [flop::arrival_shift $flop::clock_edge $driver]
+        }
     } message]} {
         flop::fail $message
     }
-    if {[catch {expr {$table eq "leakage" ? [flop::leakage_deck $cell $setup] : [flop::deck $cell $setup]}} deck]} {
+    if {[catch {
+        switch -- $table {
+            edge { flop::edge_deck $cell $setup }
+            leakage { flop::leakage_deck $cell $setup }
+            default { flop::deck $cell $setup }
+        }
+    } deck]} {
         flop::fail $deck
     }
     if {$table in {setup hold width}} {
@@ -539,6 +935,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set command [list apply {{table setup session} {
         switch -- $table {
+            edge { flop::edge_table $session $setup }
             Q - Q_N { flop::output_table $session $setup $table }
             pins { flop::pins_table $session $setup }
             setup - hold { flop::constraint_table $session $setup $table }
@@ -549,5 +946,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {spice::run_table $outdir flop.sp $deck $table $command} seconds]} {
         flop::fail "$cell $corner $table: $seconds"
     }
-    puts "flop: $cell $corner $table in $seconds s"
+    if {$table in {setup hold}} {
+        puts [format "flop: %s %s %s in %s s, the edge stretched %.3f times, %.1f ps added for its arrival" \
+            $cell $corner $table $seconds [dict get $flop::clock_edge stretch $table] \
+            [expr {1e3 * [dict get $flop::clock_edge shift $table]}]]
+    } else {
+        puts "flop: $cell $corner $table in $seconds s"
+    }
 }

@@ -97,7 +97,7 @@ proc liberty::volts_name {volts} {
 
 # Every table carries its own index, so the templates name only their
 # variables, and cells with other indices can share them.
-proc liberty::header {corner input_swings output_swings} {
+proc liberty::header {corner input_swings output_swings waveforms} {
     set name [dict get $corner name]
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
@@ -165,6 +165,7 @@ proc liberty::header {corner input_swings output_swings} {
         lu_table_template delay_template {input_net_transition total_output_net_capacitance}
         lu_table_template constraint_template {related_pin_transition constrained_pin_transition}
         lu_table_template pulse_width_template {related_pin_transition}
+        lu_table_template driver_waveform_template {input_net_transition normalized_voltage}
         power_lut_template energy_template {input_transition_time total_output_net_capacitance}
         power_lut_template input_energy_template {input_transition_time}
     } {
@@ -174,6 +175,19 @@ proc liberty::header {corner input_swings output_swings} {
             attribute variable_$position $variable
             incr position
         }
+        close_group
+    }
+
+    # Rising edges that the tables were made with, in place of a straight
+    # ramp: the times from the edge's start at which it reaches each share
+    # of its swing, at the slew it was measured at
+    foreach waveform $waveforms {
+        open_group "normalized_driver_waveform (\"driver_waveform_template\")"
+        quoted driver_waveform_name [dict get $waveform name]
+        index 1 [list [dict get $waveform slew]]
+        index 2 [dict get $waveform shares]
+        set times [dict get $waveform times]
+        values [list [lmap t $times {expr {$t - [lindex $times 0]}}]]
         close_group
     }
 }
@@ -212,6 +226,9 @@ proc liberty::input_pin {name pin index clock} {
     if {[dict exists $pin swing]} {
         quoted input_voltage clock_swing_[volts_name [dict get $pin swing]]
     }
+    if {[dict exists $pin waveform]} {
+        quoted driver_waveform_rise [dict get $pin waveform name]
+    }
     quoted related_power_pin VPWR
     quoted related_ground_pin VGND
 
@@ -240,9 +257,9 @@ proc liberty::input_pin {name pin index clock} {
         open_group "timing ()"
         quoted related_pin $clock
         quoted timing_type $check
+        set data [expr {[dict exists $index constraint_data] ? [dict get $index constraint_data] : [dict get $index constraint]}]
         foreach edge {rise fall} {
-            table2 ${edge}_constraint constraint_template [dict get $index constraint] \
-                [dict get $index constraint] [dict get $pin $check $edge]
+            table2 ${edge}_constraint constraint_template [dict get $index constraint] $data [dict get $pin $check $edge]
         }
         close_group
     }
@@ -339,16 +356,25 @@ proc liberty::library {cells} {
     set lines {}
     set depth 0
     set swings {input {} output {}}
+    set waveforms {}
     foreach cell $cells {
         dict for {pin spec} [dict get $cell pins] {
             set direction [dict get $spec direction]
             if {[dict exists $spec swing] && [dict get $spec swing] ni [dict get $swings $direction]} {
                 dict lappend swings $direction [dict get $spec swing]
             }
+            if {[dict exists $spec waveform]} {
+                set waveform [dict get $spec waveform]
+                set name [dict get $waveform name]
+                if {[dict exists $waveforms $name] && [dict get $waveforms $name] ne $waveform} {
+                    error "cell [dict get $cell cell] pin $pin: waveform $name differs from another of that name"
+                }
+                dict set waveforms $name $waveform
+            }
         }
     }
     header [dict get [lindex $cells 0] corner] [lsort -real [dict get $swings input]] \
-        [lsort -real [dict get $swings output]]
+        [lsort -real [dict get $swings output]] [dict values $waveforms]
     foreach cell $cells {
         line ""
         cell $cell

@@ -23,6 +23,8 @@ namespace eval puf {
     # therefore takes the least force of the ladder at which both edges
     # follow it, the same force for both, and keeps it in its table dict.
     variable ladder {0.00003 0.00006 0.0001 0.0002 0.0003 0.0006 0.001 0.002 0.003}
+    # CLK slews of the pulse-width table
+    variable constraint_slews {0.01 0.5 1.5}
     variable force [lindex $ladder 0]
     # P and PB carry the force; X, Y and S hint the operating point
     variable inner {p pb x y s}
@@ -217,13 +219,14 @@ proc puf::both_answers {session setup slew} {
 # gives both answers
 proc puf::width_table {session setup} {
     variable ladder
-    set slews $flop::constraint_slews
+    variable constraint_slews
+    set saved $flop::constraint_slews
     set result [dict create high {} low {} force {}]
     spice::alter $session cq 0.0005p
     spice::alter $session cqn 0.0005p
     set rung 0
     try {
-        foreach slew $slews {
+        foreach slew $constraint_slews {
             set command [list puf::both_answers $session $setup $slew]
             if {[catch {least_force $session $command $rung} found]} {
                 error "CLK slew $slew: $found"
@@ -237,7 +240,7 @@ proc puf::width_table {session setup} {
             dict lappend result force [lindex $ladder $rung]
         }
     } finally {
-        set flop::constraint_slews $slews
+        set flop::constraint_slews $saved
     }
     return $result
 }
@@ -312,6 +315,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         set setup [dict merge [dict create name $corner] [corners::get $corner] [corners::params $corner]]
+        dict set setup clock [dict get $setup vchar]
     } message]} {
         puf::fail $message
     }

@@ -158,11 +158,16 @@ def render(spec, root, source_name):
     out += table(["corner", "process", "VDD", "temperature"] + params, corner_rows)
     out += [""]
     if {"vclk", "vchar"} <= set(params):
-        out += paragraph(
-            "vclk is the type-A driver's DC high level under its bleeder, from the Vth' study, "
-            "and vchar is 90 % of vclk rounded down to 10 mV. Characterisation, signoff and the "
-            "flop's benches drive CLK to vchar; the driver's own benches and leak_high_tt use vclk."
-        )
+        text = ("vclk is the type-A driver's DC high level under its bleeder, from the Vth' study, "
+                "and vchar is 90 % of vclk rounded down to 10 mV. ")
+        if "vedge" in params:
+            text += ("vedge is the level at which rcdrv_a1_4's edge on a row of 16 rcsff_1 is timed, "
+                     "the level that the driver's own Liberty times X against. rcsff_1's "
+                     "characterisation and signoff drive CLK with that edge to vedge; sapuf_1's, and "
+                     "the capture, dflip and puf benches, drive it to vchar; ")
+        else:
+            text += "Characterisation, signoff and the flop's benches drive CLK to vchar; "
+        out += paragraph(text + "the driver's own benches and leak_high_tt use vclk.")
     out += ["Rows", "----", ""]
 
     sampled = sorted({row["samples"] for row in rows if "samples" in row})

@@ -38,6 +38,12 @@ library ("hapuf__ss_100C_1v60") {
         vimin : 0.0;
         vimax : 0.88;
     }
+    input_voltage ("clock_swing_0v943") {
+        vil : 0.0;
+        vih : 0.943;
+        vimin : 0.0;
+        vimax : 0.943;
+    }
     output_voltage ("output_swing_0v98") {
         vol : 0.0;
         voh : 0.98;
@@ -55,6 +61,10 @@ library ("hapuf__ss_100C_1v60") {
     lu_table_template ("pulse_width_template") {
         variable_1 : related_pin_transition;
     }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : input_net_transition;
+        variable_2 : normalized_voltage;
+    }
     power_lut_template ("energy_template") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -62,10 +72,16 @@ library ("hapuf__ss_100C_1v60") {
     power_lut_template ("input_energy_template") {
         variable_1 : input_transition_time;
     }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "rcdrv_a1_4_row";
+        index_1 ("0.2937272835");
+        index_2 ("0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.905, 0.91, 0.915, 0.92, 0.925, 0.93, 0.935, 0.94, 0.945, 0.95, 0.955, 0.96, 0.965, 0.97, 0.975, 0.98, 0.985, 0.99, 0.995, 1.0");
+        values ("0.0, 0.013755, 0.034387, 0.055919, 0.087524, 0.114975, 0.142331, 0.172074, 0.207561, 0.258313, 0.38119, 0.544417, 0.915138, 0.959508, 1.00247, 1.050531, 1.102222, 1.158939, 1.215634, 1.271334, 1.331999, 1.402434, 1.485715, 1.583015, 1.694698, 1.82159, 1.965451, 2.129134, 2.316208, 2.531205, 2.780028, 3.070619, 3.414073");
+    }
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 25.1920103;
+        cell_leakage_power : 8.8547428;
         leakage_power () {
             when : "!CLK&!D&!Q";
             value : 0.1309609;
@@ -84,19 +100,19 @@ library ("hapuf__ss_100C_1v60") {
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 50.26212;
+            value : 17.58718;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 50.25781;
+            value : 17.58368;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 50.25429;
+            value : 17.58016;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 50.25183;
+            value : 17.57689;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -125,88 +141,93 @@ library ("hapuf__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0059450408;
-            rise_capacitance : 0.0059450408;
-            fall_capacitance : 0.0058903064;
+            capacitance : 0.0058741823;
+            rise_capacitance : 0.0058741823;
+            fall_capacitance : 0.0058112872;
             max_transition : 1.5;
-            input_voltage : "clock_swing_0v88";
+            input_voltage : "clock_swing_0v943";
+            driver_waveform_rise : "rcdrv_a1_4_row";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0087519403, 0.0087770751, 0.0085379281, 0.0081836953, 0.0080091368");
+                    values ("0.0085003142, 0.0083892425, 0.008220873, 0.0081203324, 0.0086913267");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0156419199, 0.015519465, 0.0154477833, 0.0152928281, 0.0153649418");
+                    values ("0.0159175006, 0.0157417807, 0.0156660473, 0.0154762584, 0.0154368558");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.2645979167, 0.8341666667, 2.5025");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("0.2529769206, 0.4894736328, 0.6937949219, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.7864981229, 1.0534383265, 2.5025");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("0.7864981229, 0.8615038147, 0.9411428642, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023595554;
-            rise_capacitance : 0.0023497428;
-            fall_capacitance : 0.0023595554;
+            capacitance : 0.002359567;
+            rise_capacitance : 0.0023497464;
+            fall_capacitance : 0.002359567;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013127381, 0.0012477679, 0.0011111293, 0.0010130479, 0.0013919142");
+                    values ("0.0013127718, 0.0012478557, 0.0011112254, 0.0010130673, 0.001392057");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0062814836, 0.0060866244, 0.0059557989, 0.0059487889, 0.0063222955");
+                    values ("0.0062816034, 0.0060867154, 0.005955898, 0.0059489396, 0.0063224656");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0396095791, 0.1666404209, 0.7701978359", \
-                            "-0.3383959141, -0.2336943425, 0.2473143971", \
-                            "-0.7891439362, -0.7512299048, -0.6276527517");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.0432769458, -0.0154217357, 0.7752828914", \
+                            "-0.1580504419, -0.1374702038, 0.4532153783", \
+                            "-0.2360661199, -0.2164034824, 0.2585965176", \
+                            "-0.6269082231, -0.6141878128, -0.5525826794");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0061645984, 0.2261028595, 0.5276644929", \
-                            "-0.3129892503, -0.1131774034, 0.1794869417", \
-                            "-0.7684455438, -0.7210863215, -0.436096143");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.0033313031, 0.0438357927, 0.5269888714", \
+                            "-0.1396777953, -0.1113981619, 0.3557970916", \
+                            "-0.2202445751, -0.2084828238, 0.2665171762", \
+                            "-0.605371719, -0.6518744358, -0.3153104049");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1202919146, 0.1617510802, 0.2514246709", \
-                            "0.4061121709, 0.4202015863, 0.5306053812", \
-                            "0.8569734409, 0.8569734409, 1.029722859");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.1284807061, 0.10428713, 0.2573228355", \
+                            "0.2649924675, 0.2386585756, 0.4098020257", \
+                            "0.3451473249, 0.3236999792, 0.5191346303", \
+                            "0.7670509191, 0.7670509191, 1.0361451045");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.2261773901, 0.4324273901, 0.9858988965", \
-                            "0.5062961423, 0.6821003149, 1.1250773983", \
-                            "0.8412094967, 1.1846571823, 1.4693804794");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.2244704592, 0.2507450252, 1.0091426364", \
+                            "0.3967000256, 0.425670499, 1.0126911031", \
+                            "0.5058138722, 0.542204858, 1.0508095814", \
+                            "0.7398720814, 1.1065387481, 1.54265214");
                 }
             }
         }
@@ -222,20 +243,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0144547666, 0.0144998992, 0.0145760283, 0.0146742404, 0.015718008", \
-                            "0.0144376893, 0.0144829617, 0.0145607374, 0.0146629156, 0.015699005", \
-                            "0.014383984, 0.0144271139, 0.0145081513, 0.0146219443, 0.0156620988", \
-                            "0.0143212124, 0.0143531736, 0.014418929, 0.0145561102, 0.0156202854", \
-                            "0.0142450548, 0.0142526435, 0.0142884132, 0.0144693958, 0.0156042686");
+                    values ("0.0144837691, 0.014531342, 0.0146019682, 0.0146885805, 0.0157301144", \
+                            "0.0144413986, 0.0144847203, 0.0145601415, 0.0146612675, 0.0156917096", \
+                            "0.0143681171, 0.0143983174, 0.0144729243, 0.0146104674, 0.015643606", \
+                            "0.0142316657, 0.0142486254, 0.0143154728, 0.0145055194, 0.0156155101", \
+                            "0.0141492031, 0.0141471408, 0.0141866678, 0.0144008877, 0.0155827142");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111679004, 0.0111991309, 0.0111289002, 0.0108783188, 0.0107328295", \
-                            "0.0111728532, 0.0112041907, 0.011135313, 0.0108832486, 0.0107383722", \
-                            "0.0111874278, 0.0112205092, 0.0111532517, 0.0108969308, 0.0107512133", \
-                            "0.0111878609, 0.0112217211, 0.0111601693, 0.0108990669, 0.0107464693", \
-                            "0.0110482645, 0.0110865551, 0.0110600787, 0.0108236486, 0.0106478919");
+                    values ("0.0112042761, 0.0112333834, 0.0111535889, 0.0108995085, 0.01075741", \
+                            "0.0111871387, 0.0112159515, 0.0111401109, 0.0108853151, 0.0107430283", \
+                            "0.0111398405, 0.0111692036, 0.0111083858, 0.01085467, 0.0107094723", \
+                            "0.0110602927, 0.0111003267, 0.0110760509, 0.0108364919, 0.0106657203", \
+                            "0.0109309742, 0.0109775871, 0.0110074148, 0.0108294157, 0.010635452");
                 }
             }
             timing () {
@@ -245,38 +266,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3310437892, 0.3708625335, 0.5201582114, 1.1165560818, 3.5989527255", \
-                            "0.3458842658, 0.3857284943, 0.5350630514, 1.131544654, 3.6139475056", \
-                            "0.4009069631, 0.4408167601, 0.5903392038, 1.1870837941, 3.6695838718", \
-                            "0.5930506466, 0.6329268986, 0.7825541344, 1.3796803649, 3.8626338103", \
-                            "1.2037817609, 1.2446171233, 1.3951807859, 1.9930953004, 4.4776143505");
+                    values ("0.3234626966, 0.3625272338, 0.5104006817, 1.1060951114, 3.5874520652", \
+                            "0.3677155458, 0.4068896675, 0.5550460422, 1.1510166283, 3.6325582433", \
+                            "0.4679021577, 0.5078886583, 0.6576490893, 1.2546887858, 3.7367775343", \
+                            "0.6969306895, 0.7392677163, 0.8927926734, 1.4920925123, 3.9760926591", \
+                            "1.2274277058, 1.2763167916, 1.440219225, 2.0435360848, 4.5316163419");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1331255814, 0.1779433682, 0.3582311656, 1.0088402098, 3.5633587076", \
-                            "0.1329079389, 0.1784310964, 0.3582753587, 1.0088437557, 3.5633595874", \
-                            "0.133432517, 0.1788767199, 0.3585266928, 1.0089289163, 3.5633745193", \
-                            "0.1336087779, 0.1788942118, 0.3587470773, 1.0088653891, 3.5633573122", \
-                            "0.1413688847, 0.1851650953, 0.3610239151, 1.0089705803, 3.5633744784");
+                    values ("0.1297897736, 0.174987542, 0.3563312166, 1.0084347464, 3.5623732902", \
+                            "0.1299143481, 0.1756561653, 0.3564727323, 1.0084004778, 3.5623645639", \
+                            "0.1341596585, 0.1791633616, 0.3587507266, 1.0088631124, 3.5623783297", \
+                            "0.1465688191, 0.1907940878, 0.3649297105, 1.0100817281, 3.5630048727", \
+                            "0.1782385301, 0.2205288006, 0.3817050802, 1.0129320532, 3.5652977016");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4690179096, 0.4925567076, 0.5814370433, 0.9423411701, 2.4546807061", \
-                            "0.4852943779, 0.508712721, 0.5975572241, 0.9584847001, 2.470888858", \
-                            "0.5435634584, 0.5670195454, 0.6560592059, 1.0169160146, 2.529316751", \
-                            "0.7382682537, 0.7617600704, 0.8508438434, 1.2116960069, 2.7242229655", \
-                            "1.3514667992, 1.3750785918, 1.464660861, 1.8257895643, 3.3385932649");
+                    values ("0.4597434375, 0.4830603364, 0.5717683456, 0.9325291142, 2.444814723", \
+                            "0.5050822664, 0.5283895901, 0.6170517578, 0.9778425459, 2.4902344495", \
+                            "0.6087986446, 0.632234051, 0.7213283913, 1.0821539631, 2.5948082523", \
+                            "0.8482873209, 0.8720258977, 0.961837043, 1.3229636278, 2.8357530575", \
+                            "1.3998977177, 1.4242627892, 1.5153496076, 1.8776980718, 3.3911601937");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.07650829, 0.1021262444, 0.2143589488, 0.7048550045, 2.7810790282", \
-                            "0.077159516, 0.1026571012, 0.2142179627, 0.7048701001, 2.7810322525", \
-                            "0.0767089714, 0.103062477, 0.2143859949, 0.7048229742, 2.7810225089", \
-                            "0.07725435, 0.1031568963, 0.2142372467, 0.7048883711, 2.7810586055", \
-                            "0.0773879818, 0.1034080912, 0.2144931181, 0.7048772834, 2.7810711432");
+                    values ("0.076369029, 0.1027202415, 0.2140376194, 0.7047505669, 2.7810810128", \
+                            "0.0768323737, 0.1026309034, 0.2139149662, 0.7048068664, 2.7810789544", \
+                            "0.0757977464, 0.1019973067, 0.2142932457, 0.7046806409, 2.7810851744", \
+                            "0.0776642306, 0.103844655, 0.2147942562, 0.7048153228, 2.7808531534", \
+                            "0.0800707761, 0.1054568816, 0.2162131127, 0.7053351787, 2.7807965692");
                 }
             }
         }
@@ -292,20 +313,20 @@ library ("hapuf__ss_100C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0111679004, 0.0112591715, 0.011452394, 0.0116538725, 0.0127281155", \
-                            "0.0111728532, 0.0112621675, 0.0114585758, 0.0116641108, 0.0127389623", \
-                            "0.0111874278, 0.0112747469, 0.0114709273, 0.0116887228, 0.012766371", \
-                            "0.0111878609, 0.0112654155, 0.0114470159, 0.0116824599, 0.0127754229", \
-                            "0.0110482645, 0.0111009694, 0.011240855, 0.0115119192, 0.012683135");
+                    values ("0.0112042761, 0.0112996289, 0.0114897263, 0.0116759922, 0.012742654", \
+                            "0.0111871387, 0.011276217, 0.0114682332, 0.0116689588, 0.0127410473", \
+                            "0.0111398405, 0.0112166379, 0.011400168, 0.0116377419, 0.012732941", \
+                            "0.0110602927, 0.0111202669, 0.0112902791, 0.0115796539, 0.0127170026", \
+                            "0.0109309742, 0.0109679725, 0.0111067006, 0.0114243019, 0.0126463779");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0144547666, 0.0145131295, 0.0145531924, 0.0144933576, 0.0144599319", \
-                            "0.0144376893, 0.014496125, 0.0145358796, 0.0144744941, 0.0144346174", \
-                            "0.014383984, 0.014443418, 0.0144815127, 0.0144149825, 0.0143777987", \
-                            "0.0143212124, 0.0143817407, 0.0144237773, 0.0143511678, 0.0143151608", \
-                            "0.0142450548, 0.0143079585, 0.0143757833, 0.0143243152, 0.0142737849");
+                    values ("0.0144837691, 0.014540441, 0.0145736426, 0.0145102841, 0.0144817787", \
+                            "0.0144413986, 0.0144996318, 0.0145354813, 0.0144724555, 0.0144303788", \
+                            "0.0143681171, 0.0144265289, 0.0144693637, 0.0144072085, 0.0143511313", \
+                            "0.0142316657, 0.014294758, 0.0143620581, 0.0143093435, 0.0142802945", \
+                            "0.0141492031, 0.0142143764, 0.0143138519, 0.014303774, 0.0142622567");
                 }
             }
             timing () {
@@ -315,38 +336,38 @@ library ("hapuf__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.3649805377, 0.4058424476, 0.5573947803, 1.1552979262, 3.6368119748", \
-                            "0.3809922808, 0.4219186935, 0.5735669612, 1.1715626879, 3.6531383373", \
-                            "0.4391805645, 0.4801772031, 0.6320120389, 1.2302600781, 3.7118955525", \
-                            "0.6334812926, 0.6745141249, 0.8264070053, 1.424980036, 3.9070469528", \
-                            "1.2461335667, 1.2875608979, 1.4394987825, 2.0386294855, 4.5222856592");
+                    values ("0.3563110653, 0.3963810909, 0.5462997664, 1.1434240393, 3.6239500427", \
+                            "0.4010777102, 0.4413836785, 0.5915359569, 1.1888514259, 3.6695572068", \
+                            "0.5045600994, 0.5454821734, 0.6970907539, 1.2954498688, 3.7767598728", \
+                            "0.7420952353, 0.7851527526, 0.9405336679, 1.5411194829, 4.0242182012", \
+                            "1.2891367709, 1.338088038, 1.5031731135, 2.1078132305, 4.5947852041");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1428306164, 0.1869677327, 0.3622225703, 1.0073000138, 3.5579044094", \
-                            "0.1424616193, 0.1873670069, 0.3623030464, 1.0072429647, 3.5578919648", \
-                            "0.1433907806, 0.1880746035, 0.3626590047, 1.007313323, 3.5578835981", \
-                            "0.143569108, 0.1885803151, 0.3629892698, 1.0072836712, 3.5578800891", \
-                            "0.149359762, 0.1928137523, 0.3644985463, 1.0073760433, 3.5578908663");
+                    values ("0.1389362434, 0.1838094253, 0.3599464409, 1.0067524209, 3.5570240907", \
+                            "0.1387496205, 0.184076842, 0.3601267447, 1.0067568049, 3.5570398182", \
+                            "0.143221274, 0.1880419979, 0.3622563179, 1.0072332515, 3.5570276382", \
+                            "0.1561107334, 0.1993434183, 0.3691736879, 1.0085014021, 3.5576417078", \
+                            "0.1861677599, 0.2278074339, 0.3856467347, 1.0114687887, 3.5597228761");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.4360723779, 0.4593941324, 0.5487159349, 0.9115184936, 2.4252314579", \
-                            "0.4508795825, 0.4742070357, 0.5636306999, 0.926397675, 2.4401437061", \
-                            "0.5060130806, 0.5294000918, 0.618953772, 0.9816803862, 2.4955278975", \
-                            "0.6986015561, 0.7220192654, 0.8115707132, 1.1742966548, 2.6882788246", \
-                            "1.3100284672, 1.3335791982, 1.4235697537, 1.7865798001, 3.3009732219");
+                    values ("0.4278062623, 0.4511878543, 0.5403720834, 0.9030100422, 2.4166730288", \
+                            "0.4723025189, 0.4955824801, 0.5849416917, 0.9475837434, 2.4613988993", \
+                            "0.5729812207, 0.5964728325, 0.685963266, 1.0487136326, 2.5627838313", \
+                            "0.8042109197, 0.8278260734, 0.9179076219, 1.280933877, 2.7953221154", \
+                            "1.3395124117, 1.36373487, 1.455002798, 1.8191159834, 3.3344588903");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0779503426, 0.1037269696, 0.2156834234, 0.7079877831, 2.7844349488", \
-                            "0.0776716398, 0.1038777508, 0.2159441724, 0.7079517731, 2.7844050127", \
-                            "0.0771042117, 0.1037429593, 0.2161613623, 0.7080402142, 2.784419329", \
-                            "0.077985844, 0.1040466431, 0.2160591499, 0.7079891581, 2.7844445789", \
-                            "0.0784352647, 0.104527186, 0.2163640477, 0.7080306351, 2.784447898");
+                    values ("0.0772353634, 0.1028912795, 0.2157855026, 0.7079835395, 2.7844570241", \
+                            "0.076731604, 0.1034072015, 0.2158657366, 0.7079588522, 2.7844666628", \
+                            "0.0769474451, 0.1029686392, 0.2156676085, 0.7079433803, 2.7844572835", \
+                            "0.0789758506, 0.1047742091, 0.216522757, 0.7080356268, 2.784230596", \
+                            "0.0810771426, 0.1066639263, 0.2180882829, 0.7085491118, 2.7841483651");
                 }
             }
         }

@@ -38,6 +38,12 @@ library ("hapuf__ss_n40C_1v60") {
         vimin : 0.0;
         vimax : 0.79;
     }
+    input_voltage ("clock_swing_0v851") {
+        vil : 0.0;
+        vih : 0.851;
+        vimin : 0.0;
+        vimax : 0.851;
+    }
     output_voltage ("output_swing_0v88") {
         vol : 0.0;
         voh : 0.88;
@@ -55,6 +61,10 @@ library ("hapuf__ss_n40C_1v60") {
     lu_table_template ("pulse_width_template") {
         variable_1 : related_pin_transition;
     }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : input_net_transition;
+        variable_2 : normalized_voltage;
+    }
     power_lut_template ("energy_template") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -62,10 +72,16 @@ library ("hapuf__ss_n40C_1v60") {
     power_lut_template ("input_energy_template") {
         variable_1 : input_transition_time;
     }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "rcdrv_a1_4_row";
+        index_1 ("0.2048012339");
+        index_2 ("0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.905, 0.91, 0.915, 0.92, 0.925, 0.93, 0.935, 0.94, 0.945, 0.95, 0.955, 0.96, 0.965, 0.97, 0.975, 0.98, 0.985, 0.99, 0.995, 1.0");
+        values ("0.0, 0.014873, 0.037182, 0.060505, 0.094111, 0.122082, 0.148543, 0.175746, 0.205967, 0.243094, 0.298912, 0.354141, 0.525488, 0.553669, 0.583084, 0.617876, 0.661347, 0.719367, 0.799428, 0.917598, 1.388577, 1.502547, 1.593702, 1.691578, 1.779509, 1.847384, 1.934103, 2.053421, 2.20071, 2.376539, 2.588303, 2.846778, 3.167815");
+    }
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 0.2743964825;
+        cell_leakage_power : 0.068153805;
         leakage_power () {
             when : "!CLK&!D&!Q";
             value : 0.03780235;
@@ -84,19 +100,19 @@ library ("hapuf__ss_n40C_1v60") {
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 0.510404;
+            value : 0.09791879;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 0.5104043;
+            value : 0.09791898;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 0.5109878;
+            value : 0.09850231;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 0.5109879;
+            value : 0.0985025;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -125,88 +141,93 @@ library ("hapuf__ss_n40C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0054787792;
-            rise_capacitance : 0.0054787792;
-            fall_capacitance : 0.0054476022;
+            capacitance : 0.0053964615;
+            rise_capacitance : 0.0053964615;
+            fall_capacitance : 0.0053557309;
             max_transition : 1.5;
-            input_voltage : "clock_swing_0v79";
+            input_voltage : "clock_swing_0v851";
+            driver_waveform_rise : "rcdrv_a1_4_row";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0082615069, 0.0082312292, 0.0080947239, 0.0079562629, 0.0078154772");
+                    values ("0.0081244736, 0.0080725736, 0.0080011829, 0.0078540968, 0.0078528926");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0139565353, 0.0138682177, 0.0138669568, 0.0138104448, 0.0136718769");
+                    values ("0.014209151, 0.0140954401, 0.0140706451, 0.013977195, 0.0137041413");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.7972269043, 1.3692659505, 2.76890625");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("0.4214813639, 0.9969694824, 1.3176103516, 3.583984375");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("1.1195415318, 1.5196588842, 2.5025");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("1.1026641135, 1.238175743, 1.3672999387, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.002278246;
-            rise_capacitance : 0.0022699216;
-            fall_capacitance : 0.002278246;
+            capacitance : 0.0022782543;
+            rise_capacitance : 0.0022699042;
+            fall_capacitance : 0.0022782543;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0013703206, 0.0013375074, 0.0012375011, 0.0010915738, 0.0010023795");
+                    values ("0.001370348, 0.0013375576, 0.0012375551, 0.0010915997, 0.0010024942");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0060290504, 0.005815152, 0.0057629536, 0.0057094672, 0.0056584977");
+                    values ("0.0060291654, 0.005815236, 0.0057630764, 0.0057096101, 0.0056586346");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.110889513, -0.0455438738, 0.5112819241", \
-                            "-0.4878351442, -0.4313957637, -0.2288871265", \
-                            "-1.2222226953, -1.1737851953, -1.11311709");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.0993083111, -0.0741390685, 0.5176354473", \
+                            "-0.3091634314, -0.2883965589, 0.0130073911", \
+                            "-0.4645141903, -0.4470173571, -0.282773421", \
+                            "-1.3192317543, -1.3050130043, -1.3050130043");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0972849609, 0.1877801661, 0.7137649361", \
-                            "-0.4721725639, -0.2227002121, 0.2991331213", \
-                            "-1.2037314621, -1.027611854, -0.5128181529");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.0384539244, 0.0085242669, 0.7715432869", \
+                            "-0.2951233797, -0.3030477391, 0.4504320224", \
+                            "-0.461367243, -0.4912797365, 0.2518773404", \
+                            "-1.3157658887, -1.3689256185, -1.0445817457");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1635416667, 0.1635416667, 0.4909429289", \
-                            "0.5273163793, 0.5273163793, 0.7842101275", \
-                            "1.2544260572, 1.2107309357, 1.2995859955");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.1539368646, 0.1279702087, 0.2999236888", \
+                            "0.3665903555, 0.3475799388, 0.6714039481", \
+                            "0.5344604536, 0.5344604536, 0.8304944358", \
+                            "1.4523694358, 1.4523694358, 1.461254586");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.5747862064, 0.7611679982, 1.1581137886", \
-                            "0.6928678735, 1.0970441295, 1.4498668622", \
-                            "1.2425751955, 1.8029649202, 2.0971910304");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.3721306735, 0.3935705102, 0.9692162491", \
+                            "0.7240165237, 0.8355439716, 1.3001071454", \
+                            "0.5594821454, 1.0536164104, 1.5048664104", \
+                            "1.4072440079, 1.4648343266, 2.8074119032");
                 }
             }
         }
@@ -222,20 +243,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0136433462, 0.0136570976, 0.0137106861, 0.0138301946, 0.0138778514", \
-                            "0.013632588, 0.0136425578, 0.0137049224, 0.0138244144, 0.0138717824", \
-                            "0.0136304357, 0.013635979, 0.0136869677, 0.01381259, 0.0138662949", \
-                            "0.0136015681, 0.0136099086, 0.0136568254, 0.0137842159, 0.0138583093", \
-                            "0.0135916285, 0.0135914549, 0.0136374861, 0.0137509478, 0.0138433498");
+                    values ("0.0138174968, 0.0138355829, 0.013895287, 0.0139435308, 0.0139187855", \
+                            "0.0137632567, 0.013765596, 0.0137989466, 0.013874048, 0.0138846899", \
+                            "0.0136449998, 0.0136536222, 0.013701306, 0.0138091094, 0.0138616368", \
+                            "0.0135743668, 0.0135686139, 0.0136007408, 0.0136995112, 0.0138101402", \
+                            "0.0134603625, 0.0134495472, 0.0134671274, 0.0135538433, 0.013711606");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0105217521, 0.0105638601, 0.0105856005, 0.0103530951, 0.0100988683", \
-                            "0.0105257699, 0.0105679261, 0.010586272, 0.0103528611, 0.0100990759", \
-                            "0.0105288946, 0.0105697996, 0.0105920723, 0.0103569796, 0.0101021028", \
-                            "0.0105401634, 0.0105822228, 0.0106020853, 0.0103637002, 0.0101040259", \
-                            "0.0105317519, 0.010572734, 0.0105961342, 0.0103586164, 0.0100984602");
+                    values ("0.0107321331, 0.0107445483, 0.0106442994, 0.0103317374, 0.0101394585", \
+                            "0.0106781884, 0.0107009249, 0.0106171869, 0.0103051124, 0.0101023958", \
+                            "0.0105628133, 0.0105941096, 0.0105909442, 0.0103272592, 0.0100802261", \
+                            "0.010503252, 0.0105401364, 0.0105658635, 0.0103422251, 0.0100734791", \
+                            "0.0103859607, 0.0104254399, 0.0104940659, 0.0103750907, 0.0100868953");
                 }
             }
             timing () {
@@ -245,38 +266,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.8285153658, 0.894267607, 1.1164523347, 1.9799059623, 5.5774093522", \
-                            "0.8455802353, 0.9112950494, 1.1335354406, 1.9970489373, 5.5945906701", \
-                            "0.9055136599, 0.9713130789, 1.193708902, 2.057363074, 5.6549918265", \
-                            "1.1294643562, 1.19548698, 1.4181360767, 2.2818508503, 5.8798044629", \
-                            "1.9087690916, 1.9748439841, 2.1976958626, 3.0612806376, 6.6597946878");
+                    values ("0.4973715836, 0.549626707, 0.7573785448, 1.619705187, 5.2148020988", \
+                            "0.6322556791, 0.6842486224, 0.89141106, 1.7542532408, 5.3501398204", \
+                            "0.9349843729, 0.9926383855, 1.2035992269, 2.0664269116, 5.6636054888", \
+                            "1.4416990847, 1.5066535116, 1.7264703315, 2.5893349985, 6.1883617735", \
+                            "2.7318675337, 2.8160228874, 3.0692915862, 3.9352190783, 7.5351116472");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2333812813, 0.2896663103, 0.5023892022, 1.4155357915, 5.1227015809", \
-                            "0.2339641003, 0.2898267478, 0.5024310625, 1.4155691172, 5.122701798", \
-                            "0.2340721677, 0.2896908797, 0.5026786026, 1.4155877756, 5.1227036853", \
-                            "0.234115378, 0.2907653132, 0.503062485, 1.4155449488, 5.1226930978", \
-                            "0.2349783427, 0.2908258195, 0.5034669938, 1.4156398017, 5.1227171453");
+                    values ("0.1677494349, 0.2335277234, 0.4796660909, 1.4145119843, 5.1223362552", \
+                            "0.1685263388, 0.2342093355, 0.4797330579, 1.4144507136, 5.122336468", \
+                            "0.2010356365, 0.2590554611, 0.4866113245, 1.4148004955, 5.1223561602", \
+                            "0.2317306966, 0.286984483, 0.5002046012, 1.4155250919, 5.1230182001", \
+                            "0.3173679202, 0.3674456458, 0.5476651891, 1.4183124546, 5.122898912");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("1.027548215, 1.0482974328, 1.121761389, 1.4029024268, 2.571059497", \
-                            "1.0454460009, 1.066175116, 1.1396683813, 1.420809912, 2.5889595857", \
-                            "1.1073749413, 1.1281649324, 1.2017118083, 1.4828475399, 2.6509269579", \
-                            "1.3348118226, 1.3555711598, 1.4291207705, 1.7102511338, 2.8782495254", \
-                            "2.1157244237, 2.1365617369, 2.2102098833, 2.491352826, 3.659533889");
+                    values ("0.6450937054, 0.6645956907, 0.7355498752, 1.0150324623, 2.1822687107", \
+                            "0.7803606819, 0.7998781364, 0.8709206623, 1.1503808416, 2.3175618251", \
+                            "1.1095128994, 1.1294017081, 1.2014827582, 1.481485241, 2.6489292798", \
+                            "1.6418734082, 1.6625466677, 1.7359490351, 2.0169299356, 3.184734868", \
+                            "2.990253819, 3.012491021, 3.0889025279, 3.3726793072, 4.5415999786");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0675908948, 0.0852157255, 0.1646182122, 0.5227322149, 2.0564210454", \
-                            "0.066889802, 0.0858002262, 0.1648228916, 0.5226628576, 2.056436252", \
-                            "0.0675877103, 0.0850445282, 0.1648229862, 0.5227714481, 2.0564262999", \
-                            "0.0668947633, 0.085888977, 0.1649420881, 0.5227072863, 2.0564361414", \
-                            "0.0675305187, 0.0852600789, 0.1650313634, 0.5228244934, 2.0564260464");
+                    values ("0.061663067, 0.0811814324, 0.1618049174, 0.5215147417, 2.0564233515", \
+                            "0.0626318846, 0.0798743669, 0.1617704441, 0.5216250195, 2.0563912184", \
+                            "0.0636964101, 0.0816387362, 0.1623285395, 0.5217084225, 2.0564239814", \
+                            "0.066724124, 0.0848326901, 0.1645617899, 0.5225639145, 2.0563457904", \
+                            "0.0740043297, 0.0918021402, 0.1690785985, 0.52453986, 2.0564418092");
                 }
             }
         }
@@ -292,20 +313,20 @@ library ("hapuf__ss_n40C_1v60") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0105217521, 0.0105630635, 0.0106974626, 0.0109207044, 0.0110306839", \
-                            "0.0105257699, 0.0105596659, 0.0106978899, 0.0109205481, 0.0110332954", \
-                            "0.0105288946, 0.0105675654, 0.0106954457, 0.0109237339, 0.0110419042", \
-                            "0.0105401634, 0.0105689016, 0.010697836, 0.0109221752, 0.0110519975", \
-                            "0.0105317519, 0.0105643044, 0.0106790423, 0.0108954648, 0.0110389571");
+                    values ("0.0107321331, 0.0107736621, 0.0109223198, 0.0110671404, 0.0110838359", \
+                            "0.0106781884, 0.0107258622, 0.0108365976, 0.0109955356, 0.0110537882", \
+                            "0.0105628133, 0.0106099715, 0.0107278846, 0.0109229372, 0.0110324356", \
+                            "0.010503252, 0.0105357287, 0.0106376527, 0.0108288891, 0.0109942292", \
+                            "0.0103859607, 0.0104035686, 0.0104857679, 0.0106661804, 0.0108775944");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0136433462, 0.0136936259, 0.013762112, 0.0137068162, 0.013634125", \
-                            "0.013632588, 0.0136872876, 0.0137563286, 0.0136998782, 0.0136246363", \
-                            "0.0136304357, 0.0136790064, 0.0137453285, 0.0136861919, 0.0136091483", \
-                            "0.0136015681, 0.0136559026, 0.0137274831, 0.0136641389, 0.0135848251", \
-                            "0.0135916285, 0.0136474764, 0.0137176777, 0.0136534222, 0.0135685785");
+                    values ("0.0138174968, 0.0138554134, 0.0138573473, 0.0137564769, 0.0136980986", \
+                            "0.0137632567, 0.0138024815, 0.0138119646, 0.0137099986, 0.0136487456", \
+                            "0.0136449998, 0.0136924036, 0.0137456455, 0.0136717757, 0.013598193", \
+                            "0.0135743668, 0.0136207542, 0.0136929278, 0.0136380457, 0.013551506", \
+                            "0.0134603625, 0.0135139524, 0.01361155, 0.0136152729, 0.0135201641");
                 }
             }
             timing () {
@@ -315,38 +336,38 @@ library ("hapuf__ss_n40C_1v60") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9105328995, 0.9771310753, 1.2014140564, 2.0662544702, 5.6639364147", \
-                            "0.9284157035, 0.9949902196, 1.2193164303, 2.084240545, 5.6819163005", \
-                            "0.9901979235, 1.0569539123, 1.281430258, 2.1463771885, 5.7441275271", \
-                            "1.2173733099, 1.2841992399, 1.5088925848, 2.3738854849, 5.9718010964", \
-                            "1.998092066, 2.0651102525, 2.2899992858, 3.1547710057, 6.7531977725");
+                    values ("0.5409323066, 0.5938559388, 0.8030126927, 1.6668578425, 5.2620999489", \
+                            "0.6760864129, 0.7289350047, 0.937229863, 1.8014056418, 5.3975594062", \
+                            "1.0009814501, 1.0582137403, 1.2693990817, 2.1332921, 5.7307742242", \
+                            "1.5261643721, 1.5910920542, 1.8119712291, 2.6758118797, 6.2745496846", \
+                            "2.8588974053, 2.9414900875, 3.1927112258, 4.0585144222, 7.6575454046");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2471807099, 0.3010811338, 0.5075746906, 1.4134669843, 5.1153925173", \
-                            "0.2476800162, 0.301047943, 0.5077221954, 1.4135081337, 5.1153683697", \
-                            "0.2474770492, 0.3017289325, 0.5078542772, 1.4134914909, 5.1153823067", \
-                            "0.2483748558, 0.3019597095, 0.5083267306, 1.4135292275, 5.1153568802", \
-                            "0.2480781378, 0.3028863167, 0.5085555622, 1.4135422442, 5.1153819608");
+                    values ("0.1773052983, 0.2417968933, 0.481791252, 1.4126902194, 5.1160269493", \
+                            "0.1778395636, 0.2417556684, 0.4818627763, 1.4126712265, 5.1160374715", \
+                            "0.2063174004, 0.2641940628, 0.4881434031, 1.4129672081, 5.1160492762", \
+                            "0.241721432, 0.2954594978, 0.5036002697, 1.4137595438, 5.1167301003", \
+                            "0.3214606537, 0.3693753946, 0.549246219, 1.4162984392, 5.11580018");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.9449622172, 0.9653035578, 1.0382597079, 1.3203345483, 2.4902353258", \
-                            "0.9621394367, 0.982423511, 1.0552970843, 1.337375878, 2.5073057495", \
-                            "1.0221128261, 1.0424840159, 1.1154854221, 1.3975568627, 2.5674203402", \
-                            "1.246431451, 1.2668014557, 1.3398285544, 1.6219092299, 2.7917174532", \
-                            "2.0260010764, 2.046374505, 2.119409763, 2.4015380441, 3.5715184025");
+                    values ("0.6016980711, 0.6209379137, 0.6918045463, 0.9725320254, 2.1411228919", \
+                            "0.736422281, 0.7557532326, 0.8267641856, 1.1074713348, 2.276075483", \
+                            "1.0444546878, 1.0641208498, 1.1360225434, 1.4172194927, 2.5864599656", \
+                            "1.5578430951, 1.5779957849, 1.6509148589, 1.9329142975, 3.1026123307", \
+                            "2.8645321786, 2.8864569706, 2.9622801728, 3.2467110257, 4.417965532");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0675314931, 0.0849806925, 0.1654034004, 0.5254039502, 2.0598446894", \
-                            "0.0673534062, 0.0854969919, 0.165278956, 0.5252881805, 2.0598341668", \
-                            "0.0671948079, 0.0856604247, 0.1656085789, 0.5254493831, 2.0598306274", \
-                            "0.0676467168, 0.0852437083, 0.1654441999, 0.525447627, 2.0598475034", \
-                            "0.0669744124, 0.0859342143, 0.1655935498, 0.5254603283, 2.0598292163");
+                    values ("0.0614503171, 0.0815724026, 0.1624181563, 0.5242659028, 2.0598161449", \
+                            "0.0628145228, 0.0810835673, 0.162700704, 0.5243900999, 2.059799698", \
+                            "0.0638007756, 0.0821114355, 0.1635550364, 0.5246123428, 2.0598283974", \
+                            "0.0666066785, 0.0852551507, 0.1652994911, 0.5253152752, 2.0597674805", \
+                            "0.0748881198, 0.0924479076, 0.1700178635, 0.5273665039, 2.059850912");
                 }
             }
         }

@@ -38,6 +38,12 @@ library ("hapuf__tt_025C_1v80") {
         vimin : 0.0;
         vimax : 1.01;
     }
+    input_voltage ("clock_swing_1v126") {
+        vil : 0.0;
+        vih : 1.126;
+        vimin : 0.0;
+        vimax : 1.126;
+    }
     output_voltage ("output_swing_1v13") {
         vol : 0.0;
         voh : 1.13;
@@ -55,6 +61,10 @@ library ("hapuf__tt_025C_1v80") {
     lu_table_template ("pulse_width_template") {
         variable_1 : related_pin_transition;
     }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : input_net_transition;
+        variable_2 : normalized_voltage;
+    }
     power_lut_template ("energy_template") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -62,10 +72,16 @@ library ("hapuf__tt_025C_1v80") {
     power_lut_template ("input_energy_template") {
         variable_1 : input_transition_time;
     }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "rcdrv_a1_4_row";
+        index_1 ("0.1942817191");
+        index_2 ("0.0, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.905, 0.91, 0.915, 0.92, 0.925, 0.93, 0.935, 0.94, 0.945, 0.95, 0.955, 0.96, 0.965, 0.97, 0.975, 0.98, 0.985, 0.99, 0.995, 1.0");
+        values ("0.0, 0.008856, 0.022139, 0.036941, 0.059145, 0.078467, 0.097714, 0.1186, 0.144496, 0.186077, 0.253426, 0.310556, 0.412202, 0.426266, 0.442235, 0.461383, 0.480974, 0.503909, 0.530638, 0.561299, 0.596746, 0.633947, 0.673926, 0.721215, 0.780056, 0.853659, 0.944057, 1.054313, 1.189138, 1.356733, 1.570065, 1.852884, 2.25492");
+    }
 
     cell ("rcsff_1") {
         area : 20.0192;
-        cell_leakage_power : 15.21111455;
+        cell_leakage_power : 1.473312925;
         leakage_power () {
             when : "!CLK&!D&!Q";
             value : 0.06594884;
@@ -84,19 +100,19 @@ library ("hapuf__tt_025C_1v80") {
         }
         leakage_power () {
             when : "CLK&!D&!Q";
-            value : 30.35532;
+            value : 2.879618;
         }
         leakage_power () {
             when : "CLK&!D&Q";
-            value : 30.35512;
+            value : 2.879615;
         }
         leakage_power () {
             when : "CLK&D&!Q";
-            value : 30.35618;
+            value : 2.880677;
         }
         leakage_power () {
             when : "CLK&D&Q";
-            value : 30.35638;
+            value : 2.880677;
         }
         ff ("IQ", "IQ_N") {
             clocked_on : "CLK";
@@ -125,88 +141,93 @@ library ("hapuf__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0061546827;
-            rise_capacitance : 0.0061546827;
-            fall_capacitance : 0.0061191814;
+            capacitance : 0.0060232948;
+            rise_capacitance : 0.0060232948;
+            fall_capacitance : 0.0059731194;
             max_transition : 1.5;
-            input_voltage : "clock_swing_1v01";
+            input_voltage : "clock_swing_1v126";
+            driver_waveform_rise : "rcdrv_a1_4_row";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0113312665, 0.0114174829, 0.0108534696, 0.0101849846, 0.0105767117");
+                    values ("0.0109367739, 0.0107617174, 0.0103806669, 0.0099760622, 0.0106522304");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0197175869, 0.0194492069, 0.0193282703, 0.0192269182, 0.0199029036");
+                    values ("0.0201954897, 0.0199029, 0.0196702714, 0.0195530525, 0.0200598577");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.1309564616, 0.8341666667, 2.5025");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("0.1251459635, 0.2536674805, 0.5005, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.5370777827, 0.8341666667, 2.5025");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    values ("0.5389049119, 0.6144532623, 0.703297699, 2.5025");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0024010914;
-            rise_capacitance : 0.0023943283;
-            fall_capacitance : 0.0024010914;
+            capacitance : 0.0024011001;
+            rise_capacitance : 0.0023943339;
+            fall_capacitance : 0.0024011001;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.0017764367, 0.0013853092, 0.001246198, 0.001475259, 0.0034848246");
+                    values ("0.0017767129, 0.0013851229, 0.0012459421, 0.0014756137, 0.0034845559");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
-                    values ("0.007852032, 0.007452712, 0.0074216192, 0.0077614945, 0.0096308259");
+                    values ("0.0078523465, 0.0074526033, 0.0074214722, 0.007761895, 0.0096307107");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.0169690838, 0.2201342572, 0.7733303051", \
-                            "-0.2179057357, -0.1618310085, 0.2271236591", \
-                            "-0.4679112194, -0.4679112194, -0.3979612539");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("-0.0160252171, 0.0019830519, 0.7677803974", \
+                            "-0.0693417838, -0.0560837402, 0.5846410205", \
+                            "-0.1073458192, -0.096446238, 0.4529549623", \
+                            "-0.2723067565, -0.2654032714, 0.0012429249");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.0155253187, 0.2066917748, 0.4704318906", \
-                            "-0.206445706, -0.0470476947, 0.2018665393", \
-                            "-0.4558999989, -0.4158077859, -0.181905407");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.0156588049, 0.0563176167, 0.47090095", \
+                            "-0.0489559114, -0.0108073112, 0.3911327583", \
+                            "-0.0964993959, -0.059395465, 0.3312097247", \
+                            "-0.2601856206, -0.2946322301, 0.0678677699");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.06875, 0.1252917549, 0.28005922", \
-                            "0.2574705892, 0.3252541195, 0.4788144207", \
-                            "0.4994956259, 0.5346810089, 0.8030264237");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.0726920081, 0.0607452056, 0.2830664884", \
+                            "0.1497331551, 0.1259918185, 0.3538320756", \
+                            "0.1892487423, 0.1635399445, 0.4010399445", \
+                            "0.3423264115, 0.3423264115, 0.6777959349");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.1148813491, 0.3363062294, 0.8629779761", \
-                            "0.3296670241, 0.4721046021, 0.8099412895", \
-                            "0.4820709533, 0.778748494, 0.9886890883");
+                    index_1 ("0.01, 0.15, 0.3, 1.5");
+                    index_2 ("0.01, 0.1, 1.5");
+                    values ("0.1190744317, 0.1417113721, 0.8668794252", \
+                            "0.2002127586, 0.2140660485, 0.8057868938", \
+                            "0.2491989204, 0.2736571716, 0.7744877103", \
+                            "0.3599043769, 0.5793996719, 0.9346727973");
                 }
             }
         }
@@ -222,20 +243,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0183525909, 0.018399593, 0.0185762497, 0.0190348883, 0.0220728184", \
-                            "0.0183064988, 0.0183560299, 0.0185370467, 0.0190047079, 0.0220615297", \
-                            "0.0182081062, 0.0182508547, 0.0184169177, 0.0189119179, 0.0219819552", \
-                            "0.018120673, 0.0181494448, 0.0182781619, 0.0188228252, 0.0219347179", \
-                            "0.0180383384, 0.0180189028, 0.0180875136, 0.0186735104, 0.0218955277");
+                    values ("0.0183695081, 0.0184344054, 0.0185913094, 0.0190551773, 0.0221101712", \
+                            "0.0183057807, 0.0183775689, 0.0185308642, 0.0190018389, 0.0220630049", \
+                            "0.0181946016, 0.0182409111, 0.0184009371, 0.0189081916, 0.0219838312", \
+                            "0.0181052117, 0.0181235223, 0.0182426184, 0.0188127862, 0.0219336891", \
+                            "0.0180203712, 0.0180008304, 0.0180874114, 0.0186811724, 0.0218974743");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141983248, 0.0142189517, 0.0140906356, 0.0137882315, 0.0136150724", \
-                            "0.0141962672, 0.0142150758, 0.0140835954, 0.0137792736, 0.01362255", \
-                            "0.0142423845, 0.0142608087, 0.0141363603, 0.0138245479, 0.013672839", \
-                            "0.0140981843, 0.0141303832, 0.0140183797, 0.0137053068, 0.013532125", \
-                            "0.0138189194, 0.0138798289, 0.0138758031, 0.0136216395, 0.0134045378");
+                    values ("0.0141597236, 0.0141880498, 0.0140672943, 0.01376191, 0.0136022191", \
+                            "0.0141694371, 0.0141908632, 0.0140674324, 0.0137636992, 0.0136126497", \
+                            "0.0141646644, 0.0141831638, 0.0140592256, 0.0137537025, 0.013612449", \
+                            "0.0140621013, 0.0140777069, 0.0139854645, 0.0136763448, 0.0134919044", \
+                            "0.0138347069, 0.0138903027, 0.0138881855, 0.0136359883, 0.013415261");
                 }
             }
             timing () {
@@ -245,38 +266,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1785112669, 0.2035674336, 0.3012534557, 0.6988401097, 2.3293521326", \
-                            "0.1905664452, 0.2156191016, 0.3134156535, 0.7110833138, 2.341567714", \
-                            "0.2367634576, 0.2618529574, 0.3595717673, 0.7574501871, 2.3880700117", \
-                            "0.3812980823, 0.406404804, 0.5040699543, 0.9023564808, 2.5334552883", \
-                            "0.7904474412, 0.8183262798, 0.9190212541, 1.3184327876, 2.9505418237");
+                    values ("0.1753154221, 0.2002398146, 0.2974674998, 0.6949699117, 2.32520562", \
+                            "0.1907803817, 0.2160336802, 0.3135507969, 0.7112867689, 2.3415481694", \
+                            "0.2311251192, 0.2562993518, 0.3542001264, 0.7522985318, 2.3828408996", \
+                            "0.3402339159, 0.3657574992, 0.4641473179, 0.8628537095, 2.4941792884", \
+                            "0.5961144854, 0.624870773, 0.7269511606, 1.1268928431, 2.7597888524");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0865466503, 0.1170929078, 0.226054418, 0.633358427, 2.2559053413", \
-                            "0.0863129344, 0.1172081904, 0.2260609801, 0.6333279077, 2.2559173439", \
-                            "0.087289802, 0.1170896299, 0.2262513062, 0.6334254237, 2.2558917997", \
-                            "0.0877361238, 0.1180188507, 0.2263277801, 0.6332665845, 2.2559248582", \
-                            "0.1062354461, 0.132758646, 0.2324117159, 0.6341993917, 2.2559176801");
+                    values ("0.0861818255, 0.1159059502, 0.2256653625, 0.6333434204, 2.255703288", \
+                            "0.0854397888, 0.1165548609, 0.2256868604, 0.6332327812, 2.2557435817", \
+                            "0.086095028, 0.1177147392, 0.2258689429, 0.6334429235, 2.2557400763", \
+                            "0.0901902931, 0.1209350816, 0.2276519979, 0.6335377972, 2.2559028961", \
+                            "0.1097225739, 0.1359183714, 0.2342491954, 0.6345962207, 2.256302848");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2529084054, 0.2663595961, 0.3175843233, 0.5227554879, 1.3799938699", \
-                            "0.265606976, 0.2790704777, 0.3302878194, 0.5354573101, 1.3927310168", \
-                            "0.3135836144, 0.3271088944, 0.3783961414, 0.5835593917, 1.440932834", \
-                            "0.4569230121, 0.4706565219, 0.5218011958, 0.7269371782, 1.5843619999", \
-                            "0.8727078068, 0.887025418, 0.9388569915, 1.1443785407, 2.0017515542");
+                    values ("0.248477152, 0.2622995672, 0.313283277, 0.5183980882, 1.375533165", \
+                            "0.2649244757, 0.2786778057, 0.3297499227, 0.53491654, 1.3921562011", \
+                            "0.3058901903, 0.3195476614, 0.3707524251, 0.5760062311, 1.4333685002", \
+                            "0.4164835635, 0.4301395897, 0.4816482551, 0.6867477789, 1.5441002878", \
+                            "0.6806342663, 0.6949111902, 0.7469971409, 0.9526897716, 1.8100187031");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0472099026, 0.0617579147, 0.122831275, 0.3982920481, 1.5695083365", \
-                            "0.0472541846, 0.061695332, 0.1226583429, 0.3982530108, 1.5695732926", \
-                            "0.0472303939, 0.0618513788, 0.1230222242, 0.3983380711, 1.5695688738", \
-                            "0.0472501774, 0.0614777496, 0.1224077715, 0.3981833279, 1.569614037", \
-                            "0.0482279275, 0.0615634405, 0.1234780594, 0.3981787288, 1.569618111");
+                    values ("0.0470042368, 0.0611368572, 0.1229705125, 0.3983043247, 1.5696170707", \
+                            "0.0452948864, 0.0597824539, 0.1222708593, 0.3981529447, 1.5696245688", \
+                            "0.0445064063, 0.0594177904, 0.1221412913, 0.3981711685, 1.5695914158", \
+                            "0.0459927757, 0.0616738396, 0.1228465368, 0.3981400793, 1.5694983451", \
+                            "0.0488964132, 0.0626781125, 0.1234670921, 0.3983030027, 1.5692869668");
                 }
             }
         }
@@ -292,20 +313,20 @@ library ("hapuf__tt_025C_1v80") {
                 rise_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0141983248, 0.0143168168, 0.0146454513, 0.0152480937, 0.0183326537", \
-                            "0.0141962672, 0.0143017276, 0.0146386042, 0.0152481403, 0.0183492002", \
-                            "0.0142423845, 0.0143474625, 0.0146685565, 0.0153038275, 0.0184224871", \
-                            "0.0140981843, 0.0141823046, 0.0144587366, 0.0151292645, 0.018291688", \
-                            "0.0138189194, 0.0138905431, 0.0140862008, 0.0148064424, 0.0181015921");
+                    values ("0.0141597236, 0.014316458, 0.0146211187, 0.0152282598, 0.0183260383", \
+                            "0.0141694371, 0.0143108722, 0.0146152227, 0.0152371654, 0.0183436173", \
+                            "0.0141646644, 0.0142858717, 0.0145965925, 0.0152374726, 0.0183703843", \
+                            "0.0140621013, 0.014120915, 0.0144033962, 0.0150934823, 0.0182643814", \
+                            "0.0138347069, 0.0138907221, 0.0140904795, 0.0148266966, 0.0181176915");
                 }
                 fall_power ("energy_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0183525909, 0.0184122988, 0.0184374725, 0.0183622622, 0.0183063137", \
-                            "0.0183064988, 0.0183702225, 0.0183921287, 0.0183147626, 0.0182798414", \
-                            "0.0182081062, 0.0182669469, 0.0182952736, 0.0182101768, 0.0181786067", \
-                            "0.018120673, 0.0182011946, 0.0182479396, 0.0181690966, 0.0181191418", \
-                            "0.0180383384, 0.0181170381, 0.0182218456, 0.0181955641, 0.0181310262");
+                    values ("0.0183695081, 0.0184315285, 0.0184649871, 0.0183856332, 0.0183451233", \
+                            "0.0183057807, 0.0183673809, 0.0183979625, 0.0183221146, 0.018289888", \
+                            "0.0181946016, 0.0182592391, 0.0182864007, 0.0182088648, 0.0181828751", \
+                            "0.0181052117, 0.0181808232, 0.018225777, 0.0181527922, 0.0181039926", \
+                            "0.0180203712, 0.0180959588, 0.0182137611, 0.0181908536, 0.018125249");
                 }
             }
             timing () {
@@ -315,38 +336,38 @@ library ("hapuf__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.1980411913, 0.223696659, 0.3225346149, 0.7206631474, 2.348335252", \
-                            "0.2106277842, 0.2362768096, 0.3352163328, 0.733424046, 2.3610695804", \
-                            "0.2585409292, 0.2842605856, 0.3832445877, 0.7816732486, 2.4095647288", \
-                            "0.4017631899, 0.4272718389, 0.5259283537, 0.9245975123, 2.5528563503", \
-                            "0.8170655735, 0.8450186255, 0.9461828632, 1.345783387, 2.9751091267");
+                    values ("0.1939667801, 0.2195197882, 0.317878256, 0.7158948057, 2.3432321539", \
+                            "0.2102538175, 0.2358604546, 0.3346447515, 0.732804541, 2.3602656989", \
+                            "0.2511267525, 0.2768813218, 0.3758671254, 0.7744479789, 2.4021946637", \
+                            "0.3615213017, 0.3874536587, 0.4868253482, 0.8859125956, 2.5143693615", \
+                            "0.6246178974, 0.6533789839, 0.7560784752, 1.1563099347, 2.7862274135");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0921099769, 0.1214906777, 0.2275456921, 0.6324355891, 2.2532280776", \
-                            "0.0923128775, 0.1216818518, 0.2275555968, 0.6323908638, 2.2532452105", \
-                            "0.0925305555, 0.1218756385, 0.2278201967, 0.6324647043, 2.2532291917", \
-                            "0.0929299512, 0.1223405563, 0.227769414, 0.6323317111, 2.2532557275", \
-                            "0.1095297393, 0.1349468843, 0.2336328299, 0.6332996277, 2.2532234568");
+                    values ("0.0913065713, 0.1203430404, 0.2270593728, 0.6324394191, 2.253105245", \
+                            "0.0907179786, 0.1206546512, 0.2271397796, 0.6323139556, 2.2531259439", \
+                            "0.0919428891, 0.1219469141, 0.2274741718, 0.632474341, 2.2531273775", \
+                            "0.0960311896, 0.1248540059, 0.2290698017, 0.6325667514, 2.2532625388", \
+                            "0.1129090499, 0.1386405933, 0.2358270994, 0.6337739071, 2.2535715665");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.2346050684, 0.2479659552, 0.2994067263, 0.5054455175, 1.3634257862", \
-                            "0.2467366665, 0.2602089041, 0.3115649968, 0.5176139671, 1.3756133575", \
-                            "0.2928745709, 0.3063591707, 0.3578198964, 0.5638659632, 1.4219142041", \
-                            "0.4379951235, 0.4517222788, 0.5030475311, 0.7091277683, 1.5672833441", \
-                            "0.847673429, 0.8615500987, 0.9136911668, 1.1200746585, 1.9783560177");
+                    values ("0.2310674166, 0.2446637012, 0.2959739153, 0.5019577381, 1.3598409829", \
+                            "0.2467273611, 0.2603977441, 0.3117741292, 0.5179081771, 1.3758691065", \
+                            "0.2870673946, 0.3006410583, 0.3520698849, 0.5582327621, 1.4163020888", \
+                            "0.3967417519, 0.4103478687, 0.4618603224, 0.6679081245, 1.5260093526", \
+                            "0.6537001712, 0.6675319405, 0.7199526694, 0.9265394878, 1.7847576069");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.01, 0.035, 0.12, 0.43, 1.5");
                     index_2 ("0.0005, 0.0021, 0.0089, 0.038, 0.16");
-                    values ("0.0473537748, 0.0618268318, 0.1232148873, 0.3999608219, 1.5716160348", \
-                            "0.0473366431, 0.0617330751, 0.1230791314, 0.399934026, 1.5716211814", \
-                            "0.0473362712, 0.0619847903, 0.1236515253, 0.4000867813, 1.5715629948", \
-                            "0.0472444929, 0.0614073188, 0.1232459316, 0.4000309136, 1.5715982916", \
-                            "0.0489567745, 0.063053641, 0.1240081891, 0.3999003164, 1.5716063772");
+                    values ("0.0470288368, 0.061722882, 0.1235776563, 0.4000587755, 1.5715779739", \
+                            "0.0450635882, 0.0598493984, 0.1230350373, 0.4000470932, 1.5716354099", \
+                            "0.0447832583, 0.0597581298, 0.1228458112, 0.3999159535, 1.5715763143", \
+                            "0.0468529487, 0.0613354209, 0.1235942638, 0.3999814248, 1.5714860484", \
+                            "0.0493057829, 0.0636649672, 0.124501312, 0.40011605, 1.5712745947");
                 }
             }
         }

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TCLSH = shutil.which("tclsh")
 TYPICAL = "tt_025C_1v80"
-FLOP_TABLES = ["setup", "hold", "width", "Q", "Q_N", "pins", "leakage"]
+FLOP_TABLES = ["edge", "setup", "hold", "width", "Q", "Q_N", "pins", "leakage"]
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -59,7 +59,7 @@ def out_options(tmp_path, cells="rcsff_1", corners=TYPICAL, jobs="2"):
 def test_tables_merge_into_cell_dicts_liberty_and_verilog(tmp_path, tables):
     result = run_char(tmp_path, tables, *out_options(tmp_path, cells="rcsff_1 rcdrv_a1_4", jobs="1"))
     assert result.returncode == 0, result.stderr
-    assert "10 tables" in result.stdout and "on 1 processes" in result.stdout
+    assert "11 tables" in result.stdout and "on 1 processes" in result.stdout
     build = tmp_path / "build"
     for cell in ("rcsff_1", "rcdrv_a1_4"):
         merged = (build / "char" / TYPICAL / f"{cell}.dict").read_text()
@@ -131,7 +131,7 @@ def test_a_failed_table_is_named_with_its_log(tmp_path, tables):
     assert result.returncode != 0
     assert f"{TYPICAL}/rcsff_1/setup failed (3)" in result.stderr
     assert f"flop.tcl: rcsff_1 {TYPICAL} setup status 3" in result.stderr
-    assert "1 of 7 tables failed" in result.stderr
+    assert "1 of 8 tables failed" in result.stderr
     assert not (tmp_path / "build" / "lib").exists()
 
 

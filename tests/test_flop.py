@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 VDD = 1.8
 VCHAR = 1.01
-SETUP = f"set setup {{name tt_025C_1v80 process tt vdd {VDD} temp 25 vchar {VCHAR} vclk 1.13}}"
+SETUP = f"set setup {{name tt_025C_1v80 process tt vdd {VDD} temp 25 vchar {VCHAR} vclk 1.13 clock {VCHAR}}}"
 
 
 def tcl(tmp_path, body, fake=False):
@@ -110,6 +110,7 @@ def test_a_deck_without_an_extracted_netlist_is_refused(tmp_path):
 
 def test_pulse_widths_stop_at_the_shortest_phase_that_holds_the_ramp(tmp_path):
     body = ("set flop::phase $flop::short_phase\n"
+            "set flop::constraint_slews {0.01 0.5 1.5}\n"
             "set fake::shortest_high 0.3\n"
             "set fake::shortest_low 0.5\n"
             "set table [flop::width_table session $setup]\n"

@@ -21,7 +21,7 @@ TYPICAL = "tt_025C_1v80"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
 OUTPUTS = ["Q", "Q_N"]
 DELAY_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-SETUP = "set setup {name tt_025C_1v80 process tt vdd 1.8 temp 25 vchar 1.01 vclk 1.13}"
+SETUP = "set setup {name tt_025C_1v80 process tt vdd 1.8 temp 25 vchar 1.01 vclk 1.13 clock 1.01}"
 # The second simulation reads the views that `make char` built; HAPUF_BUILD
 # names another build folder.
 BUILD = Path(os.environ.get("HAPUF_BUILD", ROOT / "build"))

@@ -146,6 +146,17 @@ def test_corner_parameters_become_columns(tmp_path):
     assert "0.88 V  0.79 V" in result.stdout
 
 
+def test_vedge_is_explained_where_the_corners_have_it(tmp_path):
+    text = BASE.replace("temp = 25\n", "temp = 25\nparams = {vclk = 1.18, vchar = 1.06, vedge = 1.17}\n")
+    result = run([str(write(tmp_path, text + ROW))])
+    assert result.returncode == 0, result.stderr
+    assert "vedge is the level" in " ".join(result.stdout.split())
+    text = BASE.replace("temp = 25\n", "temp = 25\nparams = {vclk = 1.18, vchar = 1.06}\n")
+    result = run([str(write(tmp_path, text + ROW))])
+    assert result.returncode == 0, result.stderr
+    assert "vedge" not in result.stdout
+
+
 def test_corner_without_a_parameter_the_others_have_fails(tmp_path):
     text = BASE.replace("temp = 25\n", "temp = 25\nparams = {vclk = 1.18}\n") + SECOND + ROW
     result = run([str(write(tmp_path, text))])

@@ -56,12 +56,12 @@ module rcsff_1 (
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3596, 0.3784);
-        (posedge CLK => (Q_N -: D)) = (0.3832, 0.3578);
-        $setuphold (posedge CLK &&& powered, posedge D, -0.1618, 0.3253, notifier);
-        $setuphold (posedge CLK &&& powered, negedge D, -0.047, 0.4721, notifier);
-        $width (posedge CLK &&& powered, 0.8342, 0, notifier);
-        $width (negedge CLK &&& powered, 0.8342, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.3542, 0.3708);
+        (posedge CLK => (Q_N -: D)) = (0.3759, 0.3521);
+        $setuphold (posedge CLK &&& powered, posedge D, -0.0561, 0.126, notifier);
+        $setuphold (posedge CLK &&& powered, negedge D, -0.0108, 0.2141, notifier);
+        $width (posedge CLK &&& powered, 0.2537, 0, notifier);
+        $width (negedge CLK &&& powered, 0.6145, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
