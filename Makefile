@@ -127,13 +127,27 @@ $(VENV)/.pytest-$(PYTEST_VERSION):
 test: $(VENV)/.pytest-$(PYTEST_VERSION)
 	$(VENV)/bin/python -m pytest -q tests
 
-# Each stage is timed so that CI shows where its budget goes.
+# Each stage is timed so that CI shows where its budget goes. The stages of
+# a group joined by commas run side by side, since neither reads what the
+# other writes: the block uses the committed Liberty, and the tests start
+# their own signoff runs in folders of their own. Characterisation keeps
+# both cores busy, while the block's flow and pytest often leave one idle.
+# Their output is kept under build/check and printed once the group ends.
+CHECK_GROUPS := cells texts extract char,block signoff,test
+
 check:
-	@for stage in cells texts extract char block signoff test; do \
-		start=$$(date +%s); \
-		$(MAKE) --no-print-directory $$stage; rc=$$?; \
-		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
-		[ $$rc -eq 0 ] || exit $$rc; \
+	@mkdir -p build/check
+	@for group in $(CHECK_GROUPS); do \
+		stages=$$(echo $$group | tr , ' '); pids=""; \
+		for stage in $$stages; do \
+			( start=$$(date +%s); \
+			  $(MAKE) --no-print-directory $$stage > build/check/$$stage.out 2>&1; rc=$$?; \
+			  echo "stage $$stage: $$(( $$(date +%s) - start )) s" >> build/check/$$stage.out; \
+			  exit $$rc ) & pids="$$pids $$!"; \
+		done; \
+		rc=0; for pid in $$pids; do wait $$pid || rc=1; done; \
+		for stage in $$stages; do cat build/check/$$stage.out; done; \
+		[ $$rc -eq 0 ] || { echo "check: group $$group failed"; exit 1; }; \
 	done
 
 clean:

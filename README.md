@@ -11,9 +11,10 @@ sky130_fd_sc_hd: 2.72 um rows on the unithd site, met1 rails, pins on li1.
 ## Commands
 
     make          # builds the library: layouts, LEF, CDL, generated texts, extraction, Vth' study, Liberty and Verilog
-    make check    # builds, routes the readout block, signs off with `signoff run`, then runs the tests
+    make check    # builds, routes the readout block, signs off with `signoff run` and runs the tests
 
-`make check` prints the wall time of each stage. CI runs it through `.ci/run`
+`make check` prints the wall time of each stage; it characterises while the
+block is routed, and runs the tests while signoff runs. CI runs it through `.ci/run`
 on an empty HOME. After a change to a cell or its characterisation, `make views`
 copies the LEF and CDL that `make cells` wrote and the Liberty and Verilog that
 `make char` wrote under build/ into lef/, cdl/, lib/ and verilog/, which are
