@@ -24,11 +24,34 @@ line, and a whole ``make char`` run wrote no repeated time point.
 How the tables are made
 -----------------------
 
-CLK is driven with straight ramps between 0 and the corner's vchar (1.01, 0.79
-and 0.88 V at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60), and its slews and
-delay points are taken on that swing. D, Q, Q_N and the driver's A swing
-between the rails. Delays are taken at 50 % and slews from 20 % to 80 %, as in
-the kit's Liberty.
+rcsff_1 is only ever clocked by rcdrv_a1_4, whose X has no sharp top: it
+covers 20 % to 80 % of its swing in about 0.2 ns and then creeps over its
+last tens of mV for several ns, while the sense amplifier is still
+deciding. Its CLK is therefore driven with that edge, measured on the row
+the driver is sized for, and the Liberty carries the same edge as a
+``normalized_driver_waveform`` (rcdrv_a1_4_row) named by
+``driver_waveform_rise`` on CLK, so that signoff's arcs check drives CLK
+with it too. The other way, the driver itself in every table's fixture,
+would give tables that signoff's arcs check, on its own ramps, could not
+repeat. CLK falls in a straight ramp. The edge table of each corner
+runs rcdrv_a1_4 on 16 rcsff_1 over the row clock net (doc/driver_benches.rst)
+at 100 MHz with D alternating, as the clock bench does, and reads the far
+flop's CLK on the third rising edge. The top of the edge, and of CLK's
+swing in every table, is the corner's vedge (1.126, 0.851 and 0.943 V at
+tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60): the level that the far CLK
+holds 5.4 times its delay plus transition after A, which is the level
+rcdrv_a1_4's own Liberty times X against (char/buffer.tcl), so the edge's
+50 % point and slew are the ones OpenSTA carries from the driver. The edge
+table refuses a vedge more than 1 mV from the level it measures. A table's
+slew stretches the edge about its 50 % point so that its 20 % to 80 % takes
+that slew, as signoff does with a driver waveform. Where a short low phase
+of the width table brings the next edge's slow start into a fall, the two
+add up.
+
+sapuf_1 keeps straight ramps between 0 and vchar (1.01, 0.79 and 0.88 V),
+the level of the PUF bench. D, Q, Q_N and the driver's A swing between the
+rails. Delays are taken at 50 % and slews from 20 % to 80 %, as in the
+kit's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +59,12 @@ the kit's Liberty.
 
    * - table
      - method
+   * - edge (rcsff_1)
+     - the far flop's CLK on the row, 5 ps steps: the first time it
+       reaches each share of vedge (a grid of 0.05 up to 0.9, then every
+       0.005), its own slew and the near flop's, A's slew, the row's
+       charge over the swing as a load in pF, and the time from A's 50 %
+       point to each end flop's CLK at half of vedge
    * - Q, Q_N
      - CLK slew 0.01 to 1.5 ns by load 0.5 to 160 fF, five points each. One
        transient per point sets Q to 0, captures 1 and 0, and captures 0 once
@@ -44,20 +73,44 @@ the kit's Liberty.
        rises; the CLK pin's own energy comes from the last edge, which moves
        nothing but CLK.
    * - setup, hold
-     - CLK slew by D slew at 0.01, 0.5 and 1.5 ns. A bracketed secant search
-       on D's offset from the CLK 50 % point finds where CLK to Q is pushed out
-       by 10 % over D settled 4 ns away, or where the flop keeps its old value.
-       Each search starts from the neighbouring point's result.
+     - CLK slew 0.01, 0.15, 0.3 and 1.5 ns by D slew 0.01, 0.1 and 1.5 ns
+       (sapuf_1 has none). A bracketed secant search on D's offset from the
+       CLK 50 % point finds where CLK to Q is pushed out by 10 % over D
+       settled 4 ns away, or where the flop keeps its old value. Each
+       search starts from the neighbouring point's result. The push-out
+       need not fall steadily as D moves away: at ss_n40C_1v60 a falling D
+       that comes through a real driver pushes Q out by 12 to 14 % for
+       several hundred ps. So a limit found is checked 50 ps later, and a
+       hold 150 ps later too, and a bad check moves the search on to the
+       last limit. OpenSTA gives the flop rcdrv_a1_4's X transition into
+       one capacitor of the row's charge, while the row's own edge is
+       slower, because the CLK pins draw more of their charge late in the
+       edge: by 23 % at tt_025C_1v80 and 15 % at ss_100C_1v60, and 5 %
+       faster at ss_n40C_1v60. The stretch is the row edge's slew over that
+       transition, read from the driver's X table at A's slew and the row's
+       load, with the far flop's edge for hold and the near flop's for
+       setup. A hold is taken on the edge at the index's slew times the
+       stretch where that is the slower, a setup where it is the faster, so
+       each is true for the row's edge where OpenSTA looks it up and is no
+       easier than the index's own edge, which signoff simulates. OpenSTA
+       puts the edge's 50 % point at A's plus the driver's X delay from the
+       same table; where the near flop's edge comes earlier than that, a
+       setup grows by the difference, and where the far flop's comes later,
+       a hold does (1.4 to 3.9 ps at the three corners), and neither is
+       made shorter.
    * - width
      - the shortest CLK high and low pulse, 50 % to 50 %, after which Q has
-       taken D, the larger over both values. Where a pulse that just reaches
-       vchar still works, the table holds the ramp time, as the kit's do.
+       taken D, the larger over both values, on the CLK index of setup and
+       hold (sapuf_1: 0.01, 0.5 and 1.5 ns). Where a pulse no longer than
+       its straight ramp still works, the table holds the ramp time, as the
+       kit's do.
    * - pins
      - CLK and D capacitance as the charge drawn from their source over their
        swing, and D's own energy with CLK low.
    * - leakage
      - power from every source at one operating point of eight copies, each
-       held in its state by nodesets. With CLK high, CLK sits at vchar.
+       held in its state by nodesets. With CLK high, CLK sits at the top of
+       the cell's swing (vedge for rcsff_1, vchar for sapuf_1).
    * - X (rcdrv_a1_4)
      - A slew by X load (0.5 to 300 fF). A starts high, so X falls from its DC
        level under the bleeder, and rises again once X has settled low. X has
@@ -72,13 +125,59 @@ of the sense amplifier charge through off devices for tens of ns, and the
 supply current 10 ns after the edge read 14 nA against 72 pW at the operating
 point, which signoff's arcs check rejected.
 
+On rcdrv_a1_4's edge
+--------------------
+
+The setup_hold bench (doc/driver_benches.rst) times these tables on the
+driver itself: 16 rcsff_1 on rcdrv_a1_4 over the row net, A from a
+sky130_fd_sc_hd__clkbuf_2, each D through a sky130_fd_sc_hd__buf_1 and a
+sky130_fd_sc_hd__mux2_1, every offset from OpenSTA's clock arrival. In
+``signoff run`` on the tree of commit 5c64b0c the worst of the 16 flops
+needed, against the table at the driver's X transition and D's slew (ps;
+setup is D before the arrival):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold, D rise
+     - hold, D fall
+     - setup, D rise
+     - setup, D fall
+   * - tt_025C_1v80
+     - 121.4 / 141.1
+     - 208.6 / 210.9
+     - -69.7 / -65.5
+     - -44.0 / -30.6
+   * - ss_n40C_1v60
+     - 405.7 / 432.8
+     - 886.3 / 879.4
+     - -345.3 / -363.2
+     - -435.0 / -383.2
+   * - ss_100C_1v60
+     - 295.4 / 305.2
+     - 505.8 / 503.7
+     - -200.9 / -198.9
+     - -219.7 / -181.3
+
+So on the driver's edge a falling D needs up to 6.9 ps (0.78 %) more hold
+than the table at ss_n40C_1v60 and 2.1 ps (0.42 %) at ss_100C_1v60, and a
+rising D 17.9 ps (4.91 %) more setup at ss_n40C_1v60, all inside spec rows
+clock_drive_hold and clock_drive_setup (5 %); no flop took a D that moved
+at the table's hold. The 17.9 ps were not traced to a cause: on the bench's
+probe train the driver's edge agrees with the one the tables use within
+4 ps at every share of vedge, and the bench's D comes through a mux2_1
+where the tables use a ramp.
+
 rcsff_1 at the typical corner
 -----------------------------
 
-Figures of lib/hapuf__tt_025C_1v80.lib (CLK to vchar = 1.01 V) beside
-sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty of the same corner. Delays are at CLK slew 0.12 ns and 8.9 fF
-(the kit's nearest index point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints
-at 0.5 ns on both pins.
+Figures of lib/hapuf__tt_025C_1v80.lib (CLK on rcdrv_a1_4's edge to vedge =
+1.126 V) beside sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty of the same
+corner. Delays are at CLK slew 0.12 ns and 8.9 fF (the kit's nearest index
+point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints at CLK slew 0.15 ns
+and D slew 0.1 ns, a point of rcsff_1's index; dfxtp_1's are read between
+its own index points by benches/liberty_lookup.py, as OpenSTA reads them.
 
 .. list-table::
    :header-rows: 1
@@ -87,43 +186,39 @@ at 0.5 ns on both pins.
      - rcsff_1
      - dfxtp_1
    * - CLK to Q, rise / fall (ns)
-     - 0.360 / 0.378
-     - 0.370 / 0.346
+     - 0.354 / 0.371
+     - 0.368 / 0.344
    * - setup, D rise / fall (ns)
-     - -0.162 / -0.047
-     - 0.084 / 0.200
+     - -0.056 / -0.011
+     - 0.051 / 0.110
    * - hold, D rise / fall (ns)
-     - 0.325 / 0.472
-     - -0.060 / -0.141
+     - 0.126 / 0.214
+     - -0.029 / -0.053
    * - CLK capacitance (fF)
-     - 6.15
+     - 6.02
      - 1.79
    * - D capacitance (fF)
-     - 2.39
+     - 2.40
      - 1.68
    * - leakage, CLK low (pW)
      - 66 to 67
      - 8.0 to 9.2, every state
-   * - leakage, CLK high at vchar (nW)
-     - 30.4
+   * - leakage, CLK high at vedge (nW)
+     - 2.88
      -
 
 The sense amplifier samples D after the edge, not before it, so setup is
-negative and hold positive, by more at the cold corner (hold up to 1.0 ns at
-tt_025C_1v80 and 2.1 ns at ss_n40C_1v60 with both pins at 1.5 ns slews). With
-CLK high, P1 and P2 are not fully off at vchar, and their current through the
-low sense node is the cell's leakage, 16.9 nA at 1.01 V. At the driver's level
-vclk (1.13 V) it is 1.46 nA, the figure that leak_high_tt judges.
+negative and hold positive, by more at the cold corner (hold up to 0.94 ns at
+tt_025C_1v80 and 2.81 ns at ss_n40C_1v60 with both pins at 1.5 ns slews).
+With CLK high, P1 and P2 are not fully off below vclk, and their current
+through the low sense node is most of the cell's leakage, 2.88 nW at vedge
+(1.126 V). The leak bench reads 1.46 nA at vclk (1.13 V), the figure that
+leak_high_tt judges.
 
 rcdrv_a1_4 at the typical corner: A capacitance 1.71 fF against 2.11 fF for
 sky130_fd_sc_hd__clkbuf_4, A to X 0.33 ns rising and 0.52 ns falling at
 0.12 ns slew into 300 fF, and 5.38 uW of leakage with A high, which is the
 bleeder's 2.99 uA at 1.8 V, against 0.04 nW with A low.
 
-These figures come from ``make char`` at commit f8e001f, on the layout with
-one N2 finger (doc/rcsff.rst). The two-finger layout whose P and DB keep the
-met2 column over CLK free (``make char`` at commit e546352) was 10 to 11 ps
-slower from CLK to Q, its setup 3 to 5 ps later and hold 7 to 9 ps longer,
-and it leaked 71 to 72 pW with CLK low; its CLK and D capacitance were within
-0.01 fF of these. The first layout's run at commit 05d7348 was within 3 ps of
-e546352.
+These figures come from ``make char`` on the tree of commit 5c64b0c. The
+layouts of doc/rcsff.rst were compared on ramps to vchar.

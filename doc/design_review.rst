@@ -7,7 +7,7 @@ own, and their findings R1 to R10 were folded into the plan ("hapuf architecture
 second ("Cases from a second review of the plan") read the plan and its specification
 without simulating and raised five cases. The slow-corner change of the plan then had a
 review of its own (S1 to S5), runs on the first layout found M1 and M2, and the weak-N2
-change had a third review (W1 to W3). Runs on the drawn lvt cell found M3 to M5, and the
+change had a third review (W1 to W3). Runs on the drawn lvt cell found M3 to M6, and the
 random-bit plan had a review of its own (N1 to N5). For each finding we list the fix and the
 test, run or specification row that will show it, and say plainly where that cover is not
 built yet.
@@ -235,16 +235,19 @@ Review of the slow-corner change
      - Liberty made with ideal edges to vclk is faster than the flop on its real driver,
        which creeps over its last 30 to 40 mV.
      - high
-     - Flops are characterised and signed off with ideal edges to vchar, 90 % of vclk
-       rounded down to 10 mV; clock_drive_delay compares with the real driver.
-     - Each corner has a vchar parameter and signoff/hapuf.toml drives CLK to it
-       (``levels``). The Liberty is made with ideal edges to vchar, and signoff's logic
-       and arcs pass on it at all three corners. Spec row capture_low runs at vchar. Row
-       clock_drive_delay runs (benches/clock.sp) and fails: in ``signoff run`` in CI at
-       commit 72e5377 the worst flop on its driver is 1.141, 1.177 and 1.237 times the
-       Liberty sum at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60, each on a Q fall,
-       where the bench's 5 fF on Q_N adds to it. It stands in signoff/pending with these
-       figures.
+     - rcsff_1 is characterised on rcdrv_a1_4's own edge on the row, to the level vedge
+       that the driver's Liberty times X against, and its Liberty names that edge as the
+       CLK driver waveform, so signoff simulates it too. sapuf_1 keeps ideal edges to
+       vchar, 90 % of vclk rounded down to 10 mV. Benches on the real driver compare.
+     - Each corner has vchar and vedge, and signoff/hapuf.toml drives rcsff_1's CLK to
+       vedge (``levels``) on the Liberty's edge; signoff's logic and arcs pass at all
+       three corners (``signoff run`` on the tree of commit 5c64b0c). Spec rows
+       clock_drive_hold, clock_drive_setup and clock_drive_hold_lost (bench setup_hold)
+       time 16 flops on the driver from OpenSTA's arrival: worst hold -1.09, 0.78 and
+       0.43 % over the Liberty value, setup -6.41, 4.91 and -1.04 %, and no flop loses
+       its value (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60). Row clock_drive_delay fails
+       at 1.167, 1.113 and 1.147 times the Liberty sum, each on the far flop's Q fall with
+       5 fF on Q_N, and stands in signoff/pending. Spec row capture_low runs at vchar.
    * - S4
      - A smaller bleeder raises the DC level but not the level at capture, and 60 fF is
        less than 16 CLK pins.
@@ -387,6 +390,12 @@ Found by runs on the drawn lvt cell
        bench prints the split of P and PB as CLK rises: -1.6 to -2.2 mV on the nominal
        cell, from the crossing tracks, with 0.58 ones over seeds 11 to 14 (doc/puf.rst).
        The N2 sweep for the smallest preset pull is the PUF study's, not built yet.
+   * - M6
+     - Liberty hold from ramps to vchar ran up to 29 % short on rcdrv_a1_4's edge; at
+       ss_n40C_1v60 all 16 flops took D rising at it.
+     - high
+     - Characterise on that edge (S3).
+     - Spec rows clock_drive_hold, clock_drive_setup, clock_drive_hold_lost.
 
 Review of the random-bit plan
 -----------------------------

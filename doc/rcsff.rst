@@ -304,6 +304,10 @@ f8e001f, at tt_025C_1v80 with CLK to vchar, beside the two-finger cell's
      - 6.15
      - 6.16
 
+Both columns were made on ramps to vchar. The library's tables now take
+rcdrv_a1_4's own edge on the row to vedge, and its figures are in
+doc/characterisation.rst.
+
 Study tables
 ------------
 
