@@ -247,3 +247,27 @@ def capacitance(library, cell, pin, sense):
     if len(value) != 1:
         raise LibertyError(f"pin {cell}/{pin} capacitance is '{text}'")
     return value[0]
+
+
+def driver_waveform(library, name):
+    """The rising waveform of a normalized_driver_waveform group, as its 20 %
+    to 80 % slew in ns and the lists of voltage shares and their times."""
+    for group in library.children("normalized_driver_waveform"):
+        if group.attributes.get("driver_waveform_name") != name:
+            continue
+        what = f"driver waveform {name}"
+        if "index_1" not in group.attributes or "index_2" not in group.attributes or "values" not in group.attributes:
+            raise LibertyError(f"{what}: an index or the values are missing")
+        slews = numbers(" ".join(group.attributes["index_1"]), what)
+        shares = numbers(" ".join(group.attributes["index_2"]), what)
+        rows = [numbers(row, what) for row in group.attributes["values"]]
+        if len(slews) != 1 or len(rows) != 1:
+            raise LibertyError(f"{what}: {len(slews)} slews and {len(rows)} rows, where one of each is read")
+        times = rows[0]
+        if len(times) != len(shares) or shares[0] != 0.0 or shares[-1] != 1.0:
+            raise LibertyError(f"{what}: the shares do not run from 0 to 1 beside one time each")
+        for axis in (shares, times):
+            if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+                raise LibertyError(f"{what}: {axis} does not increase")
+        return slews[0], shares, times
+    raise MissingArc(f"no driver waveform {name}")

@@ -169,6 +169,32 @@ probe train the driver's edge agrees with the one the tables use within
 4 ps at every share of vedge, and the bench's D comes through a mux2_1
 where the tables use a ramp.
 
+Between index points
+--------------------
+
+The table_points bench re-simulates the setup and hold tables where OpenSTA
+reads them in the readout block, between their index points: CLK at
+rcdrv_a1_4's Liberty X transition into the row (the wire and 16 CLK pins, A
+at 0.03 ns; 158, 216 and 255 ps at tt_025C_1v80, ss_n40C_1v60 and
+ss_100C_1v60) and D at 0.04, 0.06 and 0.08 ns, the range of the block's
+mux2_1 outputs (benches/table_points_liberty.py). Each probe is one
+extracted rcsff_1 with 0.5 fF on Q and Q_N, as in the tables. CLK comes from
+an ideal source on the Liberty's rcdrv_a1_4_row waveform, stretched to that
+transition and topped at vedge, as signoff drives it, and D is an ideal
+ramp. Hold and setup have the tables' meaning, timed from CLK's 50 % point.
+Every probe of a run shares one deck and its CLK source: each of the 12
+searches (hold and setup, both D senses, three D slews) has a reference copy
+with D settled and 12 probe copies. Because a falling D's push-out can sit
+above 10 % for several hundred ps before it falls, the hold is the last
+offset that is still pushed out too far. The first run scans from half the
+table's value before it to three quarters of it and 0.2 ns past it (setup:
+half of it each way, at least 50 ps), and the second fills the bracket
+about the last limit to 1 ps, where the limit is read on the line between
+its ends. table_points_probes.txt in the run folder lists every probe.
+Spec rows table_points_hold and table_points_setup hold the worst error to
+5 % or 2 ps, as clock_drive_hold does. A run of the deck takes about 4
+minutes of one core.
+
 rcsff_1 at the typical corner
 -----------------------------
 
