@@ -114,11 +114,24 @@ proc char::clocked_output {table} {
 # One cell at one corner, in the form that char/celldict.tcl reads
 proc char::flop_dict {cell corner dir inputs} {
     set tables [read_tables $dir {edge Q Q_N setup hold width pins leakage}]
+    # the corner's CLK slews, which each constraint table names
+    foreach table {setup hold width} {
+        if {![dict exists $tables $table clock_slews]} {
+            error "the $table table of $cell at $corner names no CLK slews"
+        }
+    }
+    set clock_slews [dict get $tables setup clock_slews]
+    foreach table {hold width} {
+        if {[dict get $tables $table clock_slews] ne $clock_slews} {
+            error "the $table table of $cell at $corner has other CLK slews than its setup table"
+        }
+    }
     set d [dict create direction input \
         rise_capacitance [dict get $tables pins D rise_capacitance] \
         fall_capacitance [dict get $tables pins D fall_capacitance] \
         power [dict get $tables pins D power] \
-        setup_rising [dict get $tables setup] hold_rising [dict get $tables hold]]
+        setup_rising [dict remove [dict get $tables setup] clock_slews] \
+        hold_rising [dict remove [dict get $tables hold] clock_slews]]
     # The rising CLK edge is rcdrv_a1_4's on the row, which the edge table measured
     set edge [dict get $tables edge]
     set clock [dict merge [clock_pin $corner $tables vedge] [dict create waveform [dict create name rcdrv_a1_4_row \
@@ -130,7 +143,7 @@ proc char::flop_dict {cell corner dir inputs} {
     return [dict create cell $cell \
         corner [corner_entry $corner] \
         area [area $cell $inputs] \
-        index [dict create slew $flop::slews load $flop::loads constraint $flop::constraint_slews \
+        index [dict create slew $flop::slews load $flop::loads constraint $clock_slews \
             constraint_data $flop::constraint_data_slews] \
         ff {state IQ state_n IQ_N clocked_on CLK next_state D} \
         pins $pins \

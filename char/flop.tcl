@@ -15,9 +15,14 @@ namespace eval flop {
     variable root [file dirname $here]
     variable slews {0.01 0.035 0.12 0.43 1.5}
     variable loads {0.0005 0.0021 0.0089 0.038 0.16}
-    # setup, hold and pulse width by CLK slew, and setup and hold by D slew
-    variable constraint_slews {0.01 0.15 0.3 1.5}
-    variable constraint_data_slews {0.01 0.1 1.5}
+    # Setup, hold and pulse width by CLK slew, and setup and hold by D slew.
+    # Each corner adds the slew at which OpenSTA reads the tables in the
+    # readout block, rcdrv_a1_4's X transition into its row, to the CLK
+    # slews, and D's 0.04 and 0.08 ns bound the block's mux2_1 outputs. A
+    # falling D's hold can jump by half a nanosecond between two slews at
+    # ss_n40C_1v60 (see constraint_table), where interpolation reads short.
+    variable constraint_slews {0.01 0.3 1.5}
+    variable constraint_data_slews {0.01 0.04 0.08 1.5}
     # Q and Q_N are timed one at a time; the other output carries the
     # smallest load of the index.
     variable other_load 0.0005
@@ -586,6 +591,15 @@ proc flop::constraint_slew {kind slew} {
     return [expr {$slew * $stretch}]
 }
 
+# The CLK slews of the constraint and pulse-width tables at a corner: the
+# fixed ones and the driver's Liberty X transition at the edge table's A
+# slew and load, to 0.1 ps
+proc flop::clock_index {edge table} {
+    variable constraint_slews
+    set row [expr {round(1e4 * [driver_x $edge $table rise_transition]) / 1e4}]
+    return [lsort -real -unique [concat $constraint_slews $row]]
+}
+
 # What a setup or hold adds for where the row's edge arrives (arrival_shift)
 proc flop::arrival {kind} {
     variable clock_edge
@@ -662,6 +676,7 @@ proc flop::constraint_table {session setup kind} {
         }
         dict set result $sense $rows
     }
+    dict set result clock_slews $constraint_slews
     return $result
 }
 
@@ -710,6 +725,7 @@ proc flop::width_table {session setup} {
         }
         dict set result $level $values
     }
+    dict set result clock_slews $constraint_slews
     return $result
 }
 
@@ -913,8 +929,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$table ne "edge"} {
             set flop::clock_edge [flop::read_edge $outdir]
         }
-        if {$table in {setup hold}} {
+        if {$table in {setup hold width}} {
             set driver [file join [file dirname [file dirname $outdir]] $flop::edge_driver X X.dict]
+            set flop::constraint_slews [flop::clock_index $flop::clock_edge $driver]
+        }
+        if {$table in {setup hold}} {
             dict set flop::clock_edge stretch [flop::stretch $flop::clock_edge $driver]
             dict set flop::clock_edge shift [flop::arrival_shift $flop::clock_edge $driver]
         }

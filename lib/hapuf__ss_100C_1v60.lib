@@ -163,12 +163,12 @@ library ("hapuf__ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("0.2529769206, 0.4894736328, 0.6937949219, 2.5025");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    values ("0.2529769206, 0.6342588906, 0.6937949219, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("0.7864981229, 0.8615038147, 0.9411428642, 2.5025");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    values ("0.7864981229, 0.9165138324, 0.9411428642, 2.5025");
                 }
             }
         }
@@ -194,40 +194,40 @@ library ("hapuf__ss_100C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("-0.0432769458, -0.0154217357, 0.7752828914", \
-                            "-0.1580504419, -0.1374702038, 0.4532153783", \
-                            "-0.2360661199, -0.2164034824, 0.2585965176", \
-                            "-0.6269082231, -0.6141878128, -0.5525826794");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("-0.0432769458, -0.0317759536, -0.0203559116, 0.7756790746", \
+                            "-0.2155729714, -0.2015714897, -0.1956255101, 0.3171418133", \
+                            "-0.2381135151, -0.2272704698, -0.2200072446, 0.2549927554", \
+                            "-0.6259968279, -0.6216016792, -0.6160923025, -0.5514194869");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.0033313031, 0.0438357927, 0.5269888714", \
-                            "-0.1396777953, -0.1113981619, 0.3557970916", \
-                            "-0.2202445751, -0.2084828238, 0.2665171762", \
-                            "-0.605371719, -0.6518744358, -0.3153104049");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.0033313031, 0.0144251215, 0.0335247908, 0.5260737823", \
+                            "-0.2014560051, -0.2014560051, -0.1886254222, 0.2816137445", \
+                            "-0.2121362555, -0.2241202702, -0.2151619368, 0.2598380632", \
+                            "-0.6065014901, -0.6065014901, -0.6414962737, -0.3153343529");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.1284807061, 0.10428713, 0.2573228355", \
-                            "0.2649924675, 0.2386585756, 0.4098020257", \
-                            "0.3451473249, 0.3236999792, 0.5191346303", \
-                            "0.7670509191, 0.7670509191, 1.0361451045");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.1284807061, 0.1171003235, 0.1049400377, 0.2572823737", \
+                            "0.325802442, 0.325802442, 0.3093003929, 0.4896040173", \
+                            "0.3460265357, 0.3460265357, 0.3278729259, 0.5191681397", \
+                            "0.766993515, 0.766993515, 0.766993515, 1.0361712021");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.2244704592, 0.2507450252, 1.0091426364", \
-                            "0.3967000256, 0.425670499, 1.0126911031", \
-                            "0.5058138722, 0.542204858, 1.0508095814", \
-                            "0.7398720814, 1.1065387481, 1.54265214");
+                    index_1 ("0.01, 0.2548, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.2244704592, 0.2337207299, 0.2452083438, 1.008519953", \
+                            "0.4712203243, 0.4897455149, 0.5094097325, 1.036208039", \
+                            "0.5085388704, 0.5204460669, 0.5393879101, 1.0509775958", \
+                            "0.7400400958, 0.7605968315, 0.8028460948, 1.5350960948");
                 }
             }
         }

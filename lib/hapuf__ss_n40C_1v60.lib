@@ -163,12 +163,12 @@ library ("hapuf__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("0.4214813639, 0.9969694824, 1.3176103516, 3.583984375");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    values ("0.4214813639, 1.142012918, 1.3176103516, 3.583984375");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("1.1026641135, 1.238175743, 1.3672999387, 2.5025");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    values ("1.1026641135, 1.2955601305, 1.3672999387, 2.5025");
                 }
             }
         }
@@ -194,40 +194,40 @@ library ("hapuf__ss_n40C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("-0.0993083111, -0.0741390685, 0.5176354473", \
-                            "-0.3091634314, -0.2883965589, 0.0130073911", \
-                            "-0.4645141903, -0.4470173571, -0.282773421", \
-                            "-1.3192317543, -1.3050130043, -1.3050130043");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("-0.0993083111, -0.0883047345, -0.0791525447, 0.5178103162", \
+                            "-0.3816686345, -0.3713025206, -0.3644604549, -0.1356792049", \
+                            "-0.4648458715, -0.4575621619, -0.4499428437, -0.2822660222", \
+                            "-1.3187243556, -1.3170320255, -1.3060176177, -1.3060176177");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("-0.0384539244, 0.0085242669, 0.7715432869", \
-                            "-0.2951233797, -0.3030477391, 0.4504320224", \
-                            "-0.461367243, -0.4912797365, 0.2518773404", \
-                            "-1.3157658887, -1.3689256185, -1.0445817457");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("-0.0384539244, -0.0173171294, -0.0036265464, 0.7716938455", \
+                            "-0.3772474065, -0.3772474065, -0.3772474065, 0.3632968545", \
+                            "-0.4596198122, -0.4596198122, -0.4870818255, 0.2510690226", \
+                            "-1.3163379216, -1.3163379216, -1.3565722966, -1.044606527");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.1539368646, 0.1279702087, 0.2999236888", \
-                            "0.3665903555, 0.3475799388, 0.6714039481", \
-                            "0.5344604536, 0.5344604536, 0.8304944358", \
-                            "1.4523694358, 1.4523694358, 1.461254586");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.1539368646, 0.1397996553, 0.1397996553, 0.2993166266", \
+                            "0.4464624599, 0.4464624599, 0.4464624599, 0.7589083444", \
+                            "0.5349006748, 0.5349006748, 0.5349006748, 0.8304848306", \
+                            "1.4523598306, 1.4523598306, 1.4523598306, 1.4612449807");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.3721306735, 0.3935705102, 0.9692162491", \
-                            "0.7240165237, 0.8355439716, 1.3001071454", \
-                            "0.5594821454, 1.0536164104, 1.5048664104", \
-                            "1.4072440079, 1.4648343266, 2.8074119032");
+                    index_1 ("0.01, 0.2163, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.3721306735, 0.3822096395, 0.3898325926, 0.9701894561", \
+                            "0.5287519561, 0.8805672346, 0.927960657, 1.390098782", \
+                            "0.5671821153, 0.9715320591, 1.0373441459, 1.5123441459", \
+                            "1.4086983126, 1.4267110507, 1.4535339674, 2.8061943772");
                 }
             }
         }

@@ -163,12 +163,12 @@ library ("hapuf__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("0.1251459635, 0.2536674805, 0.5005, 2.5025");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    values ("0.1251459635, 0.2637635, 0.5005, 2.5025");
                 }
                 fall_constraint ("pulse_width_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    values ("0.5389049119, 0.6144532623, 0.703297699, 2.5025");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    values ("0.5389049119, 0.6192076843, 0.703297699, 2.5025");
                 }
             }
         }
@@ -194,40 +194,40 @@ library ("hapuf__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("-0.0160252171, 0.0019830519, 0.7677803974", \
-                            "-0.0693417838, -0.0560837402, 0.5846410205", \
-                            "-0.1073458192, -0.096446238, 0.4529549623", \
-                            "-0.2723067565, -0.2654032714, 0.0012429249");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("-0.0160252171, -0.0080866008, -0.0013503695, 0.7678732499", \
+                            "-0.0722856231, -0.0646474828, -0.0607232973, 0.5763993319", \
+                            "-0.1068678047, -0.0995629056, -0.0979572563, 0.4539958486", \
+                            "-0.2715249847, -0.2715249847, -0.2661335986, 0.0015656589");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.0156588049, 0.0563176167, 0.47090095", \
-                            "-0.0489559114, -0.0108073112, 0.3911327583", \
-                            "-0.0964993959, -0.059395465, 0.3312097247", \
-                            "-0.2601856206, -0.2946322301, 0.0678677699");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.0156588049, 0.0270208878, 0.0465291768, 0.465451507", \
+                            "-0.054758962, -0.0416169699, -0.0201637899, 0.3878954281", \
+                            "-0.0956975586, -0.0926664365, -0.0718796867, 0.3310289814", \
+                            "-0.2618277091, -0.2618277091, -0.2886506258, 0.0738493742");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.0726920081, 0.0607452056, 0.2830664884", \
-                            "0.1497331551, 0.1259918185, 0.3538320756", \
-                            "0.1892487423, 0.1635399445, 0.4010399445", \
-                            "0.3423264115, 0.3423264115, 0.6777959349");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.0726920081, 0.0539805396, 0.0550469759, 0.2856091589", \
+                            "0.1505883255, 0.1268494921, 0.1268494921, 0.3541079871", \
+                            "0.1895246537, 0.1666800946, 0.1666800946, 0.4041800946", \
+                            "0.3429202668, 0.3429202668, 0.3429202668, 0.6777861377");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.01, 0.15, 0.3, 1.5");
-                    index_2 ("0.01, 0.1, 1.5");
-                    values ("0.1190744317, 0.1417113721, 0.8668794252", \
-                            "0.2002127586, 0.2140660485, 0.8057868938", \
-                            "0.2491989204, 0.2736571716, 0.7744877103", \
-                            "0.3599043769, 0.5793996719, 0.9346727973");
+                    index_1 ("0.01, 0.1581, 0.3, 1.5");
+                    index_2 ("0.01, 0.04, 0.08, 1.5");
+                    values ("0.1190744317, 0.1257068666, 0.1357154266, 0.867599409", \
+                            "0.1950492312, 0.2042198498, 0.2130356398, 0.8055691359", \
+                            "0.2491416956, 0.2606811402, 0.2694733145, 0.7767411968", \
+                            "0.3621578635, 0.3621578635, 0.5711467303, 0.9346296733");
                 }
             }
         }

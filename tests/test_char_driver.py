@@ -1,6 +1,7 @@
 """char/char.tcl: options, the table runs through the pool, and the merge into cell dicts, Liberty and Verilog."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -154,6 +155,24 @@ def test_a_garbled_table_dict_is_named(tmp_path, tables, text):
     assert result.returncode != 0
     path = tmp_path / "build" / "char" / TYPICAL / "rcsff_1" / "pins" / "pins.dict"
     assert f"rcsff_1 {TYPICAL}: garbled table {path}" in result.stderr
+
+
+@pytest.mark.parametrize("table, change, message", [
+    ("hold", "drop", "the hold table of rcsff_1 at tt_025C_1v80 names no CLK slews"),
+    ("width", "other", "the width table of rcsff_1 at tt_025C_1v80 has other CLK slews than its setup table"),
+    ("hold", "other", "the hold table of rcsff_1 at tt_025C_1v80 has other CLK slews than its setup table"),
+])
+def test_constraint_tables_on_other_clk_slews_fail(tmp_path, tables, table, change, message):
+    path = tables / "rcsff_1" / f"{table}.dict"
+    text, count = re.subn(r" clock_slews \{[^}]*\}", "", path.read_text())
+    assert count == 1
+    if change == "other":
+        text = text.rstrip("\n") + " clock_slews {0.01 0.15 0.3 1.5}\n"
+    path.write_text(text)
+    result = run_char(tmp_path, tables, *out_options(tmp_path))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "build" / "lib").exists()
 
 
 def test_a_table_dict_without_a_pin_fails(tmp_path, tables):

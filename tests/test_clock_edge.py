@@ -130,6 +130,30 @@ def test_stretch_refuses_a_missing_or_garbled_table(tmp_path, text, message):
     assert message in result.stderr
 
 
+# The CLK index of the constraint tables: the fixed slews and the row's
+
+@pytest.mark.parametrize("transition, index", [
+    (0.16, "0.01 0.16 0.3 1.5"),
+    (0.21634, "0.01 0.2163 0.3 1.5"),   # to 0.1 ps
+    (0.3, "0.01 0.3 1.5"),              # on a fixed point: once
+    (0.35, "0.01 0.3 0.35 1.5"),
+])
+def test_clock_index_adds_the_row_slew_in_order(tmp_path, transition, index):
+    rows = " ".join("{" + " ".join([str(transition)] * 5) + "}" for _ in range(5))
+    (tmp_path / "X.dict").write_text(f"rise_transition {{{rows}}}\n")
+    body = ("set buffer::slews {0.01 0.035 0.12 0.43 1.5}\nset buffer::loads {0.0005 0.004 0.02 0.08 0.3}\n"
+            f"puts [flop::clock_index {EDGE} {tmp_path / 'X.dict'}]")
+    result = tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == index.split()
+
+
+def test_clock_index_refuses_a_missing_table(tmp_path):
+    result = tcl(tmp_path, f"flop::clock_index {EDGE} {tmp_path / 'X.dict'}")
+    assert result.returncode != 0
+    assert "no X table" in result.stderr
+
+
 # Where the row's edge arrives against OpenSTA's arrival
 
 def x_table(tmp_path, delay):

@@ -58,10 +58,10 @@ module rcsff_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.3542, 0.3708);
         (posedge CLK => (Q_N -: D)) = (0.3759, 0.3521);
-        $setuphold (posedge CLK &&& powered, posedge D, -0.0561, 0.126, notifier);
-        $setuphold (posedge CLK &&& powered, negedge D, -0.0108, 0.2141, notifier);
-        $width (posedge CLK &&& powered, 0.2537, 0, notifier);
-        $width (negedge CLK &&& powered, 0.6145, 0, notifier);
+        $setuphold (posedge CLK &&& powered, posedge D, -0.0646, 0.1268, notifier);
+        $setuphold (posedge CLK &&& powered, negedge D, -0.0416, 0.2042, notifier);
+        $width (posedge CLK &&& powered, 0.2638, 0, notifier);
+        $width (negedge CLK &&& powered, 0.6192, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
