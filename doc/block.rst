@@ -198,8 +198,9 @@ passes. The ports are left out, because the SDC gives them 20 % of the period
 on each side. The kit ships sky130_fd_sc_hd__ss_n40C_1v60.lib and
 sky130_fd_sc_hd__ss_100C_1v60.lib, so each corner uses the kit's own.
 ``make block`` runs ``make block-sta`` after the flow and collects the
-three summary lines in build/block/sta.rpt. The figures come from the run
-named under Results.
+three summary lines in build/block/sta.rpt. The figures come from ``make
+block BLOCK_CORES=2`` on the tree of commit 9336205, whose Liberty has the
+row's CLK slew in rcsff_1's constraint and pulse-width index.
 
 .. list-table::
    :header-rows: 1
@@ -209,27 +210,28 @@ named under Results.
      - frequency (MHz)
      - worst flop-to-flop hold slack (ns)
    * - tt_025C_1v80
-     - 1.367
-     - 731
-     - 0.292
+     - 1.342
+     - 745
+     - 0.287
    * - ss_n40C_1v60
-     - 2.482
-     - 403
-     - 1.043
+     - 2.490
+     - 402
+     - 1.013
    * - ss_100C_1v60
-     - 1.917
-     - 522
-     - 0.530
+     - 1.908
+     - 524
+     - 0.574
 
 The low pulse width of rcsff_1's CLK sets the period at every corner. The CLK
 port is driven with an ideal edge. At tt_025C_1v80 the limiting pin's falling
-CLK slew is 0.2127 ns. rcsff_1's Liberty gives 0.537 ns of low pulse at 0.01 ns
-and 0.834 ns at 0.5 ns, so 0.660 ns at 0.2127 ns by linear interpolation. The
-fall reaches the pin 23 ps after the rise (0.248 against 0.225 ns of clock
-latency), so the period is 2 x (0.660 + 0.023) = 1.367 ns. block/sta.tcl prints
-every CLK pin's slew, and tests/test_block_sta.py repeats this reckoning at
-each corner. With the rising slew (0.1504 ns) in place of the falling one the
-table would give 0.622 ns, which the test also rejects.
+CLK slew is 0.2088 ns. rcsff_1's Liberty gives 0.619 ns of low pulse at
+0.1581 ns and 0.703 ns at 0.3 ns, so 0.649 ns at 0.2088 ns by linear
+interpolation. The fall reaches the pin 22 ps after the rise (0.245 against
+0.223 ns of clock latency), so the period is 2 x (0.649 + 0.022) = 1.342 ns.
+block/sta.tcl prints every CLK pin's slew, and tests/test_block_sta.py
+repeats this reckoning at each corner. With the rising slew (0.1489 ns) in
+place of the falling one the table would give 0.614 ns, which the test also
+rejects.
 
 Simulation
 ----------

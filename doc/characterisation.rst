@@ -48,6 +48,29 @@ that slew, as signoff does with a driver waveform. Where a short low phase
 of the width table brings the next edge's slow start into a fall, the two
 add up.
 
+The CLK index of rcsff_1's setup, hold and width tables holds, besides
+0.01, 0.3 and 1.5 ns, the slew at which OpenSTA reads them in the readout
+block: rcdrv_a1_4's Liberty X transition at the edge table's A slew and the
+row's load, 158.1, 216.3 and 254.8 ps at the three corners, so each corner's
+Liberty has its own index. D's points at 0.04 and 0.08 ns bound the block's
+D slews, which come from sky130_fd_sc_hd__mux2_1 outputs. We added points
+there because a falling D's hold at ss_n40C_1v60 is not smooth in the slews.
+Its push-out sits on a plateau for several hundred ps after the edge, under
+10 % with the fastest D and at 12 to 16 % from D slews of 0.04 ns, so the
+hold jumps from the plateau's start to its end between two slews: 529 ps at
+D 0.01 ns and 881 ps at 0.04 ns on the row's CLK slew. Bilinear
+interpolation across such a jump reads short, and it did so by up to 16 %
+at the block's slews on the former index (0.15 and 0.3 ns by 0.01 and
+0.1 ns). The other way, taking each hold at the plateau's end wherever the
+push-out passes 10 % anywhere between neighbouring points, would need runs
+between the points and would give every fast D the slow D's hold. With the
+points in place the block's operating points lie between points on the
+same side of the jump. Between D slews of 0.01 and 0.04 ns on the row's CLK
+slew at ss_n40C_1v60 the table still interpolates across it, so a falling D
+faster than 0.04 ns may need up to about 0.35 ns more hold than the table
+reads there; this was reasoned from the two index points and not
+simulated, and the readout block has no D that fast.
+
 sapuf_1 keeps straight ramps between 0 and vchar (1.01, 0.79 and 0.88 V),
 the level of the PUF bench. D, Q, Q_N and the driver's A swing between the
 rails. Delays are taken at 50 % and slews from 20 % to 80 %, as in the
@@ -73,8 +96,8 @@ kit's Liberty.
        rises; the CLK pin's own energy comes from the last edge, which moves
        nothing but CLK.
    * - setup, hold
-     - CLK slew 0.01, 0.15, 0.3 and 1.5 ns by D slew 0.01, 0.1 and 1.5 ns
-       (sapuf_1 has none). A bracketed secant search on D's offset from the
+     - CLK slew 0.01, 0.3 and 1.5 ns and the row's (below) by D slew 0.01,
+       0.04, 0.08 and 1.5 ns (sapuf_1 has none). A bracketed secant search on D's offset from the
        CLK 50 % point finds where CLK to Q is pushed out by 10 % over D
        settled 4 ns away, or where the flop keeps its old value. Each
        search starts from the neighbouring point's result. The push-out
@@ -132,7 +155,7 @@ The setup_hold bench (doc/driver_benches.rst) times these tables on the
 driver itself: 16 rcsff_1 on rcdrv_a1_4 over the row net, A from a
 sky130_fd_sc_hd__clkbuf_2, each D through a sky130_fd_sc_hd__buf_1 and a
 sky130_fd_sc_hd__mux2_1, every offset from OpenSTA's clock arrival. In
-``signoff run`` on the tree of commit 5c64b0c the worst of the 16 flops
+``signoff run`` on the tree of commit 9336205 the worst of the 16 flops
 needed, against the table at the driver's X transition and D's slew (ps;
 setup is D before the arrival):
 
@@ -145,29 +168,31 @@ setup is D before the arrival):
      - setup, D rise
      - setup, D fall
    * - tt_025C_1v80
-     - 121.4 / 141.1
-     - 208.6 / 210.9
-     - -69.7 / -65.5
-     - -44.0 / -30.6
+     - 122.2 / 126.9
+     - 210.4 / 208.6
+     - -69.1 / -63.6
+     - -44.4 / -31.2
    * - ss_n40C_1v60
-     - 405.7 / 432.8
-     - 886.3 / 879.4
-     - -345.3 / -363.2
-     - -435.0 / -383.2
+     - 396.4 / 446.6
+     - 881.4 / 929.2
+     - -343.7 / -364.8
+     - -434.6 / -375.9
    * - ss_100C_1v60
-     - 295.4 / 305.2
-     - 505.8 / 503.7
-     - -200.9 / -198.9
-     - -219.7 / -181.3
+     - 295.7 / 312.4
+     - 506.0 / 513.4
+     - -200.9 / -196.9
+     - -219.6 / -185.5
 
-So on the driver's edge a falling D needs up to 6.9 ps (0.78 %) more hold
-than the table at ss_n40C_1v60 and 2.1 ps (0.42 %) at ss_100C_1v60, and a
-rising D 17.9 ps (4.91 %) more setup at ss_n40C_1v60, all inside spec rows
-clock_drive_hold and clock_drive_setup (5 %); no flop took a D that moved
-at the table's hold. The 17.9 ps were not traced to a cause: on the bench's
-probe train the driver's edge agrees with the one the tables use within
-4 ps at every share of vedge, and the bench's D comes through a mux2_1
-where the tables use a ramp.
+The bench's D slews at the flops were 51 to 59 ps at tt_025C_1v80, 79 to
+83 ps at ss_n40C_1v60 and 73 to 90 ps at ss_100C_1v60. On the driver's edge
+a falling D needs at most 1.8 ps (0.87 %) more hold than the table, at
+tt_025C_1v80, and no flop took a D that moved at the table's hold. A rising
+D at ss_n40C_1v60 needs 21.1 ps (5.77 %) more setup than the table, past
+spec row clock_drive_setup (5 %), which stands in signoff/pending. With
+the library before the row's CLK slew joined the index the same netlists
+need 5.37 % there. The bench's searches move each flop's D at its own
+time, and the flops decide together on one creeping edge, which the
+single-flop tables do not see.
 
 Between index points
 --------------------
@@ -193,7 +218,43 @@ about the last limit to 1 ps, where the limit is read on the line between
 its ends. table_points_probes.txt in the run folder lists every probe.
 Spec rows table_points_hold and table_points_setup hold the worst error to
 5 % or 2 ps, as clock_drive_hold does. A run of the deck takes about 4
-minutes of one core.
+minutes of one core. In ``signoff run`` on the tree of commit 9336205 it
+found (ps needed against the table, at D slews of 0.04, 0.06 and 0.08 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold, D rise
+     - hold, D fall
+     - setup, D rise
+     - setup, D fall
+   * - tt_025C_1v80
+     - 108.1 / 126.9, 106.2 / 126.9, 106.5 / 126.9
+     - 186.9 / 204.3, 191.1 / 208.7, 195.5 / 213.1
+     - -66.4 / -64.7, -64.0 / -62.7, -62.1 / -60.8
+     - -42.4 / -41.7, -33.0 / -31.0, -23.4 / -20.2
+   * - ss_n40C_1v60
+     - 415.0 / 446.6, 411.7 / 446.6, 409.1 / 446.6
+     - 862.3 / 880.7, 893.4 / 904.4, 912.2 / 928.1
+     - -383.5 / -371.4, -379.7 / -368.0, -376.7 / -364.5
+     - -400.7 / -377.3, -405.0 / -377.3, -406.2 / -377.4
+   * - ss_100C_1v60
+     - 287.0 / 325.9, 281.8 / 317.6, 277.6 / 309.4
+     - 462.1 / 489.9, 469.4 / 499.7, 475.3 / 509.6
+     - -207.2 / -201.7, -203.0 / -198.7, -199.6 / -195.7
+     - -204.8 / -201.6, -201.7 / -195.2, -195.0 / -188.8
+
+Every needed value lies inside the table: the closest hold 1.21 % inside
+at ss_n40C_1v60 and the closest setup 1.62 % inside at tt_025C_1v80. At D
+0.04 and 0.08 ns the bench reads index points, where it repeats the
+characterisation's own runs on the same edge, and the falling-D holds at
+ss_n40C_1v60 come out 18.4 and 15.9 ps shorter than the table. The table
+adds 3.0 ps there for the edge's arrival, and its search stops at a probe
+within 1 % of the push-out limit, which at the slow end of the plateau can
+lie tens of ps past the limit. The setup_hold bench's D slews reach
+0.09 ns at ss_100C_1v60, past this bench's range; there the tables are
+read between 0.08 and 1.5 ns.
 
 rcsff_1 at the typical corner
 -----------------------------
@@ -201,9 +262,10 @@ rcsff_1 at the typical corner
 Figures of lib/hapuf__tt_025C_1v80.lib (CLK on rcdrv_a1_4's edge to vedge =
 1.126 V) beside sky130_fd_sc_hd__dfxtp_1 in the kit's Liberty of the same
 corner. Delays are at CLK slew 0.12 ns and 8.9 fF (the kit's nearest index
-point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints at CLK slew 0.15 ns
-and D slew 0.1 ns, a point of rcsff_1's index; dfxtp_1's are read between
-its own index points by benches/liberty_lookup.py, as OpenSTA reads them.
+point, 0.1225 ns and 9.0 fF, for dfxtp_1), constraints at CLK slew
+0.1581 ns (the row's) and D slew 0.08 ns, a point of rcsff_1's index;
+dfxtp_1's are read between its own index points by
+benches/liberty_lookup.py, as OpenSTA reads them.
 
 .. list-table::
    :header-rows: 1
@@ -215,11 +277,11 @@ its own index points by benches/liberty_lookup.py, as OpenSTA reads them.
      - 0.354 / 0.371
      - 0.368 / 0.344
    * - setup, D rise / fall (ns)
-     - -0.056 / -0.011
-     - 0.051 / 0.110
+     - -0.061 / -0.020
+     - 0.046 / 0.099
    * - hold, D rise / fall (ns)
-     - 0.126 / 0.214
-     - -0.029 / -0.053
+     - 0.127 / 0.213
+     - -0.024 / -0.043
    * - CLK capacitance (fF)
      - 6.02
      - 1.79
@@ -246,5 +308,7 @@ sky130_fd_sc_hd__clkbuf_4, A to X 0.33 ns rising and 0.52 ns falling at
 0.12 ns slew into 300 fF, and 5.38 uW of leakage with A high, which is the
 bleeder's 2.99 uA at 1.8 V, against 0.04 nW with A low.
 
-These figures come from ``make char`` on the tree of commit 5c64b0c. The
-layouts of doc/rcsff.rst were compared on ramps to vchar.
+These figures come from the ``make char`` run whose Liberty commit 9336205
+holds; the CLK to Q, capacitance and leakage figures are those of commit
+5c64b0c, which that run repeated. The layouts of doc/rcsff.rst were
+compared on ramps to vchar.

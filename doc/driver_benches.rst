@@ -164,7 +164,7 @@ A test runs the bench's measurement on a made-up row
 known limits, a 1 ps skew per flop, and a D that lands 15 ps late while
 the flop decides, and holds every flop's result to its limit within 1.5 ps.
 Each run of the 60 ns probe train takes about 70 s of one core, and
-``signoff run`` on the tree of commit 5c64b0c made 6, 8 and 8 runs at
+``signoff run`` on the tree of commit 9336205 made 8, 11 and 7 runs at
 tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60. Its figures on that library are
 in doc/characterisation.rst (On rcdrv_a1_4's edge).
 
