@@ -48,6 +48,12 @@ namespace eval setup_hold {
     # hold asks for it at most this many times more
     variable placement 0.0005
     variable placement_limit 3
+    # The runs with every flop's D at one setup offset place each D within
+    # this of it, in at most so many runs. Their second offset gives the
+    # setup 5 % (at least 2 ps) more lead than Liberty states.
+    variable together_placement 0.001
+    variable together_limit 4
+    variable margin 0.05
 }
 
 proc setup_hold::environment {name} {
@@ -770,7 +776,99 @@ proc setup_hold::searches {session vdd timing a_delay driver_delay references st
             }
         }
     }
-    return [list $states [expr {$count - 1}]]
+    return [list $states [expr {$count - 1}] $late]
+}
+
+# Every flop's setup probes in one run at the same offset, each probe's
+# given by setups, with the hold probes settled, so that every flop decides
+# at once. Each D is placed by how late it landed before, in the searches
+# and then in these runs, until every one lands within the placement.
+# Returns each flop's CLK to Q of each probe, where each setup probe's D
+# landed, and the number of runs.
+proc setup_hold::together {session vdd timing a_delay driver_delay setups late} {
+    variable flops
+    variable probes
+    variable settled
+    variable together_placement
+    variable together_limit
+    set tested [tested_edges]
+    set expected [lmap edge $tested {expr {[lindex $edge 0] + $a_delay + $driver_delay}}]
+    set offsets [dict map {name probe} $probes {
+        expr {[dict get $probe kind] eq "setup" ? [dict get $setups $name] : [dict get $settled hold]}
+    }]
+    for {set count 1} {1} {incr count} {
+        set moves [dict map {i corrections} $late {
+            lmap move [data_moves $offsets $expected] {
+                lassign $move at value name
+                list [expr {$name eq "" ? $at : $at - [dict get $corrections $name]}] $value $name
+            }
+        }]
+        lassign [probe_run $session $vdd $moves $timing $driver_delay] wave arrivals
+        set delays [outcomes $wave $arrivals $a_delay $vdd "together, run $count"]
+        set worst 0.0
+        set landed {}
+        foreach i [range $flops] {
+            foreach {name probe} $probes edge $tested arrival $arrivals {
+                if {[dict get $probe kind] ne "setup"} {
+                    continue
+                }
+                set sense [expr {[dict get $probe value] ? "rise" : "fall"}]
+                set at [measure::crossing $wave v(d$i) [expr {$vdd / 2.0}] $sense [expr {[lindex $edge 0] - 4.0}]]
+                set lead [expr {$arrival - $at}]
+                set short [expr {[dict get $offsets $name] - $lead}]
+                dict set late $i $name [expr {[dict get $late $i $name] + $short}]
+                dict set landed $i $name $lead
+                set worst [expr {max($worst, abs($short))}]
+            }
+        }
+        if {$worst <= $together_placement} {
+            return [list $delays $landed $count]
+        }
+        if {$count >= $together_limit} {
+            error [format "with every D together, a D still landed %.1f ps from its offset after %d runs" \
+                [expr {1e3 * $worst}] $count]
+        }
+    }
+}
+
+# Flops that did not take the new value in a setup probe of a run
+proc setup_hold::missed {delays} {
+    variable probes
+    set count 0
+    dict for {i values} $delays {
+        foreach {name probe} $probes {
+            if {[dict get $probe kind] eq "setup" && [dict get $values $name] eq "fail"} {
+                incr count
+                break
+            }
+        }
+    }
+    return $count
+}
+
+# The largest push-out of CLK to Q over its reference, in percent, over
+# flops and setup probes. A flop that did not take the value counts with Q
+# at the end of the high phase, so its push-out is at least that.
+proc setup_hold::push_out_pct {delays references driver_delay} {
+    variable probes
+    variable test_high
+    set worst ""
+    dict for {i values} $delays {
+        foreach {name probe} $probes {
+            if {[dict get $probe kind] ne "setup"} {
+                continue
+            }
+            set delay [dict get $values $name]
+            if {$delay eq "fail"} {
+                set delay [expr {$test_high - $driver_delay - 0.1}]
+            }
+            set pct [expr {100.0 * ($delay / [dict get $references $i $name] - 1.0)}]
+            if {$worst eq "" || $pct > $worst} {
+                set worst $pct
+            }
+        }
+    }
+    return $worst
 }
 
 # Figures
@@ -828,11 +926,21 @@ proc setup_hold::measure {session vdd library dir} {
         the flop's pin; the figure is CLK to Q less 1.1 times the settled one, or fail)"
     try {
         lassign [searches $session $vdd $timing [dict get $measured a_delay] $driver_delay $references $starts $trace] \
-            states runs
+            states runs late
     } finally {
         close $trace
     }
-    return [list $measured $stated $d_slews $states $runs]
+
+    # every D together at the Liberty setup, and with the margin
+    variable margin
+    set together {}
+    foreach {kind share} [list at 0.0 margin $margin] {
+        set setups [dict map {name value} [dict filter $starts key setup_*] {
+            expr {$value + max($share * abs($value), $share > 0 ? 0.002 : 0.0)}
+        }]
+        dict set together $kind [together $session $vdd $timing [dict get $measured a_delay] $driver_delay $setups $late]
+    }
+    return [list $measured $stated $d_slews $states $runs $references $together]
 }
 
 proc setup_hold::main {} {
@@ -847,7 +955,7 @@ proc setup_hold::main {} {
 
     set session [spice::open_session [file join $dir runs] [deck_file $dir $header $netlist $vdd]]
     try {
-        lassign [measure $session $vdd $library $dir] measured stated d_slews states runs
+        lassign [measure $session $vdd $library $dir] measured stated d_slews states runs references together
     } on error {message options} {
         catch {spice::close_session $session}
         return -options $options $message
@@ -882,6 +990,29 @@ proc setup_hold::main {} {
         puts "lost_$name = [lost $states $name]"
     }
     puts "lost = [lost $states {hold_rise hold_fall}]"
+
+    # every D together
+    lassign [dict get $together at] delays landed at_runs
+    lassign [dict get $together margin] margin_delays margin_landed margin_runs
+    set out [open [file join $dir setup_hold_together.txt] w]
+    puts $out "flop run probe lead clock_to_q (ps from the clock arrival, every D together; fail: the flop missed D)"
+    foreach {kind run_delays run_landed} [list at $delays $landed margin $margin_delays $margin_landed] {
+        dict for {i leads} $run_landed {
+            dict for {name lead} $leads {
+                set delay [dict get $run_delays $i $name]
+                puts $out [format "%d %s %s %.1f %s" $i $kind $name [expr {1e3 * $lead}] \
+                    [expr {$delay eq "fail" ? $delay : [format %.1f [expr {1e3 * $delay}]]}]]
+            }
+        }
+    }
+    close $out
+    puts "together_runs = [expr {$at_runs + $margin_runs}]"
+    foreach name {setup_rise setup_fall} {
+        puts [format "together_margin_%s_ps = %.1f" $name [expr {1e3 * [dict get $margin_landed 0 $name]}]]
+    }
+    puts "setup_lost = [missed $delays]"
+    puts [format "together_push_out_pct = %.2f" \
+        [push_out_pct $margin_delays $references [dict get $stated driver_delay]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -190,8 +190,14 @@ tt_025C_1v80, and no flop took a D that moved at the table's hold. A rising
 D at ss_n40C_1v60 needs 21.1 ps (5.77 %) more setup than the table, past
 spec row clock_drive_setup (5 %), which stands in signoff/pending. With
 the library before the row's CLK slew joined the index the same netlists
-need 5.37 % there. The bench's searches move each flop's D at its own
-time, and the flops decide together on one creeping edge, which the
+need 5.37 % there. With every D at once the bench finds more: in
+``signoff sim signoff/hapuf.toml setup_hold`` on the same library, 7 of the
+16 flops at ss_n40C_1v60 keep 0 when every D rises at the table's setup
+(364.2 ps after the arrival), and with 5 % more lead flop 0 is still
+pushed out by 10.92 %, past spec rows clock_drive_setup_lost and
+clock_drive_setup_together, which stand in signoff/pending. At
+tt_025C_1v80 and ss_100C_1v60 no flop misses and the push-out is 6.18 and
+6.08 %. The flops decide together on one creeping edge, which the
 single-flop tables do not see.
 
 Between index points

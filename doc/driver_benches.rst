@@ -142,6 +142,16 @@ Liberty hold: kept once a probe at or before it (within 0.5 ps) kept the
 value, lost once one at or after it lost it. A search that closes without
 deciding asks for the Liberty hold until it has.
 
+The searches move each flop's D at its own time, but the readout block's
+parallel load moves every D on the same edge, and the 16 sense amplifiers
+then draw their charge from the creeping edge together. Two more probe
+trains therefore put every flop's D at once at one setup offset, with the
+hold probes settled: the Liberty setup itself, and 5 % (at least 2 ps)
+more lead. D is placed by how late it landed in the searches and then in
+these trains, which run again until every D lands within 1 ps of its
+offset (at most four runs). setup_hold_together.txt lists every flop's lead
+and CLK to Q in both trains.
+
 .. list-table::
    :header-rows: 1
 
@@ -154,6 +164,15 @@ deciding asks for the Liberty hold until it has.
    * - lost
      - flops that lose the held value in either sense with D at the Liberty
        hold; judged by clock_drive_hold_lost
+   * - setup_lost
+     - flops that miss the new value in either sense with every D at once at
+       the Liberty setup; judged by clock_drive_setup_lost
+   * - together_push_out_pct
+     - the largest push-out of CLK to Q over its reference with every D at
+       once 5 % earlier than the Liberty setup, a missed value counting with Q
+       at the end of the high phase; judged by clock_drive_setup_together
+   * - together_margin_setup_rise_ps, together_margin_setup_fall_ps, together_runs
+     - where flop 0's D landed in the second train, and the runs of both
    * - hold_rise_ps, hold_fall_ps, setup_rise_ps, setup_fall_ps
      - the worst needed value of each probe, with liberty_*_ps beside it
    * - a_slew_ps, clock_slew_ps, driver_delay_ps, d_rise_slew_ps, d_fall_slew_ps
@@ -163,6 +182,9 @@ A test runs the bench's measurement on a made-up row
 (tests/cases/setup_hold/fake_row.tcl) in place of ngspice, whose flops have
 known limits, a 1 ps skew per flop, and a D that lands 15 ps late while
 the flop decides, and holds every flop's result to its limit within 1.5 ps.
+On the same row it holds the push-out with every D at once to its value by
+hand, 8.06 %, and finds all 16 flops missing a rising D that Liberty lets
+come past the middle of the made-up window.
 Each run of the 60 ns probe train takes about 70 s of one core, and
 ``signoff run`` on the tree of commit 9336205 made 8, 11 and 7 runs at
 tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60. Its figures on that library are

@@ -481,3 +481,71 @@ puts [setup_hold::next_offset $state]
     first, second = result.stdout.splitlines()
     assert first.split()[1:] == ["bad", "0.2", "good", "0.3"]
     assert float(second) == pytest.approx(0.2)
+
+
+# Every D together at the Liberty setup, and with the margin
+
+TOGETHER = """
+{settings}
+lassign [setup_hold::measure {{}} 1.8 made_up.lib .] measured stated d_slews states runs references together
+lassign [dict get $together at] delays landed count
+lassign [dict get $together margin] margin_delays margin_landed margin_count
+puts "[setup_hold::missed $delays] [setup_hold::push_out_pct $margin_delays $references 0.4]"
+foreach i [setup_hold::range 16] {{
+    puts "[dict get $landed $i setup_rise] [dict get $margin_landed $i setup_rise] [dict get $margin_landed $i setup_fall]"
+}}
+"""
+
+
+def together(tmp_path, settings=""):
+    result = tcl(tmp_path, TOGETHER.format(settings=settings), sources=[FAKE])
+    assert result.returncode == 0, result.stderr
+    first, *landings = result.stdout.splitlines()
+    missed, push_out = first.split()
+    return int(missed), float(push_out), [[float(x) for x in line.split()] for line in landings]
+
+
+def test_together_at_the_liberty_setup(tmp_path):
+    # Liberty lets a rising D come 80 ps after the arrival and a falling one
+    # right at it; 5 % more lead is 76 and -2 ps. The made-up flop 0, whose
+    # clock is the arrival, is pushed out by 0.1 (0.2 - 0.1) / (0.2 - 0.076)
+    # for a rising D, 8.06 %, and the later clocks of the others push less.
+    missed, push_out, landings = together(tmp_path)
+    assert missed == 0
+    assert push_out == pytest.approx(100 * 0.1 * 0.1 / (0.2 - 0.076), abs=0.1)
+    for at_rise, margin_rise, margin_fall in landings:
+        assert at_rise == pytest.approx(-0.08, abs=0.001)
+        assert margin_rise == pytest.approx(-0.076, abs=0.001)
+        assert margin_fall == pytest.approx(0.002, abs=0.001)
+
+
+def test_together_past_the_middle_every_flop_misses(tmp_path):
+    # a rising D 350 ps after the clock lies past the middle of the made-up
+    # window (200 ps), so every flop keeps 0; its push-out counts with Q at
+    # the end of the high phase, (5 - 0.4 - 0.1) / 0.5 - 1
+    missed, push_out, _ = together(tmp_path, "dict set fake::stated setup_rise -0.35")
+    assert missed == 16
+    assert push_out == pytest.approx(800.0, abs=0.01)
+
+
+@pytest.mark.parametrize("delays, count", [
+    ("0 {hold_rise fail setup_fall 0.5 hold_fall 0.5 setup_rise 0.5}", 0),
+    ("0 {hold_rise 0.5 setup_fall fail hold_fall 0.5 setup_rise fail} 1 {hold_rise 0.5 setup_fall 0.5 hold_fall 0.5 setup_rise fail}", 2),
+])
+def test_missed_counts_setup_probes_once_a_flop(tmp_path, delays, count):
+    result = tcl(tmp_path, f"puts [setup_hold::missed {{{delays}}}]")
+    assert result.returncode == 0, result.stderr
+    assert int(result.stdout) == count
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ("0 {setup_fall 0.55 setup_rise 0.5} 1 {setup_fall 0.5 setup_rise 0.56}", 12.0),
+    ("0 {setup_fall 0.5 setup_rise 0.56} 1 {setup_fall 0.55 setup_rise 0.5}", 12.0),
+    # hold probes are not judged
+    ("0 {hold_rise 9.0 setup_fall 0.5 setup_rise 0.5}", 0.0),
+])
+def test_push_out_pct_takes_the_largest(tmp_path, delays, worst):
+    references = "0 {hold_rise 0.5 setup_fall 0.5 setup_rise 0.5} 1 {setup_fall 0.5 setup_rise 0.5}"
+    result = tcl(tmp_path, f"puts [setup_hold::push_out_pct {{{delays}}} {{{references}}} 0.4]")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(worst)
