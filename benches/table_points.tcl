@@ -104,8 +104,7 @@ proc table_points::liberty {path} {
     return $figures
 }
 
-# Searches and the deck's copies: one reference and the probes of each
-# search, in a fixed order
+# The searches, in a fixed order
 proc table_points::searches {} {
     variable probes
     variable data_slews
@@ -128,7 +127,7 @@ proc table_points::deck {header netlist vdd} {
         ".option klu" \
         "VDD vdd 0 $vdd" \
         "VCLK clk 0 pwl(0 0 1 0)"]
-    set count [expr {[llength [searches]] * ($copies + 1)}]
+    set count [expr {$copies + 1}]
     foreach i [range $count] {
         lappend lines \
             "VD$i d$i 0 pwl(0 0 1 0)" \
@@ -136,7 +135,7 @@ proc table_points::deck {header netlist vdd} {
             "CQ$i q$i 0 $load" \
             "CQN$i qn$i 0 $load"
     }
-    # only the outputs are read; every node of 200 copies would fill memory
+    # only the outputs are read
     lappend lines ".save [join [lmap i [range $count] {string cat v(q$i)}]]" .end
     return [join $lines \n]
 }
@@ -359,93 +358,72 @@ proc table_points::error_pct {needed stated} {
 
 # Runs
 
-# One run: the reference and the offsets of every search. Returns, for each
-# search, the reference CLK to Q and a list of {offset figure}.
-proc table_points::run {session vdd clock offsets} {
-    variable copies
+# One run of a search: the reference copy and one copy at each offset.
+# Returns the reference CLK to Q and a list of {offset figure}.
+proc table_points::run {session vdd clock search offsets} {
     variable settled
     variable tested_edge
     variable high
     variable max_step
-    variable probes
+    lassign $search name slew
     spice::pwl $session vclk $clock
-    set copy 0
     set values {}
-    foreach search [searches] {
-        lassign $search name slew
-        set reference [expr {$settled + [ramp $slew]}]
-        foreach x [concat [list $reference] [dict get $offsets $search]] {
-            lassign [probe_data $name $x $slew $vdd] points value
-            spice::pwl $session vd$copy $points
-            lappend values $value
-            incr copy
-        }
+    set copy 0
+    foreach x [concat [list [expr {$settled + [ramp $slew]}]] $offsets] {
+        lassign [probe_data $name $x $slew $vdd] points value
+        spice::pwl $session vd$copy $points
+        lappend values $value
+        incr copy
     }
     set stop [expr {$tested_edge + $high + 1.0}]
     set vectors [lmap i [range $copy] {string cat v(q$i)}]
     set wave [spice::transient $session [expr {$stop * 1e-9}] [expr {$max_step * 1e-9}] $vectors]
     dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
 
-    set copy 0
-    set result {}
-    foreach search [searches] {
-        set reference [clock_to_q $wave $copy [lindex $values $copy] $vdd]
-        if {$reference eq "fail"} {
-            error "[join $search " at D slew "]: no capture with D settled"
-        }
-        incr copy
-        set points {}
-        foreach x [dict get $offsets $search] {
-            lappend points [list $x [figure [clock_to_q $wave $copy [lindex $values $copy] $vdd] $reference]]
-            incr copy
-        }
-        dict set result $search [list $reference $points]
+    set reference [clock_to_q $wave 0 [lindex $values 0] $vdd]
+    if {$reference eq "fail"} {
+        error "[join $search " at D slew "]: no capture with D settled"
     }
-    return $result
+    set points {}
+    foreach x $offsets copy [range [llength $offsets]] {
+        incr copy
+        lappend points [list $x [figure [clock_to_q $wave $copy [lindex $values $copy] $vdd] $reference]]
+    }
+    return [list $reference $points]
 }
 
-# Every search in step until each has closed. Returns each search's probes
-# and the number of runs.
+# Each search in turn, run after run until it has closed. Returns each
+# search's probes and the number of runs.
 proc table_points::measure {session vdd vedge liberty trace} {
     variable probes
-    variable copies
     variable run_limit
     set clock [clock_points $liberty $vedge]
-    set offsets {}
     set found {}
+    set total 0
     foreach search [searches] {
         lassign $search name slew
-        dict set offsets $search [scan [dict get $probes $name kind] [dict get $liberty $name@[format %g $slew]]]
-        dict set found $search {}
-    }
-    for {set count 1} {1} {incr count} {
-        set results [run $session $vdd $clock $offsets]
-        set open 0
-        foreach search [searches] {
-            lassign [dict get $results $search] reference points
-            foreach point $points {
+        set offsets [scan [dict get $probes $name kind] [dict get $liberty $name@[format %g $slew]]]
+        set points {}
+        for {set count 1} {1} {incr count} {
+            lassign [run $session $vdd $clock $search $offsets] reference probed
+            foreach point $probed {
                 lassign $point x f
                 puts $trace [format "%d %s %g %.5f %s %.1f" $count {*}$search $x \
                     [expr {$f eq "fail" ? $f : [format %.5f $f]}] [expr {1e3 * $reference}]]
             }
-            dict set found $search [concat [dict get $found $search] $points]
-            set next [next_offsets [dict get $found $search]]
-            if {$next eq ""} {
-                # a closed search keeps its copies at its limit
-                set next [lrepeat $copies [needed [dict get $found $search]]]
-            } else {
-                incr open
+            set points [concat $points $probed]
+            set offsets [next_offsets $points]
+            if {$offsets eq ""} {
+                break
             }
-            dict set offsets $search $next
+            if {$count >= $run_limit} {
+                error "[join $search " at D slew "]: no close within $run_limit runs"
+            }
         }
-        if {$open == 0} {
-            break
-        }
-        if {$count >= $run_limit} {
-            error "the searches did not close within $run_limit runs"
-        }
+        dict set found $search $points
+        incr total $count
     }
-    return [list $found $count]
+    return [list $found $total]
 }
 
 proc table_points::main {} {

@@ -347,4 +347,5 @@ def test_fake_flop_every_limit_found(fake_flop):
     for (name, slew), needed in found.items():
         limit = {"hold_rise": 0.4, "hold_fall": 0.9, "setup_rise": -0.35, "setup_fall": -0.3}[name] + slew
         assert needed == pytest.approx(limit, abs=0.001), (name, slew)
-    assert runs <= 3
+    # a scan and one run that fills the bracket, for each of 12 searches
+    assert runs <= 2 * 12

@@ -26,22 +26,6 @@ proc spice::pwl {session source points} {
     set ::fake::source($source) [lmap {t v} $points {list [string trimright $t n] $v}]
 }
 
-# The 50 % points of a source's moves after a time
-proc fake::moves {points after} {
-    set result {}
-    set previous [lindex $points 0]
-    foreach point [lrange $points 1 end] {
-        lassign $previous t0 v0
-        lassign $point t1 v1
-        set t [expr {0.5 * ($t0 + $t1)}]
-        if {$v0 != $v1 && $t > $after} {
-            lappend result $t
-        }
-        set previous $point
-    }
-    return $result
-}
-
 # Clock-to-Q of a probe at offset x, or fail
 proc fake::delay {name slew x} {
     variable reference
@@ -80,32 +64,45 @@ proc fake::at {points t} {
     return [lindex $points end 1]
 }
 
-proc spice::transient {session stop step vectors} {
+# The probe that a copy's D makes: hold when D moves twice, setup when
+# once; its sense from D's last move, and its slew from that move's ramp
+proc fake::probe {points} {
+    set moves {}
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $previous t0 v0
+        lassign $point t1 v1
+        if {$v0 != $v1} {
+            lappend moves [list [expr {0.5 * ($t0 + $t1)}] [expr {$v1 > $v0}] [expr {0.6 * ($t1 - $t0)}]]
+        }
+        set previous $point
+    }
+    lassign [lindex $moves end] at rises slew
+    set kind [expr {[llength $moves] == 2 ? "hold" : "setup"}]
+    set name [string cat $kind _ [expr {$rises ? "rise" : "fall"}]]
     set edge $::table_points::tested_edge
+    return [list $name [expr {round($slew * 1e4) / 1e4}] [expr {$kind eq "hold" ? $at - $edge : $edge - $at}]]
+}
+
+proc spice::transient {session stop step vectors} {
     set stop [expr {$stop * 1e9}]
     set grid {}
     for {set k 0} {$k * $::fake::step <= $stop} {incr k} {
         lappend grid [expr {$k * $::fake::step}]
     }
     set wave [dict create time [lmap t $grid {expr {$t * 1e-9}}]]
-    set copy 0
-    foreach search [table_points::searches] {
-        lassign $search name slew
-        for {set k 0} {$k <= $::table_points::copies} {incr k} {
-            set d $::fake::source(vd$copy)
-            set before [expr {[fake::at $d $::table_points::set_edge] > $::fake::vdd / 2.0}]
-            set move [lindex [fake::moves $d 0.0] end]
-            set x [expr {[string match hold* $name] ? $move - $edge : $edge - $move}]
-            set delay [fake::delay $name $slew $x]
-            set q [list [list 0 [expr {$before * $::fake::vdd}]]]
-            if {$delay ne "fail"} {
-                set at [expr {$edge + $delay - $::fake::ramp / 2.0}]
-                lappend q [list $at [expr {$before * $::fake::vdd}]] \
-                    [list [expr {$at + $::fake::ramp}] [expr {(1 - $before) * $::fake::vdd}]]
-            }
-            dict set wave v(q$copy) [lmap t $grid {fake::at $q $t}]
-            incr copy
+    for {set copy 0} {$copy <= $::table_points::copies} {incr copy} {
+        set d $::fake::source(vd$copy)
+        set before [expr {[fake::at $d $::table_points::set_edge] > $::fake::vdd / 2.0}]
+        lassign [fake::probe $d] name slew x
+        set delay [fake::delay $name $slew $x]
+        set q [list [list 0 [expr {$before * $::fake::vdd}]]]
+        if {$delay ne "fail"} {
+            set at [expr {$::table_points::tested_edge + $delay - $::fake::ramp / 2.0}]
+            lappend q [list $at [expr {$before * $::fake::vdd}]] \
+                [list [expr {$at + $::fake::ramp}] [expr {(1 - $before) * $::fake::vdd}]]
         }
+        dict set wave v(q$copy) [lmap t $grid {fake::at $q $t}]
     }
     return $wave
 }
