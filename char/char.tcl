@@ -19,7 +19,7 @@ namespace eval char {
     # build folder whatever -out says; puf.tcl is handed the netlist under
     # the output folder, which under make is the same folder.
     variable kinds {
-        flop   {script flop.tcl tables {edge setup hold width Q Q_N pins leakage} builder char::flop_dict inputs repository}
+        flop   {script flop.tcl tables {edge setup hold width row Q Q_N pins leakage} builder char::flop_dict inputs repository}
         buffer {script buffer.tcl tables {X pins leakage} builder char::buffer_dict inputs repository}
         puf    {script puf.tcl tables {width Q Q_N pins leakage} builder char::puf_dict inputs out}
     }
@@ -111,9 +111,34 @@ proc char::clocked_output {table} {
     return $pin
 }
 
+# The setup table with the row's own setup in it. Where the 16 flops on
+# the row need more lead with every D moving at once than the table gives
+# at the row's CLK slew and the row table's D slew, every setup of that
+# sense at the row's CLK slew grows by the difference.
+proc char::row_setup {setup clock_slews row where} {
+    foreach key {rise fall clock_slew data_slew} {
+        if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+            error "the row table of $where has no $key"
+        }
+    }
+    set i [lsearch -real -exact $clock_slews [dict get $row clock_slew]]
+    if {$i < 0} {
+        error "the row table of $where is at CLK slew [dict get $row clock_slew], which the setup table does not hold"
+    }
+    foreach sense {rise fall} {
+        set values [lindex [dict get $setup $sense] $i]
+        set stated [flop::interpolate $flop::constraint_data_slews $values [dict get $row data_slew]]
+        set grow [expr {max([dict get $row $sense] - $stated, 0.0)}]
+        puts "char: $where, setup $sense on the row [format %.1f [expr {1e3 * [dict get $row $sense]}]] ps,\
+            table [format %.1f [expr {1e3 * $stated}]] ps, [format %.1f [expr {1e3 * $grow}]] ps added"
+        dict set setup $sense [lreplace [dict get $setup $sense] $i $i [lmap value $values {expr {$value + $grow}}]]
+    }
+    return $setup
+}
+
 # One cell at one corner, in the form that char/celldict.tcl reads
 proc char::flop_dict {cell corner dir inputs} {
-    set tables [read_tables $dir {edge Q Q_N setup hold width pins leakage}]
+    set tables [read_tables $dir {edge Q Q_N setup hold width row pins leakage}]
     # the corner's CLK slews, which each constraint table names
     foreach table {setup hold width} {
         if {![dict exists $tables $table clock_slews]} {
@@ -126,11 +151,13 @@ proc char::flop_dict {cell corner dir inputs} {
             error "the $table table of $cell at $corner has other CLK slews than its setup table"
         }
     }
+    set setup [row_setup [dict remove [dict get $tables setup] clock_slews] $clock_slews [dict get $tables row] \
+        "$cell at $corner"]
     set d [dict create direction input \
         rise_capacitance [dict get $tables pins D rise_capacitance] \
         fall_capacitance [dict get $tables pins D fall_capacitance] \
         power [dict get $tables pins D power] \
-        setup_rising [dict remove [dict get $tables setup] clock_slews] \
+        setup_rising $setup \
         hold_rising [dict remove [dict get $tables hold] clock_slews]]
     # The rising CLK edge is rcdrv_a1_4's on the row, which the edge table measured
     set edge [dict get $tables edge]
@@ -269,7 +296,7 @@ foreach run $runs {
 set failed 0
 foreach wave $waves {
     set wave [lsort -command {apply {{a b} {
-        set order {edge 0 setup 1 hold 2 width 3 X 4 Q 5 Q_N 6 pins 7 leakage 8}
+        set order {edge 0 setup 1 hold 2 row 3 width 4 X 5 Q 6 Q_N 7 pins 8 leakage 9}
         expr {[dict get $order [file tail [lindex $a 0]]] - [dict get $order [file tail [lindex $b 0]]]}
     }}} $wave]
     foreach run $wave status [pool::run $wave $jobs] {

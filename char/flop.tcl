@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # One table of a reduced-swing flop at one corner:
 #   tclsh char/flop.tcl CELL CORNER TABLE OUTDIR
-# TABLE is edge, Q, Q_N, pins, setup, hold, width or leakage. The result is
+# TABLE is edge, Q, Q_N, pins, setup, hold, width, leakage or row. The result is
 # a dict in OUTDIR/TABLE.dict, which char/char.tcl merges for the Liberty
 # writer. Every table but edge takes CLK's rising edge from the edge table
 # of the same cell and corner, which must be there.
@@ -52,6 +52,13 @@ namespace eval flop {
     variable edge_step 0.005
     variable edge_shares {0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9}
     variable edge_creep 0.005
+    # The row table: every flop's D an ideal ramp of this slew, moving at
+    # once, and rising and falling 4 ns before the arrival for the reference
+    variable row_data_slew 0.06
+    variable row_settled 4.0
+    # the driver's X table of the corner, for the setup and hold tables'
+    # stretch and shift and the row table's arrival
+    variable driver_table ""
     # The corner's vedge, the top of the edge, must be this close to the
     # level measured here
     variable edge_level_tolerance 0.001
@@ -733,8 +740,9 @@ proc flop::width_table {session setup} {
 
 # rcdrv_a1_4 on 16 of the cell over the row clock net, as benches/clock.sp
 # has them: A at 100 MHz with 100 ps ramps, D alternating 6 ns after each
-# rising edge, 5 fF on every Q and Q_N
-proc flop::edge_deck {cell setup} {
+# rising edge, 5 fF on every Q and Q_N. The row table moves D itself and
+# reads every Q.
+proc flop::edge_deck {cell setup {row 0}} {
     variable root
     variable edge_driver
     variable edge_flops
@@ -757,14 +765,18 @@ proc flop::edge_deck {cell setup} {
         ".option klu" \
         "VDD vdd 0 $vdd" \
         "VA a 0 pulse(0 $vdd 2n 100p 100p 4.9n 10n)" \
-        "VD d 0 pulse(0 $vdd 8n 100p 100p 9.9n 20n)" \
+        [expr {$row ? "VD d 0 pwl(0 0 1n 0)" : "VD d 0 pulse(0 $vdd 8n 100p 100p 9.9n 20n)"}] \
         "XDRV a 0 0 vdd vdd x $edge_driver" \
         "VROW x row 0" \
         "XNET row [join [lmap i [edge_range] {string cat ck $i}]] clock_net"]
     foreach i [edge_range] {
         lappend lines "XF$i ck$i d 0 0 vdd vdd q$i qn$i $cell" "CQ$i q$i 0 5f" "CQN$i qn$i 0 5f"
     }
-    lappend lines ".save v(a) v(ck0) v(ck[expr {$edge_flops - 1}]) i(vrow)" .end
+    if {$row} {
+        lappend lines ".save v(a) [join [lmap i [edge_range] {string cat v(q$i)}]]" .end
+    } else {
+        lappend lines ".save v(a) v(ck0) v(ck[expr {$edge_flops - 1}]) i(vrow)" .end
+    }
     return [join $lines \n]
 }
 
@@ -831,6 +843,135 @@ proc flop::edge_table {session setup} {
     set far_delay [expr {[measure::crossing $wave $far [expr {$level / 2.0}] rise $at] - $at}]
     return [dict merge $edge [dict create a_slew [measure::slew $wave v(a) 0 $vdd rise 21.5] load $load \
         near_slew [measure::slew $wave v(ck0) 0 $level rise $at] near_delay $near_delay far_delay $far_delay]]
+}
+
+# Setup on the row
+
+# A's rising 50 % points in the edge deck, in ns: a set edge that takes
+# the old value and a tested edge for D rising, then the same for D falling
+proc flop::row_edges {} {
+    return {2.05 12.05 22.05 32.05}
+}
+
+# One run of the row with every D moving at once: D rises lead_rise before
+# the second arrival and falls lead_fall before the fourth, each arrival
+# A's 50 % point plus delay. Returns each flop's CLK to Q on the two tested
+# edges from the arrival, or fail where it did not take D by A's fall.
+proc flop::row_run {session vdd delay lead_rise lead_fall} {
+    variable row_data_slew
+    variable max_step
+    variable edge_flops
+    set arrivals [lmap at [row_edges] {expr {$at + $delay}}]
+    set ramp [ramp $row_data_slew]
+    set rise [expr {[lindex $arrivals 1] - $lead_rise - $ramp / 2.0}]
+    set fall [expr {[lindex $arrivals 3] - $lead_fall - $ramp / 2.0}]
+    if {$rise <= [lindex $arrivals 0] + 1.0 || $fall <= [lindex $arrivals 2] + 1.0} {
+        error "D moves within a nanosecond of a set edge"
+    }
+    spice::pwl $session vd [ns [list 0 0 $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0]]
+    set stop [expr {[lindex [row_edges] 3] + 5.2}]
+    set wave [spice::transient $session [expr {$stop * 1e-9}] [expr {$max_step * 1e-9}] \
+        [concat v(a) [lmap i [edge_range] {string cat v(q$i)}]]]
+    dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
+    set result {}
+    foreach i [edge_range] {
+        foreach sense {rise fall} set_at [list [lindex $arrivals 0] [lindex $arrivals 2]] \
+                at [list [lindex $arrivals 1] [lindex $arrivals 3]] {
+            set value [expr {$sense eq "rise"}]
+            # A falls 4.9 ns after each rising ramp ends
+            set end [expr {$at - $delay + 4.9}]
+            set before [measure::value_at $wave v(q$i) [expr {$at - 1.0}]]
+            if {($before > 0.5 * $vdd) == $value} {
+                error "flop $i did not take [expr {!$value}] on the set edge before D's $sense"
+            }
+            set q_end [measure::value_at $wave v(q$i) $end]
+            if {($q_end > 0.9 * $vdd) != $value || ($q_end < 0.1 * $vdd) == $value} {
+                dict set result $sense $i fail
+                continue
+            }
+            set found ""
+            for {set count 1} {![catch {measure::crossing $wave v(q$i) [expr {$vdd / 2.0}] $sense [expr {$at - 0.5}] $count} t]
+                    && $t <= $end} {incr count} {
+                set found $t
+            }
+            dict set result $sense $i [expr {$found eq "" ? "fail" : $found - $at}]
+        }
+    }
+    return $result
+}
+
+# The figure of a sense over the flops: the largest CLK to Q less the
+# push-out limit over its own reference, or fail where any flop failed
+proc flop::row_figure {delays references} {
+    variable push_out
+    set worst ""
+    dict for {i delay} $delays {
+        if {$delay eq "fail"} {
+            return fail
+        }
+        set f [expr {$delay - (1.0 + $push_out) * [dict get $references $i]}]
+        if {$worst eq "" || $f > $worst} {
+            set worst $f
+        }
+    }
+    return $worst
+}
+
+# Setup of the 16 flops on the row with every D moving at once, as the
+# readout block's parallel load moves them: each D sense's least lead
+# before OpenSTA's clock arrival (A's 50 % point plus the driver's Liberty X
+# delay at A's slew and the row's load) at which no flop's CLK to Q is
+# pushed out by more than 10 %. The flops' sense amplifiers draw charge from
+# the creeping edge while they decide, so deciding together late slows the
+# edge for all. Both senses are searched in step, one run each probe, by
+# measure::bracket and measure::search in a coroutine each.
+proc flop::row_table {session setup} {
+    variable clock_edge
+    variable driver_table
+    variable row_settled
+    variable row_data_slew
+    set vdd [dict get $setup vdd]
+    set delay [driver_x $clock_edge $driver_table cell_rise]
+    set lead [expr {$row_settled + [ramp $row_data_slew] / 2.0}]
+    set references [row_run $session $vdd $delay $lead $lead]
+    foreach sense {rise fall} {
+        dict for {i value} [dict get $references $sense] {
+            if {$value eq "fail"} {
+                error "flop $i missed D's $sense with D settled"
+            }
+        }
+    }
+    set close [expr {0.002 * [tcl::mathfunc::min {*}[dict values [dict get $references rise]] \
+        {*}[dict values [dict get $references fall]]]}]
+    set searches {}
+    foreach sense {rise fall} {
+        set name ::flop::row_search_$sense
+        set ask [coroutine $name apply {{close} {
+            set evaluate [list apply {{x} {yield [list probe $x]}}]
+            lassign [measure::bracket $evaluate 0.0 -0.5 8] good f_good bad f_bad
+            return [list done [measure::search $evaluate $good $bad 0.001 30 $close $f_good $f_bad]]
+        }} $close]
+        dict set searches $sense $ask
+    }
+    for {set count 1} {1} {incr count} {
+        set leads [dict map {sense ask} $searches {lindex $ask 1}]
+        if {[lsearch -exact [lmap ask [dict values $searches] {lindex $ask 0}] probe] < 0} {
+            break
+        }
+        if {$count > 40} {
+            error "the row's searches did not close within 40 runs"
+        }
+        set delays [row_run $session $vdd $delay [dict get $leads rise] [dict get $leads fall]]
+        dict for {sense ask} $searches {
+            if {[lindex $ask 0] eq "probe"} {
+                set f [row_figure [dict get $delays $sense] [dict get $references $sense]]
+                dict set searches $sense [::flop::row_search_$sense $f]
+            }
+        }
+    }
+    return [dict create rise [dict get $leads rise] fall [dict get $leads fall] \
+        clock_slew [expr {round(1e4 * [driver_x $clock_edge $driver_table rise_transition]) / 1e4}] \
+        data_slew $row_data_slew runs $count]
 }
 
 # How much slower the row's edge is than the one OpenSTA gives it: the
@@ -920,8 +1061,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         flop::fail "usage: tclsh char/flop.tcl CELL CORNER TABLE OUTDIR"
     }
     lassign $argv cell corner table outdir
-    if {$table ni {edge Q Q_N pins setup hold width leakage}} {
-        flop::fail "unknown table '$table' (edge, Q, Q_N, pins, setup, hold, width, leakage)"
+    if {$table ni {edge Q Q_N pins setup hold width leakage row}} {
+        flop::fail "unknown table '$table' (edge, Q, Q_N, pins, setup, hold, width, leakage, row)"
     }
     if {[catch {
         set setup [dict merge [dict create name $corner] [corners::get $corner] [corners::params $corner]]
@@ -929,8 +1070,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$table ne "edge"} {
             set flop::clock_edge [flop::read_edge $outdir]
         }
-        if {$table in {setup hold width}} {
+        if {$table in {setup hold width row}} {
             set driver [file join [file dirname [file dirname $outdir]] $flop::edge_driver X X.dict]
+            set flop::driver_table $driver
             set flop::constraint_slews [flop::clock_index $flop::clock_edge $driver]
         }
         if {$table in {setup hold}} {
@@ -943,6 +1085,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- $table {
             edge { flop::edge_deck $cell $setup }
+            row { flop::edge_deck $cell $setup 1 }
             leakage { flop::leakage_deck $cell $setup }
             default { flop::deck $cell $setup }
         }
@@ -960,6 +1103,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             setup - hold { flop::constraint_table $session $setup $table }
             width { flop::width_table $session $setup }
             leakage { flop::leakage_table $session $setup }
+            row { flop::row_table $session $setup }
         }
     }} $table $setup]
     if {[catch {spice::run_table $outdir flop.sp $deck $table $command} seconds]} {

@@ -197,7 +197,7 @@ library ("hapuf__ss_n40C_1v60") {
                     index_1 ("0.01, 0.2163, 0.3, 1.5");
                     index_2 ("0.01, 0.04, 0.08, 1.5");
                     values ("-0.0993083111, -0.0883047345, -0.0791525447, 0.5178103162", \
-                            "-0.3816686345, -0.3713025206, -0.3644604549, -0.1356792049", \
+                            "-0.3621809177, -0.3518148038, -0.3449727381, -0.1161914881", \
                             "-0.4648458715, -0.4575621619, -0.4499428437, -0.2822660222", \
                             "-1.3187243556, -1.3170320255, -1.3060176177, -1.3060176177");
                 }

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
 TCLSH = shutil.which("tclsh")
 TYPICAL = "tt_025C_1v80"
-FLOP_TABLES = ["edge", "setup", "hold", "width", "Q", "Q_N", "pins", "leakage"]
+FLOP_TABLES = ["edge", "setup", "hold", "width", "row", "Q", "Q_N", "pins", "leakage"]
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -60,7 +60,7 @@ def out_options(tmp_path, cells="rcsff_1", corners=TYPICAL, jobs="2"):
 def test_tables_merge_into_cell_dicts_liberty_and_verilog(tmp_path, tables):
     result = run_char(tmp_path, tables, *out_options(tmp_path, cells="rcsff_1 rcdrv_a1_4", jobs="1"))
     assert result.returncode == 0, result.stderr
-    assert "11 tables" in result.stdout and "on 1 processes" in result.stdout
+    assert "12 tables" in result.stdout and "on 1 processes" in result.stdout
     build = tmp_path / "build"
     for cell in ("rcsff_1", "rcdrv_a1_4"):
         merged = (build / "char" / TYPICAL / f"{cell}.dict").read_text()
@@ -132,7 +132,7 @@ def test_a_failed_table_is_named_with_its_log(tmp_path, tables):
     assert result.returncode != 0
     assert f"{TYPICAL}/rcsff_1/setup failed (3)" in result.stderr
     assert f"flop.tcl: rcsff_1 {TYPICAL} setup status 3" in result.stderr
-    assert "1 of 8 tables failed" in result.stderr
+    assert "1 of 9 tables failed" in result.stderr
     assert not (tmp_path / "build" / "lib").exists()
 
 
@@ -169,6 +169,58 @@ def test_constraint_tables_on_other_clk_slews_fail(tmp_path, tables, table, chan
     if change == "other":
         text = text.rstrip("\n") + " clock_slews {0.01 0.15 0.3 1.5}\n"
     path.write_text(text)
+    result = run_char(tmp_path, tables, *out_options(tmp_path))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "build" / "lib").exists()
+
+
+# The row's own setup in the setup table
+
+def setup_rows(tmp_path, sense):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import liberty_lookup
+    library = liberty_lookup.read(tmp_path / "build" / "lib" / f"hapuf__{TYPICAL}.lib")
+    table = liberty_lookup.constraint(library, "rcsff_1", "D", "CLK", "setup_rising", f"{sense}_constraint")
+    return table.slews, table.values
+
+
+def row_text(tables, **changes):
+    path = tables / "rcsff_1" / "row.dict"
+    text = path.read_text()
+    for key, value in changes.items():
+        text, count = re.subn(rf"\b{key} \S+", f"{key} {value}", text)
+        assert count == 1, key
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("rise_over, fall_over", [(0.01, -0.01), (-0.01, 0.01)])
+def test_row_setup_grows_the_row_slews_setup(tmp_path, tables, rise_over, fall_over):
+    # the committed tables at the row's CLK slew, interpolated at D 0.06 ns
+    (tmp_path / "plain").mkdir()
+    plain = run_char(tmp_path / "plain", tables, *out_options(tmp_path / "plain"))
+    assert plain.returncode == 0, plain.stderr
+    before = {sense: setup_rows(tmp_path / "plain", sense) for sense in ("rise", "fall")}
+    slews, _ = before["rise"]
+    row = slews.index(0.1581)
+    stated = {sense: 0.5 * (before[sense][1][row][1] + before[sense][1][row][2]) for sense in ("rise", "fall")}
+    row_text(tables, rise=stated["rise"] + rise_over, fall=stated["fall"] + fall_over)
+    result = run_char(tmp_path, tables, *out_options(tmp_path))
+    assert result.returncode == 0, result.stderr
+    for sense, over in (("rise", rise_over), ("fall", fall_over)):
+        _, values = setup_rows(tmp_path, sense)
+        for i, (old, new) in enumerate(zip(before[sense][1], values)):
+            grow = max(over, 0.0) if i == row else 0.0
+            assert new == pytest.approx([value + grow for value in old], abs=2e-6), (sense, i)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rise": "fast"}, "the row table of rcsff_1 at tt_025C_1v80 has no rise"),
+    ({"clock_slew": 0.2}, "the row table of rcsff_1 at tt_025C_1v80 is at CLK slew 0.2"),
+])
+def test_a_row_table_that_does_not_fit_fails(tmp_path, tables, change, message):
+    row_text(tables, **change)
     result = run_char(tmp_path, tables, *out_options(tmp_path))
     assert result.returncode != 0
     assert message in result.stderr

@@ -292,3 +292,59 @@ def test_phases_just_longer_than_the_ramp_reach_ngspice(tmp_path):
     assert rises == pytest.approx(middles, abs=1e-4)
     assert falls[1] - rises[1] == pytest.approx(width, abs=1e-4)
     assert rises[2] - falls[1] == pytest.approx(width, abs=1e-4)
+
+
+# Setup on the row, every D at once, on a made-up row
+
+def row_table(tmp_path, settings=""):
+    body = (f"source {{{CASES / 'fake_row.tcl'}}}\n{settings}\n"
+            "set flop::clock_edge {}\nset flop::driver_table X.dict\n"
+            "set table [flop::row_table session $setup]\n"
+            "puts \"[dict get $table rise] [dict get $table fall] [dict get $table clock_slew] $fake_row::runs\"")
+    result = tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    rise, fall, clock_slew, runs = result.stdout.split()
+    return float(rise), float(fall), float(clock_slew), int(runs)
+
+
+def test_row_setup_is_the_last_flop_to_meet_it(tmp_path):
+    # flop 15 has the latest limit, 15 ps after the first; the search stops
+    # at a lead whose worst figure is within 0.2 % of the shortest
+    # reference (2 ps) of the limit
+    rise, fall, clock_slew, runs = row_table(tmp_path)
+    assert -0.285 - 1e-9 <= rise <= -0.285 + 0.0021
+    assert -0.385 - 1e-9 <= fall <= -0.385 + 0.0021
+    assert clock_slew == 0.2
+    assert runs <= 20
+
+
+def test_row_setup_sense_by_sense(tmp_path):
+    # the senses are searched apart: another fall limit leaves the rise alone
+    rise, fall, _, _ = row_table(tmp_path, "set fake_row::limit {rise -0.3 fall 0.1}")
+    assert -0.285 - 1e-9 <= rise <= -0.285 + 0.0021
+    assert 0.115 - 1e-9 <= fall <= 0.115 + 0.0021
+
+
+@pytest.mark.parametrize("figures, worst", [
+    ("0 1.12 1 1.0", 0.02),
+    ("0 1.0 1 1.12", 0.02),
+    ("0 1.0 1 fail", "fail"),
+])
+def test_row_figure_takes_the_worst_flop(tmp_path, figures, worst):
+    body = f"puts [flop::row_figure {{{figures}}} {{0 1.0 1 1.0}}]"
+    result = tcl(tmp_path, body)
+    assert result.returncode == 0, result.stderr
+    if worst == "fail":
+        assert result.stdout.strip() == "fail"
+    else:
+        assert float(result.stdout) == pytest.approx(worst)
+
+
+def test_row_reference_that_misses_fails(tmp_path):
+    body = (f"source {{{CASES / 'fake_row.tcl'}}}\n"
+            "set fake_row::limit {rise 5.0 fall -0.4}\n"
+            "set flop::clock_edge {}\nset flop::driver_table X.dict\n"
+            "flop::row_table session $setup")
+    result = tcl(tmp_path, body)
+    assert result.returncode != 0
+    assert "missed D's rise with D settled" in result.stderr
