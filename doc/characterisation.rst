@@ -71,6 +71,23 @@ faster than 0.04 ns may need up to about 0.35 ns more hold than the table
 reads there; this was reasoned from the two index points and not
 simulated, and the readout block has no D that fast.
 
+The setup and hold tables time one flop, but the 16 flops of a row decide
+on one creeping edge, and in the readout block's parallel load every D
+moves on the same edge. When they all resolve late together, the charge
+that their sense amplifiers draw slows the edge for every one of them, so
+the row needs more lead than a single flop. The row table measures that
+setup on the row itself, and the merge raises every setup of a sense at
+the row's CLK slew by what the row needs past the table there, read at
+D 0.06 ns. At ss_n40C_1v60 a rising D takes 19.5 ps more (348.4 against
+367.9 ps after the arrival); at the other corners, and for a falling D,
+the row needs less lead than the table and nothing is added. We chose
+this over measuring the edge with the flops at their limit, which needs
+the limit before the edge and would slow every other table as well, and
+over a driver whose edge depends less on its load, which would be a new
+rcdrv_a1_4. Only the row's CLK slew takes the difference: the other
+slews stand for other loads, and their single-flop values are the ones
+signoff's arcs check simulates.
+
 sapuf_1 keeps straight ramps between 0 and vchar (1.01, 0.79 and 0.88 V),
 the level of the PUF bench. D, Q, Q_N and the driver's A swing between the
 rails. Delays are taken at 50 % and slews from 20 % to 80 %, as in the
@@ -121,6 +138,15 @@ kit's Liberty.
        setup grows by the difference, and where the far flop's comes later,
        a hold does (1.4 to 3.9 ps at the three corners), and neither is
        made shorter.
+   * - row (rcsff_1)
+     - the edge table's row, with one ideal D source of 0.06 ns slew for
+       all 16 flops: each D sense's least lead before OpenSTA's clock
+       arrival (A's 50 % point plus the driver's Liberty X delay at A's
+       slew and the row's load) at which no flop's CLK to Q is pushed out
+       by more than 10 % over D settled 4 ns before, with every D moving at
+       once. Each run is a 100 MHz train of a set edge and a tested edge for
+       each sense, and both senses are searched in step, to within 0.2 % of
+       the push-out limit.
    * - width
      - the shortest CLK high and low pulse, 50 % to 50 %, after which Q has
        taken D, the larger over both values, on the CLK index of setup and
@@ -155,7 +181,7 @@ The setup_hold bench (doc/driver_benches.rst) times these tables on the
 driver itself: 16 rcsff_1 on rcdrv_a1_4 over the row net, A from a
 sky130_fd_sc_hd__clkbuf_2, each D through a sky130_fd_sc_hd__buf_1 and a
 sky130_fd_sc_hd__mux2_1, every offset from OpenSTA's clock arrival. In
-``signoff run`` on the tree of commit 9336205 the worst of the 16 flops
+``signoff run`` on the tree of commit 3a56611 the worst of the 16 flops
 needed, against the table at the driver's X transition and D's slew (ps;
 setup is D before the arrival):
 
@@ -175,7 +201,7 @@ setup is D before the arrival):
    * - ss_n40C_1v60
      - 396.4 / 446.6
      - 881.4 / 929.2
-     - -343.7 / -364.8
+     - -347.7 / -345.3
      - -434.6 / -375.9
    * - ss_100C_1v60
      - 295.7 / 312.4
@@ -186,19 +212,13 @@ setup is D before the arrival):
 The bench's D slews at the flops were 51 to 59 ps at tt_025C_1v80, 79 to
 83 ps at ss_n40C_1v60 and 73 to 90 ps at ss_100C_1v60. On the driver's edge
 a falling D needs at most 1.8 ps (0.87 %) more hold than the table, at
-tt_025C_1v80, and no flop took a D that moved at the table's hold. A rising
-D at ss_n40C_1v60 needs 21.1 ps (5.77 %) more setup than the table, past
-spec row clock_drive_setup (5 %), which stands in signoff/pending. With
-the library before the row's CLK slew joined the index the same netlists
-need 5.37 % there. With every D at once the bench finds more: in
-``signoff sim signoff/hapuf.toml setup_hold`` on the same library, 7 of the
-16 flops at ss_n40C_1v60 keep 0 when every D rises at the table's setup
-(364.2 ps after the arrival), and with 5 % more lead flop 0 is still
-pushed out by 10.92 %, past spec rows clock_drive_setup_lost and
-clock_drive_setup_together, which stand in signoff/pending. At
-tt_025C_1v80 and ss_100C_1v60 no flop misses and the push-out is 6.18 and
-6.08 %. The flops decide together on one creeping edge, which the
-single-flop tables do not see.
+tt_025C_1v80, and no flop took a D that moved at the table's hold. Every
+setup lies inside the table. With every D of the row at once at the
+table's setup no flop missed it, and with 5 % more lead the worst push-out
+was 6.18, 6.44 and 6.08 % at the three corners (spec rows
+clock_drive_setup_lost and clock_drive_setup_together). Without the row
+table's 19.5 ps, 7 of the 16 flops at ss_n40C_1v60 kept 0 when every D
+rose at the table's setup.
 
 Between index points
 --------------------
@@ -213,9 +233,9 @@ extracted rcsff_1 with 0.5 fF on Q and Q_N, as in the tables. CLK comes from
 an ideal source on the Liberty's rcdrv_a1_4_row waveform, stretched to that
 transition and topped at vedge, as signoff drives it, and D is an ideal
 ramp. Hold and setup have the tables' meaning, timed from CLK's 50 % point.
-Every probe of a run shares one deck and its CLK source: each of the 12
-searches (hold and setup, both D senses, three D slews) has a reference copy
-with D settled and 12 probe copies. Because a falling D's push-out can sit
+The 12 searches (hold and setup, both D senses, three D slews) run one
+after another on one deck of 13 copies that share the CLK source: a
+reference copy with D settled and 12 probe copies. Because a falling D's push-out can sit
 above 10 % for several hundred ps before it falls, the hold is the last
 offset that is still pushed out too far. The first run scans from half the
 table's value before it to three quarters of it and 0.2 ns past it (setup:
@@ -223,9 +243,10 @@ half of it each way, at least 50 ps), and the second fills the bracket
 about the last limit to 1 ps, where the limit is read on the line between
 its ends. table_points_probes.txt in the run folder lists every probe.
 Spec rows table_points_hold and table_points_setup hold the worst error to
-5 % or 2 ps, as clock_drive_hold does. A run of the deck takes about 4
-minutes of one core. In ``signoff run`` on the tree of commit 9336205 it
-found (ps needed against the table, at D slews of 0.04, 0.06 and 0.08 ns):
+5 % or 2 ps, as clock_drive_hold does. A run of the deck takes about 9 s
+of one core, and a corner 24 runs. In ``signoff run`` on the tree of
+commit 3a56611 it found (ps needed against the table, at D slews of 0.04,
+0.06 and 0.08 ns):
 
 .. list-table::
    :header-rows: 1
@@ -241,21 +262,21 @@ found (ps needed against the table, at D slews of 0.04, 0.06 and 0.08 ns):
      - -66.4 / -64.7, -64.0 / -62.7, -62.1 / -60.8
      - -42.4 / -41.7, -33.0 / -31.0, -23.4 / -20.2
    * - ss_n40C_1v60
-     - 415.0 / 446.6, 411.7 / 446.6, 409.1 / 446.6
-     - 862.3 / 880.7, 893.4 / 904.4, 912.2 / 928.1
-     - -383.5 / -371.4, -379.7 / -368.0, -376.7 / -364.5
-     - -400.7 / -377.3, -405.0 / -377.3, -406.2 / -377.4
+     - 415.0 / 446.6, 411.9 / 446.6, 410.3 / 446.6
+     - 861.4 / 880.7, 891.9 / 904.4, 911.8 / 928.1
+     - -385.2 / -351.9, -380.8 / -348.5, -377.8 / -345.1
+     - -401.0 / -377.3, -405.3 / -377.3, -406.4 / -377.4
    * - ss_100C_1v60
-     - 287.0 / 325.9, 281.8 / 317.6, 277.6 / 309.4
-     - 462.1 / 489.9, 469.4 / 499.7, 475.3 / 509.6
-     - -207.2 / -201.7, -203.0 / -198.7, -199.6 / -195.7
-     - -204.8 / -201.6, -201.7 / -195.2, -195.0 / -188.8
+     - 286.8 / 325.9, 282.3 / 317.6, 278.8 / 309.4
+     - 461.2 / 489.9, 469.0 / 499.7, 475.5 / 509.6
+     - -208.9 / -201.7, -203.9 / -198.7, -199.6 / -195.7
+     - -205.8 / -201.6, -202.7 / -195.2, -195.8 / -188.8
 
-Every needed value lies inside the table: the closest hold 1.21 % inside
+Every needed value lies inside the table: the closest hold 1.38 % inside
 at ss_n40C_1v60 and the closest setup 1.62 % inside at tt_025C_1v80. At D
 0.04 and 0.08 ns the bench reads index points, where it repeats the
 characterisation's own runs on the same edge, and the falling-D holds at
-ss_n40C_1v60 come out 18.4 and 15.9 ps shorter than the table. The table
+ss_n40C_1v60 come out 19.3 and 16.3 ps shorter than the table. The table
 adds 3.0 ps there for the edge's arrival, and its search stops at a probe
 within 1 % of the push-out limit, which at the slow end of the plateau can
 lie tens of ps past the limit. The setup_hold bench's D slews reach

@@ -7,7 +7,7 @@ own, and their findings R1 to R10 were folded into the plan ("hapuf architecture
 second ("Cases from a second review of the plan") read the plan and its specification
 without simulating and raised five cases. The slow-corner change of the plan then had a
 review of its own (S1 to S5), runs on the first layout found M1 and M2, and the weak-N2
-change had a third review (W1 to W3). Runs on the drawn lvt cell found M3 to M7, and the
+change had a third review (W1 to W3). Runs on the drawn lvt cell found M3 to M8, and the
 random-bit plan had a review of its own (N1 to N5). For each finding we list the fix and the
 test, run or specification row that will show it, and say plainly where that cover is not
 built yet.
@@ -238,16 +238,19 @@ Review of the slow-corner change
      - rcsff_1 is characterised on rcdrv_a1_4's own edge on the row, to the level vedge
        that the driver's Liberty times X against, and its Liberty names that edge as the
        CLK driver waveform, so signoff simulates it too. Its constraint index holds the
-       row's CLK slew and D slews bounding the block's. sapuf_1 keeps ideal edges to
+       row's CLK slew and D slews bounding the block's, and the setup at the row's slew
+       is the row's own with every D at once. sapuf_1 keeps ideal edges to
        vchar, 90 % of vclk rounded down to 10 mV. Benches on the real driver compare.
      - Each corner has vchar and vedge, and signoff/hapuf.toml drives rcsff_1's CLK to
        vedge (``levels``) on the Liberty's edge; signoff's logic and arcs pass at all
-       three corners (``signoff run`` on the tree of commit 9336205). Spec rows
+       three corners (``signoff run`` on the tree of commit 3a56611). Spec rows
        clock_drive_hold, clock_drive_setup and clock_drive_hold_lost (bench setup_hold)
        time 16 flops on the driver from OpenSTA's arrival: worst hold 0.87, -5.14 and
-       -1.45 % over the Liberty value, setup -8.55, 5.77 and -2.04 %, and no flop loses
-       its value (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60); clock_drive_setup stands in
-       signoff/pending. Spec rows table_points_hold and table_points_setup (bench
+       -1.45 % over the Liberty value, setup -8.55, -0.69 and -2.04 %, and no flop loses
+       its value (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60). With every D at once, no
+       flop misses D at the Liberty setup and with 5 % more lead the push-out is at most
+       6.44 % (rows clock_drive_setup_lost and clock_drive_setup_together). Spec rows
+       table_points_hold and table_points_setup (bench
        table_points) re-simulate the tables between index points at the block's slews:
        every value lies inside the table. Row clock_drive_delay fails
        at 1.167, 1.113 and 1.147 times the Liberty sum, each on the far flop's Q fall with
@@ -406,6 +409,12 @@ Found by runs on the drawn lvt cell
      - high
      - Index points at the block's slews (S3).
      - Spec rows table_points_hold, table_points_setup.
+   * - M8
+     - At ss_n40C_1v60, with every D of the row rising at once at the Liberty setup, 7 of
+       16 flops missed it.
+     - high
+     - The row's own setup in the table at its CLK slew (S3).
+     - Spec rows clock_drive_setup_lost, clock_drive_setup_together.
 
 Review of the random-bit plan
 -----------------------------

@@ -186,8 +186,9 @@ On the same row it holds the push-out with every D at once to its value by
 hand, 8.06 %, and finds all 16 flops missing a rising D that Liberty lets
 come past the middle of the made-up window.
 Each run of the 60 ns probe train takes about 70 s of one core, and
-``signoff run`` on the tree of commit 9336205 made 8, 11 and 7 runs at
-tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60. Its figures on that library are
+``signoff run`` on the tree of commit 3a56611 made 8, 11 and 7 search runs
+and 3, 3 and 4 runs with every D at once at tt_025C_1v80, ss_n40C_1v60 and
+ss_100C_1v60. Its figures on that library are
 in doc/characterisation.rst (On rcdrv_a1_4's edge).
 
 Energy
