@@ -21,7 +21,10 @@ def figures(library, a_slew, d_slews):
 
 
 def slew(text):
-    value = float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is no slew")
     if not value > 0:
         raise argparse.ArgumentTypeError(f"{text} is no slew")
     return value

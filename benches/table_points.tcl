@@ -153,7 +153,7 @@ proc table_points::clock_points {liberty vedge} {
     set scale [expr {$slew / [dict get $liberty waveform_slew]}]
     set shares [dict get $liberty waveform]
     set times [lmap t [dict get $liberty waveform_times] {expr {$t * $scale}}]
-    set middle [interpolate $shares $times 0.5]
+    set middle [measure::interpolate $shares $times 0.5]
     set ramp [ramp $slew]
     set points {0 0}
     foreach edge [list $set_edge $tested_edge] {
@@ -169,21 +169,6 @@ proc table_points::clock_points {liberty vedge} {
     return [format_points $points]
 }
 
-# Linear between points, held at the ends
-proc table_points::interpolate {xs ys x} {
-    if {$x <= [lindex $xs 0]} {
-        return [lindex $ys 0]
-    }
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-        set x1 [lindex $xs $i]
-        if {$x <= $x1} {
-            set x0 [lindex $xs $i-1]
-            set y0 [lindex $ys $i-1]
-            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return [lindex $ys end]
-}
 
 proc table_points::format_points {points} {
     return [concat {*}[lmap {t v} $points {list [format %.5fn $t] [format %.6g $v]}]]

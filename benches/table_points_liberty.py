@@ -6,6 +6,7 @@ import sys
 
 import clock_delay
 import liberty_lookup
+from setup_hold_liberty import slew
 
 WAVEFORM = "rcdrv_a1_4_row"
 
@@ -22,16 +23,6 @@ def figures(library, a_slew, d_slews):
             for d_slew in d_slews:
                 found[f"{kind}_{sense}@{d_slew:g}"] = table.lookup(clock_slew, d_slew)
     return found
-
-
-def slew(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text} is no slew")
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"{text} is no slew")
-    return value
 
 
 def main(argv=None):

@@ -248,20 +248,7 @@ proc flop::rise_span {middle slew} {
 }
 
 # Linear between points, held at the ends
-proc flop::interpolate {xs ys x} {
-    if {$x <= [lindex $xs 0]} {
-        return [lindex $ys 0]
-    }
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-        set x1 [lindex $xs $i]
-        if {$x <= $x1} {
-            set x0 [lindex $xs $i-1]
-            set y0 [lindex $ys $i-1]
-            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($x - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return [lindex $ys end]
-}
+interp alias {} flop::interpolate {} measure::interpolate
 
 proc flop::ns {points {digits 6}} {
     set result {}

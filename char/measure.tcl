@@ -121,6 +121,22 @@ proc measure::slew {wave name low high direction {from 0.0}} {
     return [expr {$end - $start}]
 }
 
+# Linear between points of a curve, held at its ends
+proc measure::interpolate {xs ys x} {
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set x0 [lindex $xs $i-1]
+            set y0 [lindex $ys $i-1]
+            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
 # Value of a vector at a time, linear between points
 proc measure::value_at {wave name at} {
     set time [dict get $wave time]
