@@ -25,7 +25,7 @@ namespace eval table_points {
     # A hold probe's D takes the value to be held this long after the set
     # edge's fall
     variable held_after 0.5
-    # the reference copy has D this far from the tested edge, plus the ramps
+    # the reference copy has D this far from the tested edge, plus its ramp
     variable settled 4.0
     # Every search places this many copies in each run. The first run scans
     # half a scale about the Liberty value, the scale being the Liberty

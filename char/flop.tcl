@@ -862,8 +862,7 @@ proc flop::row_run {session vdd delay lead_rise lead_fall} {
     dict set wave time [lmap t [dict get $wave time] {expr {$t * 1e9}}]
     set result {}
     foreach i [edge_range] {
-        foreach sense {rise fall} set_at [list [lindex $arrivals 0] [lindex $arrivals 2]] \
-                at [list [lindex $arrivals 1] [lindex $arrivals 3]] {
+        foreach sense {rise fall} at [list [lindex $arrivals 1] [lindex $arrivals 3]] {
             set value [expr {$sense eq "rise"}]
             # A falls 4.9 ns after each rising ramp ends
             set end [expr {$at - $delay + 4.9}]

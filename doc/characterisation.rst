@@ -240,8 +240,9 @@ above 10 % for several hundred ps before it falls, the hold is the last
 offset that is still pushed out too far. The first run scans from half the
 table's value before it to three quarters of it and 0.2 ns past it (setup:
 half of it each way, at least 50 ps), and the second fills the bracket
-about the last limit to 1 ps, where the limit is read on the line between
-its ends. table_points_probes.txt in the run folder lists every probe.
+about the last limit. The limit is read on the line between the two probes
+about it once they are at most 10 ps apart, or 2 ps where the bad one lost
+the value. table_points_probes.txt in the run folder lists every probe.
 Spec rows table_points_hold and table_points_setup hold the worst error to
 5 % or 2 ps, as clock_drive_hold does. A run of the deck takes about 9 s
 of one core, and a corner 24 runs. In ``signoff run`` on the tree of
